@@ -1,0 +1,53 @@
+# Reicoil build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= 8
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists venv lane test signoff check clean
+
+all: netlists
+
+# Netlist each leaf schematic as a subcircuit
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch scripts/netlist.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/netlist.tcl $(XSCHEMRC) $< $@
+
+# Python for the model and the channel test
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Lane at the typical corner
+lane: netlists
+	signoff sim signoff/reicoil.toml lane --corner tt --out build/lane
+
+# Own tests of the measurement code and the channel
+test: netlists venv
+	tclsh tests/all.tcl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Sign-off of every configuration, then the open items
+signoff: netlists venv
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build spec
