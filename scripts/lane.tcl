@@ -1,0 +1,768 @@
+# Lane testbench
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# Stop the bench with a message
+proc fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+# Report progress
+proc say {message} {
+    puts "lane: $message"
+    flush stdout
+}
+
+# Read the corner
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) benches/lane.sp channel/channel.spice] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+set upper [lsort [glob -nocomplain netlist/*.spice]]
+foreach cell {tx_lane rx_lane rx_clock} {
+    if {[lsearch -glob $upper */$cell.spice] < 0} {
+        fail "no netlist/$cell.spice"
+    }
+}
+say "corner $env(SIGNOFF_CORNER) at $vdd V"
+
+# Refuse an rx_delay that holds a resistor, because the kit's fixed-width resistors ignore
+# the m=7 that stands for the seven other strobe lines
+set handle [open $env(SIGNOFF_NETLIST)]
+set cells [read $handle]
+close $handle
+if {![regexp -nocase {\n\.subckt rx_delay\s.*?\n\.ends} $cells body]} {
+    fail "no rx_delay in $env(SIGNOFF_NETLIST)"
+}
+if {[regexp -nocase {sky130_fd_pr__res_} $body]} {
+    fail "rx_delay holds a resistor, which m=7 would not multiply"
+}
+
+# Timing of the bench clocks and data
+set ui 625e-12
+set period [expr {2 * $ui}]
+set word [expr {8 * $ui}]
+set edge 40e-12
+set phase200 1e-9
+set phase400 [expr {$phase200 + 2 * $ui}]
+set phase800 [expr {$phase200 + $ui}]
+set strobe_phase 0.7e-9
+set strobe_edge 140e-12
+
+# Largest simulator step, also used in every search run so that all runs share one time grid
+set max_step 10e-12
+
+# Serialiser order of tx_lane: the input that leaves in each UI of a word,
+# and the UI at which the first bit of the word sampled at a clk200 rise leaves
+set serial_order {0 4 2 6 1 5 3 7}
+set serial_offset 3
+
+# Register value of the threshold, 25 mV at tt with the StrongARM's tt LSB of 1.35 mV
+set threshold_code 18
+
+# Nominal launch time of serial UI n
+proc launch {n} {
+    global phase200 ui serial_offset
+    return [expr {$phase200 + ($n + $serial_offset) * $ui}]
+}
+
+# Write a deck from the template, keeping the named sections
+# The sections are marked by comment lines because ngspice's .if loses the kit's parameters.
+proc write_deck {name sections parameters stimulus control} {
+    global folder upper env
+    set handle [open benches/lane.sp]
+    set kept {}
+    set keep 1
+    set found {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\*> section (\S+)} $line -> marker]} {
+            set keep [expr {$marker in $sections || $marker eq "end"}]
+            lappend found $marker
+            continue
+        }
+        if {$keep} {
+            lappend kept $line
+        }
+    }
+    close $handle
+    foreach section $sections {
+        if {$section ni $found} {
+            error "write_deck: benches/lane.sp has no section $section"
+        }
+    }
+    set template [join $kept \n]
+    set includes [join [lmap path [concat $upper channel/channel.spice] {
+        format {.include "%s"} [file normalize $path]
+    }] \n]
+    set deck [string map [list \
+        @HEADER@ $env(SIGNOFF_HEADER) \
+        @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @UPPER@ $includes \
+        @PARAMETERS@ $parameters \
+        @STIMULUS@ $stimulus \
+        @CONTROL@ $control] $template]
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    return $path
+}
+
+# Run a deck and refuse a failed simulation
+proc run_deck {name} {
+    global folder max_step
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    say "$name: ngspice -b $name.sp"
+    set status [catch {exec ngspice -b -o $log $deck 2>@1} output]
+    if {![file readable $log]} {
+        fail "$name: ngspice left no log\n$output"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {
+        {(?i)^\s*error}
+        {(?i)timestep too small}
+        {(?i)simulation aborted}
+        {(?i)could not find}
+        {(?i)unknown subckt}
+        {(?i)no such vector}
+    } {
+        if {[regexp -line $pattern $text line]} {
+            fail "$name: ngspice reported '[string trim $line]' (see $log)"
+        }
+    }
+    if {$status} {
+        fail "$name: ngspice failed (see $log)\n$output"
+    }
+    if {![regexp -line {^lane_run_complete} $text]} {
+        fail "$name: the run did not finish (see $log)"
+    }
+    set points ?
+    set rejected ?
+    regexp -line {^Transient timepoints = (\d+)} $text -> points
+    regexp -line {^Rejected timepoints = (\d+)} $text -> rejected
+    say "$name: done, $points time points ($rejected rejected), [format %.1f [cpu_seconds]] CPU seconds so far"
+    return $text
+}
+
+# CPU seconds of this script and the simulators it has run
+proc cpu_seconds {} {
+    set handle [open /proc/self/stat]
+    set fields [lrange [split [string trim [read $handle]]] 13 16]
+    close $handle
+    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
+}
+
+# Source lines for static levels and waveforms, each through a source resistance
+proc level_source {net value resistance} {
+    return "v_$net ${net}_source 0 dc $value\nr_$net ${net}_source $net $resistance"
+}
+proc pwl_source {net points resistance} {
+    return "v_$net ${net}_source 0 pwl([join $points { }])\nr_$net ${net}_source $net $resistance"
+}
+
+# Bits of a two's complement code, most significant first
+proc code_bits {code} {
+    if {$code < -128 || $code > 127} {
+        error "code $code is outside -128 to 127"
+    }
+    set value [expr {$code & 0xff}]
+    return [lmap weight {128 64 32 16 8 4 2 1} {expr {($value & $weight) != 0}}]
+}
+
+# Register levels of the four trim codes
+set comparators {a_set a_reset b_set b_reset}
+proc trim_lines {trims} {
+    global comparators vdd
+    set lines {}
+    foreach comparator $comparators code $trims {
+        foreach bit [code_bits $code] index {7 6 5 4 3 2 1 0} {
+            lappend lines [level_source trim_${comparator}$index [expr {$bit * $vdd}] 1k]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Register levels of the delay code, stepped through codes at given times
+proc code_lines {codes changes} {
+    global vdd edge
+    set lines {}
+    for {set index 0} {$index < 8} {incr index} {
+        set weight [expr {1 << $index}]
+        set level [expr {([lindex $codes 0] & $weight) != 0}]
+        set points [list 0 [expr {$level * $vdd}]]
+        foreach code [lrange $codes 1 end] change [lrange $changes 1 end] {
+            set bit [expr {($code & $weight) != 0}]
+            if {$bit != $level} {
+                lappend points $change [expr {$level * $vdd}] [expr {$change + $edge}] [expr {$bit * $vdd}]
+                set level $bit
+            }
+        }
+        lappend lines [pwl_source code$index $points 1k]
+    }
+    return [join $lines \n]
+}
+
+# Data of the victim TX for a serial stream, one word per clk200 period
+# A word changes half a clk200 period before the edge that samples it.
+proc data_lines {stream} {
+    global serial_order phase200 word edge vdd
+    if {[llength $stream] % 8} {
+        error "the stream of [llength $stream] bits is not whole words"
+    }
+    set lines {}
+    for {set input 0} {$input < 8} {incr input} {
+        set position [lsearch $serial_order $input]
+        set level 0
+        set points [list 0 0]
+        for {set w 0} {$w < [llength $stream] / 8} {incr w} {
+            set bit [lindex $stream [expr {8 * $w + $position}]]
+            if {$bit != $level} {
+                set change [expr {$phase200 + ($w - 0.5) * $word}]
+                if {$change <= 0} {
+                    error "the first word must be quiet, since it is sampled before the stream starts"
+                }
+                lappend points $change [expr {$level * $vdd}] [expr {$change + $edge}] [expr {$bit * $vdd}]
+                set level $bit
+            }
+        }
+        lappend lines [pwl_source d$input $points 200]
+    }
+    return [join $lines \n]
+}
+
+# Static inputs of the clock lane: 1010
+proc clock_lines {} {
+    global serial_order vdd
+    set lines {}
+    for {set input 0} {$input < 8} {incr input} {
+        set bit [expr {[lsearch $serial_order $input] % 2 == 0}]
+        lappend lines [level_source toggle$input [expr {$bit * $vdd}] 200]
+    }
+    return [join $lines \n]
+}
+
+# Gain of the neighbours' copies of the clock lane's coil current: toggling or quiet
+proc neighbour_lines {toggling} {
+    return ".param neighbour_gain=$toggling"
+}
+
+# Parameters of a run
+proc parameters {reset_release} {
+    global ui edge phase200 phase400 phase800 strobe_phase strobe_edge
+    return [join [list \
+        ".param ui=$ui edge=$edge strobe_edge=$strobe_edge" \
+        ".param phase200=$phase200 phase400=$phase400 phase800=$phase800 strobe_phase=$strobe_phase" \
+        ".param reset_release=$reset_release"] \n]
+}
+
+# Control lines shared by the runs
+# KLU factors the lane's matrix several times faster than the default solver.
+proc control_head {} {
+    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\noption klu"
+}
+proc control_tail {} {
+    return "rusage all\necho lane_run_complete\n.endc"
+}
+
+# Supplies whose energy is counted, and the sixteen decision streams
+set supplies {vtx_bias vtx_data vtx_clock vrx_bias vrx_data vrx_clock vstrobe}
+set outputs {}
+foreach kind {set reset_n} {
+    for {set index 0} {$index < 8} {incr index} {
+        lappend outputs $kind$index
+    }
+}
+
+# Control lines: simulate, then write supply currents as simulated and named waves on a fine grid
+proc simulate_lines {name stop saves waves currents} {
+    global folder max_step
+    set name [file join $folder $name]
+    set lines [list "save [join [concat $saves $currents] { }]" "tran 2p $stop 0 $max_step"]
+    lappend lines "wrdata $name.supplies.txt [join $currents { }]"
+    foreach {wave expression} $waves {
+        lappend lines "let $wave = $expression"
+    }
+    lappend lines "linearize [join [dict keys $waves] { }]"
+    lappend lines "wrdata $name.waves.txt [join [dict keys $waves] { }]"
+    return [join $lines \n]
+}
+
+# Read a run's waves and supplies
+proc read_run {name} {
+    global folder max_step
+    return [list \
+        [measure::read_columns [file join $folder $name.waves.txt]] \
+        [measure::read_columns [file join $folder $name.supplies.txt]]]
+}
+
+# Keep the crossings inside a window
+proc within {crossings window} {
+    lassign $window from to
+    return [lmap crossing $crossings {expr {$crossing >= $from && $crossing <= $to ? $crossing : [continue]}}]
+}
+
+# Step 1: find the isolated pulse and the strobe code
+proc strobe_step {} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
+    set level [expr {$vdd / 2}]
+
+    say "step 1: isolated pulse and strobe code"
+    set isolated_ui 16
+    set stream [concat [lrepeat $isolated_ui 0] [lrepeat 16 1]]
+    set isolated_stop 20e-9
+
+    # Read the restored clock late in the run, because its phase still settles for tens of ns
+    # after the clock lane starts, while the AC-coupled clock preamp finds its baseline
+    set settled {14e-9 20e-9}
+    set stimulus [join [list \
+        [data_lines $stream] \
+        [clock_lines] \
+        [neighbour_lines 0] \
+        [trim_lines {0 0 0 0}] \
+        [code_lines {0} {0}]] \n]
+    set waves {
+        sample {v(xrx.xsense.sample_p) - v(xrx.xsense.sample_n)}
+        strobe {v(strobe)}
+        strobe_a {v(xrx.strobe_a)}
+        strobe_b {v(xrx.strobe_b)}
+    }
+    set saves {v(xrx.xsense.sample_p) v(xrx.xsense.sample_n) v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
+    set control [join [list [control_head] \
+        [simulate_lines isolated $isolated_stop $saves $waves {i(vstrobe)}] \
+        [control_tail]] \n]
+    write_deck isolated {transmit front} [parameters 0.5e-9] $stimulus $control
+    run_deck isolated
+    lassign [read_run isolated] table supply_table
+    set times [measure::column $table time]
+    set sample [measure::column $table sample]
+
+    # Find the first-lobe peak within 4 ns of the launch
+    set start [launch $isolated_ui]
+    lassign [lindex [measure::first_lobe_peaks $times $sample [list [list [expr {$start + 2e-9}] 1]] 2e-9] 0] \
+        isolated_peak peak_time
+    set latency [expr {$peak_time - $start}]
+    say "isolated pulse: first-lobe peak [format %.1f [expr {1e3 * $isolated_peak}]] mV,\
+        [format %.0f [expr {1e12 * $latency}]] ps after the nominal launch"
+    if {$isolated_peak < 0.01} {
+        fail "isolated pulse: no pulse reached the StrongARM input"
+    }
+
+    # Phase of the restored clock and the strobe delay at code 0 in the lane
+    set strobe [measure::column $table strobe]
+    set phase_rise [measure::phase [within [measure::crossings $times $strobe $level rise] $settled] 0 $period]
+    set phase_fall [measure::phase [within [measure::crossings $times $strobe $level fall] $settled] 0 $period]
+    set lane_delay_a [measure::phase [within [measure::crossings $times [measure::column $table strobe_a] $level rise] \
+        $settled] $phase_rise $period]
+    set lane_delay_b [measure::phase [within [measure::crossings $times [measure::column $table strobe_b] $level rise] \
+        $settled] $phase_fall $period]
+    say "isolated pulse: strobe delay at code 0 in the lane [format %.0f [expr {1e12 * $lane_delay_a}]] ps (pair A),\
+        [format %.0f [expr {1e12 * $lane_delay_b}]] ps (pair B)"
+
+    # Step the delay code on the front end, driven by a bench clock
+    set code_steps {0 16 128 255}
+    set code_changes {0 6e-9 12e-9 18e-9}
+    set code_windows {{3e-9 6e-9} {9e-9 12e-9} {15e-9 18e-9} {21e-9 27e-9}}
+    set stimulus [join [list \
+        "vinput input_p input_n dc 0" \
+        [trim_lines {0 0 0 0}] \
+        [code_lines $code_steps $code_changes]] \n]
+    set waves {
+        strobe {v(strobe)}
+        strobe_a {v(xrx.strobe_a)}
+        strobe_b {v(xrx.strobe_b)}
+    }
+    set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
+    set control [join [list [control_head] \
+        [simulate_lines delay 27.1e-9 $saves $waves {i(vstrobe)}] \
+        [control_tail]] \n]
+    write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
+    run_deck delay
+    lassign [read_run delay] table supply_table
+    set times [measure::column $table time]
+    set input_rise [measure::crossings $times [measure::column $table strobe] $level rise]
+    set input_fall [measure::crossings $times [measure::column $table strobe] $level fall]
+    set output_a [measure::crossings $times [measure::column $table strobe_a] $level rise]
+    set output_b [measure::crossings $times [measure::column $table strobe_b] $level rise]
+    set delays_a {}
+    set delays_b {}
+    foreach code $code_steps window $code_windows {
+        set edges_a [within $output_a $window]
+        set edges_b [within $output_b $window]
+        if {[llength $edges_a] < 2 || [llength $edges_b] < 2} {
+            fail "strobe: too few strobe edges at code $code"
+        }
+        set delay_a [measure::phase $edges_a [measure::phase [within $input_rise $window] 0 $period] $period]
+        set delay_b [measure::phase $edges_b [measure::phase [within $input_fall $window] 0 $period] $period]
+
+        # Unwrap against the line through the codes already measured
+        set measured [llength $delays_a]
+        if {$measured} {
+            set slope_a 0.0
+            set slope_b 0.0
+            if {$measured >= 2} {
+                set span [expr {double([lindex $code_steps $measured-1] - [lindex $code_steps 0])}]
+                set slope_a [expr {([lindex $delays_a end] - [lindex $delays_a 0]) / $span}]
+                set slope_b [expr {([lindex $delays_b end] - [lindex $delays_b 0]) / $span}]
+            }
+            set delay_a [measure::unwrap $delay_a [expr {[lindex $delays_a 0] + $slope_a * $code}] $period]
+            set delay_b [measure::unwrap $delay_b [expr {[lindex $delays_b 0] + $slope_b * $code}] $period]
+        }
+        lappend delays_a $delay_a
+        lappend delays_b $delay_b
+        say "strobe: code $code, delay [format %.0f [expr {1e12 * $delay_a}]] ps (pair A),\
+            [format %.0f [expr {1e12 * $delay_b}]] ps (pair B) from the bench clock"
+    }
+
+    # Move the front-end delays onto the lane's restored clock, whose edges differ from the bench clock's
+    set shift_a [measure::wrap [expr {$lane_delay_a - [lindex $delays_a 0]}] $period]
+    set shift_b [measure::wrap [expr {$lane_delay_b - [lindex $delays_b 0]}] $period]
+    set delays_a [lmap delay $delays_a {expr {$delay + $shift_a}}]
+    set delays_b [lmap delay $delays_b {expr {$delay + $shift_b}}]
+
+    # Find when the comparator decides: the instant, after the 50 % point of its strobe edge, at
+    # which a step through zero on its input flips the decision, searched by bisection on the sense path
+    set aperture_input 10e-3
+    set aperture_stop [expr {$strobe_phase + 0.45e-9}]
+    set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
+        "let vdd_level = $vdd" \
+        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.25e-9}]" \
+        "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
+    for {set step 0} {$step < 8} {incr step} {
+        lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
+            "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
+            \$&turned $aperture_input \]" \
+            "tran 2p $aperture_stop 0 $max_step" "let last = length(time) - 1" \
+            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
+            "meas tran zero_time when sample=0 rise=1 td=\$&turn" \
+            "meas tran edge_time when v(strobe_a)=[expr {$vdd / 2}] rise=1" \
+            "let strobe_time = edge_time" "let decision = v(a_set)\[last\]" \
+            "if decision > vdd_level / 2" "let early = turn" "let zero_early = zero_time" \
+            "else" "let late = turn" "let zero_late = zero_time" "end"
+    }
+    lappend lines "echo lane_aperture \$&strobe_time \$&zero_early \$&zero_late" [control_tail]
+    set stimulus [join [list "vinput input_p input_n pwl(0 0 10p 0)" [trim_lines {0 0 0 0}]] \n]
+    write_deck aperture {sense bench_input} [parameters 1] $stimulus [join $lines \n]
+    set log [run_deck aperture]
+    if {![regexp -line {^lane_aperture (\S+) (\S+) (\S+)} $log -> strobe_time zero_early zero_late]} {
+        fail "aperture: the search printed no result"
+    }
+    foreach value [list $strobe_time $zero_early $zero_late] {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "aperture: the search did not bracket the decision ($strobe_time $zero_early $zero_late)"
+        }
+    }
+    set aperture [expr {($zero_early + $zero_late) / 2 - $strobe_time}]
+    if {$aperture < -100e-12 || $aperture > 300e-12} {
+        fail "aperture: [format %.0f [expr {1e12 * $aperture}]] ps is no comparator's aperture"
+    }
+    say "aperture: the comparator decides [format %.0f [expr {1e12 * $aperture}]] ps after its strobe edge"
+
+    # Centre the two pairs on the peak
+    # Pulses come every UI, so each pair edge is wrapped to the nearest UI, and the code puts
+    # the mean decision instant of the two pairs on the peak. Of the codes a UI apart that do so
+    # within one step, the lowest is taken.
+    set skew {}
+    set centres {}
+    foreach delay_a $delays_a delay_b $delays_b {
+        set apart [measure::wrap [expr {$phase_fall + $delay_b - $phase_rise - $delay_a}] $ui]
+        lappend skew $apart
+        lappend centres [expr {$delay_a + $apart / 2 + $aperture}]
+    }
+    set step [expr {([lindex $centres end] - [lindex $centres 0]) / 255.0}]
+    lassign [measure::pick_code $code_steps $centres [expr {$peak_time - $phase_rise}] $ui 0 255 $step] \
+        strobe_code strobe_error
+    set pair_skew [lindex [measure::sample $code_steps $skew [list $strobe_code]] 0]
+    say "strobe: code $strobe_code puts the decisions [format %.1f [expr {1e12 * $strobe_error}]] ps from the peak\
+        on average, pair B [format %.1f [expr {1e12 * $pair_skew}]] ps after pair A"
+
+    # Energy of one strobe line at its largest code
+    lassign [lindex $code_windows end] from to
+    set line_periods [expr {floor(($to - $from) / $period)}]
+    set line_energy [measure::supply_energy [measure::column $supply_table time] \
+        [measure::column $supply_table i(vstrobe)] $vdd $from [expr {$from + $line_periods * $period}]]
+    set line_energy [expr {$line_energy / (2 * $line_periods)}]
+    say "strobe: one line at code 255 draws [format %.3f [expr {1e12 * $line_energy}]] pJ a UI"
+    if {$line_energy <= 0} {
+        fail "strobe: the line drew no energy"
+    }
+
+    return [dict create latency $latency strobe_code $strobe_code strobe_error $strobe_error \
+        line_energy $line_energy aperture $aperture]
+}
+
+# Step 2: search the trim codes on the sense path
+proc trim_step {strobe} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
+    set aperture [dict get $strobe aperture]
+
+    # Each comparator's code is found by successive approximation, all four at once, first at zero
+    # input for the null and then at a test input, which gives the LSB at this corner. Every trial
+    # is its own short run from the operating point, so that the trim network starts settled. The
+    # preamp is AC coupled, so the test input is a step just after the start, and the StrongARM
+    # input is read at each pair's decision instant.
+    say "step 2: trim search at zero input, then at a test input for the LSB"
+    set trim_input 10e-3
+    set trim_stop [expr {$strobe_phase + $ui + 0.45e-9}]
+    set lines [list [control_head] \
+        "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) v(strobe_b) [join $comparators { }]" \
+        "let vdd_level = $vdd"]
+    foreach pass {zero plus} {
+        foreach comparator $comparators {
+            lappend lines "let code_$comparator = 0"
+        }
+        if {$pass eq "plus"} {
+            lappend lines "alter @vinput\[pwl\] = \[ 0 0 10p $trim_input \]"
+        }
+        foreach weight {128 64 32 16 8 4 2 1} {
+
+            # Set the trial codes in offset binary, the top bit inverted for two's complement
+            foreach comparator $comparators {
+                lappend lines "let trial_$comparator = code_$comparator + $weight"
+                foreach index {7 6 5 4 3 2 1 0} {
+                    set bit "(floor(trial_$comparator / [expr {1 << $index}]) - 2 * floor(trial_$comparator / [expr {2 << $index}]))"
+                    if {$index == 7} {
+                        set bit "(1 - $bit)"
+                    }
+                    lappend lines "let level = vdd_level * $bit" "alter v_trim_$comparator$index dc = \$&level"
+                }
+            }
+
+            # Run one strobe period and keep each bit whose decision is high
+            lappend lines "tran 2p $trim_stop 0 $max_step" "let last = length(time) - 1"
+            foreach comparator $comparators {
+                lappend lines "let decision = v($comparator)\[last\]" \
+                    "if decision > vdd_level / 2" "let code_$comparator = trial_$comparator" "end"
+            }
+            if {$pass eq "plus"} {
+                lappend lines "let sample = v(xrx.sample_p) - v(xrx.sample_n)"
+                foreach pair {a b} {
+                    lappend lines "meas tran edge_$pair when v(strobe_$pair)=[expr {$vdd / 2}] rise=1" \
+                        "let decision_$pair = edge_$pair + $aperture" \
+                        "meas tran input_$pair find sample at=\$&decision_$pair" \
+                        "echo lane_input $pair \$&edge_$pair \$&input_$pair"
+                }
+            }
+        }
+        foreach comparator $comparators {
+            lappend lines "echo lane_trim $pass $comparator \$&code_$comparator"
+        }
+    }
+    lappend lines [control_tail]
+    set stimulus [join [list \
+        "vinput input_p input_n pwl(0 0 10p 0)" \
+        [trim_lines {0 0 0 0}]] \n]
+    write_deck trim {sense bench_input} [parameters 1] $stimulus [join $lines \n]
+    set log [run_deck trim]
+
+    # Read the codes of each pass, offset binary in the search
+    foreach pass {zero plus} {
+        foreach comparator $comparators {
+            if {![regexp -line "^lane_trim $pass $comparator (\\S+)" $log -> value] || ![string is double -strict $value]} {
+                fail "trim: no $pass code for $comparator"
+            }
+            set found($pass,$comparator) [expr {round($value) - 128}]
+        }
+    }
+
+    # Average the StrongARM input at each pair's strobe edge over the trials with the test input
+    foreach pair {a b} {
+        set inputs [regexp -all -line -inline "^lane_input $pair (\\S+) (\\S+)" $log]
+        if {[llength $inputs] != 24} {
+            fail "trim: [expr {[llength $inputs] / 3}] readings of the pair $pair input, not 8"
+        }
+        set values {}
+        foreach {line strobe_time value} $inputs {
+            if {$strobe_time < $strobe_phase || $strobe_time > $trim_stop} {
+                fail "trim: pair $pair strobe edge at $strobe_time s lies outside the run"
+            }
+            lappend values [measure::number $value trim]
+        }
+        set test_level($pair) [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        say "trim: pair [string toupper $pair] sees [format %.1f [expr {1e3 * $test_level($pair)}]] mV at the test input"
+    }
+
+    # Add the threshold code to the +Vth comparators and subtract it from the -Vth ones
+    set trims {}
+    foreach comparator $comparators {
+        set null $found(zero,$comparator)
+        set sign [expr {[string match *_set $comparator] ? 1 : -1}]
+        set code [expr {$null + $sign * $threshold_code}]
+        if {$code < -128 || $code > 127} {
+            fail "trim: $comparator needs code $code, outside -128 to 127"
+        }
+        set span [expr {$found(plus,$comparator) - $null}]
+        if {$span < 8} {
+            fail "trim: $comparator moved only $span codes for the test input"
+        }
+        set lsb [expr {$test_level([string index $comparator 0]) / $span}]
+        set threshold_mv($comparator) [expr {1e3 * ($code - $null) * $lsb}]
+        lappend trims $code
+        say "trim: $comparator null $null, code $code, LSB [format %.3f [expr {1e3 * $lsb}]] mV,\
+            threshold [format %.1f $threshold_mv($comparator)] mV"
+    }
+
+    return [dict create trims $trims threshold_mv [array get threshold_mv]]
+}
+
+# Step 3: run PRBS7 with both neighbours toggling and print the figures
+proc prbs_step {strobe trim} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
+    set level [expr {$vdd / 2}]
+    dict with strobe {}
+    set trims [dict get $trim trims]
+    array set threshold_mv [dict get $trim threshold_mv]
+
+    say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
+    set prbs [measure::prbs7 127]
+    set lead 8
+    set settling 16
+    set trailing 17
+    set stream [concat [lrepeat $lead 0] [lrange $prbs end-[expr {$settling - 1}] end] $prbs \
+        [lrange $prbs 0 [expr {$trailing - 1}]]]
+    set first_compared [expr {$lead + $settling}]
+    set prbs_stop [expr {[launch [llength $stream]] + $latency + 2e-9}]
+    set stimulus [join [list \
+        [data_lines $stream] \
+        [clock_lines] \
+        [neighbour_lines 1] \
+        [trim_lines $trims] \
+        [code_lines [list $strobe_code] {0}]] \n]
+    set waves [list \
+        sample {v(xrx.xfront.xsense.sample_p) - v(xrx.xfront.xsense.sample_n)} \
+        strobe_a {v(xrx.xfront.strobe_a)} \
+        strobe_b {v(xrx.xfront.strobe_b)} \
+        clk200 {v(clk200)}]
+    set saves {v(xrx.xfront.xsense.sample_p) v(xrx.xfront.xsense.sample_n) v(xrx.xfront.strobe_a) v(xrx.xfront.strobe_b)
+        v(clk200)}
+    foreach output $outputs {
+        lappend waves $output "v($output)"
+        lappend saves "v($output)"
+    }
+    set control [join [list [control_head] \
+        [simulate_lines prbs $prbs_stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
+        [control_tail]] \n]
+    write_deck prbs {transmit lane} [parameters 0.5e-9] $stimulus $control
+    run_deck prbs
+    lassign [read_run prbs] table supply_table
+    set times [measure::column $table time]
+    set sample [measure::column $table sample]
+
+    # Sample the sixteen decision streams at each rising edge of the word clock
+    set word_edges [measure::crossings $times [measure::column $table clk200] $level rise]
+    if {[llength $word_edges] < 20} {
+        fail "prbs: only [llength $word_edges] word clock edges"
+    }
+    for {set index 0} {$index < 8} {incr index} {
+        set set_bits($index) [measure::logic [measure::sample $times [measure::column $table set$index] $word_edges] $vdd]
+        set reset_n_bits($index) [measure::logic [measure::sample $times [measure::column $table reset_n$index] $word_edges] $vdd]
+    }
+    set set_stream {}
+    set reset_n_stream {}
+    for {set w 0} {$w < [llength $word_edges]} {incr w} {
+        for {set index 0} {$index < 8} {incr index} {
+            lappend set_stream [lindex $set_bits($index) $w]
+            lappend reset_n_stream [lindex $reset_n_bits($index) $w]
+        }
+    }
+
+    # Rebuild the level, align it with the bits sent and count errors
+    set received [measure::rebuild $set_stream $reset_n_stream 0]
+    set lags {}
+    for {set lag 0} {$lag + [llength $prbs] <= [llength $received]} {incr lag} {
+        lappend lags $lag
+    }
+    set result [measure::align $prbs $received $lags]
+    say "prbs: [dict get $result errors] errors in [dict get $result compared] bits at received bit\
+        [dict get $result lag], [dict get $result next_errors] at the next best alignment"
+
+    # Find the first-lobe peak of every pulse among the compared bits, and the input at the strobe
+    set strobe_edges [lsort -real [concat \
+        [measure::crossings $times [measure::column $table strobe_a] $level rise] \
+        [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
+    set pulses {}
+    set idle {}
+    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
+        set expected [expr {[launch $n] + $latency}]
+        set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+        if {$change} {
+            lappend pulses [list $expected $change]
+        } else {
+            lappend idle $expected
+        }
+    }
+    set peaks [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]]
+    set pulse_peak [measure::smallest [lmap peak $peaks {lindex $peak 0}]]
+    set peak_times [lmap peak $peaks {lindex $peak 1}]
+    set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
+    set detect [lmap value [measure::at_strobe $times $sample $decision_edges $peak_times] pulse $pulses {
+        expr {[lindex $pulse 1] * $value}
+    }]
+    set hold [lmap value [measure::at_strobe $times $sample $decision_edges $idle] {expr {abs($value)}}]
+    set offsets [lmap decision [measure::nearest $decision_edges $peak_times] peak $peak_times {
+        expr {$decision - $peak}
+    }]
+    say "prbs: [llength $pulses] pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV,\
+        smallest input at the decision [format %.1f [expr {1e3 * [measure::smallest $detect]}]] mV"
+    say "prbs: largest input at the decision in a UI without a pulse [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$hold]}]] mV,\
+        decisions [format %.0f [expr {1e12 * [tcl::mathop::+ {*}$offsets] / [llength $offsets]}]] ps after the peak on average"
+
+    # Energy over one PRBS7 period for the data supplies and 64 clock periods for the others
+    set supply_times [measure::column $supply_table time]
+    set transmit_start [expr {[launch $first_compared] - $ui / 2}]
+    foreach supply $supplies {
+        set count [expr {$supply in {vtx_data vrx_data} ? 127 : 128}]
+        set from [expr {[string match vtx* $supply] ? $transmit_start : $transmit_start + $latency}]
+        set energy [measure::supply_energy $supply_times [measure::column $supply_table i($supply)] $vdd \
+            $from [expr {$from + $count * $ui}]]
+        if {$energy <= 0} {
+            fail "energy: $supply drew no energy"
+        }
+        set per_bit($supply) [expr {1e12 * $energy / $count}]
+    }
+    set energy_tx_data $per_bit(vtx_data)
+    set energy_tx_clock $per_bit(vtx_clock)
+    set energy_rx_data $per_bit(vrx_data)
+    set energy_rx_clock $per_bit(vrx_clock)
+    set energy_bias [expr {$per_bit(vtx_bias) + $per_bit(vrx_bias)}]
+    set energy_strobe [expr {$per_bit(vstrobe) + 7e12 * $line_energy}]
+    set energy_total [expr {$energy_tx_data + $energy_tx_clock + $energy_rx_data + $energy_rx_clock \
+        + $energy_bias + $energy_strobe}]
+    say "energy: TX data [format %.2f $energy_tx_data], TX clock [format %.2f $energy_tx_clock],\
+        RX data [format %.2f $energy_rx_data], RX clock [format %.2f $energy_rx_clock],\
+        bias generators [format %.2f $energy_bias], eight strobe lines [format %.2f $energy_strobe] pJ a bit"
+    say "cpu: [format %.0f [cpu_seconds]] seconds in all"
+
+    # Figures
+    puts "bit_errors = [dict get $result errors]"
+    puts "bits_compared = [dict get $result compared]"
+    puts "pulse_peak_mv = [format %.2f [expr {1e3 * $pulse_peak}]]"
+    puts "energy_pj_per_bit = [format %.3f $energy_total]"
+    puts "energy_tx_data_pj = [format %.3f $energy_tx_data]"
+    puts "energy_tx_clock_pj = [format %.3f $energy_tx_clock]"
+    puts "energy_rx_data_pj = [format %.3f $energy_rx_data]"
+    puts "energy_rx_clock_pj = [format %.3f $energy_rx_clock]"
+    puts "energy_strobe_pj = [format %.3f $energy_strobe]"
+    puts "energy_bias_pj = [format %.3f $energy_bias]"
+    puts "strobe_code = $strobe_code"
+    puts "strobe_error_ps = [format %.1f [expr {1e12 * $strobe_error}]]"
+    foreach comparator $comparators code $trims {
+        puts "trim_${comparator}_code = $code"
+        puts "threshold_${comparator}_mv = [format %.2f $threshold_mv($comparator)]"
+    }
+}
+
+# Run the three steps
+set strobe [strobe_step]
+set trim [trim_step $strobe]
+prbs_step $strobe $trim

@@ -1,0 +1,303 @@
+# Tests of the pulse measurements
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts pulse.tcl]
+set cases [file join $here cases]
+set pi [expr {acos(-1)}]
+
+# Sample a raised-cosine pulse every 2 ps from 0 to 3 ns
+# The pulse starts at 0.5 ns and is signed. A dip before it and a ring after it, which starts
+# against the pulse, can be added, each in A.
+proc raised {rise fall peak {sign 1} {dip 0} {ring 0}} {
+    global pi
+    set start 0.5e-9
+    set top [expr {$start + $rise}]
+    set end [expr {$top + $fall}]
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 1500} {incr n} {
+        set t [expr {$n * 2e-12}]
+        if {$t < $start} {
+            set value [expr {$t > $start - 200e-12 ? -$dip * sin($pi * ($start - $t) / 200e-12) : 0.0}]
+        } elseif {$t < $top} {
+            set value [expr {$peak * (1 - cos($pi * ($t - $start) / $rise)) / 2}]
+        } elseif {$t < $end} {
+            set value [expr {$peak * (1 + cos($pi * ($t - $top) / $fall)) / 2}]
+        } else {
+            set value [expr {-$ring * sin(2 * $pi * 2.6e9 * ($t - $end)) * exp(-($t - $end) / 0.6e-9)}]
+        }
+        lappend times $t
+        lappend values [expr {$sign * $value}]
+    }
+    return [list $times $values]
+}
+
+# Measure a pulse and give its figures in ps, mA, pC and mA/ns
+proc figures {times values sign} {
+    set shape [pulse::shape $times $values $sign 0 3e-9]
+    return [list \
+        [format %.0f [expr {[dict get $shape rise] * 1e12}]] \
+        [format %.0f [expr {[dict get $shape fall] * 1e12}]] \
+        [format %.0f [expr {[dict get $shape length] * 1e12}]] \
+        [format %.2f [expr {[dict get $shape peak] * 1e3}]] \
+        [format %.2f [expr {[dict get $shape charge] * 1e12}]] \
+        [format %.0f [expr {[dict get $shape didt] * 1e-6}]]]
+}
+
+# Edge share
+test share-raised {10 to 90 % of a raised-cosine edge takes 0.590 of it} -body {
+    format %.4f [pulse::edge_share 0.1 0.9]
+} -result 0.5903
+
+# Pulse shape
+# A raised cosine of 250 and 450 ps and 22 mA is 599.5 ps long between its 5 % points,
+# carries 22 mA times 350 ps and rises at most 22 mA times pi / 500 ps.
+test shape-known {a raised-cosine pulse reads back its own edges, peak, charge and slope} -body {
+    figures {*}[raised 250e-12 450e-12 22e-3] 1
+} -result {250 450 600 22.00 7.70 138}
+
+test shape-double {a rise twice as long reads twice as long} -body {
+    figures {*}[raised 500e-12 450e-12 22e-3] 1
+} -result {500 450 814 22.00 10.45 77}
+
+test shape-swapped {swapped edges read swapped} -body {
+    figures {*}[raised 450e-12 250e-12 22e-3] 1
+} -result {450 250 600 22.00 7.70 138}
+
+test shape-half {a pulse of half the current reads half the peak, charge and slope} -body {
+    figures {*}[raised 250e-12 450e-12 11e-3] 1
+} -result {250 450 600 11.00 3.85 69}
+
+test shape-negative {a negative pulse measured as negative reads as the positive one} -body {
+    figures {*}[raised 250e-12 450e-12 22e-3 -1] -1
+} -result {250 450 600 22.00 7.70 138}
+
+test shape-wrong-sign {a negative pulse measured as positive fails} -body {
+    figures {*}[raised 250e-12 450e-12 22e-3 -1] 1
+} -returnCodes error -result {shape: no pulse of sign +1 from 0.0000 to 3.0000 ns}
+
+test shape-surroundings {a dip before the pulse and a ring after it change nothing} -body {
+    figures {*}[raised 250e-12 450e-12 22e-3 1 1e-3 0.5e-3] 1
+} -result {250 450 600 22.00 7.70 138}
+
+test shape-cut {a pulse whose fall leaves the window fails} -body {
+    lassign [raised 250e-12 450e-12 22e-3] times values
+    pulse::shape $times $values 1 0 1e-9
+} -returnCodes error -result {shape: the pulse at 0.7500 ns does not pass 5 % of its peak on both sides within the window}
+
+test shape-sign {a sign that is not 1 or -1 fails} -body {
+    lassign [raised 250e-12 450e-12 22e-3] times values
+    pulse::shape $times $values 2 0 3e-9
+} -returnCodes error -result {shape: sign '2' is not 1 or -1}
+
+test shape-outside {a window beyond the run fails} -body {
+    lassign [raised 250e-12 450e-12 22e-3] times values
+    pulse::shape $times $values 1 1e-9 4e-9
+} -returnCodes error -result {window: 1.0000 to 4.0000 ns is not inside the run}
+
+test window-edges {a window keeps the samples on and either side of its ends} -body {
+    lassign [pulse::window {0 1 2 3 4 5} {10 11 12 13 14 15} 1.5 3.5] times values
+    list $times $values
+} -result {{1 2 3 4} {11 12 13 14}}
+
+# Picking the worse sign
+test farthest-late {the value farther from the target wins when it comes last} -body {
+    pulse::farthest {240e-12 265e-12} 250e-12
+} -result 265e-12
+
+test farthest-early {the value farther from the target wins when it comes first} -body {
+    pulse::farthest {265e-12 240e-12} 250e-12
+} -result 265e-12
+
+test farthest-below {a peak below the target wins in both orders} -body {
+    list [pulse::farthest {20e-3 23.5e-3} 22e-3] [pulse::farthest {23.5e-3 20e-3} 22e-3]
+} -result {20e-3 20e-3}
+
+test farthest-longest {from zero, the longer pulse wins in both orders} -body {
+    list [pulse::farthest {584e-12 591e-12} 0] [pulse::farthest {591e-12 584e-12} 0]
+} -result {591e-12 591e-12}
+
+test smallest-slope {the smaller slope wins in both orders} -body {
+    list [measure::smallest {164e6 139e6}] [measure::smallest {139e6 164e6}]
+} -result {139e6 139e6}
+
+test farthest-empty {no values fail} -body {
+    pulse::farthest {} 0
+} -returnCodes error -result {farthest: no values}
+
+test farthest-garbled {a value that is not a number fails} -body {
+    pulse::farthest {250e-12 2.5e-10ps} 250e-12
+} -returnCodes error -result {farthest: '2.5e-10ps' is not a number}
+
+# Crowbar charge
+# Each current is a trapezoid with 10 ps ramps on a 1 ps grid: a source of 10 mA from 1.00 to
+# 1.10 ns and a low side of 5 mA from 1.05 to 1.20 ns. Both conduct 5 mA from 1.05 to 1.10 ns,
+# with 25 fC on the low side's ramp and 37.5 fC on the source's, 312.5 fC in all.
+proc leg {start stop current} {
+    set values {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        if {$n <= $start - 10 || $n >= $stop + 10} {
+            lappend values 0.0
+        } elseif {$n < $start} {
+            lappend values [expr {$current * ($n - $start + 10) / 10.0}]
+        } elseif {$n <= $stop} {
+            lappend values $current
+        } else {
+            lappend values [expr {$current * ($stop + 10 - $n) / 10.0}]
+        }
+    }
+    return $values
+}
+set grid {}
+for {set n 0} {$n <= 2000} {incr n} {
+    lappend grid [expr {$n * 1e-12}]
+}
+
+test overlap-known {a leg whose two sides conduct together passes their common current} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1000 1100 10e-3] [leg 1050 1200 5e-3] 0 2e-9] * 1e15}]
+} -result 312.5
+
+test overlap-order {the two sides can be given in either order} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1050 1200 5e-3] [leg 1000 1100 10e-3] 0 2e-9] * 1e15}]
+} -result 312.5
+
+test overlap-double {twice the low-side current doubles the overlap while it stays under the source} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1000 1100 20e-3] [leg 1050 1200 10e-3] 0 2e-9] * 1e15}]
+} -result 625.0
+
+test overlap-apart {sides that conduct one after the other pass nothing} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1000 1100 10e-3] [leg 1200 1300 5e-3] 0 2e-9] * 1e15}]
+} -result 0.0
+
+test overlap-backwards {a low side that conducts backwards passes nothing from the source} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1000 1100 10e-3] [leg 1000 1100 -5e-3] 0 2e-9] * 1e15}]
+} -result 0.0
+
+test overlap-window {only the part inside the window counts} -body {
+    format %.1f [expr {[pulse::overlap $grid [leg 1000 1100 10e-3] [leg 1050 1200 5e-3] 1.075e-9 2e-9] * 1e15}]
+} -result 162.5
+
+test overlap-lengths {currents of unequal length fail} -body {
+    pulse::overlap {0 1 2} {0 1} {0 1 2} 0 2
+} -returnCodes error -result {overlap: 3 times against 2 and 3 values}
+
+# Stream and data
+test stream-spans {sections give their first and last bits} -body {
+    lassign [pulse::stream {lead {0 0} up {1 1 1} down {0}}] bits spans
+    list [join $bits {}] $spans
+} -result {001110 {lead {0 1} up {2 4} down {5 5}}}
+
+test stream-bit {a bit that is not 0 or 1 fails} -body {
+    pulse::stream {lead {0 2}}
+} -returnCodes error -result {stream: bit '2' of section lead is not 0 or 1}
+
+test stream-empty {an empty section fails} -body {
+    pulse::stream {lead {0} gap {}}
+} -returnCodes error -result {stream: section gap is empty}
+
+test edges-toggle {1010 after zeros gives an edge every bit, rising first} -body {
+    pulse::edges {0 0 1 0 1 0 0} 2 6
+} -result {{2 1} {3 -1} {4 1} {5 -1}}
+
+test edges-pairs {0110 gives an edge every second bit} -body {
+    pulse::edges {0 0 1 1 0 0 1 1 0} 1 8
+} -result {{2 1} {4 -1} {6 1} {8 -1}}
+
+test launch-time {bit n leaves at the middle of clock edge n} -body {
+    list [format %.1f [expr {[pulse::launch 0] * 1e12}]] [format %.1f [expr {[pulse::launch 3] * 1e12}]]
+} -result {1020.0 2895.0}
+
+test data-split {even bits go to d0 and odd bits to d1, changing in the low phase before their period} -body {
+    set lines [split [pulse::data_lines {0 0 1 0 1 1 0 1} 1.8] \n]
+    list [lindex $lines 0] [lindex $lines 2]
+} -result {{v_d0 d0_source 0 pwl(0 0 1.9375e-09 0 1.9775e-09 1.8 4.4375e-09 1.8 4.4775e-09 0)} {v_d1 d1_source 0 pwl(0 0 3.1875e-09 0 3.2275e-09 1.8)}}
+
+test data-source {each input is driven through 200 ohm} -body {
+    lsearch -all -inline [split [pulse::data_lines {0 0 1 0} 1.8] \n] r_*
+} -result {{r_d0 d0_source d0 200} {r_d1 d1_source d1 200}}
+
+test data-first {a change before the run starts fails} -body {
+    set pulse::phase800 0.2e-9
+    pulse::data_lines {0 1 0 0} 1.8
+} -cleanup {
+    set pulse::phase800 1e-9
+} -returnCodes error -result {data_lines: bit 1 would change d1 before the run starts}
+
+# Reading the waves
+test read-known {a wave file reads back by column} -body {
+    set table [pulse::read_waves [file join $cases pulse_waves.txt]]
+    list [dict keys $table] [lindex [dict get $table coil] 2] [lindex [dict get $table low_n] 1]
+} -result {{time coil bridge shaper source_p low_p source_n low_n} 2.0000000000e-03 1.0000000000e-03}
+
+test read-missing {a missing wave file fails} -body {
+    pulse::read_waves [file join $cases no_such_pulse.txt]
+} -returnCodes error -match glob -result {cannot read */no_such_pulse.txt}
+
+test read-garbled {a garbled value fails} -body {
+    pulse::read_waves [file join $cases pulse_garbled.txt]
+} -returnCodes error -match glob -result {read_columns: *pulse_garbled.txt line 3: '1.2000000000x-03' is not a number}
+
+test read-nan {a value that is not finite fails} -body {
+    pulse::read_waves [file join $cases pulse_nan.txt]
+} -returnCodes error -match glob -result {read_waves: *pulse_nan.txt holds '-nan'}
+
+test read-columns {a file without every column fails} -body {
+    pulse::read_waves [file join $cases pulse_columns.txt]
+} -returnCodes error -match glob -result {read_waves: *pulse_columns.txt has columns 'time coil bridge shaper source_p low_p source_n', not *}
+
+test read-backwards {time that goes back fails} -body {
+    pulse::read_waves [file join $cases pulse_backwards.txt]
+} -returnCodes error -match glob -result {read_waves: time goes back from 2.0000000000e-12 to 1.0000000000e-12 in *}
+
+# Deck and corner
+test template-open {a placeholder left open fails} -body {
+    pulse::fill_template "@HEADER@ @STIMULUS@" {HEADER h.spice}
+} -returnCodes error -result {placeholder @STIMULUS@ has no value}
+
+test environment-missing {a missing corner setting fails} -body {
+    set saved [array get ::env SIGNOFF_NETLIST]
+    unset -nocomplain ::env(SIGNOFF_NETLIST)
+    pulse::environment_value SIGNOFF_NETLIST
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {SIGNOFF_NETLIST is not set}
+
+# Running ngspice
+set scratch [file join $here .. build test pulse]
+file delete -force $scratch
+file mkdir $scratch
+
+test run-unfinished {a run that does not reach its end marker fails} -body {
+    set deck [file join $scratch unfinished.sp]
+    pulse::write_text $deck "unfinished\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    pulse::run_ngspice $deck [file join $scratch unfinished.log]
+} -returnCodes error -match glob -result {the run did not finish, see *}
+
+test run-error {a run that stops on an error fails} -body {
+    set deck [file join $scratch broken.sp]
+    pulse::write_text $deck "broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\necho pulse_run_complete\n.endc\n.end\n"
+    pulse::run_ngspice $deck [file join $scratch broken.log]
+} -returnCodes error -match glob -result {ngspice failed on *broken.sp, see *broken.log}
+
+test run-vector {a run that asks for a device current it lacks fails} -body {
+    set deck [file join $scratch vector.sp]
+    pulse::write_text $deck "vector\nr1 a 0 1k\nv1 a 0 1\n.control\ntran 1n 10n\nlet low = @m.xbridge.xmlow_p\[id\]\necho pulse_run_complete\n.endc\n.end\n"
+    pulse::run_ngspice $deck [file join $scratch vector.log]
+} -returnCodes error -match glob -result {ngspice reported "*", see *vector.log}
+
+test run-missing {a missing deck fails} -body {
+    pulse::run_ngspice [file join $scratch absent.sp] [file join $scratch absent.log]
+} -returnCodes error -match glob -result {ngspice failed on *absent.sp, see *absent.log}
+
+test run-complete {a run that reaches its end marker passes} -body {
+    set deck [file join $scratch complete.sp]
+    pulse::write_text $deck "complete\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho pulse_run_complete\n.endc\n.end\n"
+    regexp -line {^pulse_run_complete} [pulse::run_ngspice $deck [file join $scratch complete.log]]
+} -result 1
+
+file delete -force $scratch
+cleanupTests
