@@ -55,8 +55,8 @@ Findings on the first plan
        Q of 3 to 5. That gives a +2 UI cursor of 7 to 14 % and extra crossings at the clock comparator.
      - high
      - The channel states the resonance. Preamp poles near 2 GHz, and rx_hyst hysteresis above the ringing.
-     - ``channel`` bench (loop peak frequency and peaking over 800 MHz). ``clock`` bench (crossings of the
-       rx_hyst input per period, which must be 2).
+     - ``channel`` bench (loop peak frequency and peaking over 800 MHz). ``clock`` bench (transitions of the
+       rx_hyst output per period, which must be 2, finding 27).
    * - 6
      - With a fixed TX schedule and no shared reset, a reset skew, a receiver-only retrain or a transmitter held
        in reset leaves the link failed for good, and with no forwarded clock the time-out never counts.
@@ -89,3 +89,199 @@ Findings on the first plan
      - medium
      - The transmitter logic keeps the 16:8 stage only.
      - ``lane`` bench drives the transistors through the 200 Mb/s boundary. The logic bench comes later.
+
+Findings on the training sequence and the strobe path
+-----------------------------------------------------
+
+These findings came from two later readings of the plan, and finding 15 from the first simulations of the strobe
+delay line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - Before trim, a +Vth StrongARM whose raw offset is 40 mV decides on every quiet UI, so the wait for 16
+       silent words never ends and trim never begins. When offsets are small, a trim that begins near the end of
+       the quiet words overruns into PRBS7.
+     - high
+     - Trim no longer looks for silence and runs until two successive searches land within 2 LSB on all 32
+       StrongARMs. Quiet words per frame rise to 192, and the final codes come from a second trim in a quiet
+       segment placed by alignment (finding 17).
+     - Not built yet: logic cases with a 40 mV raw offset and with the receiver joining at each 64th word of the
+       frame. Listed in ``signoff/pending``.
+   * - 12
+     - Centring began only once PRBS7 locked, yet lock needs the strobe already centred. From the reset code the
+       160 ps lobe is out of reach for roughly three skews in four, and each retry times out the same way.
+     - high
+     - Lock is tested code by code in a sweep that begins with the first decision after 32 silent words
+       (finding 17).
+     - Not built yet: a logic case at three skews where the reset code misses the lobe. Listed in
+       ``signoff/pending``.
+   * - 13
+     - The bits may reach mission a whole word out of step with each other, and training words could be handed
+       out as data.
+     - high
+     - Once the sideband is asserted, every bit carries one start word, which cancels whole-word skew and raises
+       data valid on the same word across the bits.
+     - Not built yet: a logic case with the dividers of two bits starting two UI apart, straddling a word
+       boundary. Listed in ``signoff/pending``.
+   * - 14
+     - The sweep took 576 words but PRBS7 lasted only 512, so the window's late edge could shift by six codes.
+     - medium
+     - PRBS7 runs for 768 words and the sweep opens with it, finishing by word 576. The worst training time
+       stays near 30 us.
+     - Not built yet: ``train_us`` from the worst starting word, and a logic case at each 64th word. Listed in
+       ``signoff/pending``.
+   * - 15
+     - From rx_hyst to the StrongARM clocks the strobe path runs 2 to 3 UI longer than the data path. Its delay
+       changed by 316 to 385 ps between supplies of 1.71 and 1.89 V (schematic, three corners), against a timing
+       budget of 45 ps a side. Each row trains and runs at a single corner, so none catches this.
+     - high
+     - During mission the logic counts a replica ring (rx_ring) on the reference clock and steers the strobe
+       codes with it. A code about to leave its range raises a retrain request. While codes stay in range, the
+       remaining drift is within 30 ps (finding 19).
+     - ``delay`` bench prints the untracked drift (``drift_ps``). Not built yet: tracked drift at both supplies
+       and both temperatures, and a logic case with a moving ring count. Listed in ``signoff/pending``.
+   * - 16
+     - The first trim cancels the clock lane's crosstalk as seen at the reset strobe phase (as much as 4.6 mV for
+       a 70 mV peak). Once centring moves the strobe, that crosstalk can flip sign, and the hold sum grows to
+       26.7 mV against 25 mV.
+     - medium
+     - Before trained is asserted, trim runs again at the final strobe codes during the following quiet segment.
+     - Not built yet: the lane at each corner on trained codes, and a logic case that checks the second trim.
+       Listed in ``signoff/pending``.
+   * - 17
+     - A vote over PRBS7 comes out close to the quiet result, since three UIs out of four have either no pulse
+       or a pulse with the residual's sign. Two trims may therefore agree during PRBS7, and a sweep started
+       after a fixed wait then overruns the PRBS7 segment for three quarters of the starting words.
+     - high
+     - The sweep is started by what the receiver observes. Once the threshold is in and the strobe codes are
+       spread across one UI, 32 words without a decision on any bit can only be quiet, and the next decision is
+       the first of PRBS7. The worst case is 3012 words (30.1 us).
+     - Not built yet: a logic case with the receiver joining at each 64th word, and ``train_us`` from the worst
+       start. Listed in ``signoff/pending``.
+   * - 18
+     - A strobe code close to the zero crossing between the lobes catches nothing, so the held level sits at 0,
+       which a self-synchronising PRBS7 checker accepts. These false windows recur about once a UI, some 20
+       codes wide at ff, and centring may pick one.
+     - high
+     - A passing code needs 20 or more set and 20 or more reset decisions on its bit within its 10 words, and
+       the checker rejects an all-zero state.
+     - Not built yet: a logic case on a model whose lobe has a zero crossing inside the sweep and whose held
+       level stays 0. Listed in ``signoff/pending``.
+   * - 19
+     - In the first-cut rx_delay the code-0 delay is 351 steps at ff. A supply move from 1.71 to 1.89 V then
+       pushes a code near 212 about 120 codes up, beyond 255, and retrain requests occur in normal operation.
+     - high
+     - The redesigned rx_delay has a code-0 delay of no more than about 100 steps and close to 2 UI of range at
+       ff. Of the passing windows, centring picks the one that leaves the most room to either end of the range.
+       A retrain request, with optional auto-retrain, handles what remains, and the datasheet gives the range
+       that tracking covers.
+     - Not built yet: the redesigned rx_delay and the tracking runs of the ``delay`` bench, which print the
+       drift remaining from codes at either end of the window-centre spread and the covered range, at every
+       corner. Listed in ``signoff/pending``.
+   * - 20
+     - If trained is a bare level, stale state answers a transmitter reset or a clock loss in mission. The
+       transmitter comes back in another divider phase, finds trained high and goes to mission on a start word
+       while the receiver still holds its old alignment. A retrain of the receiver alone runs into mission
+       traffic.
+     - high
+     - The transmitter sends training frames after its own reset and while trained is low, and accepts trained
+       only once it has seen it low. After reset it holds the clock lane off longer than the receiver's
+       lost-clock detection. The receiver lowers trained a few reference cycles after the restored clock stops.
+     - Not built yet: logic cases with the transmitter in reset for 1 us during mission, a retrain of the
+       receiver alone, and the clock held off. Listed in ``signoff/pending``.
+   * - 21
+     - Tracking changes the binary code asynchronously to the strobe, and the code bits arrive with about
+       150 ps of skew. Across the 127 to 128 carry the line can briefly take code 255 or 0, moving edges in
+       flight by about 50 ps at ss, and a dither of one count repeats it.
+     - medium
+     - Every bit retimes its code into its own divided strobe, so all units of one step switch on the same
+       edge. Tracking also has one count of hysteresis.
+     - Not built yet: a ``delay`` bench run stepping from 127 to 128 under a running strobe and printing the
+       largest edge shift. Listed in ``signoff/pending``.
+
+Findings on the transmit pulse and the clock lane
+-------------------------------------------------
+
+Findings 22 and 27 came from runs of the project's channel model with the plan's coil current and a two-pole
+preamp at the measured bandwidths, and findings 23 to 26 from a reading of the plan as changed for finding 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - The package loop rings at 2.6 GHz (Q near 5), and the ringing falls on the next strobes. Cursors are -5,
+       +7 and -1 % of the peak with typical edges, and the first post-cursor reaches -16 to -21 % with edges
+       15 % fast or slow, as finding 3 permitted. From a 60 mV peak upward the hold inequality fails, and the
+       timing margin is 0 to 0.07 UI against 0.12. Without noise, a tt lane still has about 6 mV of hold room.
+     - high
+     - tx_dll ties the shaper's stage delays to the TX clock, keeping rise and fall within 3 % of tt at every
+       corner. tx_bridge gains two post-cursor tap groups that repeat the main pulse one and two UI after each
+       edge (about +5 and -7 %, register codes, 0 on the clock lane). That leaves 4 % of ISI at worst and a
+       margin of 0.13 to 0.19 UI.
+     - At tt the first lane runs without taps or tx_dll, with its shaper delay and bridge current tuned for
+       cursors of about +4, -3 and -6 % of an 80 mV peak at +1, +2 and +3 UI (schematic). Not built yet:
+       ``pulse`` bench cursors at each corner with taps off and on, a hold-side row of 5 %, and the model's
+       timing margin with taps. Listed in ``signoff/pending``.
+   * - 23
+     - Locking tx_dll can take 2 us, yet the lane settles for only 16 bits (10 ns). A PRBS run started before
+       lock measures a pulse that never occurs in use, and settling for 2 us would make the lane some 20 times
+       too long for CI.
+     - high
+     - tx_dll gets a bench of its own at every corner. The lane, pulse and model benches each run tx_dll alone
+       first at the same corner and start the full deck by .ic from its control voltage and loop capacitor,
+       within one bench.
+     - Not built yet: the tx_dll bench (lock from either end of the control range, no false lock at two periods,
+       ripple). Listed in ``signoff/pending``.
+   * - 24
+     - tx_dll corrects its replica only. Mismatch in the replica shifts all shapers on the die, each shaper has
+       its own spread as well, and all bits share one tap pair. Another 3 to 4.5 % of local edge error raises
+       hold-side ISI to 6 to 8 % (roughly 1e-9 to 1e-5 a hold event at ff), and the offset bench was the only
+       mismatch run.
+     - high
+     - The fixed-seed mismatch run includes tx_pulse and the replica and holds the local rise and fall spread
+       to 1 % rms, which the model adds to its ISI.
+     - Not built yet: a ``pulse`` bench mismatch run at tt printing the spread of rise, fall and cursors. Listed
+       in ``signoff/pending``.
+   * - 25
+     - At 2 Gb/s the replica locks to 1.0 ns, which scales the edges to 200 and 360 ps and moves the taps to 500
+       and 1000 ps, 117 and 234 degrees away from the ringing phase cancelled at 1.6 Gb/s. The -7 % tap may then
+       reinforce the second cursor.
+     - medium
+     - A replica-length select chooses the 2 Gb/s edges deliberately, and the model sets a separate tap pair for
+       each rate at tt, loaded through the registers by the 2 Gb/s run.
+     - Not built yet: the 2 Gb/s lane, with its cursors printed under its own taps. Listed in
+       ``signoff/pending``.
+   * - 26
+     - No ISI term was on the detect side, and the peak window let the peak fall to 65 mV at ss. There, with the
+       ISI that the taps leave, the detect level is 0.69 to 0.71 of the peak, the lobe above it about 140 ps
+       wide, and the margin 0.105 to 0.117 UI.
+     - medium
+     - The detect inequality includes the residual ISI after the taps, and the received peak must lie between
+       70 and 86 mV at all corners.
+     - Not built yet: the received peak against 70 to 86 mV at each corner, and the model's detect margin (mV)
+       and timing margin at ss. Listed in ``signoff/pending``.
+   * - 27
+     - On the clock lane, each half period at rx_hyst's input is a double hump whose middle dip goes 4 to 16 mV
+       past zero, against an 85 to 130 mV swing. At 1.7 to 2.0 GHz of preamp bandwidth that makes six zero
+       crossings a period, so counting at the input reads 6 on a healthy clock. A hysteresis below about 20 mV
+       lets the output toggle three times a UI, and the first-cut rx_hyst trips near 10 mV. Taps leave the dips
+       in place.
+     - medium
+     - rx_hyst's hysteresis sits far above 16 mV and far below the swing. The clock run counts output
+       transitions and reports how far the dips stay from the trip points.
+     - ``clock`` bench (rx_hyst output transitions per period, which must be 2, and the gap from the input's
+       dips to the trip points as ``dip_margin_mv``).

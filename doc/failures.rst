@@ -140,3 +140,34 @@ Delay measure noise
    A 15 to 20 ps ngspice step moved delays by 9 to 18 ps with 1 ps of step noise, and counting edges from the
    start failed when a pulse was lost. The bench uses a 10 ps step and finds each edge near the previous code's
    delay.
+
+Transmitter and lane
+--------------------
+
+Opposite pulses one UI apart missed at tt
+   The first transistor lane at tt, with the shaper's starve mirror at 14 um and the bridge reference copy at
+   2 um, gave a first-lobe peak of 98.6 mV and a first post-cursor of +21 % at the StrongARM input. The received
+   pulse is followed by a negative lobe of 1.3 times its peak and by the package loop's ringing, and the cursor
+   one UI later follows the coil current's fall closely (a raised-cosine current with a 250 ps rise reads +15 % at
+   a 450 ps fall and -32 % at 700 ps through the landed preamp). A pulse one UI after a pulse of the other sign
+   then reached only 28 to 30 mV at its decision against the 25 mV threshold, and the lane made 2 errors in 127
+   bits. The starve mirror is now 11 um, which slows every shaper stage so that the fall lasts about 510 ps, and
+   the reference copy 1.7 um, which sets a 17.5 mA peak. On the shaper and channel with the preamp and four
+   StrongARM inputs this gives an 80 mV peak and cursors of +3.6, -3.3 and -5.6 % at +1, +2 and +3 UI.
+
+Coil current rise reads long
+   The four bridge segments switch in sharp steps about 45, 90 and 40 ps apart, so the coil current rises as a
+   near-linear staircase. It peaks about 245 ps after its 5 % point, but its 10 to 90 % time over the
+   raised-cosine share (0.590) reads 315 to 328 ps at tt on the pulse bench, against the plan's 250 ps. Raised-cosine
+   segment weights in the bridge did not shorten it. The lane is tuned on its received cursors instead, and the
+   rise row of the pulse bench stays a printed stretch row.
+
+Larger simulator step moved the strobe
+   With a largest step of 20 ps in place of 10 ps, the isolated-pulse run of the lane bench put the strobe line's
+   output at code 0 222 ps after the restored clock instead of 483 ps, although the restored clock itself moved by
+   9 ps. The lane keeps its 10 ps step in every run, so that the strobe search and the PRBS run agree.
+
+Neighbour transmitters doubled the lane's cost
+   Two copies of the shaper and bridge for the neighbours added about a fifth of the lane's devices and equations.
+   Each neighbour's die coil now carries a copy of the clock lane's coil current, which toggles every UI with the
+   victim's clock phases at the corner, so both neighbours switch with the victim and with the same polarity.
