@@ -8,11 +8,8 @@ Reicoil crosstalk testbench
 * Run settings
 @PARAMETERS@
 
-* Output end of one transmit lane
-* The last serialiser stage, the shaper and the bridge with the wire loads of tx_lane. The
-* earlier stages only choose which data input leads, so they are left out to save run time.
-.subckt tx_output first second clk ibias coil_p coil_n vdd vss
-xmux first second clk serial vdd vss tx_mux2
+* Shaper and bridge of one transmit lane, with the wire loads of tx_lane
+.subckt tx_drive serial ibias coil_p coil_n vdd vss
 cw_serial serial vss 4f  $ 20 um to the shaper
 xshaper serial ibias p1 p2 p3 p4 n1 n2 n3 n4 vdd vss tx_pulse
 xbridge p1 p2 p3 p4 n1 n2 n3 n4 ibias coil_p coil_n vdd vss tx_bridge
@@ -51,17 +48,22 @@ rclock800 clock800_source clk800 50
 * TX die bias, ibias_rx left as its own diode
 xtx_bias ibias_tx tx_spare vdd_tx 0 bias_gen
 
-* Victim and both neighbours
-xtx_victim victim_first victim_second clk800 ibias_tx v_tx_p v_tx_n vdd_tx 0 tx_output
-xtx_a aggressor_first aggressor_second clk800 ibias_tx a_tx_p a_tx_n vdd_tx 0 tx_output
-xtx_b quiet quiet clk800 ibias_tx b_tx_p b_tx_n vdd_tx 0 tx_output
+* Victim and neighbour a, each from the last serialiser stage of its lane
+* The earlier stages only choose which data input leads, so they are left out to save run time.
+xmux_victim victim_first victim_second clk800 victim_serial vdd_tx 0 tx_mux2
+xtx_victim victim_serial ibias_tx v_tx_p v_tx_n vdd_tx 0 tx_drive
+xmux_a aggressor_first aggressor_second clk800 aggressor_serial vdd_tx 0 tx_mux2
+xtx_a aggressor_serial ibias_tx a_tx_p a_tx_n vdd_tx 0 tx_drive
+
+* Start the held latch of each last stage at 0
+* That latch holds while clk800 is low, so at the operating point it can come up at 1 and send a
+* pulse at the first clock edge, which would still ring on the victim when the aggressor is measured.
+.ic v(xmux_victim.late_d1)=0 v(xmux_a.late_d1)=0
+
+* Neighbour b, idle
+xtx_b quiet ibias_tx b_tx_p b_tx_n vdd_tx 0 tx_drive
 vquiet quiet_source 0 0
 rquiet quiet_source quiet 200
-
-* Start the latch that the last stage holds while clk800 is low at 0
-* At the operating point that latch holds, so it can come up at 1 and send a pulse at the first
-* clock edge, which would still ring on the victim when the aggressor is measured.
-.ic v(xtx_victim.xmux.late_d1)=0 v(xtx_a.xmux.late_d1)=0 v(xtx_b.xmux.late_d1)=0
 
 * Channels, the coupling of neighbour a set for each run
 xrow v_tx_p v_tx_n v_rx_p v_rx_n a_tx_p a_tx_n a_rx_p a_rx_n b_tx_p b_tx_n b_rx_p b_rx_n channel_row

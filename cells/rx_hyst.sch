@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1020 -30 2 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=stage_p}
 C {devices/lab_pin.sym} 1020 30 2 1 {name=l23 lab=stage_n}
 C {devices/lab_pin.sym} 1020 0 2 1 {name=l24 lab=vdd}
-T {* 1.3 of the diode: trips near 10 mV at tt} 1060 40 0 0 0.2 0.2 {}
+T {* 1.3 of the diode, trips near 2 mV at tt} 1060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=Mcross_p
 L=0.15
 W=10.4

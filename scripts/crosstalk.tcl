@@ -158,6 +158,29 @@ proc crosstalk::first_lobe {times values baseline from to} {
     error "first_lobe: the first lobe is still open at $to"
 }
 
+# Find the span of a lobe above half its height
+# Its centre, midway between the two crossings, is where the strobe is placed. A few ps of
+# numerical noise move the flat top of a lobe, and so its peak time, far more than its crossings.
+proc crosstalk::lobe_span {times values baseline peak peak_time} {
+    foreach value [list $baseline $peak $peak_time] {
+        measure::number $value lobe_span
+    }
+    if {$peak <= 0} {
+        error "lobe_span: peak $peak is not positive"
+    }
+    set level [expr {$baseline + 0.5 * $peak}]
+    set rises [lmap time [measure::crossings $times $values $level rise] {
+        expr {$time <= $peak_time ? $time : [continue]}
+    }]
+    set falls [lmap time [measure::crossings $times $values $level fall] {
+        expr {$time >= $peak_time ? $time : [continue]}
+    }]
+    if {![llength $rises] || ![llength $falls]} {
+        error "lobe_span: the lobe at $peak_time does not pass half its height on both sides"
+    }
+    return [list [lindex $rises end] [lindex $falls 0]]
+}
+
 # Find where a level is reached
 proc crosstalk::first_above {times values level} {
     measure::number $level first_above
@@ -185,7 +208,7 @@ proc crosstalk::largest {values} {
 }
 
 # Check that a transmitter stayed quiet
-# Coupling alone drives a few hundred uA into a quiet coil, while a pulse carries about 20 mA.
+# Coupling alone drives about 0.1 mA into a quiet coil, while a pulse carries about 20 mA.
 proc crosstalk::quiet {what values reference} {
     measure::number $reference quiet
     if {$reference <= 0} {
@@ -266,6 +289,26 @@ proc crosstalk::worst_at {times values baseline instants} {
         if {$worst eq {} || abs($deviation) > abs([lindex $worst 0])} {
             set worst [list $deviation $instant]
         }
+    }
+    return $worst
+}
+
+# Find the largest deviation in a window
+proc crosstalk::largest_between {times values baseline from to} {
+    window $times $from $to largest_between
+    measure::number $baseline largest_between
+    set worst {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        set deviation [expr {[measure::number $value largest_between] - $baseline}]
+        if {$worst eq {} || abs($deviation) > abs([lindex $worst 0])} {
+            set worst [list $deviation $time]
+        }
+    }
+    if {$worst eq {}} {
+        error "largest_between: no sample from $from to $to"
     }
     return $worst
 }
@@ -355,11 +398,11 @@ proc crosstalk::main {} {
     # Time the clock, the data and the runs
     set ui 625e-12
     set edge 40e-12
-    set phase800 0.6e-9
-    set quiet_from 0.05e-9
-    set quiet_to 0.25e-9
+    set phase800 0.4e-9
+    set quiet_from 0.2e-9
+    set quiet_to 0.35e-9
     set change [expr {$phase800 - 0.5 * $ui}]
-    set victim_stop 2.8e-9
+    set victim_stop 2.9e-9
     set settle_ui 2
     set steady_ui 2
     set stop 4.8e-9
@@ -426,17 +469,21 @@ proc crosstalk::main {} {
     set current [measure::column $table victim_current]
     set baseline [mean $times $victim $quiet_from $quiet_to]
     set end [expr {$victim_stop - 0.5 * $ui}]
-    lassign [first_lobe $times $victim $baseline $change $end] peak strobe
+    lassign [first_lobe $times $victim $baseline $change $end] peak peak_time
     lassign [first_lobe $times $current 0.0 $change $end] current_peak current_time
     quiet "victim run, neighbour a" [measure::column $table aggressor_current] $current_peak
-    say [format "victim: %.1f mA coil current peak at %.3f ns, first-lobe peak %.2f mV at %.3f ns (%.0f ps later)" \
-        [expr {1e3 * $current_peak}] [expr {1e9 * $current_time}] [expr {1e3 * $peak}] \
-        [expr {1e9 * $strobe}] [expr {1e12 * ($strobe - $current_time)}]]
-    say [format "victim: strobe %.0f ps after a clk800 rising edge, baseline %.3f mV" \
-        [expr {1e12 * fmod($strobe - $phase800, 2 * $ui)}] [expr {1e3 * $baseline}]]
     if {$peak < 5e-3} {
         error "victim: no pulse reached the preamp output"
     }
+    lassign [lobe_span $times $victim $baseline $peak $peak_time] lobe_rise lobe_fall
+    set strobe [expr {0.5 * ($lobe_rise + $lobe_fall)}]
+    set half_span [expr {0.5 * ($lobe_fall - $lobe_rise)}]
+    say [format "victim: %.1f mA coil current peak at %.3f ns, first-lobe peak %.2f mV at %.3f ns (%.0f ps later)" \
+        [expr {1e3 * $current_peak}] [expr {1e9 * $current_time}] [expr {1e3 * $peak}] \
+        [expr {1e9 * $peak_time}] [expr {1e12 * ($peak_time - $current_time)}]]
+    say [format "victim: strobe at the lobe centre, %.3f ns, %.0f ps after a clk800 rising edge,\
+        lobe above half height for %.0f ps, baseline %.3f mV" [expr {1e9 * $strobe}] \
+        [expr {1e12 * fmod($strobe - $phase800, 2 * $ui)}] [expr {2e12 * $half_span}] [expr {1e3 * $baseline}]]
 
     # Read the aggressor runs
     set shares [dict create]
@@ -446,7 +493,7 @@ proc crosstalk::main {} {
         set victim [measure::column $table victim]
         set current [measure::column $table aggressor_current]
         set baseline [mean $times $victim $quiet_from $quiet_to]
-        quiet "$run run, victim" [measure::column $table victim_current] [largest $current]
+        set induced [quiet "$run run, victim" [measure::column $table victim_current] [largest $current]]
 
         # Sample the victim at its strobe in the steady state
         if {[catch {steady_window $times $current $ui $settle_ui $steady_ui} window]} {
@@ -457,10 +504,23 @@ proc crosstalk::main {} {
         lassign [worst_at $times $victim $baseline $instants] deviation time
         set share [share_pct $deviation $peak]
         dict set shares $run $share
+        set across {}
+        foreach instant $instants {
+            set near [largest_between $times $victim $baseline \
+                [expr {$instant - $half_span}] [expr {$instant + $half_span}]]
+            if {$across eq {} || abs([lindex $near 0]) > abs([lindex $across 0])} {
+                set across $near
+            }
+        }
+        lassign $across nearby nearby_time
+        dict set lobe_shares $run [share_pct $nearby $peak]
         dict set waves $run [list $times $victim $baseline]
         dict set worst $run [list $deviation $time]
-        say [format "%s: pulses of %.1f mA every UI, largest at the strobe %+.3f mV at %.3f ns, %.2f %% of the peak" \
-            $run [expr {2e3 * $level}] [expr {1e3 * $deviation}] [expr {1e9 * $time}] $share]
+        say [format "%s: pulses of %.1f mA every UI, %.2f mA induced in the victim coil,\
+            largest at the strobe %+.3f mV at %.3f ns, %.2f %% of the peak" $run [expr {2e3 * $level}] \
+            [expr {1e3 * $induced}] [expr {1e3 * $deviation}] [expr {1e9 * $time}] $share]
+        say [format "%s: largest across the victim lobe %+.3f mV at %.3f ns, %.2f %% of the peak" \
+            $run [expr {1e3 * $nearby}] [expr {1e9 * $nearby_time}] [dict get $lobe_shares $run]]
     }
 
     # Add the paths at the strobe where all four are worst
@@ -479,6 +539,8 @@ proc crosstalk::main {} {
         puts [format "%s_pct = %.3f" $path [dict get $shares $path]]
     }
     puts [format "aggressor_pct = %.3f" [dict get $shares all]]
+    puts [format "path_sum_pct = %.3f" [tcl::mathop::+ {*}[lmap path $paths {dict get $shares $path}]]]
+    puts [format "aggressor_lobe_pct = %.3f" [dict get $lobe_shares all]]
     puts [format "victim_peak_mv = %.3f" [expr {1e3 * $peak}]]
 }
 

@@ -170,8 +170,7 @@ test duty-stuck {an output that never rises twice fails} -body {
 } -returnCodes error -match glob -result {the output has fewer than two rising edges*}
 
 # Output transitions
-# A square wave that is high while the sine is positive, with a pulse of low level from a
-# time for a width
+# Draw a clock that is high while the sine is positive, with an optional low glitch
 proc square {t {glitch 0} {width 0}} {
     if {$t >= $glitch && $t < $glitch + $width} {
         return 0.0

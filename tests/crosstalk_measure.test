@@ -191,6 +191,44 @@ test lobe-garbled {a garbled sample fails} -body {
     crosstalk::first_lobe {0 1e-10 2e-10 3e-10} {0 0.07 0.0#7 0} 0.0 0 3e-10
 } -returnCodes error -match glob -result {*is not a number*}
 
+# Build a triangular lobe of height 1 on a baseline of 0.5
+proc triangle {start rise fall} {
+    grid 0 3e-9 [format {
+        set top [expr {%1$s + %2$s}]
+        expr {0.5 + ($t < %1$s ? 0.0 : $t < $top ? ($t - %1$s) / %2$s : $t < $top + %3$s ? ($top + %3$s - $t) / %3$s : 0.0)}
+    } $start $rise $fall]
+}
+
+# Check the lobe span
+test span-slow-fall {a lobe with a slow fall spans more time after its peak} -body {
+    lassign [triangle 1e-9 100e-12 300e-12] times values
+    lassign [crosstalk::lobe_span $times $values 0.5 1.0 1.1e-9] rise fall
+    list [within $rise 1.05e-9 0.5e-12] [within $fall 1.25e-9 0.5e-12]
+} -result {1 1}
+
+test span-slow-rise {a lobe with a slow rise spans more time before its peak} -body {
+    lassign [triangle 1e-9 300e-12 100e-12] times values
+    lassign [crosstalk::lobe_span $times $values 0.5 1.0 1.3e-9] rise fall
+    list [within $rise 1.15e-9 0.5e-12] [within $fall 1.35e-9 0.5e-12]
+} -result {1 1}
+
+test span-symmetric {a Gaussian lobe spans its full width at half height, centred on its peak} -body {
+    lassign [pulse 1.0 0.070 -0.050 8.26e-9] times values
+    lassign [crosstalk::lobe_span $times $values 1.0 0.070 8.26e-9] rise fall
+    set half [expr {60e-12 * sqrt(2 * log(2))}]
+    list [within $rise [expr {8.26e-9 - $half}] 0.5e-12] [within $fall [expr {8.26e-9 + $half}] 0.5e-12]
+} -result {1 1}
+
+test span-cut {a lobe that the run cuts before it falls to half fails} -body {
+    lassign [triangle 2.7e-9 100e-12 500e-12] times values
+    crosstalk::lobe_span $times $values 0.5 1.0 2.8e-9
+} -returnCodes error -match glob -result {lobe_span: the lobe at * does not pass half its height on both sides}
+
+test span-no-peak {a peak that is not positive fails} -body {
+    lassign [triangle 1e-9 100e-12 300e-12] times values
+    crosstalk::lobe_span $times $values 0.5 0.0 1.1e-9
+} -returnCodes error -match glob -result {*is not positive*}
+
 # Check the steady state
 test above-first {the first pulse is found where it passes the level} -body {
     lassign [toggling 3e-9 625e-12 0.022] times values
@@ -297,6 +335,23 @@ test worst-between {an instant between samples is interpolated} -body {
 test worst-none {no instants fail} -body {
     crosstalk::worst_at $steps {0 0 0 0 0} 0.0 {}
 } -returnCodes error -result {worst_at: no instants}
+
+# Check the largest deviation in a window
+test between-negative-later {a larger negative deviation wins after a smaller positive one, and the window is kept} -body {
+    crosstalk::largest_between $steps {1.0 1.003 0.995 1.0 0.99} 1.0 0.5e-9 3.5e-9
+} -match glob -result {-0.0050000000000* 2e-9}
+
+test between-negative-first {a larger negative deviation wins before a smaller positive one} -body {
+    crosstalk::largest_between $steps {1.0 0.995 1.003 1.0 0.99} 1.0 0.5e-9 3.5e-9
+} -match glob -result {-0.0050000000000* 1e-9}
+
+test between-outside {a window outside the run fails} -body {
+    crosstalk::largest_between $steps {0 0 0 0 0} 0.0 3e-9 5e-9
+} -returnCodes error -match glob -result {largest_between: window * leaves the run*}
+
+test between-garbled {a garbled sample fails} -body {
+    crosstalk::largest_between $steps {0 0.0x1 0 0 0} 0.0 0 4e-9
+} -returnCodes error -match glob -result {*is not a number*}
 
 # Check the share of the peak
 test share-known {3.25 mV of a 65 mV peak is 5 %, whatever its sign} -body {
