@@ -146,21 +146,34 @@ Transmitter and lane
 
 Opposite pulses one UI apart missed at tt
    The first transistor lane at tt, with the shaper's starve mirror at 14 um and the bridge reference copy at
-   2 um, gave a first-lobe peak of 98.6 mV and a first post-cursor of +21 % at the StrongARM input. The received
-   pulse is followed by a negative lobe of 1.3 times its peak and by the package loop's ringing, and the cursor
-   one UI later follows the coil current's fall closely (a raised-cosine current with a 250 ps rise reads +15 % at
-   a 450 ps fall and -32 % at 700 ps through the landed preamp). A pulse one UI after a pulse of the other sign
-   then reached only 28 to 30 mV at its decision against the 25 mV threshold, and the lane made 2 errors in 127
-   bits. The starve mirror is now 11 um, which slows every shaper stage so that the fall lasts about 510 ps, and
-   the reference copy 1.7 um, which sets a 17.5 mA peak. On the shaper and channel with the preamp and four
-   StrongARM inputs this gives an 80 mV peak and cursors of +3.6, -3.3 and -5.6 % at +1, +2 and +3 UI.
+   2 um, gave a first-lobe peak of 98.6 mV at the StrongARM input and made 2 errors in 127 bits. Each received
+   pulse is followed by a negative lobe of 1.3 times its peak and by the package loop's ringing. A pulse one UI
+   after a pulse of the other sign (the 010 pattern) peaks later and lower, and pair A, whose decisions came
+   13 ps before the isolated peak because the bench centred the mean of both pairs there, saw only 28 to 30 mV
+   against the 25 mV threshold.
+
+Slower shaper lost the 010 pattern
+   Tuning the isolated pulse's cursors through the channel and the landed preamp asked for a longer fall, so the
+   starve mirror went to 11 um (a 10 to 90 % fall of 550 ps). The first post-cursor fell from +21 % to +4 %, but
+   the pulse then lasted 645 ps, longer than the UI, and the bridge cut it short at the next opposite edge. The
+   second pulse of 010 reached only 25 mV at any phase and the lane made 19 errors in 127 bits. Isolated cursors
+   do not judge a break-before-make bridge.
+
+Transmit edges tuned on the 010 pattern
+   A short run of the last serialiser stage, the shaper, the bridge, the channel, the preamp and four StrongARM
+   inputs with 80 bits of PRBS7 was scanned for the smallest detect level and the largest hold level of the wrong
+   sign over the strobe phase. Starve mirrors of 12, 14, 16, 18, 20 and 22 um gave, at the isolated peak, detect
+   levels of 31, 44, 53, 61, 69 and 76 mV at a 1.6 um copy, while the hold level 25 to 50 ps later rose from 1 to
+   22 mV. The shaper now uses 18 um and the bridge copy 1.5 um (81 mV peak, detect 57 mV and hold 2 mV at the
+   peak, 64 and 7 mV 25 ps later). The lane puts the earlier pair's decision on the isolated peak, so that neither
+   pair decides on the rising side of a late pulse.
 
 Coil current rise reads long
    The four bridge segments switch in sharp steps about 45, 90 and 40 ps apart, so the coil current rises as a
    near-linear staircase. It peaks about 245 ps after its 5 % point, but its 10 to 90 % time over the
-   raised-cosine share (0.590) reads 315 to 328 ps at tt on the pulse bench, against the plan's 250 ps. Raised-cosine
-   segment weights in the bridge did not shorten it. The lane is tuned on its received cursors instead, and the
-   rise row of the pulse bench stays a printed stretch row.
+   raised-cosine share (0.590) read 315 to 328 ps at tt on the pulse bench with the 14 um starve mirror, and
+   304 ps with 18 um, against the plan's 250 ps. Raised-cosine segment weights in the bridge did not shorten it.
+   The transmitter is tuned on the received 010 pattern instead, and the rise row stays a printed stretch row.
 
 Larger simulator step moved the strobe
    With a largest step of 20 ps in place of 10 ps, the isolated-pulse run of the lane bench put the strobe line's

@@ -468,23 +468,23 @@ proc strobe_step {} {
     }
     say "aperture: the comparator decides [format %.0f [expr {1e12 * $aperture}]] ps after its strobe edge"
 
-    # Centre the two pairs on the peak
-    # Pulses come every UI, so each pair edge is wrapped to the nearest UI, and the code puts
-    # the mean decision instant of the two pairs on the peak. Of the codes a UI apart that do so
-    # within one step, the lowest is taken.
+    # Put the earlier pair's decision on the peak
+    # Pulses come every UI, so each pair edge is wrapped to the nearest UI. A pulse one UI after a
+    # pulse of the other sign peaks later and lower than an isolated one, so neither pair decides
+    # before the isolated peak. Of the codes a UI apart that do so within one step, the lowest is taken.
     set skew {}
-    set centres {}
+    set earliest {}
     foreach delay_a $delays_a delay_b $delays_b {
         set apart [measure::wrap [expr {$phase_fall + $delay_b - $phase_rise - $delay_a}] $ui]
         lappend skew $apart
-        lappend centres [expr {$delay_a + $apart / 2 + $aperture}]
+        lappend earliest [expr {$delay_a + min(0.0, $apart) + $aperture}]
     }
-    set step [expr {([lindex $centres end] - [lindex $centres 0]) / 255.0}]
-    lassign [measure::pick_code $code_steps $centres [expr {$peak_time - $phase_rise}] $ui 0 255 $step] \
+    set step [expr {([lindex $earliest end] - [lindex $earliest 0]) / 255.0}]
+    lassign [measure::pick_code $code_steps $earliest [expr {$peak_time - $phase_rise}] $ui 0 255 $step] \
         strobe_code strobe_error
     set pair_skew [lindex [measure::sample $code_steps $skew [list $strobe_code]] 0]
-    say "strobe: code $strobe_code puts the decisions [format %.1f [expr {1e12 * $strobe_error}]] ps from the peak\
-        on average, pair B [format %.1f [expr {1e12 * $pair_skew}]] ps after pair A"
+    say "strobe: code $strobe_code puts the earlier decision [format %.1f [expr {1e12 * $strobe_error}]] ps from the peak,\
+        pair B [format %.1f [expr {1e12 * $pair_skew}]] ps after pair A"
 
     # Energy of one strobe line at its largest code
     lassign [lindex $code_windows end] from to
