@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv lane test signoff check clean
+.PHONY: all netlists venv lane plots test signoff check clean
 
 all: netlists
 
@@ -34,6 +34,11 @@ $(VENV)/done: requirements.txt
 # Lane at the typical corner
 lane: netlists
 	signoff sim signoff/reicoil.toml lane --corner tt --out build/lane
+
+# Plots in doc/, the eye from the last make lane
+plots: venv
+	$(PYTHON) model/plot_channel.py
+	$(PYTHON) model/plot_lane_eye.py build/lane/spec/lane/tt
 
 # Own tests of the measurement code and the channel
 test: netlists venv
