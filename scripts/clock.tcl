@@ -1,6 +1,8 @@
 # Clock-lane testbench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval clock {
+    namespace import ::bench::*
     variable ui 625e-12
     variable period 1.25e-9
     variable edge 40e-12
@@ -28,42 +30,11 @@ proc clock::say {message} {
     flush stdout
 }
 
-proc clock::environment_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc clock::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc clock::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc clock::number {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$what: '$value' is not a number"
     }
     return $value
-}
-
-# Count CPU seconds so far, simulators included
-proc clock::cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [lrange [split [string trim [read $handle]]] 13 16]
-    close $handle
-    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
 }
 
 # Fill the template's placeholders and refuse any that stay open

@@ -1,7 +1,9 @@
 # Crosstalk testbench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval crosstalk {
+    namespace import ::bench::*
     variable paths {die_die pkg_die die_pkg pkg_pkg}
     variable columns {time victim victim_current aggressor_current}
 }
@@ -10,14 +12,6 @@ namespace eval crosstalk {
 proc crosstalk::say {message} {
     puts "crosstalk: $message"
     flush stdout
-}
-
-# Count CPU seconds so far, simulators included
-proc crosstalk::cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [lrange [split [string trim [read $handle]]] 13 16]
-    close $handle
-    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
 }
 
 # Read the coupling of the four paths from the channel row

@@ -1,30 +1,9 @@
 # Strobe delay line bench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 namespace eval delay {
+    namespace import ::bench::*
     variable period 1.25e-9
-}
-
-proc delay::environment_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc delay::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc delay::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc delay::number {value what} {

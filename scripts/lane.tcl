@@ -1,5 +1,7 @@
 # Lane testbench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+namespace import ::bench::*
 
 # Stop the bench with a message
 proc fail {message} {
@@ -153,14 +155,6 @@ proc run_deck {name} {
     regexp -line {^Rejected timepoints = (\d+)} $text -> rejected
     say "$name: done, $points time points ($rejected rejected), [format %.1f [cpu_seconds]] CPU seconds so far"
     return $text
-}
-
-# CPU seconds of this script and the simulators it has run
-proc cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [lrange [split [string trim [read $handle]]] 13 16]
-    close $handle
-    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
 }
 
 # Source lines for static levels and waveforms, each through a source resistance

@@ -1,27 +1,6 @@
 # StrongARM offset bench
-
-proc environment_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+namespace import ::bench::*
 
 # Fill the template's placeholders and refuse any that stay open
 proc fill_template {text values} {

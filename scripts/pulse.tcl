@@ -1,7 +1,9 @@
 # Pulse testbench
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval pulse {
+    namespace import ::bench::*
     variable ui 625e-12
     variable edge 40e-12
     variable phase800 1e-9
@@ -19,37 +21,6 @@ namespace eval pulse {
 proc pulse::say {message} {
     puts "pulse: $message"
     flush stdout
-}
-
-proc pulse::environment_value {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc pulse::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc pulse::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Count CPU seconds so far, simulators included
-proc pulse::cpu_seconds {} {
-    set handle [open /proc/self/stat]
-    set fields [lrange [split [string trim [read $handle]]] 13 16]
-    close $handle
-    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
 }
 
 # Fill the template's placeholders and refuse any that stay open

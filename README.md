@@ -46,3 +46,85 @@ You need the machine's tools on `PATH`: ngspice, xschem, Tcl with tcllib, Python
 `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib) are installed into `build/venv` from PyPI.
 
 ## Results
+
+Every figure below comes from a transistor-level run of the schematics (with junction areas and estimated wire
+loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout
+or from the statistical model, which are not built yet. Each was printed by `signoff sim signoff/reicoil.toml
+BENCH --corner CORNER` on the bench named in the run column.
+
+| Figure | Limit | Value | Run | Source |
+|---|---|---|---|---|
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling | 0 | @ERRORS@ in @BITS@ bits | `lane`, tt | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | @PEAK@ mV (open) | `lane`, tt | schematic |
+| First-lobe peak of an isolated pulse | plan 70 to 86 mV | @ISOLATED@ mV | `lane`, tt | schematic |
+| Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | @DETECT@ mV, @HOLD@ mV | `lane`, tt | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit | @ENERGY@ pJ/bit (open) | `lane`, tt | schematic |
+| Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 1.73 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
+| Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
+| Strobe delay range | at least 640 ps at ff | 946 ps at ff, 2488 ps at ss | `delay`, ff and ss | schematic |
+| Largest strobe delay step, monotonic | at most 20 ps at ss | 11.3 ps at ss, 5.8 ps at ff, monotonic at both | `delay`, ss and ff | schematic |
+| Restored clock transitions per period | 2 | @TRANSITIONS@ at tt | `clock`, tt | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | @DIPMARGIN@ mV at tt (open) | `clock`, tt | schematic |
+| Coil current rise, fall and peak, worse sign | plan 250, 450 ps, 22 mA | 304, 461 ps, 15.0 mA at tt; 318, 529 ps at ss; 284, 380 ps at ff | `pulse`, tt, ss, ff | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 0.27 %, 4.2 % at tt; 0.15 %, 5.5 % at ss; 2.2 %, 7.6 % at ff | `crosstalk` | schematic |
+| Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
+| Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
+
+The energy of the lane at tt splits as follows (`lane`, tt, schematic). The seven strobe lines that the lane does
+not simulate in full are counted at code 255 from the bench's own run of one line.
+
+| Block | pJ/bit |
+|---|---|
+| TX data lane | @E_TXD@ |
+| TX clock lane | @E_TXC@ |
+| RX data lane | @E_RXD@ |
+| RX clock path without the strobe lines | @E_RXC@ |
+| Eight strobe lines | @E_STROBE@ |
+| Bias generators | @E_BIAS@ |
+| Total | @ENERGY@ |
+
+The lane at tt costs about @CPU@ CPU seconds, against a budget of 400. Its PRBS7 run alone is a transistor
+deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger steps moved the strobe line's delay.
+
+## The lane bench
+
+`scripts/lane.tcl` drives the bench at one corner. It simulates the blocks through the corner header and netlist
+that `signoff` writes and finds its own codes in three steps, which it prints:
+
+1. An isolated pulse through the whole lane gives the peak time at the StrongARM input and the phase of the
+   restored clock. A run of the strobe line at codes 0, 16, 128 and 255 and a bisection of the StrongARM's
+   decision instant then give the delay code that puts the earlier of the two comparator pairs on the peak.
+2. A successive-approximation search on the sense path finds each StrongARM's trim null, and a test input
+   gives the LSB. The threshold code of 25 mV at tt (18 LSB) is added to the +Vth comparators and subtracted
+   from the -Vth ones.
+3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
+   every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries a copy of the
+   clock lane's coil current. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
+   rebuilt from the set and reset decisions, and the bits are compared with those sent.
+
+These codes are the bench's own. The logic that trains them on the model is not built yet, and
+`signoff/pending` says so.
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
+each with its reason. CI prints it after the sign-off run. The main open items of the first lane are the
+energy (the strobe lines at their largest code), the smallest pulse peak over the PRBS7 run (the 010 pattern,
+which the taps are meant to cure), the clock input's dips, which no static hysteresis clears, and the lane at
+ss and ff.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, each device's size with its reason |
+| `netlist/` | SPICE upper levels: `tx_lane`, `rx_lane`, `rx_clock` |
+| `channel/` | channel model, generated by `model/channel.py` |
+| `benches/` | ngspice deck templates of the benches |
+| `scripts/` | Tcl bench drivers and the measurement code |
+| `model/` | Python channel model and plot generators |
+| `signoff/` | sign-off configuration, the locked limits and `pending` |
+| `tests/` | tests of the measurement code and the channel, and their inputs in `tests/cases/` |
+| `doc/` | design review table, design failures, plots |
+
+`make plots` regenerates `doc/channel_loss.png` and `doc/lane_eye.png`, the eye from the last `make lane`.
