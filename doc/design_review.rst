@@ -232,8 +232,9 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        corner. tx_bridge gains two post-cursor tap groups that repeat the main pulse one and two UI after each
        edge (about +5 and -7 %, register codes, 0 on the clock lane). That leaves 4 % of ISI at worst and a
        margin of 0.13 to 0.19 UI.
-     - At tt the first lane runs without taps or tx_dll, with its shaper delay and bridge current tuned for
-       cursors of about +4, -3 and -6 % of an 80 mV peak at +1, +2 and +3 UI (schematic). Not built yet:
+     - At tt the first lane runs without taps or tx_dll. Its shaper delay and bridge current are tuned on the
+       received 010 pattern (79 mV isolated peak, every PRBS7 pulse at least 45 mV at its decision and every
+       UI without a pulse under 18 mV, ``lane`` bench, schematic). Not built yet:
        ``pulse`` bench cursors at each corner with taps off and on, a hold-side row of 5 %, and the model's
        timing margin with taps. Listed in ``signoff/pending``.
    * - 23

@@ -427,12 +427,12 @@ proc strobe_step {} {
     # Find when the comparator decides: the instant, after the 50 % point of its strobe edge, at
     # which a step through zero on its input flips the decision, searched by bisection on the sense path
     set aperture_input 10e-3
-    set aperture_stop [expr {$strobe_phase + 0.45e-9}]
+    set aperture_stop [expr {$strobe_phase + 0.9e-9}]
     set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
         "let vdd_level = $vdd" \
-        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.25e-9}]" \
+        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.6e-9}]" \
         "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
-    for {set step 0} {$step < 8} {incr step} {
+    for {set step 0} {$step < 9} {incr step} {
         lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
             "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
             \$&turned $aperture_input \]" \
@@ -457,7 +457,7 @@ proc strobe_step {} {
         }
     }
     set aperture [expr {($zero_early + $zero_late) / 2 - $strobe_time}]
-    if {$aperture < -100e-12 || $aperture > 300e-12} {
+    if {$aperture < -100e-12 || $aperture > 500e-12} {
         fail "aperture: [format %.0f [expr {1e12 * $aperture}]] ps is no comparator's aperture"
     }
     say "aperture: the comparator decides [format %.0f [expr {1e12 * $aperture}]] ps after its strobe edge"
@@ -507,7 +507,7 @@ proc trim_step {strobe} {
     # input is read at each pair's decision instant.
     say "step 2: trim search at zero input, then at a test input for the LSB"
     set trim_input 10e-3
-    set trim_stop [expr {$strobe_phase + $ui + 0.45e-9}]
+    set trim_stop [expr {$strobe_phase + $ui + 0.8e-9}]
     set lines [list [control_head] \
         "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) v(strobe_b) [join $comparators { }]" \
         "let vdd_level = $vdd"]

@@ -54,36 +54,41 @@ BENCH --corner CORNER` on the bench named in the run column.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling | 0 | @ERRORS@ in @BITS@ bits | `lane`, tt | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | @PEAK@ mV (open) | `lane`, tt | schematic |
-| First-lobe peak of an isolated pulse | plan 70 to 86 mV | @ISOLATED@ mV | `lane`, tt | schematic |
-| Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | @DETECT@ mV, @HOLD@ mV | `lane`, tt | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit | @ENERGY@ pJ/bit (open) | `lane`, tt | schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling | 0 | 0 in 127 bits | `lane`, tt | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 50.9 mV (open) | `lane`, tt | schematic |
+| First-lobe peak of an isolated pulse | plan 70 to 86 mV | 79.0 mV | `lane`, tt | schematic |
+| Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | 44.0 mV, 18.1 mV | `lane`, tt | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit | 46.6 pJ/bit (open) | `lane`, tt | schematic |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 1.73 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
 | Strobe delay range | at least 640 ps at ff | 946 ps at ff, 2488 ps at ss | `delay`, ff and ss | schematic |
 | Largest strobe delay step, monotonic | at most 20 ps at ss | 11.3 ps at ss, 5.8 ps at ff, monotonic at both | `delay`, ss and ff | schematic |
-| Restored clock transitions per period | 2 | @TRANSITIONS@ at tt | `clock`, tt | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | @DIPMARGIN@ mV at tt (open) | `clock`, tt | schematic |
+| Restored clock transitions per period | 2 | 2 at tt | `clock`, tt | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -62.4 mV at tt (open) | `clock`, tt | schematic |
 | Coil current rise, fall and peak, worse sign | plan 250, 450 ps, 22 mA | 304, 461 ps, 15.0 mA at tt; 318, 529 ps at ss; 284, 380 ps at ff | `pulse`, tt, ss, ff | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 0.27 %, 4.2 % at tt; 0.15 %, 5.5 % at ss; 2.2 %, 7.6 % at ff | `crosstalk` | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 0.97 %, 5.5 % at tt; 0.15 %, 5.5 % at ss; 2.2 %, 7.6 % at ff | `crosstalk` | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
+
+![Lane eye at tt](doc/lane_eye.png)
+
+The eye above folds the StrongARM input of the same `lane` run at tt on both pairs' decision instants (generated
+by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are the thresholds of 25 mV.
 
 The energy of the lane at tt splits as follows (`lane`, tt, schematic). The seven strobe lines that the lane does
 not simulate in full are counted at code 255 from the bench's own run of one line.
 
 | Block | pJ/bit |
 |---|---|
-| TX data lane | @E_TXD@ |
-| TX clock lane | @E_TXC@ |
-| RX data lane | @E_RXD@ |
-| RX clock path without the strobe lines | @E_RXC@ |
-| Eight strobe lines | @E_STROBE@ |
-| Bias generators | @E_BIAS@ |
-| Total | @ENERGY@ |
+| TX data lane | 7.84 |
+| TX clock lane | 14.94 |
+| RX data lane | 5.36 |
+| RX clock path without the strobe lines | 4.65 |
+| Eight strobe lines | 13.74 |
+| Bias generators | 0.09 |
+| Total | 46.6 |
 
-The lane at tt costs about @CPU@ CPU seconds, against a budget of 400. Its PRBS7 run alone is a transistor
+The lane at tt costs about 946 CPU seconds, against a budget of 400. Its PRBS7 run alone is a transistor
 deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger steps moved the strobe line's delay.
 
 ## The lane bench
