@@ -55,6 +55,7 @@ BENCH --corner CORNER` on the bench named in the run column.
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling | 0 | 0 in 127 bits | `lane`, tt | schematic |
+| PRBS7 bit errors at the other corners, bench codes | 0 | 9 in 127 at ss (open), 0 in 127 at ff | `lane`, ss and ff | schematic |
 | Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 50.9 mV (open) | `lane`, tt | schematic |
 | First-lobe peak of an isolated pulse | plan 70 to 86 mV | 79.0 mV | `lane`, tt | schematic |
 | Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | 44.0 mV, 18.1 mV | `lane`, tt | schematic |
