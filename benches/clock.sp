@@ -22,17 +22,17 @@ vclock200 clock200_source 0 pulse(0 {vdd} {phase200} {edge} {edge} {4 * ui - edg
 rclock200 clock200_source clk200 50
 
 * TX die bias, ibias_rx left as its own diode
-xtx_bias ibias_tx tx_spare vdd_tx 0 bias_gen
+xtx_bias ibias_tx tx_spare ibias_clock vdd_tx 0 bias_gen
 
 * Forwarded clock lane
 xtx toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6 toggle7
-+ clk200 clk400 clk800 ibias_tx tx_p tx_n vdd_tx 0 tx_lane
++ clk200 clk400 clk800 ibias_tx ibias_clock tx_p tx_n vdd_tx 0 tx_lane
 
 * Channel
 xlink tx_p tx_n rx_p rx_n channel_link
 
 * RX die bias, ibias_tx left as its own diode
-xrx_bias rx_spare ibias_rx vdd_rx 0 bias_gen
+xrx_bias rx_spare ibias_rx rx_clock_spare vdd_rx 0 bias_gen
 
 * Termination and preamplifier
 xtermination rx_p rx_n vcm vdd_rx 0 rx_bias

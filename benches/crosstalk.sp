@@ -46,7 +46,7 @@ vclock800 clock800_source 0 pulse(0 {vdd} {phase800} {edge} {edge} {ui - edge} {
 rclock800 clock800_source clk800 50
 
 * TX die bias, ibias_rx left as its own diode
-xtx_bias ibias_tx tx_spare vdd_tx 0 bias_gen
+xtx_bias ibias_tx tx_spare tx_clock_spare vdd_tx 0 bias_gen
 
 * Victim and neighbour a, each from the last serialiser stage of its lane
 * The earlier stages only choose which data input leads, so they are left out to save run time.
@@ -69,7 +69,7 @@ rquiet quiet_source quiet 200
 xrow v_tx_p v_tx_n v_rx_p v_rx_n a_tx_p a_tx_n a_rx_p a_rx_n b_tx_p b_tx_n b_rx_p b_rx_n channel_row
 
 * RX die bias, ibias_tx left as its own diode
-xrx_bias rx_spare ibias_rx vdd_rx 0 bias_gen
+xrx_bias rx_spare ibias_rx rx_clock_spare vdd_rx 0 bias_gen
 
 * Receive ends
 xrx_victim v_rx_p v_rx_n ibias_rx vdd_rx 0 rx_front

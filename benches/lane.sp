@@ -20,7 +20,7 @@ vlines vdd_lines 0 {vdd}
 vneighbours vdd_neighbours 0 {vdd}
 
 * RX die bias, ibias_tx left as its own diode
-xrx_bias rx_spare ibias_rx vdd_rx_bias 0 bias_gen
+xrx_bias rx_spare ibias_rx rx_clock_spare vdd_rx_bias 0 bias_gen
 
 * Divider reset from the logic
 vreset reset_source 0 pwl(0 {vdd} {reset_release} {vdd} {reset_release + edge} 0)
@@ -37,21 +37,22 @@ vclock200 clock200_source 0 pulse(0 {vdd} {phase200} {edge} {edge} {4 * ui - edg
 rclock200 clock200_source clk200_tx 50
 
 * TX die bias, ibias_rx left as its own diode
-xtx_bias ibias_tx tx_spare vdd_tx_bias 0 bias_gen
+xtx_bias ibias_tx tx_spare ibias_clock vdd_tx_bias 0 bias_gen
 
 * Victim and forwarded clock
-xtx_data d0 d1 d2 d3 d4 d5 d6 d7 clk200_tx clk400 clk800 ibias_tx v_tx_p v_tx_n vdd_tx_data 0 tx_lane
+xtx_data d0 d1 d2 d3 d4 d5 d6 d7 clk200_tx clk400 clk800 ibias_tx ibias_tx v_tx_p v_tx_n vdd_tx_data 0 tx_lane
 xtx_clock toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6 toggle7
-+ clk200_tx clk400 clk800 ibias_tx c_tx_drive c_tx_n vdd_tx_clock 0 tx_lane
++ clk200_tx clk400 clk800 ibias_tx ibias_clock c_tx_drive c_tx_n vdd_tx_clock 0 tx_lane
 vclock_sense c_tx_drive c_tx_p 0
 
 * Both neighbours, toggling every UI with the victim's edges
 * Each neighbour's TX die coil carries a copy of the clock lane's coil current, which is this
 * corner's transistor TX sending 1010 on the victim's clock phases, so both switch with the victim
-* and with the same polarity. The copies cost no devices, where two more transmitters would add a
-* fifth of the lane's CPU time. The 10 kohm legs only fix the coil ends' DC level.
-fneighbour_a a_tx_n a_tx_p vclock_sense {neighbour_gain}
-fneighbour_b b_tx_n b_tx_p vclock_sense {neighbour_gain}
+* and with the same polarity. The clock lane's bridge runs at half the data lane's current, so each
+* copy doubles it. The copies cost no devices, where two more transmitters would add a fifth of the
+* lane's CPU time. The 10 kohm legs only fix the coil ends' DC level.
+fneighbour_a a_tx_n a_tx_p vclock_sense {2 * neighbour_gain}
+fneighbour_b b_tx_n b_tx_p vclock_sense {2 * neighbour_gain}
 rneighbour_a_p a_tx_p 0 10k
 rneighbour_a_n a_tx_n 0 10k
 rneighbour_b_p b_tx_p 0 10k

@@ -20,7 +20,7 @@ vclock800 clock800_source 0 pulse(0 {vdd} {phase800} {edge} {edge} {ui - edge} {
 rclock800 clock800_source clk800 50
 
 * TX die bias, ibias_rx left as its own diode
-xbias ibias_tx bias_spare vdd_bias 0 bias_gen
+xbias ibias_tx bias_spare bias_clock_spare vdd_bias 0 bias_gen
 
 * Last serialiser stage
 xmux d0 d1 clk800 serial vdd_mux 0 tx_mux2

@@ -7,6 +7,7 @@ E {}
 T {Resistor-referenced bias} 0 -200 0 0 0.6 0.6 {}
 C {devices/opin.sym} 0 -120 0 0 {name=p1 lab=ibias_tx}
 C {devices/opin.sym} 0 -90 0 0 {name=p2 lab=ibias_rx}
+C {devices/opin.sym} 0 -150 0 0 {name=p5 lab=ibias_clock}
 C {devices/iopin.sym} 0 -60 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 0 -30 0 0 {name=p4 lab=vss}
 T {The core is a beta multiplier with its pair in weak inversion, so the current is close to
@@ -158,3 +159,27 @@ C {devices/lab_pin.sym} 1980 670 2 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1940 640 0 0 {name=l46 lab=ibias_rx}
 C {devices/lab_pin.sym} 1980 640 2 1 {name=l47 lab=vss}
 T {* interface diode, 5 uA per um of W at L = 1 um} 2030 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 840 0 0 {name=Mout_clock
+L=2
+W=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 810 2 1 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 420 870 2 1 {name=l49 lab=ibias_clock}
+C {devices/lab_pin.sym} 380 840 0 0 {name=l50 lab=drain}
+C {devices/lab_pin.sym} 420 840 2 1 {name=l51 lab=vdd}
+T {* 1:1 copy, 10 uA at tt} 470 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 840 0 0 {name=Mdiode_clock
+L=1
+W=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 940 810 2 1 {name=l52 lab=ibias_clock}
+C {devices/lab_pin.sym} 940 870 2 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 900 840 0 0 {name=l54 lab=ibias_clock}
+C {devices/lab_pin.sym} 940 840 2 1 {name=l55 lab=vss}
+T {* half density, so the clock lane's bridge mirrors half the data lane's current} 990 880 0 0 0.2 0.2 {}

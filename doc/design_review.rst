@@ -82,7 +82,8 @@ Findings on the first plan
      - Energy was undercounted: the pulse charge, the predrivers and seven of the eight strobe lines were missing.
      - medium
      - Energy recounted at 38 pJ/bit against 45, with eight strobe lines.
-     - ``lane`` bench prints energy block by block beside the total.
+     - ``lane`` bench prints energy block by block beside the total: 42.9 pJ/bit at tt (schematic), with the
+       clock lane's bridge at half the data lane's current.
    * - 10
      - The logic table gave the transmitter logic an 8:4 stage at 200 MHz, across the 200 Mb/s boundary with
        the transistors.
@@ -233,8 +234,8 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        edge (about +5 and -7 %, register codes, 0 on the clock lane). That leaves 4 % of ISI at worst and a
        margin of 0.13 to 0.19 UI.
      - At tt the first lane runs without taps or tx_dll. Its shaper delay and bridge current are tuned on the
-       received 010 pattern (79 mV isolated peak, every PRBS7 pulse at least 45 mV at its decision and every
-       UI without a pulse under 18 mV, ``lane`` bench, schematic). Not built yet:
+       received 010 pattern (76 mV isolated peak, every PRBS7 pulse at least 44 mV at its decision and every
+       UI without a pulse under 20 mV at tt, ``lane`` bench, schematic). Not built yet:
        ``pulse`` bench cursors at each corner with taps off and on, a hold-side row of 5 %, and the model's
        timing margin with taps. Listed in ``signoff/pending``.
    * - 23

@@ -240,6 +240,76 @@ Strobe on the flat top of the lobe
    sits midway between the lobe's half-height crossings, which the same change moves by 1.3 ps.
 
 Energy over the limit at tt
+   With both transmit lanes at the data lane's current, the lane at tt took 46.6 pJ/bit against 45. The clock
+   lane's TX took 14.9 of it and the eight strobe lines, seven of them counted at code 255, 13.7. The clock lane
+   needs no more swing than rx_hyst needs to switch cleanly, so bias_gen has a third output at half the current
+   density and the clock lane's bridge mirrors half the data lane's current. The lane at tt now takes
+   42.9 pJ/bit (10.7 for the clock lane's TX), and the clock input's dips past zero fell from 64 to 23 mV.
+
+Bridge current settled over 60 ns
+   The first half-current clock lane made 15 errors in 127 bits at tt. Its coil current grew from 6.8 mA at 5 ns
+   to 10.1 mA at 60 ns, and the restored clock's phase moved by 50 ps over the PRBS7 run, so the strobe code
+   found from the isolated pulse at 14 to 20 ns was 30 ps early for most of the run. The drains of the bridge's
+   sources kick their shared gate at every pulse, and the replica at 1/50 of a segment (120 uA) pulled about
+   4 pF of gate back only slowly, more slowly still at half current. A sink mirror eight times faster alone
+   did not help. The replica is now 1/12.5 of a segment at 420 uA, fed by a mirror chain eight times wider, and
+   the coil current settles within about 10 ns. The same change took the ss lane from 9 errors to none.
+
+Clock lane
+----------
+
+Clock input dips far past the planned 4 to 16 mV
+   The wave at rx_hyst's input is led by its third harmonic, because the package loop resonates near 2.5 GHz. At
+   tt it holds 90.5 mV at 2.4 GHz against 71.1 mV at 800 MHz, and at ff 110 mV against 59.9 mV. The dips between
+   main lobes pass zero by 50.5 mV at ss, 61.7 mV at tt and 95.7 mV at ff, against peaks of 180.6, 149.2 and
+   160.6 mV. The plan's estimate used a two-pole preamp. The first-cut rx_hyst still toggles twice a period at
+   every corner, because its first stage has its pole well below 800 MHz. Still open.
+
+Raising rx_hyst's hysteresis stopped the clock
+   In replays of the tt input through 430 ohm, static trip points of 11 mV (cross-coupled loads twice the
+   diodes) and 18.6 mV (25 uA steered into the first stage from the latch) left the output stuck, because the
+   first stage's gain at 800 MHz is far below its DC gain. Diode loads of 40 um made the stage fast enough to
+   follow the dips and moved edges by 300 to 400 ps. rx_hyst keeps its first-cut circuit.
+
+Restored clock duty error at ss and ff
+   The duty error is 5.6 ps at tt, +25.3 ps at ss and -37.3 ps at ff against 10 ps. With a clean 100 mV sine,
+   rx_hyst alone gives -0.4, +8.1 and -14.3 ps, and the slow first stage turns the input's shape into the rest.
+   Still open.
+
+Input crossings counted on a sound clock
+   Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now
+   counts rx_hyst's output transitions and prints the input's crossings as progress only.
+
+Clock half periods lost at ff
+   The first dip measure started a half period wherever the input passed half its peak. At ff the dips reached
+   68 % of the peak and split every half period into three. Half periods now follow the zero crossings of the
+   input's 800 MHz fundamental, and each dip is found between two main lobes.
+
+Clock window before the transmitter settled
+   From 7.5 to 27.5 ns the coil current peak still grew by about 10 % and the dips by 12 mV. The window now
+   starts at 40 ns, and the run fails if the dips move by more than 2 mV across it.
+
+Crosstalk bench
+---------------
+
+Victim pulse at the first clock edges
+   The latch that each tx_mux2 holds while its clock is low came up at 1 at the operating point although its
+   data was 0, so every run began with a negative victim pulse. The first-lobe search stopped on its sign, and
+   its ringing lay on the aggressor window. The bench starts that latch at 0 with .ic and fails when a quiet
+   transmitter's coil carries more than a tenth of the pulse current.
+
+Bench cost 337 CPU seconds at tt
+   Two whole tx_lane serialisers, six 10 ns runs and an operating point of about 6 s a run, whose first Newton
+   attempt never converged, cost 337 CPU seconds. Each shaper is now driven by the last serialiser stage alone,
+   the aggressor window is 2 UI after 2.5 UI of settling, and KLU with noopiter cuts each operating point to about
+   1.5 s. A run now costs 100 to 135 CPU seconds.
+
+Strobe on the flat top of the lobe
+   With the strobe at the victim's peak sample, a 5 ps step in place of 10 ps moved the peak time by 6 ps and the
+   package-to-package share by 10 %, because the crosstalk changes by about 0.04 mV a ps there. The strobe now
+   sits midway between the lobe's half-height crossings, which the same change moves by 1.3 ps.
+
+Energy over the limit at tt
    With both transmit lanes at the data lane's current, the lane at tt takes 46.6 pJ/bit against 45. The clock
    lane's TX takes 14.9 of it and the eight strobe lines, seven of them counted at code 255, 13.7. A third
    output of bias_gen at half the current density, mirrored by the clock lane's bridge, brought the lane to

@@ -1,6 +1,6 @@
 * Transmit lane, one bit
 
-.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk400 clk800 ibias coil_p coil_n vdd vss
+.subckt tx_lane d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk400 clk800 ibias ibridge coil_p coil_n vdd vss
 
 * Serialise 8:4 at 200 MHz
 * The tree leaves the inputs in the order 0 4 2 6 1 5 3 7 within a word.
@@ -25,7 +25,7 @@ cw_serial serial vss 4f  $ 20 um to the shaper
 
 * Shape the pulse and drive the die coil
 xshaper serial ibias p1 p2 p3 p4 n1 n2 n3 n4 vdd vss tx_pulse
-xbridge p1 p2 p3 p4 n1 n2 n3 n4 ibias coil_p coil_n vdd vss tx_bridge
+xbridge p1 p2 p3 p4 n1 n2 n3 n4 ibridge coil_p coil_n vdd vss tx_bridge
 cw_p1 p1 vss 4f  $ 20 um shaper to bridge
 cw_p2 p2 vss 4f  $ 20 um shaper to bridge
 cw_p3 p3 vss 4f  $ 20 um shaper to bridge

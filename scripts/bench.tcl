@@ -1,7 +1,7 @@
 # Bench helpers shared by the drivers
 
 namespace eval bench {
-    namespace export environment_value read_text write_text cpu_seconds
+    namespace export environment_value read_text write_text cpu_seconds fill_template
 }
 
 proc bench::environment_value {name} {
@@ -33,4 +33,35 @@ proc bench::cpu_seconds {} {
     set fields [lrange [split [string trim [read $handle]]] 13 16]
     close $handle
     return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
+}
+
+# Fill the template's placeholders and refuse any that stay open
+proc bench::fill_template {text values} {
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs "@$name@" $value
+    }
+    set filled [string map $pairs $text]
+    if {[regexp {@[A-Z]+@} $filled open]} {
+        error "placeholder $open has no value"
+    }
+    return $filled
+}
+
+# Run ngspice in batch mode and refuse a crash, an error or a run that did not reach its marker
+proc bench::run_ngspice {deck log marker} {
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    write_text $log $output
+    if {$status} {
+        error "ngspice failed on $deck, see $log"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|aborted|timestep too small|singular matrix|no such vector|no such command|unknown subckt|could not find|undefined parameter|unable to open|measure.*failed} $line]} {
+            error "ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+    if {![regexp -line "^${marker}\\s*\$" $output]} {
+        error "the run did not finish, see $log"
+    }
+    return $output
 }

@@ -37,19 +37,6 @@ proc clock::number {value what} {
     return $value
 }
 
-# Fill the template's placeholders and refuse any that stay open
-proc clock::fill_template {text values} {
-    set pairs {}
-    dict for {name value} $values {
-        lappend pairs "@$name@" $value
-    }
-    set filled [string map $pairs $text]
-    if {[regexp {@[A-Z]+@} $filled open]} {
-        error "placeholder $open has no value"
-    }
-    return $filled
-}
-
 # Tie the inputs that leave in even UIs high and the others low, so that the lane sends 1010
 proc clock::data_lines {supply} {
     variable serial_order
@@ -66,20 +53,7 @@ proc clock::data_lines {supply} {
 
 # Run ngspice in batch mode and refuse a crash, an error or an unfinished run
 proc clock::run_ngspice {deck log} {
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    write_text $log $output
-    if {$status} {
-        error "ngspice failed on $deck, see $log"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|aborted|timestep too small|singular matrix|no such vector|no such command|unknown subckt|could not find|undefined parameter|unable to open|measure.*failed} $line]} {
-            error "ngspice reported \"[string trim $line]\", see $log"
-        }
-    }
-    if {![regexp -line {^clock_run_complete\s*$} $output]} {
-        error "the run did not finish, see $log"
-    }
-    return $output
+    return [bench::run_ngspice $deck $log clock_run_complete]
 }
 
 # Read the waves that wrdata wrote, one named column a vector
@@ -413,7 +387,7 @@ proc clock::trip_deck {header netlist common waves_path} {
         "* Supplies and the RX die bias" \
         "vrx vdd_rx 0 {vdd}" \
         "vlines vdd_lines 0 {vdd}" \
-        "xrx_bias rx_spare ibias_rx vdd_rx 0 bias_gen" \
+        "xrx_bias rx_spare ibias_rx rx_clock_spare vdd_rx 0 bias_gen" \
         "" \
         "* Differential ramp up and down about the preamp's output common mode" \
         "vramp_p ramp_p 0 pwl($positive)" \

@@ -62,19 +62,6 @@ proc delay::typical_header {text supply temperature} {
     return $text
 }
 
-# Fill the template's placeholders and refuse any that stay open
-proc delay::fill_template {text values} {
-    set pairs {}
-    dict for {name value} $values {
-        lappend pairs "@$name@" $value
-    }
-    set filled [string map $pairs $text]
-    if {[regexp {@[A-Z]+@} $filled open]} {
-        error "placeholder $open has no value"
-    }
-    return $filled
-}
-
 # Write the code bits of the control variable code onto the code sources
 proc delay::code_lines {supply value} {
     set lines {}

@@ -2,19 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace import ::bench::*
 
-# Fill the template's placeholders and refuse any that stay open
-proc fill_template {text values} {
-    set pairs {}
-    dict for {name value} $values {
-        lappend pairs "@$name@" $value
-    }
-    set filled [string map $pairs $text]
-    if {[regexp {@[A-Z]+@} $filled open]} {
-        error "placeholder $open has no value"
-    }
-    return $filled
-}
-
 # Cut the control section out of a deck, for a deck around another circuit
 proc control_section {text} {
     set start [string first "\n.control" $text]

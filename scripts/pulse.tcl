@@ -23,19 +23,6 @@ proc pulse::say {message} {
     flush stdout
 }
 
-# Fill the template's placeholders and refuse any that stay open
-proc pulse::fill_template {text values} {
-    set pairs {}
-    dict for {name value} $values {
-        lappend pairs "@$name@" $value
-    }
-    set filled [string map $pairs $text]
-    if {[regexp {@[A-Z]+@} $filled open]} {
-        error "placeholder $open has no value"
-    }
-    return $filled
-}
-
 # Build the serial stream from named sections, each a list of bits
 # Returns the stream and, for each section, its name and its first and last bit.
 proc pulse::stream {sections} {
@@ -106,20 +93,7 @@ proc pulse::data_lines {bits supply} {
 
 # Run ngspice in batch mode and refuse a crash, an error or an unfinished run
 proc pulse::run_ngspice {deck log} {
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    write_text $log $output
-    if {$status} {
-        error "ngspice failed on $deck, see $log"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|aborted|timestep too small|singular matrix|no such vector|no such command|unknown subckt|could not find|undefined parameter|unable to open|measure.*failed} $line]} {
-            error "ngspice reported \"[string trim $line]\", see $log"
-        }
-    }
-    if {![regexp -line {^pulse_run_complete\s*$} $output]} {
-        error "the run did not finish, see $log"
-    }
-    return $output
+    return [bench::run_ngspice $deck $log pulse_run_complete]
 }
 
 # Read the waves that wrdata wrote and refuse a file that is short, garbled or not finite

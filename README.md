@@ -27,7 +27,7 @@ transistor cell: an xschem schematic in `cells/` for each leaf and SPICE in `net
 their coupling coefficients, 150 fF die pads, an RLGC ladder for the 10 mm trace pair with skin-effect and
 dielectric branches, and two whole neighbour channels coupled to the victim through four paths at each end.
 The shaper is biased from `bias_gen` and the transmitter has no post-cursor taps yet, so its edges follow the
-process. The delay-locked shaper bias, the taps, the logic, the statistical model and the drawn front end come
+process. The clock lane's bridge runs at half the data lane's current, which is all that rx_hyst needs. The delay-locked shaper bias, the taps, the logic, the statistical model and the drawn front end come
 later; `signoff/pending` lists each of them.
 
 ## Getting started
@@ -54,20 +54,19 @@ BENCH --corner CORNER` on the bench named in the run column.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling | 0 | 0 in 127 bits | `lane`, tt | schematic |
-| PRBS7 bit errors at the other corners, bench codes | 0 | 9 in 127 at ss (open), 0 in 127 at ff | `lane`, ss and ff | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 50.9 mV (open) | `lane`, tt | schematic |
-| First-lobe peak of an isolated pulse | plan 70 to 86 mV | 79.0 mV | `lane`, tt | schematic |
-| Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | 44.0 mV, 18.1 mV | `lane`, tt | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit | 46.6 pJ/bit (open) | `lane`, tt | schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, bench codes | 0 | 0 in 127 bits at tt, ss and ff | `lane`, tt, ss, ff | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.3 mV at tt, 52.6 mV at ss (open), 71.9 mV at ff | `lane`, tt, ss, ff | schematic |
+| First-lobe peak of an isolated pulse | plan 70 to 86 mV | 76.4 mV at tt, 72.0 mV at ss, 93.4 mV at ff | `lane`, tt, ss, ff | schematic |
+| Smallest input at a decision with a pulse, largest of either sign without | 25 mV threshold | 44.0 mV, 19.8 mV at tt; 31.9, 13.5 mV at ss; 62.9, 25.6 mV at ff | `lane`, tt, ss, ff | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 42.9 pJ/bit at tt (44.3 at ss) | `lane`, tt and ss | schematic |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 1.73 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
-| Strobe delay range | at least 640 ps at ff | 946 ps at ff, 2488 ps at ss | `delay`, ff and ss | schematic |
-| Largest strobe delay step, monotonic | at most 20 ps at ss | 11.3 ps at ss, 5.8 ps at ff, monotonic at both | `delay`, ss and ff | schematic |
-| Restored clock transitions per period | 2 | 2 at tt | `clock`, tt | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -62.4 mV at tt (open) | `clock`, tt | schematic |
-| Coil current rise, fall and peak, worse sign | plan 250, 450 ps, 22 mA | 304, 461 ps, 15.0 mA at tt; 318, 529 ps at ss; 284, 380 ps at ff | `pulse`, tt, ss, ff | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 0.97 %, 5.5 % at tt; 0.15 %, 5.5 % at ss; 2.2 %, 7.6 % at ff | `crosstalk` | schematic |
+| Strobe delay range | at least 640 ps at ff | 946 ps at ff, 1569 ps at tt, 2488 ps at ss | `delay`, ff, tt, ss | schematic |
+| Largest strobe delay step, monotonic | at most 20 ps at ss | 11.3 ps at ss, 8.1 ps at tt, 5.8 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
+| Restored clock transitions per period, duty error | 2, plan 10 ps | 2, 1.0 ps at tt | `clock`, tt | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -21.4 mV at tt (open) | `clock`, tt | schematic |
+| Coil current rise, fall and peak, worse sign | plan 250, 450 ps, 22 mA | 303, 437 ps, 15.7 mA at tt; 318, 527 ps at ss; 283, 380 ps at ff | `pulse`, tt, ss, ff | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt | `crosstalk`, tt | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
 
@@ -81,16 +80,17 @@ not simulate in full are counted at code 255 from the bench's own run of one lin
 
 | Block | pJ/bit |
 |---|---|
-| TX data lane | 7.84 |
-| TX clock lane | 14.94 |
+| TX data lane | 8.36 |
+| TX clock lane, bridge at half the data lane's current | 10.74 |
 | RX data lane | 5.36 |
 | RX clock path without the strobe lines | 4.65 |
-| Eight strobe lines | 13.74 |
-| Bias generators | 0.09 |
-| Total | 46.6 |
+| Eight strobe lines | 13.72 |
+| Bias generators | 0.11 |
+| Total | 42.9 |
 
-The lane at tt costs about 946 CPU seconds, against a budget of 400. Its PRBS7 run alone is a transistor
-deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger steps moved the strobe line's delay.
+The lane costs about 1150 CPU seconds at tt, 1090 at ss and 1370 at ff, against a budget of 400 at tt. Its
+PRBS7 run alone is a transistor deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger
+steps moved the strobe line's delay.
 
 ## The lane bench
 
@@ -104,8 +104,8 @@ that `signoff` writes and finds its own codes in three steps, which it prints:
    gives the LSB. The threshold code of 25 mV at tt (18 LSB) is added to the +Vth comparators and subtracted
    from the -Vth ones.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
-   every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries a copy of the
-   clock lane's coil current. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
+   every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries twice the
+   clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
    rebuilt from the set and reset decisions, and the bits are compared with those sent.
 
 These codes are the bench's own. The logic that trains them on the model is not built yet, and
@@ -115,9 +115,9 @@ These codes are the bench's own. The logic that trains them on the model is not 
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. The main open items of the first lane are the
-energy (the strobe lines at their largest code), the smallest pulse peak over the PRBS7 run (the 010 pattern,
-which the taps are meant to cure), the clock input's dips, which no static hysteresis clears, and the lane at
-ss and ff.
+smallest pulse peak over the PRBS7 run at tt and ss (the 010 pattern, which the taps are meant to cure), the
+clock input's dips, which no static hysteresis clears, and codes trained by the logic in place of the bench's
+own.
 
 ## Layout of the repository
 
