@@ -63,10 +63,10 @@ BENCH --corner CORNER` on the bench named in the run column.
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
 | Strobe delay range | at least 640 ps at ff | 946 ps at ff, 1569 ps at tt, 2488 ps at ss | `delay`, ff, tt, ss | schematic |
 | Largest strobe delay step, monotonic | at most 20 ps at ss | 11.3 ps at ss, 8.1 ps at tt, 5.8 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
-| Restored clock transitions per period, duty error | 2, plan 10 ps | 2, 1.0 ps at tt | `clock`, tt | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -21.4 mV at tt (open) | `clock`, tt | schematic |
+| Restored clock transitions per period, duty error | 2, plan 10 ps | 2 at every corner; 1.0 ps at tt, 24.0 ps at ss, 30.5 ps at ff | `clock`, tt, ss, ff | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -21.4 mV at tt, -11.3 mV at ss, -52.8 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | Coil current rise, fall and peak, worse sign | plan 250, 450 ps, 22 mA | 303, 437 ps, 15.7 mA at tt; 318, 527 ps at ss; 283, 380 ps at ff | `pulse`, tt, ss, ff | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt | `crosstalk`, tt | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
 
@@ -88,8 +88,8 @@ not simulate in full are counted at code 255 from the bench's own run of one lin
 | Bias generators | 0.11 |
 | Total | 42.9 |
 
-The lane costs about 1150 CPU seconds at tt, 1090 at ss and 1370 at ff, against a budget of 400 at tt. Its
-PRBS7 run alone is a transistor deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger
+The lane cost 1150 CPU seconds at tt on a quiet machine, and 1397 at tt, 1275 at ss and 1666 at ff in a whole
+sign-off run with eight benches side by side, against a budget of 400 at tt. Its PRBS7 run alone is a transistor deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger
 steps moved the strobe line's delay.
 
 ## The lane bench
