@@ -175,6 +175,12 @@ Coil current rise reads long
    304 ps with 18 um, against the plan's 250 ps. Raised-cosine segment weights in the bridge did not shorten it.
    The transmitter is tuned on the received 010 pattern instead, and the rise row stays a printed stretch row.
 
+Aperture search missed the decision at ss
+   The lane bench bisects the instant at which a step on the StrongARM input flips its decision, between 350 ps
+   before and 250 ps after the strobe edge. At ss the comparator decided later than that window, the bisection
+   never saw a late outcome, and the bench stopped. The window now reaches 600 ps after the edge with nine
+   steps, and the run after the strobe edge is 900 ps long, so that the decision has settled when it is read.
+
 Larger simulator step moved the strobe
    With a largest step of 20 ps in place of 10 ps, the isolated-pulse run of the lane bench put the strobe line's
    output at code 0 222 ps after the restored clock instead of 483 ps, although the restored clock itself moved by

@@ -50,7 +50,7 @@ You need the machine's tools on `PATH`: ngspice, xschem, Tcl with tcllib, Python
 Every figure below comes from a transistor-level run of the schematics (with junction areas and estimated wire
 loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout
 or from the statistical model, which are not built yet. Each was printed by `signoff sim signoff/reicoil.toml
-BENCH --corner CORNER` on the bench named in the run column.
+BENCH --corner CORNER` or by the whole `signoff run` of CI, on the bench named in the run column.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
