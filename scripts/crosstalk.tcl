@@ -369,9 +369,7 @@ proc crosstalk::main {} {
 
     # Read the corner
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "$name is not set"
-        }
+        environment_value $name
     }
     set folder $env(SIGNOFF_DIR)
     set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
