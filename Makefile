@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv lane plots test signoff check clean
+.PHONY: all netlists venv lane logic logic-train plots test signoff check clean
 
 all: netlists
 
@@ -34,6 +34,14 @@ $(VENV)/done: requirements.txt
 # Lane at the typical corner
 lane: netlists
 	signoff sim signoff/reicoil.toml lane --corner tt --out build/lane
+
+# Logic bench and its reset test
+logic:
+	tclsh scripts/logic.tcl
+
+# Training on one front end: make logic-train FRONTEND=... CODES=...
+logic-train:
+	tclsh scripts/logic.tcl train $(FRONTEND) $(CODES)
 
 # Plots in doc/, the eye from the last make lane
 plots: venv

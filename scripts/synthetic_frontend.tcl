@@ -1,0 +1,91 @@
+# Synthetic front-end file for the logic bench
+#
+# Usage: tclsh scripts/synthetic_frontend.tcl OUT
+# Writes a front end with a plausible first lobe (75 mV peak, about 160 ps above 25 mV), its
+# opposite lobe and the package loop's ringing of -5 %, +7 % and -1 % of the peak at +1, +2 and
+# +3 UI, a strobe line of 5 ps a code and a replica ring consistent with that line. It stands in
+# for the model's files until the model writes them and describes no simulated corner.
+
+set ui 625
+set step 5
+set samples 500
+set peak_uv 75000.0
+set peak_ps 420.0
+# Width above a third of the peak is 2 sigma sqrt(2 ln 3)
+set sigma [expr {80.0 / sqrt(2.0 * log(3.0))}]
+
+proc gaussian {t centre sigma} {
+    return [expr {exp(-0.5 * (($t - $centre) / $sigma) ** 2)}]
+}
+
+# Build the main lobe and the opposite lobe of the coil current's fall
+proc base {t} {
+    global peak_uv peak_ps sigma
+    return [expr {$peak_uv * [gaussian $t $peak_ps $sigma] - 0.45 * $peak_uv * [gaussian $t [expr {$peak_ps + 300.0}] 90.0]}]
+}
+
+# Add the ringing so that the cursors at +1, +2 and +3 UI take their values
+set cursors {-0.05 0.07 -0.01}
+set ringing {}
+foreach cursor $cursors index {1 2 3} {
+    set t [expr {$peak_ps + $index * $ui}]
+    lappend ringing [list $t [expr {$cursor * $peak_uv - [base $t]}]]
+}
+proc pulse {t} {
+    global ringing sigma
+    set value [base $t]
+    foreach term $ringing {
+        lassign $term centre amplitude
+        set value [expr {$value + $amplitude * [gaussian $t $centre $sigma]}]
+    }
+    return [expr {round($value)}]
+}
+
+# Both aggressors toggling: 6 % of the peak each at the victim's peak, same shape
+proc xtalk {t} {
+    return [expr {round(0.12 * [pulse $t])}]
+}
+
+set lines {}
+lappend lines "# Synthetic front end, written by scripts/synthetic_frontend.tcl, not from a simulation"
+lappend lines "corner synthetic"
+lappend lines "ui_ps $ui"
+lappend lines "step_ps $step"
+lappend lines "pulse_n $samples"
+set values {}
+set cross {}
+for {set k 0} {$k < $samples} {incr k} {
+    lappend values [pulse [expr {$k * $step}]]
+    lappend cross [xtalk [expr {$k * $step}]]
+}
+lappend lines "pulse_uv $values"
+lappend lines "xtalk_uv $cross"
+lappend lines "strobe0_ps 120"
+set delays {}
+for {set code 0} {$code < 256} {incr code} {
+    lappend delays [expr {5 * $code}]
+}
+lappend lines "delay_ps $delays"
+lappend lines "noise_uv 1000"
+lappend lines "kickback_uv 500"
+lappend lines "trim_lsb_uv 1250"
+lappend lines "trim_min -128"
+lappend lines "trim_max 127"
+lappend lines "threshold_code 20"
+set offsets {}
+for {set index 0} {$index < 32} {incr index} {
+    # Spread of about 10 mV, fixed
+    lappend offsets [expr {round(10000.0 * sin(1.7 * $index + 0.3))}]
+}
+lappend lines "offset_uv $offsets"
+# Ring of one line: code-0 delay of 100 steps, so R = 100
+lappend lines "ring_ps 10000 35500"
+
+if {$argc != 1} {
+    puts stderr "usage: tclsh scripts/synthetic_frontend.tcl OUT"
+    exit 1
+}
+set handle [open [lindex $argv 0] w]
+puts $handle [join $lines \n]
+close $handle
+puts "synthetic_frontend: wrote [lindex $argv 0]"
