@@ -55,10 +55,13 @@ let input = 0
 let code = 0
 let bit = 7
 let found = 0
+let neighbour = 0
+let searched = 0
+let searched_trip = 0
 let word = 0
 let index = 0
 let level = 0
-let trips = vector(5)
+let trips = vector(6)
 let decisions = 0
 let unresolved = 0
 let failure = 0
@@ -73,8 +76,9 @@ let low_trip = 0
 let high_trip = 0
 let input_mv = 0
 
-* Phases: 0 raw trip at code 0, 1 code search at zero input, 2 residual trip, 3 trip at code -128, 4 at code 127
-while phase lt 5
+* Phases: 0 raw trip at code 0, 1 code search at zero input, 2 trip at the searched code,
+* 3 trip at its neighbour on the side of zero, 4 trip at code -128, 5 at code 127
+while phase lt 6
 
   * Choose the input and the code of this step
   let input = (low_input + high_input)/2
@@ -95,9 +99,12 @@ while phase lt 5
     let code = found - 128
   end
   if phase eq 3
-    let code = -128
+    let code = neighbour - 128
   end
   if phase eq 4
+    let code = -128
+  end
+  if phase eq 5
     let code = 127
   end
 
@@ -203,20 +210,38 @@ while phase lt 5
       let step = 0
       let low_input = -window
       let high_input = window
+
+      * Take the neighbour toward zero trip, or the code itself at either end of the range
+      if phase eq 3
+        let neighbour = found + 1 - 2*(trips[2] gt 0)
+        if neighbour lt 0 or neighbour gt 255
+          let neighbour = found
+        end
+      end
     end
   end
+end
+
+* Keep the searched code or its neighbour, whichever trips nearer zero
+let searched = found - 128
+let searched_trip = trips[2]*1000
+if abs(trips[3]) lt abs(trips[2])
+  let found = neighbour
+  let trips[2] = trips[3]
 end
 
 * Report for the script
 let found = found - 128
 let raw_trip = trips[0]*1000
 let residual_trip = trips[2]*1000
-let low_trip = trips[3]*1000
-let high_trip = trips[4]*1000
+let low_trip = trips[4]*1000
+let high_trip = trips[5]*1000
 echo search failure $&failure
 echo search decisions $&decisions
 echo search unresolved $&unresolved
 echo search code $&found
+echo search searched_code $&searched
+echo search searched_trip_mv $&searched_trip
 echo search raw_trip_mv $&raw_trip
 echo search residual_trip_mv $&residual_trip
 echo search low_trip_mv $&low_trip

@@ -4,10 +4,14 @@ source [file join [file dirname [file normalize [info script]]] bench.tcl]
 namespace eval delay {
     namespace import ::bench::*
     variable period 1.25e-9
+    variable low 1.71
+    variable high 1.89
+    variable cold -40
+    variable hot 125
 }
 
 proc delay::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "$what: '$value' is not a number"
     }
     return $value
@@ -94,40 +98,48 @@ proc delay::periodic_source {supply} {
 }
 
 # Measure whole delays at a few codes, from the start with the long pulse
-proc delay::settled_control {supply codes} {
+proc delay::settled_control {tag supply codes} {
     set half [expr {$supply / 2.0}]
     set lines [list "foreach code $codes"]
     lappend lines {*}[code_lines $supply {$code}]
-    lappend lines "  tran 10p 22n"
+    lappend lines "  tran 10p 26n"
     lappend lines "  let launch = -1" "  let arrive = -1"
     lappend lines "  meas tran launch when v(in)=$half rise=5"
     lappend lines "  meas tran arrive when v(out)=$half rise=5"
     lappend lines "  let delay_ps = (arrive - launch) * 1e12"
     lappend lines "  let launch_ns = launch * 1e9"
-    lappend lines "  echo \"delay \$code \$&launch_ns \$&delay_ps\""
+    lappend lines "  echo \"delay $tag \$code \$&launch_ns \$&delay_ps\""
     lappend lines "end"
     return [join $lines \n]
 }
 
-# Step the code and find each output edge next to the delay of the code before
-proc delay::sweep_control {supply first last start_ps} {
+# Set the temperature, the supply and the clock's swing of a line deck
+proc delay::condition_lines {supply temperature} {
+    variable period
+    set high [format %.6g [expr {$period / 2 - 50e-12}]]
+    return [list "option temp=$temperature" "alter vsupply dc=$supply" \
+        "alter @vclock\[pulse\] = \[ 0 $supply 0.1n 50p 50p $high [format %.6g $period] \]"]
+}
+
+# Measure one short run a code, each output edge looked for around an estimate of its delay. Three
+# periods of warm-up let the floating plates of the units that are off find their swing.
+proc delay::window_control {tag supply estimates} {
     variable period
     set half [expr {$supply / 2.0}]
-    set lines [list "let code = $first" "let previous = [format %.6g [expr {$start_ps * 1e-12}]]"]
-    lappend lines "while code <= $last"
-    lappend lines {*}[code_lines $supply code]
-    lappend lines "  let stop = 1.4e-9 + previous + 0.4e-9"
-    lappend lines "  tran 10p \$&stop"
-    lappend lines "  let launch = -1" "  let arrive = -1"
-    lappend lines "  meas tran launch when v(in)=$half rise=2"
-    lappend lines "  let window = launch + previous - [format %.6g [expr {$period / 2}]]"
-    lappend lines "  meas tran arrive when v(out)=$half rise=1 td=\$&window"
-    lappend lines "  let previous = arrive - launch"
-    lappend lines "  let delay_ps = previous * 1e12"
-    lappend lines "  let launch_ns = launch * 1e9"
-    lappend lines "  echo \"delay \$&code \$&launch_ns \$&delay_ps\""
-    lappend lines "  let code = code + 1"
-    lappend lines "end"
+    set lines {}
+    dict for {code estimate} $estimates {
+        set seconds [expr {$estimate * 1e-12}]
+        lappend lines {*}[code_lines $supply $code]
+        lappend lines "tran 10p [format %.6g [expr {3 * $period + 0.15e-9 + $seconds + 0.6e-9}]]"
+        lappend lines "let launch = -1" "let arrive = -1"
+        lappend lines "meas tran launch when v(in)=$half rise=4"
+        lappend lines "let window = launch + [format %.6g [expr {$seconds - $period / 2}]]"
+        lappend lines "meas tran arrive when v(out)=$half rise=1 td=\$&window"
+        lappend lines "let delay_ps = (arrive - launch) * 1e12"
+        lappend lines "let launch_ns = launch * 1e9"
+        lappend lines "echo \"delay $tag $code \$&launch_ns \$&delay_ps\""
+        lappend lines "destroy all"
+    }
     return [join $lines \n]
 }
 
@@ -146,18 +158,21 @@ proc delay::run_ngspice {deck log} {
     return $output
 }
 
-# Read the delay lines that a deck echoes, one a code, in picoseconds
-proc delay::parse_delays {text expected} {
+# Read the delay lines that a deck echoes under one tag, one a code, in picoseconds
+proc delay::parse_delays {text tag expected} {
     set delays {}
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match "delay *" $line]} {
             continue
         }
-        if {[llength $line] != 4} {
+        if {[llength $line] != 5} {
             error "garbled delay line: $line"
         }
-        lassign $line -> code launch value
+        lassign $line -> name code launch value
+        if {$name ne $tag} {
+            continue
+        }
         if {![string is integer -strict $code] || $code < 0 || $code > 255} {
             error "bad code in delay line: $line"
         }
@@ -176,41 +191,55 @@ proc delay::parse_delays {text expected} {
     }
     foreach code $expected {
         if {![dict exists $delays $code]} {
-            error "no delay for code $code"
+            error "no delay for code $code under $tag"
         }
     }
-    if {[dict size $delays] != [llength $expected]} {
-        error "delays for codes that were not asked for"
+    if {[dict size $delays] != [llength [lsort -unique $expected]]} {
+        error "delays for codes that were not asked for under $tag"
     }
     return $delays
 }
-
-# Take the steps between neighbouring codes, in code order
-proc delay::steps {delays} {
-    set codes [lsort -integer [dict keys $delays]]
-    if {[llength $codes] < 2} {
-        error "steps need at least two codes"
-    }
-    set result {}
-    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
-        if {$high != $low + 1} {
-            error "code [expr {$low + 1}] is missing"
-        }
-        lappend result [expr {[dict get $delays $high] - [dict get $delays $low]}]
-    }
-    return $result
+# Neighbouring codes that hold the lowest and the highest step of every carry level
+proc delay::carry_pairs {} {
+    return {{0 1} {1 2} {3 4} {7 8} {15 16} {31 32} {63 64} {127 128}
+        {254 255} {253 254} {251 252} {247 248} {239 240} {223 224} {191 192}}
 }
 
-# Reduce a full sweep to its range, steps and monotonicity
-proc delay::sweep_figures {delays} {
-    set steps [steps $delays]
-    if {[llength $steps] != 255 || [lindex [lsort -integer [dict keys $delays]] 0] != 0} {
-        error "a sweep needs codes 0 to 255"
+proc delay::carry_codes {} {
+    return [lsort -integer -unique [concat {*}[carry_pairs] 255]]
+}
+
+# Reduce the carry steps and both ends to the range, the steps and monotonicity. A step from
+# code c to c + 1 turns on the units of its carry bit and turns off those of every lower bit,
+# the same units at every code with that carry level. Only the load already switched in changes
+# such a step, and it changes it steadily with the code, so the first and the last step of each
+# level bound all the others. The measured steps must bracket the mean step, or they cannot
+# stand for all 255.
+proc delay::carry_figures {delays} {
+    set steps {}
+    foreach pair [carry_pairs] {
+        lassign $pair low high
+        foreach code $pair {
+            if {![dict exists $delays $code]} {
+                error "no delay for code $code"
+            }
+        }
+        lappend steps [expr {[dict get $delays $high] - [dict get $delays $low]}]
+    }
+    foreach code {0 255} {
+        if {![dict exists $delays $code]} {
+            error "no delay for code $code"
+        }
     }
     set range [expr {[dict get $delays 255] - [dict get $delays 0]}]
+    set smallest [tcl::mathfunc::min {*}$steps]
     set largest [tcl::mathfunc::max {*}$steps]
-    set monotonic [expr {[tcl::mathfunc::min {*}$steps] > 0 ? 1 : 0}]
-    return [dict create range_ps $range step_max_ps $largest step_mean_ps [expr {$range / 255.0}] monotonic $monotonic]
+    set mean [expr {$range / 255.0}]
+    if {$mean < $smallest || $mean > $largest} {
+        error [format "the carry steps of %.3f to %.3f ps do not bracket the mean step of %.3f ps" $smallest $largest $mean]
+    }
+    return [dict create range_ps $range step_max_ps $largest step_min_ps $smallest \
+        step_mean_ps $mean monotonic [expr {$smallest > 0 && $range > 0 ? 1 : 0}]]
 }
 
 # Estimate the code nearest a target delay above code 0 from both ends
@@ -223,99 +252,317 @@ proc delay::code_near {low high target} {
     return [expr {min(255, max(1, $code))}]
 }
 
-# Pick the measured code whose delay above code 0 lies nearest a target
-proc delay::nearest_code {delays base target} {
-    set best {}
-    foreach code [lsort -integer [dict keys $delays]] {
-        if {$code == 0} {
+# Code-0 delay counted in steps, from the ring periods or the line's own ends
+proc delay::offset_steps {zero full} {
+    if {$full <= $zero || $zero <= 0} {
+        error "code 255 must be slower than code 0, both positive"
+    }
+    return [expr {255.0 * $zero / ($full - $zero)}]
+}
+
+# Tracking law: the code that keeps the strobe where training put it
+proc delay::tracked_code {code zero_now zero_trained full_trained} {
+    set offset [offset_steps $zero_trained $full_trained]
+    if {$zero_now <= 0} {
+        error "the ring period must be positive"
+    }
+    set ratio [expr {double($zero_now) / $zero_trained}]
+    return [expr {($code + $offset) / $ratio - $offset}]
+}
+
+# Code whose ring period now equals the trained code's ring period at training, from both ends
+# of the ring counted now
+proc delay::two_point_code {code zero_now full_now zero_trained full_trained} {
+    offset_steps $zero_now $full_now
+    offset_steps $zero_trained $full_trained
+    set period [expr {$zero_trained + $code * ($full_trained - $zero_trained) / 255.0}]
+    return [expr {($period - $zero_now) * 255.0 / ($full_now - $zero_now)}]
+}
+
+# Run the ring at one code and report its period, and at code 0 the divided output's period too
+proc delay::ring_control {tag supply temperature code estimate divided} {
+    set half [expr {$supply / 2.0}]
+    set lines [list "option temp=$temperature" "alter vsupply dc=$supply" \
+        "alter @venable\[pwl\] = \[ 0 0 0.2n 0 0.25n $supply \]"]
+    lappend lines {*}[code_lines $supply $code]
+    set periods [expr {$divided ? 20 : 4}]
+    lappend lines "tran 10p [format %.6g [expr {0.3e-9 + $periods * 1.3 * $estimate * 1e-12}]]"
+    lappend lines "let first = -1" "let last = -1"
+    lappend lines "meas tran first when v(xring.ring)=$half fall=2"
+    lappend lines "meas tran last when v(xring.ring)=$half fall=3"
+    lappend lines "let period_ps = (last - first) * 1e12"
+    lappend lines "echo \"ring $tag $code period \$&period_ps\""
+    if {$divided} {
+        lappend lines "let first = -1" "let last = -1"
+        lappend lines "meas tran first when v(out)=$half rise=1"
+        lappend lines "meas tran last when v(out)=$half rise=2"
+        lappend lines "let period_ps = (last - first) * 1e12"
+        lappend lines "echo \"ring $tag $code divided \$&period_ps\""
+    }
+    lappend lines "destroy all"
+    return [join $lines \n]
+}
+
+# Read the ring lines that a deck echoes: tag, code, kind and period in picoseconds
+proc delay::parse_rings {text expected} {
+    set rings {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "ring *" $line]} {
             continue
         }
-        set miss [expr {abs([dict get $delays $code] - $base - $target)}]
-        if {$best eq {} || $miss < $distance} {
-            set best $code
-            set distance $miss
+        if {[llength $line] != 5} {
+            error "garbled ring line: $line"
+        }
+        lassign $line -> tag code kind value
+        if {$kind ni {period divided}} {
+            error "unknown ring figure in: $line"
+        }
+        number $value "ring $kind of $tag code $code"
+        if {$value <= 0} {
+            error "the ring did not oscillate: $line"
+        }
+        set key [list $tag $code $kind]
+        if {[dict exists $rings $key]} {
+            error "ring $kind of $tag code $code is reported twice"
+        }
+        dict set rings $key $value
+    }
+    foreach key $expected {
+        if {![dict exists $rings $key]} {
+            error "no ring [lindex $key 2] for [lindex $key 0] code [lindex $key 1]"
         }
     }
-    if {$best eq {}} {
-        error "no code to choose from"
+    return $rings
+}
+
+# Supply or temperature range over which a trained code stays in range, from ring periods at a few
+# points (position, period), the period taken as linear between neighbouring points
+proc delay::covered_interval {points nominal code offset} {
+    set points [lsort -real -index 0 $points]
+    set zero {}
+    foreach point $points {
+        if {abs([lindex $point 0] - $nominal) < 1e-9} {
+            set zero [lindex $point 1]
+        }
     }
-    return $best
+    if {$zero eq {}} {
+        error "no ring period at the training point $nominal"
+    }
+
+    # Ratios at which the code reaches 255 and 0
+    set ratio_low [expr {($code + $offset) / (255.0 + $offset)}]
+    set ratio_high [expr {($code + $offset) / double($offset)}]
+    set ends {}
+    foreach direction {-1 1} {
+        set walk {}
+        foreach point [expr {$direction < 0 ? [lreverse $points] : $points}] {
+            if {$direction * ([lindex $point 0] - $nominal) >= -1e-9} {
+                lappend walk $point
+            }
+        }
+        set reach [lindex $walk end 0]
+        foreach from [lrange $walk 0 end-1] to [lrange $walk 1 end] {
+            lassign $from x0 period0
+            lassign $to x1 period1
+            set k0 [expr {double($period0) / $zero}]
+            set k1 [expr {double($period1) / $zero}]
+            set bound {}
+            if {$k1 < $ratio_low} {
+                set bound $ratio_low
+            } elseif {$k1 > $ratio_high} {
+                set bound $ratio_high
+            }
+            if {$bound ne {}} {
+                set reach [expr {$x0 + ($x1 - $x0) * ($bound - $k0) / ($k1 - $k0)}]
+                break
+            }
+        }
+        lappend ends $reach
+    }
+    return $ends
+}
+
+# Largest displacement of any output edge from the settled delay of code 127 on its own polarity
+proc delay::jump_figure {text} {
+    set reference {}
+    set largest -1
+    set count 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "edge *" $line]} {
+            continue
+        }
+        if {[llength $line] != 5} {
+            error "garbled edge line: $line"
+        }
+        lassign $line -> polarity index when value
+        if {$polarity ni {rise fall}} {
+            error "unknown edge polarity in: $line"
+        }
+        number $when "launch time of $polarity edge $index"
+        number $value "delay of $polarity edge $index"
+        if {$value <= 0} {
+            error "the output edge of $polarity edge $index was not found"
+        }
+        if {![dict exists $reference $polarity]} {
+            dict set reference $polarity $value
+            continue
+        }
+        incr count
+        set largest [expr {max($largest, abs($value - [dict get $reference $polarity]))}]
+    }
+    if {[dict size $reference] != 2 || $count < 4} {
+        error "the step run needs settled edges of both polarities and edges after them"
+    }
+    return $largest
+}
+
+# Code sources of the step run, 127 until the step and 128 after it
+proc delay::step_sources {supply when} {
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set before [expr {(127 >> $bit) & 1 ? $supply : 0}]
+        set after [expr {(128 >> $bit) & 1 ? $supply : 0}]
+        lappend lines "vcode$bit code${bit}_logic 0 pwl(0 $before [format %.6g $when] $before [format %.6g [expr {$when + 50e-12}]] $after)"
+    }
+    return [join $lines \n]
+}
+
+# Retiming flop and a two-inverter buffer a bit, as the logic drives its switches. Each buffer is
+# sized to its bit's share of the 255 switches, so that every bit switches within a few picoseconds.
+proc delay::step_retime {} {
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set drive [expr {max(0.42, 4.0 * (1 << $bit) / 128.0)}]
+        set first [expr {max(0.42, $drive / 4.0)}]
+        set sizes [list invert $first code${bit}_b code${bit}_held drive $drive code$bit code${bit}_b]
+        lappend lines "xretime$bit code${bit}_logic half code${bit}_held code${bit}_spare vdd 0 rx_demux"
+        foreach {name width output input} $sizes {
+            set wide [expr {2.5 * $width}]
+            lappend lines [format "x%s%d_n %s %s 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=%.3g nf=1 ad=%.3g as=%.3g pd=%.3g ps=%.3g mult=1 m=1" \
+                $name $bit $output $input $width [expr {0.29 * $width}] [expr {0.29 * $width}] [expr {2 * ($width + 0.29)}] [expr {2 * ($width + 0.29)}]]
+            lappend lines [format "x%s%d_p %s %s vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=%.3g nf=1 ad=%.3g as=%.3g pd=%.3g ps=%.3g mult=1 m=1" \
+                $name $bit $output $input $wide [expr {0.29 * $wide}] [expr {0.29 * $wide}] [expr {2 * ($wide + 0.29)}] [expr {2 * ($wide + 0.29)}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Measure every edge from the settled code 127 through the step, each near the delay of code 127
+proc delay::step_control {supply estimates first last stop} {
+    variable period
+    set half [expr {$supply / 2.0}]
+    set lines [list "tran 10p [format %.6g $stop]"]
+    foreach polarity {rise fall} {
+        set seconds [expr {[dict get $estimates $polarity] * 1e-12}]
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend lines "let launch = -1" "let arrive = -1"
+            lappend lines "meas tran launch when v(in)=$half $polarity=$index"
+            lappend lines "let window = launch + [format %.6g [expr {$seconds - $period / 2}]]"
+            lappend lines "meas tran arrive when v(out)=$half $polarity=1 td=\$&window"
+            lappend lines "let delay_ps = (arrive - launch) * 1e12"
+            lappend lines "let launch_ns = launch * 1e9"
+            lappend lines "echo \"edge $polarity $index \$&launch_ns \$&delay_ps\""
+        }
+    }
+    return [join $lines \n]
 }
 
 proc delay::print_figures {figures} {
-    foreach name {range_ps step_max_ps step_mean_ps monotonic step_ratio drift_ps drift_code} {
+    foreach name {range_ps step_max_ps step_mean_ps monotonic step_ratio code0_steps ring_steps ring_period0_ns
+            ring_period255_ns ring_out_mhz drift_untracked_ps drift_tracked_ps drift_two_point_ps track_margin_codes
+            track_supply_low_v track_supply_high_v track_temp_low_c track_temp_high_c supply_ps_per_mv step_jump_ps} {
         set value [dict get $figures $name]
-        if {$name in {monotonic drift_code}} {
+        if {$name eq "monotonic"} {
             puts "$name = $value"
         } else {
-            puts [format "%s = %.3f" $name $value]
+            puts [format "%s = %.4g" $name $value]
         }
     }
 }
 
 proc delay::main {} {
+    variable period
     set root [file normalize [file join [file dirname [info script]] ..]]
     set folder [environment_value SIGNOFF_DIR]
     set header [environment_value SIGNOFF_HEADER]
     set netlist [environment_value SIGNOFF_NETLIST]
     set supply [number [environment_value SIGNOFF_VDD] SIGNOFF_VDD]
+    set temperature [number [environment_value SIGNOFF_TEMP] SIGNOFF_TEMP]
     set corner [environment_value SIGNOFF_CORNER]
-    puts "delay: corner $corner at $supply V"
+    set start [cpu_seconds]
+    puts "delay: corner $corner at $supply V and $temperature C"
 
-    # Check the cell and the templates before simulating
-    if {![regexp -nocase -line {^\.subckt\s+rx_delay\s} [read_text $netlist]]} {
-        error "no subcircuit rx_delay in $netlist"
+    # Check the cells and the templates before simulating
+    set cells [read_text $netlist]
+    foreach cell {rx_delay rx_ring_gate rx_div2 rx_demux} {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $cells]} {
+            error "no subcircuit $cell in $netlist"
+        }
     }
-    set template [read_text [file join $root benches delay.sp]]
+    set ring [file join $root netlist rx_ring.spice]
+    if {![regexp -nocase -line {^\.subckt\s+rx_ring\s} [read_text $ring]]} {
+        error "no subcircuit rx_ring in $ring"
+    }
+    set line_template [read_text [file join $root benches delay.sp]]
+    set ring_template [read_text [file join $root benches delay_ring.sp]]
+    set step_template [read_text [file join $root benches delay_step.sp]]
     set typical [corner_conditions [read_text [file join $root signoff reicoil.limits.toml]] tt]
     set typical_header [file join $folder typical_header.spice]
     write_text $typical_header [typical_header [read_text $header] [dict get $typical vdd] [dict get $typical temp]]
-    puts "delay: typical header written to $typical_header"
 
     # Write and run one deck
-    set run_deck {{name models level source control codes} {
-        upvar folder folder template template netlist netlist
+    set run {{name text} {
+        upvar folder folder
         set deck [file join $folder $name.sp]
-        delay::write_text $deck [delay::fill_template $template [dict create HEADER $models NETLIST $netlist \
-            SUPPLY $level SOURCE $source CONTROL $control]]
+        delay::write_text $deck $text
         puts "delay: running $name"
-        return [delay::parse_delays [delay::run_ngspice $deck [file join $folder $name.log]] $codes]
+        return [delay::run_ngspice $deck [file join $folder $name.log]]
+    }}
+    set line_deck {{models level control {settled 0}} {
+        upvar line_template template netlist netlist
+        set source [expr {$settled ? [delay::settled_source $level] : [delay::periodic_source $level]}]
+        return [delay::fill_template $template [dict create HEADER $models NETLIST $netlist SUPPLY $level \
+            SOURCE $source CONTROL $control]]
     }}
 
-    # Measure both ends from a settled start
-    set ends [apply $run_deck ends $header $supply [settled_source $supply] [settled_control $supply {0 255}] {0 255}]
-    puts [format "delay: code 0 %.2f ps, code 255 %.2f ps" [dict get $ends 0] [dict get $ends 255]]
-
-    # Sweep every code, each run short and seeded by the code before
-    set codes {}
-    for {set code 0} {$code < 256} {incr code} {
-        lappend codes $code
+    # Measure both ends settled, then the neighbours of every carry level in short runs
+    set output [apply $run ends [apply $line_deck $header $supply [settled_control corner $supply {0 255}] 1]]
+    set ends [parse_delays $output corner {0 255}]
+    set zero [dict get $ends 0]
+    set full [dict get $ends 255]
+    puts [format "delay: code 0 %.2f ps, code 255 %.2f ps" $zero $full]
+    set estimates {}
+    foreach code [carry_codes] {
+        dict set estimates $code [expr {$zero + $code * ($full - $zero) / 255.0}]
     }
-    set sweep [apply $run_deck sweep $header $supply [periodic_source $supply] \
-        [sweep_control $supply 0 255 [dict get $ends 0]] $codes]
+    set output [apply $run carries [apply $line_deck $header $supply [window_control corner $supply $estimates]]]
+    set carries [parse_delays $output corner [carry_codes]]
 
-    # Allow the short runs 1 % of the range against the settled ends. One period of warm-up leaves
-    # the slow corner about 12 ps short of the steady state at the top codes, spread over many steps.
-    set range [expr {[dict get $ends 255] - [dict get $ends 0]}]
+    # Allow the short runs 1 % of the range against the settled ends. Three periods of warm-up leave
+    # the slow corner short of the steady state at the top codes, spread over many steps.
+    set range [expr {$full - $zero}]
     set allowed [expr {max(1.0, 0.01 * abs($range))}]
     foreach code {0 255} {
-        set difference [expr {[dict get $sweep $code] - [dict get $ends $code]}]
+        set difference [expr {[dict get $carries $code] - [dict get $ends $code]}]
         if {abs($difference) > $allowed} {
             error [format "short runs differ from the settled run by %.2f ps at code %d" $difference $code]
         }
     }
-
-    # Take the steps from the sweep and the range from the settled ends
-    set figures [sweep_figures $sweep]
+    set figures [carry_figures $carries]
     dict set figures range_ps $range
     dict set figures step_mean_ps [expr {$range / 255.0}]
-    puts [format "delay: range %.1f ps, largest step %.2f ps, smallest step %.2f ps, monotonic %d" \
-        $range [dict get $figures step_max_ps] [tcl::mathfunc::min {*}[steps $sweep]] [dict get $figures monotonic]]
+    dict set figures code0_steps [offset_steps $zero $full]
+    puts [format "delay: range %.1f ps, carry steps %.2f to %.2f ps, monotonic %d, code 0 at %.1f steps" \
+        $range [dict get $figures step_min_ps] [dict get $figures step_max_ps] [dict get $figures monotonic] \
+        [dict get $figures code0_steps]]
 
     # Take the typical mean step from a run of both ends with typical models
     set typical_supply [dict get $typical vdd]
-    set reference [apply $run_deck typical $typical_header $typical_supply [settled_source $typical_supply] \
-        [settled_control $typical_supply {0 255}] {0 255}]
+    set output [apply $run typical [apply $line_deck $typical_header $typical_supply \
+        [settled_control typical $typical_supply {0 255}] 1]]
+    set reference [parse_delays $output typical {0 255}]
     set typical_step [expr {([dict get $reference 255] - [dict get $reference 0]) / 255.0}]
     if {$typical_step <= 0} {
         error "the typical run shows no range"
@@ -323,33 +570,169 @@ proc delay::main {} {
     dict set figures step_ratio [expr {[dict get $figures step_mean_ps] / $typical_step}]
     puts [format "delay: typical mean step %.3f ps" $typical_step]
 
-    # Measure the supply drift near 600 ps above code 0 at the low supply
-    set low 1.71
-    set high 1.89
-    if {abs($supply - $low) < 1e-6} {
-        set at_low $sweep
-    } else {
-        set ends_low [apply $run_deck low_ends $header $low [periodic_source $low] \
-            [sweep_control $low 0 0 [dict get $sweep 0]]\n[sweep_control $low 255 255 [dict get $sweep 255]] {0 255}]
-        set guess [code_near [dict get $ends_low 0] [dict get $ends_low 255] 600.0]
-        set first [expr {max(1, $guess - 2)}]
-        set last [expr {min(255, $guess + 2)}]
-        set near {}
-        for {set code $first} {$code <= $last} {incr code} {
-            lappend near $code
+    # Conditions: the corner itself, both supplies at its temperature, both temperatures at its supply
+    variable low
+    variable high
+    variable cold
+    variable hot
+    set conditions [dict create nominal [list $supply $temperature]]
+    foreach {name level heat} [list low_supply $low $temperature high_supply $high $temperature \
+            cold $supply $cold hot $supply $hot] {
+        if {abs($level - $supply) > 1e-6 || abs($heat - $temperature) > 1e-6} {
+            dict set conditions $name [list $level $heat]
         }
-        set at_low [apply $run_deck low_near $header $low [periodic_source $low] \
-            [sweep_control $low $first $last [dict get $sweep $first]] $near]
-        dict set at_low 0 [dict get $ends_low 0]
     }
-    set code [nearest_code $at_low [dict get $at_low 0] 600.0]
-    set at_high [apply $run_deck high_near $header $high [periodic_source $high] \
-        [sweep_control $high $code $code [dict get $at_low $code]] $code]
-    set change [expr {[dict get $at_high $code] - [dict get $at_low $code]}]
-    puts [format "delay: code %d, %.2f ps at %.2f V and %.2f ps at %.2f V, change %+.2f ps" \
-        $code [dict get $at_low $code] $low [dict get $at_high $code] $high $change]
-    dict set figures drift_ps [expr {abs($change)}]
-    dict set figures drift_code $code
+
+    # Run the ring at both ends in every condition, and count its divided output at the corner
+    set guess [expr {2 * $zero + 100.0}]
+    set control {}
+    set expected [list {nominal 0 divided}]
+    dict for {name condition} $conditions {
+        lassign $condition level heat
+        set divided [expr {$name eq "nominal"}]
+        lappend control [ring_control $name $level $heat 0 $guess $divided]
+        lappend control [ring_control $name $level $heat 255 [expr {2 * $full + 100.0}] 0]
+        lappend expected [list $name 0 period] [list $name 255 period]
+    }
+    set text [fill_template $ring_template [dict create HEADER $header NETLIST $netlist RING $ring SUPPLY $supply \
+        CONTROL [join $control \n]]]
+    set rings [parse_rings [apply $run ring $text] $expected]
+    set ring_zero [dict get $rings {nominal 0 period}]
+    set ring_full [dict get $rings {nominal 255 period}]
+    set ring_out [expr {1e6 / [dict get $rings {nominal 0 divided}]}]
+    dict set figures ring_period0_ns [expr {$ring_zero / 1000.0}]
+    dict set figures ring_period255_ns [expr {$ring_full / 1000.0}]
+    dict set figures ring_out_mhz $ring_out
+    set offset [offset_steps $ring_zero $ring_full]
+    dict set figures ring_steps $offset
+    puts [format "delay: ring period %.1f ps at code 0 and %.1f ps at code 255, %.1f steps, divided to %.1f MHz" \
+        $ring_zero $ring_full $offset $ring_out]
+
+    # Train at codes near 0.5 UI and 1.5 UI above code 0, then apply the law in every condition
+    set trained [list [code_near $zero $full [expr {$period / 4 * 1e12}]] \
+        [code_near $zero $full [expr {$period * 3 / 4 * 1e12}]]]
+    set tracked {}
+    set paired {}
+    set margin 1e9
+    dict for {name condition} $conditions {
+        set now [dict get $rings [list $name 0 period]]
+        set now_full [dict get $rings [list $name 255 period]]
+        foreach code $trained {
+            set exact [tracked_code $code $now $ring_zero $ring_full]
+            set moved [expr {int(round($exact))}]
+            set margin [expr {min($margin, min($moved, 255 - $moved))}]
+            dict set tracked $name $code $moved
+            set both [two_point_code $code $now $now_full $ring_zero $ring_full]
+            dict set paired $name $code [expr {int(round($both))}]
+            puts [format "delay: %s, trained code %d tracks to %.2f (%d), with both ring ends to %.2f" \
+                $name $code $exact $moved $both]
+        }
+    }
+    dict set figures track_margin_codes $margin
+
+    # Measure the line at the trained and the tracked codes in every condition
+    set step [expr {$range / 255.0}]
+    set control {}
+    dict for {name condition} $conditions {
+        lassign $condition level heat
+        set ratio [expr {double([dict get $rings [list $name 0 period]]) / $ring_zero}]
+        set estimates {}
+        foreach code [lsort -integer -unique [concat $trained [dict values [dict get $tracked $name]] \
+                [dict values [dict get $paired $name]]]] {
+            if {$code >= 0 && $code <= 255} {
+                dict set estimates $code [expr {$ratio * ($zero + $code * $step)}]
+            }
+        }
+        dict set measured_codes $name [dict keys $estimates]
+        lappend control {*}[condition_lines $level $heat] [window_control $name $level $estimates]
+    }
+    set output [apply $run tracking [apply $line_deck $header $supply [join $control \n]]]
+
+    # Compare every condition with training, with and without the law
+    set drift_tracked 0.0
+    set drift_untracked 0.0
+    set drift_paired 0.0
+    set base [parse_delays $output nominal [dict get $measured_codes nominal]]
+    dict for {name condition} $conditions {
+        set delays [parse_delays $output $name [dict get $measured_codes $name]]
+        foreach code $trained {
+            set untracked [expr {[dict get $delays $code] - [dict get $base $code]}]
+            set drift_untracked [expr {max($drift_untracked, abs($untracked))}]
+            set moved [dict get $tracked $name $code]
+            if {$moved >= 0 && $moved <= 255} {
+                set after [expr {[dict get $delays $moved] - [dict get $base $code]}]
+                set drift_tracked [expr {max($drift_tracked, abs($after))}]
+                puts [format "delay: %s, code %d moves %+.1f ps untracked and %+.1f ps at code %d" \
+                    $name $code $untracked $after $moved]
+            } else {
+                puts [format "delay: %s, code %d moves %+.1f ps untracked and leaves the range tracked" \
+                    $name $code $untracked]
+            }
+            set moved [dict get $paired $name $code]
+            if {$moved >= 0 && $moved <= 255} {
+                set after [expr {[dict get $delays $moved] - [dict get $base $code]}]
+                set drift_paired [expr {max($drift_paired, abs($after))}]
+                puts [format "delay: %s, code %d moves %+.1f ps at code %d with both ring ends" $name $code $after $moved]
+            }
+        }
+    }
+    dict set figures drift_tracked_ps $drift_tracked
+    dict set figures drift_untracked_ps $drift_untracked
+    dict set figures drift_two_point_ps $drift_paired
+
+    # Supply sensitivity between both supplies, at the larger trained code
+    set code [lindex $trained end]
+    foreach name {low_supply high_supply} level [list $low $high] {
+        set at($name) [expr {[dict exists $conditions $name] ? [dict get [parse_delays $output $name \
+            [dict get $measured_codes $name]] $code] : [dict get $base $code]}]
+    }
+    dict set figures supply_ps_per_mv [expr {($at(low_supply) - $at(high_supply)) / (($high - $low) * 1000.0)}]
+
+    # Range of supply and temperature over which both trained codes stay in range
+    set supplies [list [list $supply $ring_zero]]
+    set temperatures [list [list $temperature $ring_zero]]
+    foreach name {low_supply high_supply} level [list $low $high] {
+        if {[dict exists $conditions $name]} {
+            lappend supplies [list $level [dict get $rings [list $name 0 period]]]
+        }
+    }
+    foreach name {cold hot} heat [list $cold $hot] {
+        if {[dict exists $conditions $name]} {
+            lappend temperatures [list $heat [dict get $rings [list $name 0 period]]]
+        }
+    }
+    set supply_ends [list $low $high]
+    set temperature_ends [list $cold $hot]
+    foreach code $trained {
+        lassign [covered_interval $supplies $supply $code $offset] bottom top
+        set supply_ends [list [expr {max([lindex $supply_ends 0], $bottom)}] [expr {min([lindex $supply_ends 1], $top)}]]
+        lassign [covered_interval $temperatures $temperature $code $offset] bottom top
+        set temperature_ends [list [expr {max([lindex $temperature_ends 0], $bottom)}] [expr {min([lindex $temperature_ends 1], $top)}]]
+    }
+    lassign $supply_ends a b
+    dict set figures track_supply_low_v $a
+    dict set figures track_supply_high_v $b
+    lassign $temperature_ends a b
+    dict set figures track_temp_low_c $a
+    dict set figures track_temp_high_c $b
+
+    # Step the code from 127 to 128 under a running strobe, every bit retimed on the divided strobe.
+    # The step waits until the reference edge, the sixth of each polarity, has left the line, and
+    # falls midway between two rising edges of out_n, so that it is half a strobe period from any
+    # sampling edge of the retiming flops whatever the phase of the divider.
+    set before [dict get $carries 127]
+    set after [dict get $carries 128]
+    set earliest [expr {6.375e-9 + $before * 1e-12 + 1e-9}]
+    set strobe [expr {0.75e-9 + $before * 1e-12 + $period / 2}]
+    set when [expr {$strobe + ceil(($earliest - $strobe) / $period) * $period}]
+    set last [expr {int(ceil(($when + 4e-9) / $period)) + 2}]
+    set stop [expr {$last * $period + $after * 1e-12 + 0.6e-9}]
+    set text [fill_template $step_template [dict create HEADER $header NETLIST $netlist SUPPLY $supply \
+        CODES [step_sources $supply $when] RETIME [step_retime] \
+        CONTROL [step_control $supply [dict create rise $before fall $before] 6 $last $stop]]]
+    dict set figures step_jump_ps [jump_figure [apply $run step $text]]
+
+    puts [format "delay: %.0f CPU seconds" [expr {[cpu_seconds] - $start}]]
     print_figures $figures
 }
 

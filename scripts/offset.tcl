@@ -28,8 +28,8 @@ proc run_ngspice {deck log} {
 
 # Read the search results that the deck echoes, each exactly once
 proc parse_search {text} {
-    set integers {failure decisions unresolved code}
-    set reals {raw_trip_mv residual_trip_mv low_trip_mv high_trip_mv}
+    set integers {failure decisions unresolved code searched_code}
+    set reals {raw_trip_mv residual_trip_mv searched_trip_mv low_trip_mv high_trip_mv}
     set result {}
     foreach line [split $text \n] {
         if {![regexp {^search (\w+) (.*)$} [string trim $line] -> name value]} {
@@ -135,6 +135,9 @@ proc main {} {
     set output [run_ngspice $deck [file join $folder offset.log]]
     set search [parse_search $output]
     puts "offset: [dict get $search decisions] decisions, [dict get $search unresolved] not resolved at the read time"
+    puts [format "offset: the search ended at code %d (%.3f mV), the bench kept code %d (%.3f mV)" \
+        [dict get $search searched_code] [dict get $search searched_trip_mv] \
+        [dict get $search code] [dict get $search residual_trip_mv]]
     print_figures [offset_figures $search]
 }
 

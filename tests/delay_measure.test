@@ -7,19 +7,19 @@ configure -verbose {start pass error}
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts delay.tcl]
 
-# Build an ngspice log with one delay line a code
-proc delay_log {pairs} {
+# Build an ngspice log with one delay line a code under a tag
+proc delay_log {pairs {tag corner}} {
     set lines {"Circuit: * Strobe delay line bench" "Doing analysis at TEMP = 27.000000"}
     foreach {code value} $pairs {
-        lappend lines "delay $code 1.37500 $value"
+        lappend lines "delay $tag $code 1.37500 $value"
     }
     return [join $lines \n]
 }
 
-# Delays that rise by a given step from a given start, codes 0 to 255
+# Delays that rise by a given step from a given start, at the carry codes
 proc ramp {start step} {
     set delays {}
-    for {set code 0} {$code < 256} {incr code} {
+    foreach code [delay::carry_codes] {
         dict set delays $code [expr {$start + $step * $code}]
     }
     return $delays
@@ -27,87 +27,105 @@ proc ramp {start step} {
 
 # Reading the delays
 test parse-known {three codes read back in picoseconds} -body {
-    set delays [delay::parse_delays [delay_log {0 1500.25 1 1506.5 2 1512.75}] {0 1 2}]
+    set delays [delay::parse_delays [delay_log {0 1500.25 1 1506.5 2 1512.75}] corner {0 1 2}]
     list [dict get $delays 0] [dict get $delays 2]
 } -result {1500.25 1512.75}
 
+test parse-tags {lines of another tag are left to their own read} -body {
+    set text "[delay_log {0 1500 255 3000}]\n[delay_log {0 1600 255 3300} hot]"
+    list [dict get [delay::parse_delays $text corner {0 255}] 255] [dict get [delay::parse_delays $text hot {0 255}] 255]
+} -result {3000 3300}
+
 test parse-missing {a code that was asked for and not printed fails} -body {
-    delay::parse_delays [delay_log {0 1500 2 1512}] {0 1 2}
-} -returnCodes error -result {no delay for code 1}
+    delay::parse_delays [delay_log {0 1500 2 1512}] corner {0 1 2}
+} -returnCodes error -result {no delay for code 1 under corner}
 
 test parse-twice {a code printed twice fails} -body {
-    delay::parse_delays [delay_log {0 1500 0 1501}] {0}
+    delay::parse_delays [delay_log {0 1500 0 1501}] corner {0}
 } -returnCodes error -result {code 0 is reported twice}
 
 test parse-extra {a code that was not asked for fails} -body {
-    delay::parse_delays [delay_log {0 1500 7 1540}] {0}
-} -returnCodes error -result {delays for codes that were not asked for}
+    delay::parse_delays [delay_log {0 1500 7 1540}] corner {0}
+} -returnCodes error -result {delays for codes that were not asked for under corner}
 
 test parse-garbled {a delay line cut short fails} -body {
-    delay::parse_delays "delay 3 1.375" {3}
+    delay::parse_delays "delay corner 3 1.375" corner {3}
 } -returnCodes error -match glob -result {garbled delay line*}
 
 test parse-word {a delay that is not a number fails} -body {
-    delay::parse_delays "delay 3 1.375 nan(ind)" {3}
+    delay::parse_delays "delay corner 3 1.375 nan(ind)" corner {3}
 } -returnCodes error -match glob -result {delay of code 3*not a number}
 
 test parse-lost-edge {a failed measure of the output edge fails} -body {
-    delay::parse_delays "delay 5 1.375 -1.375e+12" {5}
+    delay::parse_delays "delay corner 5 1.375 -1.375e+12" corner {5}
 } -returnCodes error -result {the output edge of code 5 was not found}
 
 test parse-lost-input {a failed measure of the input edge fails} -body {
-    delay::parse_delays "delay 5 -1e+09 1500" {5}
+    delay::parse_delays "delay corner 5 -1e+09 1500" corner {5}
 } -returnCodes error -result {the input edge of code 5 was not found}
 
 test parse-empty {an empty log fails} -body {
-    delay::parse_delays "" {0 255}
-} -returnCodes error -result {no delay for code 0}
+    delay::parse_delays "" corner {0 255}
+} -returnCodes error -result {no delay for code 0 under corner}
 
-# Steps and the sweep figures
-test steps-known {steps are the differences in code order} -body {
-    delay::steps [dict create 2 1512 0 1500 1 1504]
-} -result {4 8}
-
-test steps-gap {a missing code between two others fails} -body {
-    delay::steps [dict create 0 1500 1 1504 3 1520]
-} -returnCodes error -result {code 2 is missing}
-
-test figures-ramp {a ramp of 6 ps steps gives its range, mean and largest step} -body {
-    set figures [delay::sweep_figures [ramp 1500.0 6.0]]
+# Steps at every carry level
+test carries-ramp {a ramp of 6 ps steps gives its range, mean and largest step} -body {
+    set figures [delay::carry_figures [ramp 1500.0 6.0]]
     list [format %.3f [dict get $figures range_ps]] [format %.3f [dict get $figures step_mean_ps]] \
         [format %.3f [dict get $figures step_max_ps]] [dict get $figures monotonic]
 } -result {1530.000 6.000 6.000 1}
 
-test figures-largest-late {the largest step is found near code 255} -body {
+test carries-largest-high {the largest step is found at the carry into bit 7} -body {
     set delays [ramp 1500.0 6.0]
-    dict set delays 255 [expr {[dict get $delays 254] + 15.0}]
-    format %.3f [dict get [delay::sweep_figures $delays] step_max_ps]
+    dict set delays 128 [expr {[dict get $delays 127] + 15.0}]
+    format %.3f [dict get [delay::carry_figures $delays] step_max_ps]
 } -result 15.000
 
-test figures-largest-early {the largest step is found near code 0} -body {
+test carries-largest-low {the largest step is found at the carry into bit 0} -body {
     set delays [ramp 1500.0 6.0]
     dict set delays 0 [expr {[dict get $delays 1] - 13.0}]
-    format %.3f [dict get [delay::sweep_figures $delays] step_max_ps]
+    format %.3f [dict get [delay::carry_figures $delays] step_max_ps]
 } -result 13.000
 
-test figures-flat {one step of zero is not monotonic} -body {
+test carries-double {a carry step twice the others is read as twice} -body {
     set delays [ramp 1500.0 6.0]
-    dict set delays 101 [dict get $delays 100]
-    dict get [delay::sweep_figures $delays] monotonic
+    dict set delays 64 [expr {[dict get $delays 63] + 12.0}]
+    format %.3f [dict get [delay::carry_figures $delays] step_max_ps]
+} -result 12.000
+
+test carries-flat {one carry step of zero is not monotonic} -body {
+    set delays [ramp 1500.0 6.0]
+    dict set delays 192 [dict get $delays 191]
+    dict get [delay::carry_figures $delays] monotonic
 } -result 0
 
-test figures-falling {a line whose delay falls with the code is not monotonic and has a negative range} -body {
-    set figures [delay::sweep_figures [ramp 3000.0 -6.0]]
+test carries-falling {a line whose delay falls with the code is not monotonic and has a negative range} -body {
+    set figures [delay::carry_figures [ramp 3000.0 -6.0]]
     list [dict get $figures monotonic] [format %.1f [dict get $figures range_ps]]
 } -result {0 -1530.0}
 
-test figures-short {a sweep without code 255 fails} -body {
+test carries-unbracketed {carry steps that all lie below the mean step fail} -body {
     set delays [ramp 1500.0 6.0]
-    dict unset delays 255
-    delay::sweep_figures $delays
-} -returnCodes error -result {a sweep needs codes 0 to 255}
+    dict set delays 255 [expr {[dict get $delays 255] + 300.0}]
+    dict set delays 254 [expr {[dict get $delays 254] + 300.0}]
+    dict set delays 253 [expr {[dict get $delays 253] + 300.0}]
+    delay::carry_figures $delays
+} -returnCodes error -match glob -result {the carry steps of * do not bracket the mean step*}
 
-# Choosing the drift code
+test carries-short {a carry code left out fails} -body {
+    set delays [ramp 1500.0 6.0]
+    dict unset delays 31
+    delay::carry_figures $delays
+} -returnCodes error -result {no delay for code 31}
+
+test carries-levels {every carry level has a measured step near each end, bit 7 at the middle} -body {
+    lmap pair [delay::carry_pairs] {
+        lassign $pair low high
+        expr {int(log($high ^ $low) / log(2))}
+    }
+} -result {0 1 2 3 4 5 6 7 0 1 2 3 4 5 6}
+
+# Choosing the trained codes
 test code-near-known {600 ps above code 0 with 6 ps steps is code 100} -body {
     delay::code_near 1500.0 [expr {1500.0 + 255 * 6.0}] 600.0
 } -result 100
@@ -116,17 +134,165 @@ test code-near-falling {a delay that falls with the code fails} -body {
     delay::code_near 3000.0 1500.0 600.0
 } -returnCodes error -result {the delay does not grow from code 0 to code 255}
 
-test nearest-below {the nearest code wins when it lies below the target} -body {
-    delay::nearest_code [dict create 0 1500.0 99 2098.0 100 2103.0 101 2109.0] 1500.0 600.0
-} -result 99
+# Code-0 delay in steps and the tracking law
+test offset-known {1000 ps at code 0 and 3000 ps at code 255 is 127.5 steps} -body {
+    delay::offset_steps 1000 3000
+} -result 127.5
 
-test nearest-above {the nearest code wins when it lies above the target} -body {
-    delay::nearest_code [dict create 0 1500.0 99 2094.0 100 2101.0 101 2109.0] 1500.0 600.0
-} -result 100
+test offset-swapped {swapped ends fail} -body {
+    delay::offset_steps 3000 1000
+} -returnCodes error -result {code 255 must be slower than code 0, both positive}
 
-test nearest-none {only code 0 gives nothing to choose} -body {
-    delay::nearest_code [dict create 0 1500.0] 1500.0 600.0
-} -returnCodes error -result {no code to choose from}
+test law-slower {a ring 10 % slower lowers a code of 100 to 79.32} -body {
+    format %.2f [delay::tracked_code 100 1100 1000 3000]
+} -result 79.32
+
+test law-faster {a ring 10 % faster raises a code of 100 to 125.28} -body {
+    format %.2f [delay::tracked_code 100 900 1000 3000]
+} -result 125.28
+
+test law-double {a ring twice as slow halves c + R} -body {
+    format %.2f [delay::tracked_code 100 2000 1000 3000]
+} -result -13.75
+
+test law-model {the bench's law agrees with the model's at four points} -body {
+    set python [expr {[file executable [file join $here .. build venv bin python]] ?
+        [file join $here .. build venv bin python] : "python3"}]
+    set result {}
+    foreach {code now trained full} {100 1100 1000 3000 20 930 1000 2600 240 870 1000 4100 0 1000 1000 1500} {
+        set model [exec $python [file join $here .. model tracking.py] law $code $now $trained $full]
+        lappend result [expr {abs($model - [delay::tracked_code $code $now $trained $full]) < 1e-6}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test two-point-scaled {with both ends scaled alike the two-point law equals the law} -body {
+    expr {abs([delay::two_point_code 100 1100 3300 1000 3000] - [delay::tracked_code 100 1100 1000 3000]) < 1e-9}
+} -result 1
+
+test two-point-known {code 100 of a 1000 to 3000 ps ring moves to 91.34 when the ring runs 1050 to 3100 ps} -body {
+    format %.2f [delay::two_point_code 100 1050 3100 1000 3000]
+} -result 91.34
+
+test two-point-slower-end {a slower code-255 end alone lowers the code} -body {
+    format %.2f [delay::two_point_code 100 1000 4000 1000 3000]
+} -result 66.67
+
+test two-point-swapped {swapped ring ends now fail} -body {
+    delay::two_point_code 100 3100 1050 1000 3000
+} -returnCodes error -result {code 255 must be slower than code 0, both positive}
+
+test two-point-model {the bench's two-point law agrees with the model's at three points} -body {
+    set python [expr {[file executable [file join $here .. build venv bin python]] ?
+        [file join $here .. build venv bin python] : "python3"}]
+    set result {}
+    foreach {code zero full trained trained_full} {100 1050 3100 1000 3000 20 930 2700 1000 2600 240 870 3900 1000 4100} {
+        set model [exec $python [file join $here .. model tracking.py] two-point $code $zero $full $trained $trained_full]
+        lappend result [expr {abs($model - [delay::two_point_code $code $zero $full $trained $trained_full]) < 1e-6}]
+    }
+    set result
+} -result {1 1 1}
+
+test law-stopped {a ring that did not run fails} -body {
+    delay::tracked_code 100 0 1000 3000
+} -returnCodes error -result {the ring period must be positive}
+
+# Supply and temperature range that tracking covers
+test covered-all {a ring within 10 % covers both ends} -body {
+    delay::covered_interval {{1.71 1100} {1.8 1000} {1.89 920}} 1.8 200 127.5
+} -result {1.71 1.89}
+
+test covered-high {a ring 20 % faster at 1.89 V stops a code of 200 at 1.8647 V} -body {
+    lmap value [delay::covered_interval {{1.89 800} {1.71 1100} {1.8 1000}} 1.8 200 127.5] {format %.4f $value}
+} -result {1.7100 1.8647}
+
+test covered-hot {a ring 30 % slower when hot stops a code of 10 at 52.6 C} -body {
+    lmap value [delay::covered_interval {{-40 900} {27 1000} {125 1300}} 27 10 127.5] {format %.1f $value}
+} -result {-40.0 52.6}
+
+test covered-cold {the same ring reversed in temperature stops the code at 9.5 C} -body {
+    lmap value [delay::covered_interval {{-40 1300} {27 1000} {125 900}} 27 10 127.5] {format %.1f $value}
+} -result {9.5 125.0}
+
+test covered-no-training {a training point without a ring period fails} -body {
+    delay::covered_interval {{1.71 1100} {1.89 920}} 1.8 200 127.5
+} -returnCodes error -result {no ring period at the training point 1.8}
+
+# Reading the ring periods
+set rings_log "ring nominal 0 period 2400.5\nring nominal 0 divided 19204\nring nominal 255 period 5500\nring hot 0 period 2600"
+
+test rings-known {ring periods are read by tag, code and kind} -body {
+    set rings [delay::parse_rings $rings_log {{nominal 0 period} {nominal 255 period} {hot 0 period} {nominal 0 divided}}]
+    list [dict get $rings {nominal 0 period}] [dict get $rings {hot 0 period}] [dict get $rings {nominal 0 divided}]
+} -result {2400.5 2600 19204}
+
+test rings-missing {a ring that was asked for and not printed fails} -body {
+    delay::parse_rings $rings_log {{cold 0 period}}
+} -returnCodes error -result {no ring period for cold code 0}
+
+test rings-stopped {a failed measure of the ring fails} -body {
+    delay::parse_rings "ring hot 0 period -1e+12" {{hot 0 period}}
+} -returnCodes error -result {the ring did not oscillate: ring hot 0 period -1e+12}
+
+test rings-garbled {a ring line cut short fails} -body {
+    delay::parse_rings "ring hot 0 2600" {}
+} -returnCodes error -result {garbled ring line: ring hot 0 2600}
+
+test rings-word {a ring period that is not a number fails} -body {
+    delay::parse_rings "ring hot 0 period nan" {}
+} -returnCodes error -match glob -result {*not a number}
+
+test rings-twice {a ring printed twice fails} -body {
+    delay::parse_rings "$rings_log\nring hot 0 period 2601" {}
+} -returnCodes error -result {ring period of hot code 0 is reported twice}
+
+# Edge displacement when the code steps
+proc edge_log {rises falls} {
+    set lines {}
+    set index 6
+    foreach value $rises {
+        lappend lines "edge rise $index [expr {$index * 1.25}] $value"
+        incr index
+    }
+    set index 6
+    foreach value $falls {
+        lappend lines "edge fall $index [expr {$index * 1.25 + 0.625}] $value"
+        incr index
+    }
+    return [join $lines \n]
+}
+
+test jump-clean {a clean step of 6 ps moves every edge by at most 6 ps} -body {
+    format %.2f [delay::jump_figure [edge_log {1900 1900 1903 1906 1906} {1901 1901 1904 1907 1907}]]
+} -result 6.00
+
+test jump-rise {an edge thrown 63 ps late on the rising strobe is found} -body {
+    format %.2f [delay::jump_figure [edge_log {1900 1900 1963 1906 1906} {1901 1901 1904 1907 1907}]]
+} -result 63.00
+
+test jump-fall-early {an edge thrown 40 ps early on the falling strobe is found} -body {
+    format %.2f [delay::jump_figure [edge_log {1900 1900 1903 1906 1906} {1901 1861 1904 1907 1907}]]
+} -result 40.00
+
+test jump-own-polarity {each edge is compared with the settled edge of its own polarity} -body {
+    format %.2f [delay::jump_figure [edge_log {1900 1900 1906 1906} {1930 1930 1936 1936}]]
+} -result 6.00
+
+test jump-garbled {an edge line cut short fails} -body {
+    delay::jump_figure "edge rise 6 7.5"
+} -returnCodes error -match glob -result {garbled edge line*}
+
+test jump-lost {a failed measure of an output edge fails} -body {
+    delay::jump_figure [edge_log {1900 -1e+12 1906} {1901 1901 1907}]
+} -returnCodes error -result {the output edge of rise edge 7 was not found}
+
+test jump-short {a run with too few edges fails} -body {
+    delay::jump_figure [edge_log {1900 1900} {1901}]
+} -returnCodes error -result {the step run needs settled edges of both polarities and edges after them}
+
+test jump-polarity {an unknown polarity fails} -body {
+    delay::jump_figure "edge up 6 7.5 1900"
+} -returnCodes error -result {unknown edge polarity in: edge up 6 7.5 1900}
 
 # Typical models from a corner's header
 set slow_header {* ss seed none

@@ -9,8 +9,8 @@ file mkdir $folder
 
 # Run the bench's control section on a behavioural comparator whose trip point is
 # offset + lsb*code + curve*code^2 (volts); mode stuck keeps both outputs high,
-# mode latch keeps q low whatever the comparator decides
-proc search_fixture {name offset lsb curve {mode normal}} {
+# mode latch keeps q low whatever the comparator decides; bump (volts) lifts the trip point of every code above -7
+proc search_fixture {name offset lsb curve {mode normal} {bump 0}} {
     global root folder
     puts "offset_measure: $name"
     set outputs {
@@ -37,7 +37,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 bcode code 0 v = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5) + 64*v(trim6) - 128*v(trim7))/1.8
-btrip trip 0 v = $offset + $lsb*v(code) + $curve*v(code)*v(code)
+btrip trip 0 v = $offset + $lsb*v(code) + $curve*v(code)*v(code) + $bump*(v(code) > -6.5)
 bdecide decide 0 v = (v(in_p) - v(in_n) > v(trip)) ? 1 : 0
 $outputs
 "
@@ -48,8 +48,8 @@ $outputs
     return [run_ngspice $deck [file join $folder $name.log]]
 }
 
-proc figures_of {name offset lsb curve {mode normal}} {
-    return [offset_figures [parse_search [search_fixture $name $offset $lsb $curve $mode]]]
+proc figures_of {name offset lsb curve {mode normal} {bump 0}} {
+    return [offset_figures [parse_search [search_fixture $name $offset $lsb $curve $mode $bump]]]
 }
 
 # Compare a figure with its known value
@@ -70,13 +70,13 @@ proc all_near {figures expected} {
 }
 
 # Known answers through the whole search
-test search-positive-offset {7.3 mV offset, 1.2 mV a code} -body {
+test search-positive-offset {7.3 mV offset, 1.2 mV a code, the neighbour above trips nearer zero} -body {
     set figures [figures_of positive 7.3e-3 1.2e-3 0]
-    concat [all_near $figures {raw_mv 7.3 0.05 residual_mv 1.1 0.05 lsb_mv 1.2 0.001 range_mv 152.4 0.05}] \
+    concat [all_near $figures {raw_mv 7.3 0.05 residual_mv 0.1 0.05 lsb_mv 1.2 0.001 range_mv 152.4 0.05}] \
         [dict get $figures trim_code]
-} -result {ok ok ok ok -7}
+} -result {ok ok ok ok -6}
 
-test search-negative-offset {-20 mV offset, 1.4 mV a code} -body {
+test search-negative-offset {-20 mV offset, 1.4 mV a code, the searched code kept} -body {
     set figures [figures_of negative -20e-3 1.4e-3 0]
     concat [all_near $figures {raw_mv 20 0.05 residual_mv 0.4 0.05 lsb_mv 1.4 0.001 range_mv 177.8 0.05}] \
         [dict get $figures trim_code]
@@ -84,15 +84,31 @@ test search-negative-offset {-20 mV offset, 1.4 mV a code} -body {
 
 test search-low-end-smaller {upward curvature leaves the low end the smaller} -body {
     set figures [figures_of low_end 2e-3 1e-3 2e-6]
-    concat [all_near $figures {raw_mv 2 0.05 residual_mv 0.982 0.05 lsb_mv 0.9980 0.001 range_mv 95.232 0.05}] \
+    concat [all_near $figures {raw_mv 2 0.05 residual_mv 0.008 0.05 lsb_mv 0.9980 0.001 range_mv 95.232 0.05}] \
         [dict get $figures trim_code]
-} -result {ok ok ok ok -3}
+} -result {ok ok ok ok -2}
 
 test search-high-end-smaller {downward curvature leaves the high end the smaller} -body {
     set figures [figures_of high_end 2e-3 1e-3 -2e-6]
     concat [all_near $figures {raw_mv 2 0.05 residual_mv 0.008 0.05 lsb_mv 1.0020 0.001 range_mv 94.742 0.05}] \
         [dict get $figures trim_code]
 } -result {ok ok ok ok -2}
+
+# The neighbour that the last step compares
+test search-step-neighbour-nearer {a trim step of 0.8 mV above code -7 still leaves the neighbour nearer zero} -body {
+    set figures [figures_of step_small 7.3e-3 1.2e-3 0 normal 0.8e-3]
+    list [dict get $figures trim_code] [lindex [all_near $figures {residual_mv 0.9 0.05}] 0]
+} -result {-6 ok}
+
+test search-step-searched-nearer {a trim step of 1.2 mV above code -7 leaves the searched code nearer zero} -body {
+    set figures [figures_of step_large 7.3e-3 1.2e-3 0 normal 1.2e-3]
+    list [dict get $figures trim_code] [lindex [all_near $figures {residual_mv 1.1 0.05}] 0]
+} -result {-7 ok}
+
+test search-top-end {a trip below zero at code 127 keeps that code, with no neighbour above} -body {
+    set figures [figures_of top_end -0.175 1.2e-3 0]
+    list [dict get $figures trim_code] [lindex [all_near $figures {residual_mv 22.6 0.05}] 0]
+} -result {127 ok}
 
 # Faults that must stop the bench
 test search-reversed-sense {a trim that lowers the trip point fails} -body {
@@ -120,6 +136,8 @@ set good {search failure 0
 search decisions 72
 search unresolved 0
 search code -7
+search searched_code -7
+search searched_trip_mv -1.1
 search raw_trip_mv 7.3
 search residual_trip_mv -1.1
 search low_trip_mv -146.3
