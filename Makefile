@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv lane logic logic-train plots test signoff check clean
+.PHONY: all netlists venv lane logic logic-train crossed plots test signoff check clean
 
 all: netlists
 
@@ -42,6 +42,14 @@ logic:
 # Training on one front end: make logic-train FRONTEND=... CODES=...
 logic-train:
 	tclsh scripts/logic.tcl train $(FRONTEND) $(CODES)
+
+# Shortest benches at the crossings of the specification's ranges, outside CI
+CROSSED := ss_cold ff_hot_low ss_passives_low ff_passives_high
+crossed: netlists
+	@status=0; for corner in $(CROSSED); do \
+	  signoff sim signoff/crossed/crossed.toml clock offset --corner $$corner --samples 0 \
+	    --out build/crossed/$$corner || status=1; \
+	done; exit $$status
 
 # Plots in doc/, the eye from the last make lane
 plots: venv

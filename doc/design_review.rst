@@ -63,21 +63,24 @@ Findings on the first plan
      - high
      - The transmitter repeats a training frame until a sideband says trained, the receiver advances on what it
        sees, and time-outs count on the receiving die's reference clock.
-     - Not built yet: logic bench cases with reset skews, a receiver-only retrain and the clock held off. Listed
-       in ``signoff/pending``.
+     - ``logic`` bench cases with reset skews of -2, 0, +3 and +12 us, a receiver-only retrain in mission (back
+       in mission after 31.2 us) and the forwarded clock held off (missing-clock status after 9.9 us), RTL on
+       the behavioural front end.
    * - 7
      - A delay range of one UI plus 15 ps at ff splits a passing window near either end, and first-to-last
        centring lands 0.45 UI off. The range and step rows leave no room for the spread of MIM corners.
      - high
      - 8-bit code with 255 units, range over 900 ps at ff, steps under 16 ps at ss, centring on one whole window.
-     - ``delay`` bench (range, largest step, mean step and its ratio to tt, monotonic). The logic cases come
-       later and are listed in ``signoff/pending``.
+     - ``delay`` bench (range, largest step, mean step and its ratio to tt, monotonic). ``logic`` bench cases
+       with the peak near both ends of the delay range and a two-window case at ss.
    * - 8
      - A 7-bit trim with the threshold added can wrap or clip without a flag.
      - medium
      - 8-bit signed trim, range over 120 mV, a range-checked threshold add that flags a trim failure, and the
        preamp offset counted in the trim budget.
-     - Not built yet: logic cases at both ends of the trim range. Listed in ``signoff/pending``.
+     - ``logic`` bench cases with trims of +50 and -50 LSB and the threshold add at both ends of its range
+       (127 and -128 pass, 128 and -129 give the trim-range status). The logic fault
+       ``threshold_no_range_check`` removes the check, and the case ``threshold_top_over`` must catch it.
    * - 9
      - Energy was undercounted: the pulse charge, the predrivers and seven of the eight strobe lines were missing.
      - medium
@@ -114,31 +117,31 @@ delay line.
      - Trim no longer looks for silence and runs until two successive searches land within 2 LSB on all 32
        StrongARMs. Quiet words per frame rise to 192, and the final codes come from a second trim in a quiet
        segment placed by alignment (finding 17).
-     - Not built yet: logic cases with a 40 mV raw offset and with the receiver joining at each 64th word of the
-       frame. Listed in ``signoff/pending``.
+     - ``logic`` bench cases with a +Vth StrongARM 40 mV towards firing and with the receiver joining at each of
+       the 16 starting words 64 apart (worst 31.5 us to mission on the synthetic front end).
    * - 12
      - Centring began only once PRBS7 locked, yet lock needs the strobe already centred. From the reset code the
        160 ps lobe is out of reach for roughly three skews in four, and each retry times out the same way.
      - high
      - Lock is tested code by code in a sweep that begins with the first decision after 32 silent words
        (finding 17).
-     - Not built yet: a logic case at three skews where the reset code misses the lobe. Listed in
-       ``signoff/pending``.
+     - ``logic`` bench cases at clock-to-data skews of 150, 300 and 450 ps, where the reset code misses the
+       lobe.
    * - 13
      - The bits may reach mission a whole word out of step with each other, and training words could be handed
        out as data.
      - high
      - Once the sideband is asserted, every bit carries one start word, which cancels whole-word skew and raises
        data valid on the same word across the bits.
-     - Not built yet: a logic case with the dividers of two bits starting two UI apart, straddling a word
-       boundary. Listed in ``signoff/pending``.
+     - ``logic`` bench case with the dividers of two bits starting two UI apart across a word boundary, which
+       checks equal words on every bit after the start word.
    * - 14
      - The sweep took 576 words but PRBS7 lasted only 512, so the window's late edge could shift by six codes.
      - medium
      - PRBS7 runs for 768 words and the sweep opens with it, finishing by word 576. The worst training time
        stays near 30 us.
-     - Not built yet: ``train_us`` from the worst starting word, and a logic case at each 64th word. Listed in
-       ``signoff/pending``.
+     - ``logic`` bench case at each 64th word of the frame. ``train_us`` from the worst of four starting words
+       comes from the model bench's training run (RTL on the model).
    * - 15
      - From rx_hyst to the StrongARM clocks the strobe path runs 2 to 3 UI longer than the data path. Its delay
        changed by 316 to 385 ps between supplies of 1.71 and 1.89 V (schematic, three corners), against a timing
@@ -147,16 +150,19 @@ delay line.
      - During mission the logic counts a replica ring (rx_ring) on the reference clock and steers the strobe
        codes with it. A code about to leave its range raises a retrain request. While codes stay in range, the
        remaining drift is within 30 ps (finding 19).
-     - ``delay`` bench prints the untracked drift (``drift_ps``). Not built yet: tracked drift at both supplies
-       and both temperatures, and a logic case with a moving ring count. Listed in ``signoff/pending``.
+     - ``delay`` bench runs rx_ring at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5
+       and 1.5 UI and prints the drift with and without tracking: 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff
+       after tracking (schematic), over the 30 ps row, which stays open in ``signoff/pending``. ``logic`` bench
+       case with the ring count moving as supply and temperature drift (codes within 0.3 of the law).
    * - 16
      - The first trim cancels the clock lane's crosstalk as seen at the reset strobe phase (as much as 4.6 mV for
        a 70 mV peak). Once centring moves the strobe, that crosstalk can flip sign, and the hold sum grows to
        26.7 mV against 25 mV.
      - medium
      - Before trained is asserted, trim runs again at the final strobe codes during the following quiet segment.
-     - Not built yet: the lane at each corner on trained codes, and a logic case that checks the second trim.
-       Listed in ``signoff/pending``.
+     - ``logic`` bench case with the clock lane's crosstalk at 1.5 times its size, where the second trim moved
+       four StrongARMs and left every trim within 1 LSB. The lane at each corner on trained codes is listed in
+       ``signoff/pending``.
    * - 17
      - A vote over PRBS7 comes out close to the quiet result, since three UIs out of four have either no pulse
        or a pulse with the residual's sign. Two trims may therefore agree during PRBS7, and a sweep started
@@ -165,8 +171,8 @@ delay line.
      - The sweep is started by what the receiver observes. Once the threshold is in and the strobe codes are
        spread across one UI, 32 words without a decision on any bit can only be quiet, and the next decision is
        the first of PRBS7. The worst case is 3012 words (30.1 us).
-     - Not built yet: a logic case with the receiver joining at each 64th word, and ``train_us`` from the worst
-       start. Listed in ``signoff/pending``.
+     - ``logic`` bench case with the receiver joining at each 64th word; ``train_us`` from the worst start in the
+       model bench.
    * - 18
      - A strobe code close to the zero crossing between the lobes catches nothing, so the held level sits at 0,
        which a self-synchronising PRBS7 checker accepts. These false windows recur about once a UI, some 20
@@ -174,8 +180,8 @@ delay line.
      - high
      - A passing code needs 20 or more set and 20 or more reset decisions on its bit within its 10 words, and
        the checker rejects an all-zero state.
-     - Not built yet: a logic case on a model whose lobe has a zero crossing inside the sweep and whose held
-       level stays 0. Listed in ``signoff/pending``.
+     - ``logic`` bench case on a front end whose lobe crosses zero inside the sweep while the held level is 0;
+       the false window must fail.
    * - 19
      - In the first-cut rx_delay the code-0 delay is 351 steps at ff. A supply move from 1.71 to 1.89 V then
        pushes a code near 212 about 120 codes up, beyond 255, and retrain requests occur in normal operation.
@@ -184,9 +190,10 @@ delay line.
        ff. Of the passing windows, centring picks the one that leaves the most room to either end of the range.
        A retrain request, with optional auto-retrain, handles what remains, and the datasheet gives the range
        that tracking covers.
-     - Not built yet: the redesigned rx_delay and the tracking runs of the ``delay`` bench, which print the
-       drift remaining from codes at either end of the window-centre spread and the covered range, at every
-       corner. Listed in ``signoff/pending``.
+     - ``delay`` bench tracking runs at every corner print the drift left and the supply and temperature range
+       covered. The redesigned rx_delay is not installed: the best of three attempts reached 218 steps at ff
+       (failure notes), so the first cut's 224 to 345 steps stand, and tracking keeps its codes in range from
+       training at the corner's own conditions with 2 codes to spare at ff. Listed in ``signoff/pending``.
    * - 20
      - If trained is a bare level, stale state answers a transmitter reset or a clock loss in mission. The
        transmitter comes back in another divider phase, finds trained high and goes to mission on a start word
@@ -196,8 +203,8 @@ delay line.
      - The transmitter sends training frames after its own reset and while trained is low, and accepts trained
        only once it has seen it low. After reset it holds the clock lane off longer than the receiver's
        lost-clock detection. The receiver lowers trained a few reference cycles after the restored clock stops.
-     - Not built yet: logic cases with the transmitter in reset for 1 us during mission, a retrain of the
-       receiver alone, and the clock held off. Listed in ``signoff/pending``.
+     - ``logic`` bench cases with the transmitter in reset for 1 us in mission (back in mission after 23.9 us),
+       a receiver-only retrain and the clock held off.
    * - 21
      - Tracking changes the binary code asynchronously to the strobe, and the code bits arrive with about
        150 ps of skew. Across the 127 to 128 carry the line can briefly take code 255 or 0, moving edges in
@@ -205,8 +212,9 @@ delay line.
      - medium
      - Every bit retimes its code into its own divided strobe, so all units of one step switch on the same
        edge. Tracking also has one count of hysteresis.
-     - Not built yet: a ``delay`` bench run stepping from 127 to 128 under a running strobe and printing the
-       largest edge shift. Listed in ``signoff/pending``.
+     - ``delay`` bench steps the code from 127 to 128 under a running strobe with every bit retimed on the
+       divided strobe. The largest edge shift is 55.0 ps at tt, 104 ps at ss and 63.7 ps at ff (schematic), over
+       the 20 ps row, because the line itself jumps at the major carry. Listed in ``signoff/pending``.
 
 Findings on the transmit pulse and the clock lane
 -------------------------------------------------
@@ -235,9 +243,11 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        margin of 0.13 to 0.19 UI.
      - At tt the first lane runs without taps or tx_dll. Its shaper delay and bridge current are tuned on the
        received 010 pattern (76 mV isolated peak, every PRBS7 pulse at least 44 mV at its decision and every
-       UI without a pulse under 20 mV at tt, ``lane`` bench, schematic). Not built yet:
-       ``pulse`` bench cursors at each corner with taps off and on, a hold-side row of 5 %, and the model's
-       timing margin with taps. Listed in ``signoff/pending``.
+       UI without a pulse under 20 mV at tt, ``lane`` bench, schematic). The ``pulse`` bench, on the shaper set
+       by tx_dll and the bridge with taps, prints the cursors with the taps off and on at every corner. With the
+       taps off they are -1.3, +7.4 and -2.7 % at tt, close to the channel model's, but +14.5 % on the first
+       cursor at ss, where the preamp is slower, so the 5 % hold-side row is open at every corner. Listed in
+       ``signoff/pending``.
    * - 23
      - Locking tx_dll can take 2 us, yet the lane settles for only 16 bits (10 ns). A PRBS run started before
        lock measures a pulse that never occurs in use, and settling for 2 us would make the lane some 20 times
@@ -246,8 +256,9 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
      - tx_dll gets a bench of its own at every corner. The lane, pulse and model benches each run tx_dll alone
        first at the same corner and start the full deck by .ic from its control voltage and loop capacitor,
        within one bench.
-     - Not built yet: the tx_dll bench (lock from either end of the control range, no false lock at two periods,
-       ripple). Listed in ``signoff/pending``.
+     - ``dll`` bench at every corner: lock from the fast end in 84.6, 144.6 and 83.3 ns and from the slow end in
+       79.6, 132.1 and 79.6 ns (tt, ss, ff), locked at one period, ripple 0.54 to 0.99 mV, replica within 0.5 %
+       of the period (schematic). The ``pulse`` bench runs tx_dll alone first and starts its deck by .ic.
    * - 24
      - tx_dll corrects its replica only. Mismatch in the replica shifts all shapers on the die, each shaper has
        its own spread as well, and all bits share one tap pair. Another 3 to 4.5 % of local edge error raises
@@ -256,8 +267,8 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
      - high
      - The fixed-seed mismatch run includes tx_pulse and the replica and holds the local rise and fall spread
        to 1 % rms, which the model adds to its ISI.
-     - Not built yet: a ``pulse`` bench mismatch run at tt printing the spread of rise, fall and cursors. Listed
-       in ``signoff/pending``.
+     - A fixed-seed mismatch run of tx_dll and the shaper (8 seeds, tt, a deck outside the benches) gave 1.9 to
+       6.2 % rms of local spread against 1 %. It is not yet a bench row. Listed in ``signoff/pending``.
    * - 25
      - At 2 Gb/s the replica locks to 1.0 ns, which scales the edges to 200 and 360 ps and moves the taps to 500
        and 1000 ps, 117 and 234 degrees away from the ringing phase cancelled at 1.6 Gb/s. The -7 % tap may then
@@ -274,8 +285,9 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
      - medium
      - The detect inequality includes the residual ISI after the taps, and the received peak must lie between
        70 and 86 mV at all corners.
-     - Not built yet: the received peak against 70 to 86 mV at each corner, and the model's detect margin (mV)
-       and timing margin at ss. Listed in ``signoff/pending``.
+     - ``pulse`` bench rows on the isolated peak against 70 and 86 mV at every corner: 83.2 mV at tt and
+       75.9 mV at ss are inside, 98.5 mV at ff is over (schematic). The model bench prints the detect margin and
+       the timing margin. Open rows are listed in ``signoff/pending``.
    * - 27
      - On the clock lane, each half period at rx_hyst's input is a double hump whose middle dip goes 4 to 16 mV
        past zero, against an 85 to 130 mV swing. At 1.7 to 2.0 GHz of preamp bandwidth that makes six zero

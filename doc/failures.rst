@@ -261,130 +261,122 @@ Bridge current settled over 60 ns
    did not help. The replica is now 1/12.5 of a segment at 420 uA, fed by a mirror chain eight times wider, and
    the coil current settles within about 10 ns. The same change took the ss lane from 9 errors to none.
 
-Clock lane
-----------
+Transmit timing and taps
+------------------------
 
-Clock input dips far past the planned 4 to 16 mV
-   The wave at rx_hyst's input is led by its third harmonic, because the package loop resonates near 2.5 GHz. At
-   tt it holds 90.5 mV at 2.4 GHz against 71.1 mV at 800 MHz, and at ff 110 mV against 59.9 mV. The dips between
-   main lobes pass zero by 50.5 mV at ss, 61.7 mV at tt and 95.7 mV at ff, against peaks of 180.6, 149.2 and
-   160.6 mV. The plan's estimate used a two-pole preamp. The first-cut rx_hyst still toggles twice a period at
-   every corner, because its first stage has its pole well below 800 MHz. Still open.
+tx_dll loop rang
+   The replica's starve gates carry 23 stages of gate load and lagged vctl by about 20 ns, and a 2 kohm, 4.3 pF
+   filter added more phase, so the loop rang by 8 % of the delay with a period of about 100 ns. The replica's
+   current copy is now four devices in parallel and the filter resistor about 0.5 kohm.
 
-Raising rx_hyst's hysteresis stopped the clock
-   In replays of the tt input through 430 ohm, static trip points of 11 mV (cross-coupled loads twice the
-   diodes) and 18.6 mV (25 uA steered into the first stage from the latch) left the output stuck, because the
-   first stage's gain at 800 MHz is far below its DC gain. Diode loads of 40 um made the stage fast enough to
-   follow the dips and moved edges by 300 to 400 ps. rx_hyst keeps its first-cut circuit.
+Multiplier on a kit poly resistor had no effect
+   A degeneration resistor drawn with mult=4 carried the current of one, so the replica ran on a different current
+   from the shapers. It is drawn as four separate instances.
 
-Restored clock duty error at ss and ff
-   The duty error is 5.6 ps at tt, +25.3 ps at ss and -37.3 ps at ff against 10 ps. With a clean 100 mV sine,
-   rx_hyst alone gives -0.4, +8.1 and -14.3 ps, and the slow first stage turns the input's shape into the rest.
-   Still open.
+tx_dll phase detector never set
+   Set pulses three inverter delays long reached only 1.0 V. They are five delays long and drive a wider NOR2.
 
-Input crossings counted on a sound clock
-   Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now
-   counts rx_hyst's output transitions and prints the input's crossings as progress only.
+tx_dll static phase offset
+   A pump switched at its drains left +4 to +6 % of delay error from charge sharing, one switched at its sources
+   -3 %, and sources driven by an inverter +2.7 %. Always-on mirror switches and a pump-up device of 12 um, sized
+   on a pump-only deck, left +0.23 % at tt, +0.48 % at ss and -0.29 % at ff.
 
-Clock half periods lost at ff
-   The first dip measure started a half period wherever the input passed half its peak. At ff the dips reached
-   68 % of the peak and split every half period into three. Half periods now follow the zero crossings of the
-   input's 800 MHz fundamental, and each dip is found between two main lobes.
+tx_dll reference path slow, lock flag low while locked
+   The tap-1 multiplexer also carried the lock flip-flops' clocks and was 64 ps slower than the feedback path, and
+   the lock samples were 235 ps late. A separate sample multiplexer, matched loads on every timed tap, a load-only
+   last stage and lock taps of the clock's own sign fixed both.
 
-Clock window before the transmitter settled
-   From 7.5 to 27.5 ns the coil current peak still grew by about 10 % and the dips by 12 mV. The window now
-   starts at 40 ns, and the run fails if the dips move by more than 2 mV across it.
+Shaper stages too slow to lock at ss
+   A 25-stage replica cannot reach one period at ss, where the fastest stage takes 54.6 ps. The replica holds 20
+   stages (16 at 2 Gb/s), and the shaper's windows were re-tapped at 1 2 2 3 and 5 7 8 9 stages.
 
-Crosstalk bench
+Tap gate and tap timing
+   The first tap select gate put both windows in parallel in series with an always-on sign pair, so the tap
+   headers never switched. Hold capacitors on the code lines were switched onto the main source gate with the
+   code and grew the main pulse by 6 %. A sign multiplexer made the taps 125 ps slower than the main pulse, so the
+   first tap acted on the second cursor. The taps now use two sign-enabled cell sets with chains like the main
+   one, each window drives one small inverter, and the tap chains are two stages longer than the main, so that a
+   tap starts after the low sides have swapped.
+
+Both tap states in one ngspice session
+   Changing the tap codes between two runs of one session once settled the preamp into another operating point,
+   and the received peak fell from 83 to 21 mV. Each tap state now runs in its own session, and the pulse bench
+   fails when the received peak moves by more than a factor of 1.5 between them.
+
+Hold-side ISI over 5 % (open)
+   First attempt, taps on the shaper biased from bias_gen (tap1 -15, tap2 +5): 15.9 % at tt, 18.0 % at ss and
+   93.5 % at ff, because the first cursor with the taps off moved from +27 % at tt to +1.6 % at ff with the edges.
+   Second attempt, the shaper set by tx_dll with the same taps: the cursors with the taps off became -3.8, +8.2 and
+   -2.9 % at tt, close to the channel model's, but the old taps gave 48.4 % at tt, 16.8 % at ss and 122 % at ff.
+   Third attempt, taps chosen on the tt cursors: tap1 +2 and tap2 -6 gave 18.9 % at tt, 32.6 % at ss and 73.4 %
+   at ff, because a tap1 step moved the first cursor by about 6 % instead of 1.3 %. Tap1 0 and tap2 -4 gave 6.8 %
+   at tt, where the third cursor of about -3 % is out of the taps' reach, and tap1 -1 moved the second cursor, not
+   the first, to -10 % (16.2 %). Tap1 0 and tap2 -4 are the defaults. At ss the first cursor with the taps off is
+   +14.5 % and at ff about -27 %, because the preamp's bandwidth moves the lobe's width over corners, so no fixed
+   tap pair serves all three. The tap groups' timing and step are the next things to settle.
+
+Received peak window over corners (open)
+   With the shaper set by tx_dll the isolated peak is 94 mV at tt, 87 at ss and 108 to 112 at ff. The bridge's
+   reference copy went from 52 to 46 uA, which brings tt and ss inside 70 to 86 mV, but ff stays above it, since
+   the preamp's gain and the edges' speed rise together there. A bridge current that falls at ff is the next step.
+
+Strobe path
+-----------
+
+Delay line redesign for a short code-0 delay (open)
+   First attempt, 16 single stages: 116 steps of code-0 delay at ff with 1361 ps of range, but the line stopped
+   toggling at code 255 at ss. Second, 32 single stages of 0.75 um: 188 steps and 1546 ps at ff, but a mean step
+   of 22.3 ps at ss. Third, a half-rate line of 8 stages at 400 MHz collapsed at ss. The best candidate, 32 weak
+   inverters with 8 units a node, reached 218 steps at ff, 1272 ps of range and 15.8 ps steps at ss, but was not
+   installed: floating plates of units that are off start at 0 V on nodes that idle high, so the first strobe
+   edge comes 408 ps late, and its high time is 597 to 616 ps. An inverter costs about 20 ps at ff unloaded, and
+   at ss the delays are 2.8 to 3.7 times those at ff, which puts the code-0 delay at 190 steps or more at ff for
+   about 1.25 ns of range.
+
+Shared-drain switches in the delay line
+   Switches drawn with nf of 2 or 4 had less off capacitance a grouped unit, and the 127 to 128 step grew to 25 ps
+   against a 9.9 ps mean at tt. One W of 1.68 um with nf of 4 also fell in a model bin with a negative Pclm at ss,
+   which stopped ngspice. Each unit has its own 0.42 um switch.
+
+Code change near a retime edge
+   In the first step-jump deck the code changed near a retime sampling edge, so the bits switched half a period
+   apart and an edge moved by 1080 ps. The change now lands midway between the divided strobe's rising edges.
+
+Strobe drift left after tracking (open)
+   The code-0 ring and the loaded line have different temperature coefficients, of opposite sign at ss, so the
+   law leaves 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff. A law that counts the ring at code 255 as well gives
+   9.9 to 21.4 ps on the candidate line but 24.3 to 59.4 ps on the installed one.
+
+Logic
+-----
+
+Sweep never judged
+   The judge flag's default clear came after its set in the same block, so every bit reported an empty window.
+   The clear now comes first.
+
+Time-out carried into the next state
+   The sequencer passed trim, threshold and quiet within one reference cycle, the state-change toggle cancelled
+   out, and the watchdog carried the trim count into the sweep, which then timed out at once. The watchdog now
+   restarts on every change of the synchronised state and judges a limit only after it has restarted.
+
+Mission retrained after 20 us
+   Mission had a time-out like the other states. It has none now.
+
+Tracking crept from the present code
+   Tracking stepped from the present code rather than the trained one, and the codes crept by +8 against a law of
+   +6. Each bit keeps its trained code and steps towards the law's code with one count of hysteresis.
+
+Multipliers in the tracking law
+   The law used combinational multipliers. It uses two shift-and-add units.
+
+Crossed corners
 ---------------
 
-Victim pulse at the first clock edges
-   The latch that each tx_mux2 holds while its clock is low came up at 1 at the operating point although its
-   data was 0, so every run began with a negative victim pulse. The first-lobe search stopped on its sign, and
-   its ringing lay on the aggressor window. The bench starts that latch at 0 with .ic and fails when a quiet
-   transmitter's coil carries more than a tenth of the pulse current.
-
-Bench cost 337 CPU seconds at tt
-   Two whole tx_lane serialisers, six 10 ns runs and an operating point of about 6 s a run, whose first Newton
-   attempt never converged, cost 337 CPU seconds. Each shaper is now driven by the last serialiser stage alone,
-   the aggressor window is 2 UI after 2.5 UI of settling, and KLU with noopiter cuts each operating point to about
-   1.5 s. A run now costs 100 to 135 CPU seconds.
-
-Strobe on the flat top of the lobe
-   With the strobe at the victim's peak sample, a 5 ps step in place of 10 ps moved the peak time by 6 ps and the
-   package-to-package share by 10 %, because the crosstalk changes by about 0.04 mV a ps there. The strobe now
-   sits midway between the lobe's half-height crossings, which the same change moves by 1.3 ps.
-
-Energy over the limit at tt
-   With both transmit lanes at the data lane's current, the lane at tt takes 46.6 pJ/bit against 45. The clock
-   lane's TX takes 14.9 of it and the eight strobe lines, seven of them counted at code 255, 13.7. A third
-   output of bias_gen at half the current density, mirrored by the clock lane's bridge, brought the lane to
-   42.3 pJ/bit, the clock input to a 74.5 mV peak with dips of 21 mV and a duty error of 2.7 ps. But the clock
-   lane's coil current then settled over about 60 ns after the start (6.8 mA at 5 ns, 10.1 mA at 60 ns), because
-   the bridge's source gate recovers slowly from the kicks of its own drains at the lower bias current. The
-   restored clock's phase moved by 50 ps over the PRBS7 run, so the strobe code found from the isolated pulse
-   at 14 to 20 ns was 30 ps early for most of the run, and the lane made 15 errors in 127 bits. A sink mirror
-   eight times faster did not change the settling. The half-current clock lane is not adopted until the
-   bridge's bias settles within a few ns, and the energy row stays open.
-
-Clock lane
-----------
-
-Clock input dips far past the planned 4 to 16 mV
-   The wave at rx_hyst's input is led by its third harmonic, because the package loop resonates near 2.5 GHz. At
-   tt it holds 90.5 mV at 2.4 GHz against 71.1 mV at 800 MHz, and at ff 110 mV against 59.9 mV. The dips between
-   main lobes pass zero by 50.5 mV at ss, 61.7 mV at tt and 95.7 mV at ff, against peaks of 180.6, 149.2 and
-   160.6 mV. The plan's estimate used a two-pole preamp. The first-cut rx_hyst still toggles twice a period at
-   every corner, because its first stage has its pole well below 800 MHz. Still open.
-
-Raising rx_hyst's hysteresis stopped the clock
-   In replays of the tt input through 430 ohm, static trip points of 11 mV (cross-coupled loads twice the
-   diodes) and 18.6 mV (25 uA steered into the first stage from the latch) left the output stuck, because the
-   first stage's gain at 800 MHz is far below its DC gain. Diode loads of 40 um made the stage fast enough to
-   follow the dips and moved edges by 300 to 400 ps. rx_hyst keeps its first-cut circuit.
-
-Restored clock duty error at ss and ff
-   The duty error is 5.6 ps at tt, +25.3 ps at ss and -37.3 ps at ff against 10 ps. With a clean 100 mV sine,
-   rx_hyst alone gives -0.4, +8.1 and -14.3 ps, and the slow first stage turns the input's shape into the rest.
-   Still open.
-
-Input crossings counted on a sound clock
-   Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now
-   counts rx_hyst's output transitions and prints the input's crossings as progress only.
-
-Clock half periods lost at ff
-   The first dip measure started a half period wherever the input passed half its peak. At ff the dips reached
-   68 % of the peak and split every half period into three. Half periods now follow the zero crossings of the
-   input's 800 MHz fundamental, and each dip is found between two main lobes.
-
-Clock window before the transmitter settled
-   From 7.5 to 27.5 ns the coil current peak still grew by about 10 % and the dips by 12 mV. The window now
-   starts at 40 ns, and the run fails if the dips move by more than 2 mV across it.
-
-Crosstalk bench
----------------
-
-Victim pulse at the first clock edges
-   The latch that each tx_mux2 holds while its clock is low came up at 1 at the operating point although its
-   data was 0, so every run began with a negative victim pulse. The first-lobe search stopped on its sign, and
-   its ringing lay on the aggressor window. The bench starts that latch at 0 with .ic and fails when a quiet
-   transmitter's coil carries more than a tenth of the pulse current.
-
-Bench cost 337 CPU seconds at tt
-   Two whole tx_lane serialisers, six 10 ns runs and an operating point of about 6 s a run, whose first Newton
-   attempt never converged, cost 337 CPU seconds. Each shaper is now driven by the last serialiser stage alone,
-   the aggressor window is 2 UI after 2.5 UI of settling, and KLU with noopiter cuts each operating point to about
-   1.5 s. A run now costs 100 to 135 CPU seconds.
-
-Strobe on the flat top of the lobe
-   With the strobe at the victim's peak sample, a 5 ps step in place of 10 ps moved the peak time by 6 ps and the
-   package-to-package share by 10 %, because the crosstalk changes by about 0.04 mV a ps there. The strobe now
-   sits midway between the lobe's half-height crossings, which the same change moves by 1.3 ps.
-
-Energy over the limit at tt
-   With both transmit lanes at the data lane's current, the lane at tt took 46.6 pJ/bit against 45, of which the
-   clock lane's TX took 14.9 and the eight strobe lines, seven of them counted at code 255, 13.7. The clock lane
-   needs no more swing than rx_hyst needs to switch cleanly, so bias_gen has a third output at half the current
-   density and the clock lane's bridge mirrors half the data lane's current. At tt the clock input then peaks at
-   74.5 mV, rx_hyst still switches twice a period, the dips past zero fall from 64 to 21 mV, and the duty error
-   from 6.5 to 2.7 ps.
+Restored clock stuck at ss and -40 C
+   At 1.71 V and -40 C the diode loads of rx_hyst's first stage held its outputs at 0.70 V, so the NMOS converters'
+   tails had 7 mV across them and their outputs moved only between 0.38 and 0.72 V, never across the level
+   inverters' threshold. A replay of the bench's input on rx_hyst alone showed it. Converters made of PMOS copies
+   of the stage currents into an NMOS mirror need no headroom below the stage, and with keepers as strong as the
+   level inverters, a 1.45 mirror ratio and a 300 uA tail they gave two transitions a period at tt, ss and all four
+   crossings, with duty errors of 0.7 to 13.6 ps. But with rx_hyst driving the eight strobe lines the clock bench's
+   operating point at ff failed gmin and source stepping at its inputs, so the first cut stays for now.

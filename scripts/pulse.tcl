@@ -1,14 +1,26 @@
 # Pulse testbench
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
 
 namespace eval pulse {
     namespace import ::bench::*
     variable ui 625e-12
     variable edge 40e-12
     variable phase800 1e-9
-    variable columns {time coil bridge shaper source_p low_p source_n low_n}
-    variable cells {tx_mux2 tx_pulse tx_bridge bias_gen rx_bias}
+    variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
+    variable cells {tx_mux2 tx_pulse_dll tx_bridge_taps tx_dll bias_gen rx_bias rx_preamp}
+
+    # Tap codes, {sign size} each, chosen at tt from runs of each tap alone at its largest size
+    # Sign 0 pushes the tap the way its edge went, sign 1 the other way. One size step is 1.33 % of
+    # the main current.
+    variable taps_on {tap1 {0 0} tap2 {1 4}}
+    variable taps_off {tap1 {0 0} tap2 {0 0}}
+
+    # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
+    # pulse bench at tt with the shaper set by tx_dll
+    variable typical_rise {252.8e-12 267.5e-12}
+    variable typical_fall {379.4e-12 382.1e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
@@ -66,7 +78,7 @@ proc pulse::launch {n} {
 # Data sources of the serialiser stage for a stream
 # Bits 2k and 2k+1 go to d0 and d1 of clock period k, which samples them on its rising edge. Both
 # change in the middle of the low phase before it, a quarter period from either clock edge.
-proc pulse::data_lines {bits supply} {
+proc pulse::data_lines {bits supply {prefix ""}} {
     variable ui
     variable edge
     variable phase800
@@ -86,9 +98,89 @@ proc pulse::data_lines {bits supply} {
                 set level $bit
             }
         }
-        lappend lines "v_d$input d${input}_source 0 pwl([join $points { }])" "r_d$input d${input}_source d$input 200"
+        lappend lines "v_${prefix}d$input ${prefix}d${input}_source 0 pwl([join $points { }])" \
+            "r_${prefix}d$input ${prefix}d${input}_source ${prefix}d$input 200"
     }
     return [join $lines \n]
+}
+
+# Delay a stream by a number of bits, zeros coming first
+proc pulse::late {bits count} {
+    if {![string is integer -strict $count] || $count < 0} {
+        error "late: bad delay '$count'"
+    }
+    if {$count == 0} {
+        return $bits
+    }
+    return [concat [lrepeat $count 0] [lrange $bits 0 end-$count]]
+}
+
+# Static sources for the tap code pins of the bridge
+proc pulse::tap_lines {taps supply} {
+    set lines {}
+    foreach group {tap1 tap2} {
+        if {![dict exists $taps $group]} {
+            error "tap_lines: no code for $group"
+        }
+        lassign [dict get $taps $group] sign size
+        if {$sign ni {0 1}} {
+            error "tap_lines: $group sign '$sign' is not 0 or 1"
+        }
+        if {![string is integer -strict $size] || $size < 0 || $size > 15} {
+            error "tap_lines: $group size '$size' is not 0 to 15"
+        }
+        lappend lines [format "v_%s_s %s_s 0 dc %g" $group $group [expr {$sign * $supply}]]
+        foreach bit {3 2 1 0} {
+            lappend lines [format "v_%s_%d %s_%d 0 dc %g" $group $bit $group $bit [expr {(($size >> $bit) & 1) * $supply}]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Signed tap weight in size steps, positive where the tap goes the way of its edge
+proc pulse::tap_weight {tap} {
+    lassign $tap sign size
+    return [expr {$sign ? -$size : $size}]
+}
+
+# Find the first-lobe peak of the received pulse of one edge
+# The peak is the largest local maximum of the signed wave within 4 UI of the launch.
+proc pulse::received_peak {times values sign launch} {
+    variable ui
+    lassign [lindex [measure::first_lobe_peaks $times $values [list [list [expr {$launch + 2 * $ui}] $sign]] \
+        [expr {2 * $ui}]] 0] peak time
+    if {$peak <= 0} {
+        error [format "received_peak: no lobe of sign %+d within 4 UI of %.4f ns" $sign [expr {$launch * 1e9}]]
+    }
+    return [list $peak $time]
+}
+
+# Cursors of a received pulse at whole UI after its peak, in % of the peak and signed like it
+proc pulse::cursors {times values sign peak peak_time count} {
+    variable ui
+    measure::number $peak cursors
+    if {$peak <= 0} {
+        error "cursors: peak '$peak' is not positive"
+    }
+    set instants {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend instants [expr {$peak_time + $k * $ui}]
+    }
+    return [lmap value [measure::sample $times $values $instants] {
+        expr {100.0 * $sign * $value / $peak}
+    }]
+}
+
+# Sum of the cursors' magnitudes, the most that they can add to a UI that holds
+proc pulse::hold_isi {cursors} {
+    if {![llength $cursors]} {
+        error "hold_isi: no cursors"
+    }
+    set total 0.0
+    foreach cursor $cursors {
+        set total [expr {$total + abs([measure::number $cursor hold_isi])}]
+    }
+    return $total
 }
 
 # Run ngspice in batch mode and refuse a crash, an error or an unfinished run
@@ -212,6 +304,25 @@ proc pulse::shape {times current sign from to} {
 }
 
 # Pick the value farthest from a target, the first of equals
+# Largest deviation in % of each value from its own typical value, keeping its sign
+proc pulse::deviation_pct {values typicals} {
+    if {![llength $values] || [llength $values] != [llength $typicals]} {
+        error "deviation_pct: [llength $values] values against [llength $typicals] typical values"
+    }
+    set chosen {}
+    foreach value $values typical $typicals {
+        measure::number $value deviation_pct
+        if {[measure::number $typical deviation_pct] <= 0} {
+            error "deviation_pct: typical value $typical is not positive"
+        }
+        set deviation [expr {100.0 * ($value / $typical - 1)}]
+        if {$chosen eq {} || abs($deviation) > abs($chosen)} {
+            set chosen $deviation
+        }
+    }
+    return $chosen
+}
+
 proc pulse::farthest {values target} {
     if {![llength $values]} {
         error "farthest: no values"
@@ -237,6 +348,93 @@ proc pulse::overlap {times first second from to} {
     return [measure::integral $times $common $from $to]
 }
 
+# Write a deck for each tap state, run it and read its waves
+# Each state runs in its own ngspice session from its own operating point. In one session the second
+# operating point started from the first run's end and once settled the preamplifier into another
+# state, which cut the received pulse to a quarter.
+proc pulse::simulate {taps template header netlist channel bits supply stop_off stop folder} {
+    variable ui
+    variable edge
+    variable phase800
+    variable columns
+    variable taps_off
+
+    # Probe the output devices of the main bridge
+    # The kit's [id] counts every unit of m and is positive out of a pfet's drain and into an
+    # nfet's drain, so each sum is the current from vdd into a coil end and each low side the
+    # current from a coil end to ground.
+    set bridge_devices {}
+    foreach leg {p n} {
+        set sources {}
+        foreach segment {1 2 3 4} {
+            set device "@m.xbridge.xmsource_$leg$segment.msky130_fd_pr__pfet_01v8\[id\]"
+            lappend bridge_devices $device
+            lappend sources $device
+        }
+        set source_sum($leg) [join $sources { + }]
+        set low_side($leg) "@m.xbridge.xmlow_$leg.msky130_fd_pr__nfet_01v8_lvt\[id\]"
+        lappend bridge_devices $low_side($leg)
+    }
+
+    set parameters ".param ui=$ui edge=$edge phase800=$phase800"
+    set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
+        [data_lines [late $bits 2] $supply late2_]] \n]
+    set tables {}
+    foreach state {off on} code [list $taps_off $taps] end [list $stop_off $stop] {
+        set path [file join $folder pulse_$state.waves.txt]
+        file delete $path
+        set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+            "option numdgt=10" "option klu" \
+            "save i(vcoil) i(vbridge) i(vshaper) v(sample_p) v(sample_n) [join $bridge_devices { }]" \
+            "tran 2p [format %.6g $end] 0 10p" \
+            "let coil = i(vcoil)" \
+            "let bridge = -i(vbridge)" \
+            "let shaper = -i(vshaper)" \
+            "let source_p = $source_sum(p)" \
+            "let low_p = $low_side(p)" \
+            "let source_n = $source_sum(n)" \
+            "let low_n = $low_side(n)" \
+            "let sample = v(sample_p) - v(sample_n)" \
+            "linearize [join [lrange $columns 1 end] { }]" \
+            "wrdata $path [join [lrange $columns 1 end] { }]" \
+            "echo pulse_run_complete" .endc] \n]
+        set deck [file join $folder pulse_$state.sp]
+        write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
+            UPPER ".include \"$channel\"" PARAMETERS $parameters TAPS [tap_lines $code $supply] \
+            STIMULUS $stimulus CONTROL $control]]
+        say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $state \
+            [tap_weight [dict get $code tap1]] [tap_weight [dict get $code tap2]] [expr {$end * 1e9}]]
+        run_ngspice $deck [file join $folder pulse_$state.log]
+        say [format "taps %s: simulated, %.1f CPU seconds so far" $state [cpu_seconds]]
+        set table [read_waves $path]
+        if {[lindex [dict get $table time] end] < $end * 0.999} {
+            error "the $state waves end at [lindex [dict get $table time] end] s, before $end s"
+        }
+        dict set tables $state $table
+    }
+    return $tables
+}
+
+# Measure the received isolated pulses of a run: peak, peak time and cursors of each sign
+proc pulse::received {name table bits spans} {
+    variable ui
+    set times [dict get $table time]
+    set sample [dict get $table sample]
+    set found {}
+    foreach section {isolated_rise isolated_fall} {
+        lassign [dict get $spans $section] first last
+        lassign [lindex [edges $bits $first $first] 0] bit sign
+        set launch [launch $bit]
+        lassign [received_peak $times $sample $sign $launch] peak peak_time
+        set cursors [cursors $times $sample $sign $peak $peak_time 3]
+        say [format "taps %s, %s edge: received peak %.1f mV %.0f ps after the launch, cursors %s %%" $name \
+            [expr {$sign > 0 ? "rising" : "falling"}] [expr {$peak * 1e3}] [expr {($peak_time - $launch) * 1e12}] \
+            [join [lmap cursor $cursors {format %+.1f $cursor}] { }]]
+        lappend found [dict create sign $sign peak $peak latency [expr {$peak_time - $launch}] cursors $cursors]
+    }
+    return $found
+}
+
 proc pulse::main {} {
     variable ui
     variable edge
@@ -247,6 +445,10 @@ proc pulse::main {} {
     variable plan_fall
     variable plan_peak
     variable plan_charge
+    variable taps_on
+    variable taps_off
+    variable typical_rise
+    variable typical_fall
 
     set root [pwd]
     set folder [environment_value SIGNOFF_DIR]
@@ -268,74 +470,40 @@ proc pulse::main {} {
     set template [read_text [file join $root benches pulse.sp]]
     file mkdir $folder
 
-    # Lay out the stream: an isolated edge of each sign, then 1010 and 0110
-    # The lead flushes the level that the serialiser's latches take at the operating point.
+    # Lock tx_dll alone, then start the whole deck from its control voltage
+    set locked [dll::lock [file join $folder dll] $header $netlist $supply]
+    set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $supply]
+    set template [string map [list @START@ $start] $template]
+
+    # Lay out the stream: an isolated edge of each sign, then 010, 1010 and 0110
+    # The lead flushes the level that the serialiser's latches take at the operating point. Each
+    # isolated edge has 6 UI to itself, so its third cursor lies before the next edge's pulse.
     lassign [stream [list \
-        lead [lrepeat 6 0] \
-        isolated_rise [lrepeat 8 1] \
-        isolated_fall [lrepeat 8 0] \
-        toggle [concat {*}[lrepeat 4 {1 0}]] \
-        gap [lrepeat 8 0] \
-        pairs [concat {*}[lrepeat 4 {0 1 1 0}]] \
-        tail [lrepeat 8 0]]] bits spans
+        lead [lrepeat 4 0] \
+        isolated_rise [lrepeat 6 1] \
+        isolated_fall [lrepeat 6 0] \
+        single [concat 1 [lrepeat 7 0]] \
+        toggle [concat {*}[lrepeat 3 {1 0}]] \
+        gap [lrepeat 6 0] \
+        pairs [concat {*}[lrepeat 3 {0 1 1 0}]] \
+        tail [lrepeat 6 0]]] bits spans
     set stop [launch [llength $bits]]
+    set stop_off [launch [lindex [dict get $spans single] 0]]
 
-    # Probe the output devices of the bridge
-    # The kit's [id] counts every unit of m and is positive out of a pfet's drain and into an
-    # nfet's drain, so each sum is the current from vdd into a coil end and each low side the
-    # current from a coil end to ground.
-    set bridge_devices {}
-    foreach leg {p n} {
-        set sources {}
-        foreach segment {1 2 3 4} {
-            set name "@m.xbridge.xmsource_$leg$segment.msky130_fd_pr__pfet_01v8\[id\]"
-            lappend bridge_devices $name
-            lappend sources $name
-        }
-        set source_sum($leg) [join $sources { + }]
-        set low_side($leg) "@m.xbridge.xmlow_$leg.msky130_fd_pr__nfet_01v8_lvt\[id\]"
-        lappend bridge_devices $low_side($leg)
-    }
+    # Run the taps off and on
+    set tables [simulate $taps_on $template $header $netlist $channel $bits $supply $stop_off $stop $folder]
+    set off [dict get $tables off]
+    set on [dict get $tables on]
+    set times [dict get $off time]
+    set coil [dict get $off coil]
 
-    # Write the deck, run it and read the waves
-    set waves_path [file join $folder pulse.waves.txt]
-    file delete $waves_path
-    set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        "option klu" \
-        "save i(vcoil) i(vbridge) i(vshaper) [join $bridge_devices { }]" \
-        "tran 2p [format %.6g $stop] 0 10p" \
-        "let coil = i(vcoil)" \
-        "let bridge = -i(vbridge)" \
-        "let shaper = -i(vshaper)" \
-        "let source_p = $source_sum(p)" \
-        "let low_p = $low_side(p)" \
-        "let source_n = $source_sum(n)" \
-        "let low_n = $low_side(n)" \
-        "linearize [join [lrange $columns 1 end] { }]" \
-        "wrdata $waves_path [join [lrange $columns 1 end] { }]" \
-        "echo pulse_run_complete" .endc] \n]
-    set parameters [join [list \
-        ".param ui=$ui edge=$edge phase800=$phase800"] \n]
-    set deck [file join $folder pulse.sp]
-    write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
-        UPPER ".include \"$channel\"" PARAMETERS $parameters STIMULUS [data_lines $bits $supply] CONTROL $control]]
-    say [format "running %.1f ns from the operating point, %d UI at 1.6 Gb/s" [expr {$stop * 1e9}] [llength $bits]]
-    run_ngspice $deck [file join $folder pulse.log]
-    say [format "simulated, %.1f CPU seconds" [cpu_seconds]]
-    set table [read_waves $waves_path]
-    set times [dict get $table time]
-    if {[lindex $times end] < $stop * 0.999} {
-        error "the waves end at [lindex $times end] s, before $stop s"
-    }
-    set coil [dict get $table coil]
-
-    # Measure the isolated pulse of each sign, each in the 8 UI after its edge
+    # Measure the isolated coil current pulse of each sign with the taps off, each in the 6 UI after its edge
     set shapes {}
     foreach name {isolated_rise isolated_fall} {
         lassign [dict get $spans $name] first last
         lassign [lindex [edges $bits $first $first] 0] bit sign
         set from [launch $bit]
-        set shape [shape $times $coil $sign $from [expr {$from + 8 * $ui}]]
+        set shape [shape $times $coil $sign $from [expr {$from + 6 * $ui}]]
         dict set shape sign $sign
         dict set shape latency [expr {[dict get $shape peak_time] - $from}]
         lappend shapes $shape
@@ -352,13 +520,19 @@ proc pulse::main {} {
     set isolated_peak [tcl::mathfunc::min {*}[lmap shape $shapes {dict get $shape peak}]]
 
     # Charge of the output stage and the supplies for each isolated edge and each pattern
-    # The crowbar charge is what flows from vdd through a leg's sources straight into the same
+    # The isolated edges are taken from the taps-off run and the patterns from the taps-on run.
+    # The crowbar charge is what flows from vdd through a leg's main sources straight into the same
     # leg's low-side device, summed over both legs and given per edge, from the first edge of a
-    # section to 8 UI after its last. It is the supply charge that bypasses the coil through an
+    # section to 6 UI after its last. It is the supply charge that bypasses the coil through an
     # overlap in either leg. The predrivers' switching charge never passes both devices of a leg,
-    # so it is not counted.
+    # so it is not counted, and neither is a tap's push into the end that the main pulse holds low,
+    # which flows through that end's low side by design.
     set figures {}
     foreach name {isolated_rise isolated_fall toggle pairs} {
+        set state [expr {[string match isolated_* $name] ? "off" : "on"}]
+        set table [set $state]
+        set section_times [dict get $table time]
+        set section_coil [dict get $table coil]
         lassign [dict get $spans $name] first last
         set found [edges $bits $first $last]
         set count [llength $found]
@@ -366,38 +540,67 @@ proc pulse::main {} {
             error "section $name holds no edge"
         }
         set from [launch [lindex $found 0 0]]
-        set to [expr {[launch [lindex $found end 0]] + 8 * $ui}]
+        set to [expr {[launch [lindex $found end 0]] + 6 * $ui}]
         set crowbar 0.0
         set largest 0.0
         foreach leg {p n} {
             set sources [dict get $table source_$leg]
             set low [dict get $table low_$leg]
-            set crowbar [expr {$crowbar + [overlap $times $sources $low $from $to]}]
-            lassign [window $times [lmap a $sources b $low {expr {min($a, $b)}}] $from $to] -> common
+            set crowbar [expr {$crowbar + [overlap $section_times $sources $low $from $to]}]
+            lassign [window $section_times [lmap a $sources b $low {expr {min($a, $b)}}] $from $to] -> common
             set largest [expr {max($largest, [tcl::mathfunc::max {*}$common])}]
         }
         set crowbar [expr {$crowbar / $count}]
-        set bridge [expr {[measure::integral $times [dict get $table bridge] $from $to] / $count}]
-        set shaper [expr {[measure::integral $times [dict get $table shaper] $from $to] / $count}]
-        set through [expr {[measure::integral $times [lmap value $coil {expr {abs($value)}}] $from $to] / $count}]
+        set bridge [expr {[measure::integral $section_times [dict get $table bridge] $from $to] / $count}]
+        set shaper [expr {[measure::integral $section_times [dict get $table shaper] $from $to] / $count}]
+        set through [expr {[measure::integral $section_times [lmap value $section_coil {expr {abs($value)}}] $from $to] / $count}]
 
         # Check that every edge of a pattern gave a pulse of its sign
         if {$count > 1} {
             set expected [lmap pair $found {
                 list [expr {[launch [lindex $pair 0]] + $latency}] [lindex $pair 1]
             }]
-            set peaks [lmap peak [measure::first_lobe_peaks $times $coil $expected [expr {$ui / 2}]] {lindex $peak 0}]
+            set peaks [lmap peak [measure::first_lobe_peaks $section_times $section_coil $expected [expr {$ui / 2}]] {lindex $peak 0}]
             set smallest [measure::smallest $peaks]
             if {$smallest < 0.5 * $isolated_peak} {
                 error [format "%s: an edge gave a peak of %.2f mA, under half the isolated peak" $name [expr {$smallest * 1e3}]]
             }
-            say [format "%s: %d edges, smallest peak %.2f mA" $name $count [expr {$smallest * 1e3}]]
+            say [format "%s: %d edges, smallest coil current peak %.2f mA" $name $count [expr {$smallest * 1e3}]]
         }
-        say [format "%s: per edge %.3f pC from the bridge supply, %.3f pC from the shaper supply,\
-            %.3f pC through the coil and %.2f fC crowbar, at most %.3f mA through both devices of a leg" $name \
-            [expr {$bridge * 1e12}] [expr {$shaper * 1e12}] [expr {$through * 1e12}] [expr {$crowbar * 1e15}] \
-            [expr {$largest * 1e3}]]
+        say [format "%s, taps %s: per edge %.3f pC from the bridge supply, %.3f pC from the shaper supply,\
+            %.3f pC through the coil and %.2f fC crowbar, at most %.3f mA through both devices of a leg" $name $state \
+            [expr {$bridge * 1e12}] [expr {$shaper * 1e12}] [expr {$through * 1e12}] \
+            [expr {$crowbar * 1e15}] [expr {$largest * 1e3}]]
         dict set figures $name $crowbar
+    }
+
+    # Measure the received pulses with the taps off and on
+    # The taps move the received peak by a few percent. A larger change means that the receiver
+    # settled into another operating point in one of the runs, and nothing measured on it is valid.
+    set received_off [received off $off $bits $spans]
+    set received_on [received on $on $bits $spans]
+    foreach one_off $received_off one_on $received_on {
+        set ratio [expr {[dict get $one_on peak] / [dict get $one_off peak]}]
+        if {$ratio < 0.67 || $ratio > 1.5} {
+            error [format "the received peak moved by a factor of %.2f between the taps-off and taps-on runs" $ratio]
+        }
+    }
+
+    # Find the smallest received peak of 010, 1010 and 0110 with the taps on
+    # Each edge's peak is searched within half a UI of where the isolated pulse of its sign peaked.
+    set on_times [dict get $on time]
+    set on_sample [dict get $on sample]
+    set pattern_peaks {}
+    foreach name {single toggle pairs} {
+        lassign [dict get $spans $name] first last
+        set expected [lmap pair [edges $bits $first $last] {
+            lassign $pair bit sign
+            set isolated [lindex $received_on [expr {$sign > 0 ? 0 : 1}]]
+            list [expr {[launch $bit] + [dict get $isolated latency]}] $sign
+        }]
+        set peaks [lmap peak [measure::first_lobe_peaks $on_times $on_sample $expected [expr {$ui / 2}]] {lindex $peak 0}]
+        say [format "taps on, %s: received peaks %s mV" $name [join [lmap peak $peaks {format %.1f [expr {$peak * 1e3}]}] { }]]
+        lappend pattern_peaks {*}$peaks
     }
 
     # Print the worse sign of each figure
@@ -409,12 +612,23 @@ proc pulse::main {} {
     dict set pick didt [measure::smallest [lmap shape $shapes {dict get $shape didt}]]
     puts [format "rise_ps = %.1f" [expr {[dict get $pick rise] * 1e12}]]
     puts [format "fall_ps = %.1f" [expr {[dict get $pick fall] * 1e12}]]
+    puts [format "rise_vs_tt_pct = %.1f" [deviation_pct [lmap shape $shapes {dict get $shape rise}] $typical_rise]]
+    puts [format "fall_vs_tt_pct = %.1f" [deviation_pct [lmap shape $shapes {dict get $shape fall}] $typical_fall]]
     puts [format "length_ps = %.1f" [expr {[dict get $pick length] * 1e12}]]
     puts [format "peak_ma = %.3f" [expr {[dict get $pick peak] * 1e3}]]
     puts [format "charge_pc = %.3f" [expr {[dict get $pick charge] * 1e12}]]
     puts [format "crowbar_1010_fc = %.2f" [expr {[dict get $figures toggle] * 1e15}]]
     puts [format "crowbar_0110_fc = %.2f" [expr {[dict get $figures pairs] * 1e15}]]
     puts [format "didt_peak_ma_per_ns = %.1f" [expr {[dict get $pick didt] * 1e-6}]]
+    foreach state {off on} {
+        set measured [set received_$state]
+        foreach k {1 2 3} {
+            puts [format "cursor%d_%s_pct = %.2f" $k $state [farthest [lmap one $measured {lindex [dict get $one cursors] $k-1}] 0]]
+        }
+    }
+    puts [format "isi_hold_pct = %.2f" [tcl::mathfunc::max {*}[lmap one $received_on {hold_isi [dict get $one cursors]}]]]
+    puts [format "peak_mv = %.2f" [expr {1e3 * [measure::smallest [lmap one $received_on {dict get $one peak}]]}]]
+    puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
     say [format "done, %.1f CPU seconds" [cpu_seconds]]
 }
 

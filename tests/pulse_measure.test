@@ -105,6 +105,30 @@ test window-edges {a window keeps the samples on and either side of its ends} -b
 } -result {{1 2 3 4} {11 12 13 14}}
 
 # Picking the worse sign
+test deviation-second {the second pulse's deviation wins when it is larger} -body {
+    format %.2f [pulse::deviation_pct {250e-12 280e-12} {250e-12 260e-12}]
+} -result 7.69
+
+test deviation-first {the first pulse's deviation wins in the other order, with its sign} -body {
+    format %.2f [pulse::deviation_pct {230e-12 262e-12} {250e-12 260e-12}]
+} -result -8.00
+
+test deviation-own-typical {each value is taken against its own typical value, not the other's} -body {
+    format %.2f [pulse::deviation_pct {252e-12 268e-12} {252e-12 268e-12}]
+} -result 0.00
+
+test deviation-double {a value twice its typical reads 100 %} -body {
+    format %.1f [pulse::deviation_pct {500e-12 260e-12} {250e-12 260e-12}]
+} -result 100.0
+
+test deviation-count {values without a typical value fail} -body {
+    pulse::deviation_pct {250e-12 260e-12} {250e-12}
+} -returnCodes error -match glob -result {*values against*}
+
+test deviation-garbled {a garbled value fails} -body {
+    pulse::deviation_pct {abc 260e-12} {250e-12 260e-12}
+} -returnCodes error -match glob -result *
+
 test farthest-late {the value farther from the target wins when it comes last} -body {
     pulse::farthest {240e-12 265e-12} 250e-12
 } -result 265e-12
@@ -227,11 +251,142 @@ test data-first {a change before the run starts fails} -body {
     set pulse::phase800 1e-9
 } -returnCodes error -result {data_lines: bit 1 would change d1 before the run starts}
 
+# Late streams and tap codes
+test late-one {a stream one UI late starts with a zero and drops its last bit} -body {
+    list [pulse::late {1 0 1 1} 1] [pulse::late {1 0 1 1} 2] [pulse::late {1 0 1 1} 0]
+} -result {{0 1 0 1} {0 0 1 0} {1 0 1 1}}
+
+test late-bad {a delay that is not a whole number of bits fails} -body {
+    pulse::late {1 0} 1.5
+} -returnCodes error -result {late: bad delay '1.5'}
+
+test data-late {a late stream drives its own mux inputs} -body {
+    lsearch -all -inline [split [pulse::data_lines {0 0 1 0} 1.8 late1_] \n] r_*
+} -result {{r_late1_d0 late1_d0_source late1_d0 200} {r_late1_d1 late1_d1_source late1_d1 200}}
+
+test taps-known {sign and size bits become static sources, most significant bit first} -body {
+    pulse::tap_lines {tap1 {1 12} tap2 {0 3}} 1.8
+} -result {v_tap1_s tap1_s 0 dc 1.8
+v_tap1_3 tap1_3 0 dc 1.8
+v_tap1_2 tap1_2 0 dc 1.8
+v_tap1_1 tap1_1 0 dc 0
+v_tap1_0 tap1_0 0 dc 0
+v_tap2_s tap2_s 0 dc 0
+v_tap2_3 tap2_3 0 dc 0
+v_tap2_2 tap2_2 0 dc 0
+v_tap2_1 tap2_1 0 dc 1.8
+v_tap2_0 tap2_0 0 dc 1.8}
+
+test taps-size {a size beyond 4 bits fails} -body {
+    pulse::tap_lines {tap1 {0 16} tap2 {0 3}} 1.8
+} -returnCodes error -result {tap_lines: tap1 size '16' is not 0 to 15}
+
+test taps-sign {a sign that is not 0 or 1 fails} -body {
+    pulse::tap_lines {tap1 {0 4} tap2 {-1 3}} 1.8
+} -returnCodes error -result {tap_lines: tap2 sign '-1' is not 0 or 1}
+
+test taps-missing {a missing tap group fails} -body {
+    pulse::tap_lines {tap1 {0 4}} 1.8
+} -returnCodes error -result {tap_lines: no code for tap2}
+
+test taps-weight {sign 1 turns a tap against its edge} -body {
+    list [pulse::tap_weight {0 4}] [pulse::tap_weight {1 15}]
+} -result {4 -15}
+
+# Received pulse and cursors
+# A triangle of 100 ps half-width peaks 800 ps after a launch at 1 ns, and a triangle for each cursor
+# follows at whole UI after it, so the wave at each strobe is exactly its cursor. The 2.5 ps grid
+# holds every apex.
+proc received_wave {peak sign cursors} {
+    set apexes [list 1.8e-9]
+    set heights [list $peak]
+    set k 0
+    foreach cursor $cursors {
+        incr k
+        lappend apexes [expr {1.8e-9 + $k * 625e-12}]
+        lappend heights [expr {$peak * $cursor / 100.0}]
+    }
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 2400} {incr n} {
+        set t [expr {$n * 2.5e-12}]
+        set value 0.0
+        foreach apex $apexes height $heights {
+            set distance [expr {abs($t - $apex)}]
+            if {$distance < 100e-12} {
+                set value [expr {$value + $height * (1 - $distance / 100e-12)}]
+            }
+        }
+        lappend times $t
+        lappend values [expr {$sign * $value}]
+    }
+    return [list $times $values]
+}
+
+# Read the peak in mV, its time in ns and the cursors in % of a received wave
+proc received_figures {times values sign} {
+    lassign [pulse::received_peak $times $values $sign 1e-9] peak peak_time
+    set cursors [pulse::cursors $times $values $sign $peak $peak_time 3]
+    return [list [format %.1f [expr {$peak * 1e3}]] [format %.3f [expr {$peak_time * 1e9}]] \
+        {*}[lmap cursor $cursors {format %.2f $cursor}]]
+}
+
+test received-known {a pulse with known cursors reads back its peak, peak time and cursors} -body {
+    received_figures {*}[received_wave 0.08 1 {21.5 -3 1}] 1
+} -result {80.0 1.800 21.50 -3.00 1.00}
+
+test received-double {cursors twice as large read twice as large} -body {
+    received_figures {*}[received_wave 0.08 1 {43 -6 2}] 1
+} -result {80.0 1.800 43.00 -6.00 2.00}
+
+test received-half {a pulse of half the height reads the same cursors} -body {
+    received_figures {*}[received_wave 0.04 1 {21.5 -3 1}] 1
+} -result {40.0 1.800 21.50 -3.00 1.00}
+
+test received-negative {a negative pulse measured as negative reads as the positive one} -body {
+    received_figures {*}[received_wave 0.08 -1 {21.5 -3 1}] -1
+} -result {80.0 1.800 21.50 -3.00 1.00}
+
+test received-wrong-sign {a pulse measured with the wrong sign fails} -body {
+    received_figures {*}[received_wave 0.08 1 {21.5 3 1}] -1
+} -returnCodes error -result {received_peak: no lobe of sign -1 within 4 UI of 1.0000 ns}
+
+test cursors-peak {a peak that is not positive fails} -body {
+    lassign [received_wave 0.08 1 {21.5 -3 1}] times values
+    pulse::cursors $times $values 1 0 1.8e-9 3
+} -returnCodes error -result {cursors: peak '0' is not positive}
+
+test cursors-outside {a cursor beyond the run fails} -body {
+    lassign [received_wave 0.08 1 {21.5 -3 1}] times values
+    pulse::cursors $times $values 1 0.08 5.5e-9 3
+} -returnCodes error -match glob -result {sample: * lies outside the run*}
+
+test hold-known {the hold-side sum adds the cursors' magnitudes} -body {
+    format %.2f [pulse::hold_isi {21.5 -3 1}]
+} -result 25.50
+
+test hold-double {twice the cursors give twice the sum} -body {
+    format %.2f [pulse::hold_isi {43 -6 2}]
+} -result 51.00
+
+test hold-empty {no cursors fail} -body {
+    pulse::hold_isi {}
+} -returnCodes error -result {hold_isi: no cursors}
+
+test hold-garbled {a cursor that is not a number fails} -body {
+    pulse::hold_isi {21.5 -3%}
+} -returnCodes error -result {hold_isi: '-3%' is not a number}
+
+test cursor-worse {the cursor farther from zero wins in both orders, keeping its sign} -body {
+    list [pulse::farthest {-3.2 2.1} 0] [pulse::farthest {2.1 -3.2} 0]
+} -result {-3.2 -3.2}
+
 # Reading the waves
 test read-known {a wave file reads back by column} -body {
     set table [pulse::read_waves [file join $cases pulse_waves.txt]]
-    list [dict keys $table] [lindex [dict get $table coil] 2] [lindex [dict get $table low_n] 1]
-} -result {{time coil bridge shaper source_p low_p source_n low_n} 2.0000000000e-03 1.0000000000e-03}
+    list [dict keys $table] [lindex [dict get $table coil] 2] [lindex [dict get $table low_n] 1] \
+        [lindex [dict get $table sample] 1]
+} -result {{time coil bridge shaper source_p low_p source_n low_n sample} 2.0000000000e-03 1.0000000000e-03 3.0000000000e-03}
 
 test read-missing {a missing wave file fails} -body {
     pulse::read_waves [file join $cases no_such_pulse.txt]
@@ -247,7 +402,7 @@ test read-nan {a value that is not finite fails} -body {
 
 test read-columns {a file without every column fails} -body {
     pulse::read_waves [file join $cases pulse_columns.txt]
-} -returnCodes error -match glob -result {read_waves: *pulse_columns.txt has columns 'time coil bridge shaper source_p low_p source_n', not *}
+} -returnCodes error -match glob -result {read_waves: *pulse_columns.txt has columns 'time coil bridge shaper source_p low_p source_n low_n', not *}
 
 test read-backwards {time that goes back fails} -body {
     pulse::read_waves [file join $cases pulse_backwards.txt]

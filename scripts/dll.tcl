@@ -1,0 +1,70 @@
+# Delay-locked bias testbench
+source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
+
+proc dll::main {} {
+    variable period
+    set folder [environment_value SIGNOFF_DIR]
+    set header [environment_value SIGNOFF_HEADER]
+    set netlist [environment_value SIGNOFF_NETLIST]
+    set supply [measure::number [environment_value SIGNOFF_VDD] SIGNOFF_VDD]
+    set corner [environment_value SIGNOFF_CORNER]
+    say "corner $corner at $supply V"
+
+    # Check the cells before simulating
+    set text [read_text $netlist]
+    foreach cell {tx_dll bias_gen} {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+            error "no subcircuit $cell in $netlist"
+        }
+    }
+    file mkdir $folder
+
+    # Lock from both ends of the control range at 1.6 Gb/s, then switch to 2 Gb/s at that lock
+    # The 2 Gb/s run starts by .ic with the detector not yet armed, as the benches that place tx_dll do.
+    variable release
+    foreach name {fast slow fast_2g} {
+        if {$name eq "fast_2g"} {
+            set start [list [dict get $result(fast) vctl] [dict get $result(fast) vloop]]
+            set rate 1
+            set from 0.0
+            say [format "running %s, 1 GHz clock and 16 stages, from the 800 MHz lock" $name]
+        } else {
+            set start $name
+            set rate 0
+            set from $release
+            say "running $name, 800 MHz clock and 20 stages, from the $name end"
+        }
+        set table [simulate $folder $name $header $netlist $supply $start $rate]
+        set result($name) [figures $table $supply $rate $from]
+        say [format "%s: settled %.1f ns after the start of the loop, replica %.2f ps (%+.2f %% of the period),\
+            vctl %.4f V, loop capacitor %.4f V, ripple %.2f mV, lock %d, %.1f CPU seconds" $name \
+            [expr {[dict get $result($name) lock_time] * 1e9}] [expr {[dict get $result($name) delay] * 1e12}] \
+            [expr {[dict get $result($name) error] * 100}] [dict get $result($name) vctl] \
+            [dict get $result($name) vloop] [expr {[dict get $result($name) ripple] * 1e3}] \
+            [dict get $result($name) lock] [cpu_seconds]]
+    }
+
+    # Print the worse run of each figure
+    # The 2 Gb/s stage delay is compared with the 1.6 Gb/s one, which it must equal.
+    set names {fast slow fast_2g}
+    set stage [expr {[dict get $result(fast) delay] / 20}]
+    set stage_2g [expr {[dict get $result(fast_2g) delay] / 16}]
+    puts [format "lock_time_fast_ns = %.1f" [expr {[dict get $result(fast) lock_time] * 1e9}]]
+    puts [format "lock_time_slow_ns = %.1f" [expr {[dict get $result(slow) lock_time] * 1e9}]]
+    puts [format "settle_2g_ns = %.1f" [expr {[dict get $result(fast_2g) lock_time] * 1e9}]]
+    puts "locked_periods = [farthest [lmap name $names {dict get $result($name) periods}] 1]"
+    puts [format "delay_error_pct = %.2f" [expr {[farthest [lmap name $names {dict get $result($name) error}] 0] * 100}]]
+    puts [format "stage_2g_pct = %.2f" [expr {($stage_2g - $stage) / $stage * 100}]]
+    puts [format "ripple_mv = %.2f" [expr {[tcl::mathfunc::max {*}[lmap name $names {dict get $result($name) ripple}]] * 1e3}]]
+    puts "lock_flag = [tcl::mathfunc::min {*}[lmap name $names {dict get $result($name) lock}]]"
+    puts [format "vctl_v = %.4f" [dict get $result(fast) vctl]]
+    puts [format "vloop_v = %.4f" [dict get $result(fast) vloop]]
+    say [format "done, %.1f CPU seconds" [cpu_seconds]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch dll::main message]} {
+        puts stderr "dll: $message"
+        exit 1
+    }
+}
