@@ -62,12 +62,14 @@ rneighbour_b_n b_tx_n 0 10k
 xrow v_tx_p v_tx_n v_rx_p v_rx_n a_tx_p a_tx_n a_rx_p a_rx_n b_tx_p b_tx_n b_rx_p b_rx_n channel_row
 xlink c_tx_p c_tx_n c_rx_p c_rx_n channel_link
 
-* Forwarded-clock receiver
-xclock c_rx_p c_rx_n ibias_rx strobe vdd_rx_clock 0 rx_clock
-
 * Neighbour receive ends
 xend_a a_rx_p a_rx_n a_vcm vdd_neighbours 0 rx_bias
 xend_b b_rx_p b_rx_n b_vcm vdd_neighbours 0 rx_bias
+
+*> section clock_receiver
+
+* Forwarded-clock receiver
+xclock c_rx_p c_rx_n ibias_rx strobe vdd_rx_clock 0 rx_clock
 
 * Strobe lines of the seven other bits, loads on rx_clock
 * One instance with m=7 stands for seven identical lines with the same input and load, so that
@@ -77,6 +79,11 @@ xend_b b_rx_p b_rx_n b_vcm vdd_neighbours 0 rx_bias
 xlines strobe code7 code6 code5 code4 code3 code2 code1 code0 lines_a lines_b vdd_lines 0 rx_delay m=7
 cw_lines_a lines_a 0 140f  $ 100 um to two StrongARMs in each of seven bits
 cw_lines_b lines_b 0 140f  $ 100 um to two StrongARMs in each of seven bits
+
+*> section clock_end
+
+* Forwarded-clock channel ended in its termination alone, for runs that need no strobe
+xend_clock c_rx_p c_rx_n c_vcm vdd_rx_clock 0 rx_bias
 
 *> section lane
 

@@ -16,7 +16,7 @@ proc say {message} {
 }
 
 # Read the corner
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
@@ -209,7 +209,7 @@ proc code_lines {codes changes} {
 
 # Data of the victim TX for a serial stream, one word per clk200 period
 # A word changes half a clk200 period before the edge that samples it.
-proc data_lines {stream} {
+proc data_lines {stream {prefix d}} {
     global serial_order phase200 word edge vdd
     if {[llength $stream] % 8} {
         error "the stream of [llength $stream] bits is not whole words"
@@ -230,7 +230,7 @@ proc data_lines {stream} {
                 set level $bit
             }
         }
-        lappend lines [pwl_source d$input $points 200]
+        lappend lines [pwl_source $prefix$input $points 200]
     }
     return [join $lines \n]
 }
@@ -252,8 +252,11 @@ proc neighbour_lines {toggling} {
 }
 
 # Parameters of a run
-proc parameters {reset_release} {
-    global ui edge phase200 phase400 phase800 strobe_phase strobe_edge
+proc parameters {reset_release {strobe_phase {}}} {
+    global ui edge phase200 phase400 phase800 strobe_edge
+    if {$strobe_phase eq {}} {
+        set strobe_phase $::strobe_phase
+    }
     return [join [list \
         ".param ui=$ui edge=$edge strobe_edge=$strobe_edge" \
         ".param phase200=$phase200 phase400=$phase400 phase800=$phase800 strobe_phase=$strobe_phase" \
@@ -262,8 +265,12 @@ proc parameters {reset_release} {
 
 # Control lines shared by the runs
 # KLU factors the lane's matrix several times faster than the default solver.
-proc control_head {} {
-    return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\noption klu"
+proc control_head {{solver klu}} {
+    set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
+    if {$solver eq "klu"} {
+        lappend lines "option klu"
+    }
+    return [join $lines \n]
 }
 proc control_tail {} {
     return "rusage all\necho lane_run_complete\n.endc"
@@ -335,7 +342,7 @@ proc strobe_step {} {
     set control [join [list [control_head] \
         [simulate_lines isolated $isolated_stop $saves $waves {i(vstrobe)}] \
         [control_tail]] \n]
-    write_deck isolated {transmit front} [parameters 0.5e-9] $stimulus $control
+    write_deck isolated {transmit clock_receiver front} [parameters 0.5e-9] $stimulus $control
     run_deck isolated
     lassign [read_run isolated] table supply_table
     set times [measure::column $table time]
@@ -364,9 +371,19 @@ proc strobe_step {} {
         [format %.0f [expr {1e12 * $lane_delay_b}]] ps (pair B)"
 
     # Step the delay code on the front end, driven by a bench clock
-    set code_steps {0 16 128 255}
-    set code_changes {0 6e-9 12e-9 18e-9}
-    set code_windows {{3e-9 6e-9} {9e-9 12e-9} {15e-9 18e-9} {21e-9 27e-9}}
+    # Each power of two gives one code bit's weight, and 255 checks their sum
+    # A window opens only after the edges that entered the line before the code changed have left
+    # it, allowing 1 ns and 12 ps a code, more than the slow corner's delay.
+    set code_steps {0 1 2 4 8 16 32 64 128 255}
+    set code_changes {0}
+    set code_windows {{3.3e-9 5.9e-9}}
+    foreach code [lrange $code_steps 1 end] {
+        set change [lindex $code_windows end 1]
+        set start [expr {$change + 1e-9 + $code * 12e-12}]
+        lappend code_changes $change
+        lappend code_windows [list $start [expr {$start + 2.6e-9}]]
+    }
+    set delay_stop [expr {[lindex $code_windows end 1] + 0.1e-9}]
     set stimulus [join [list \
         "vinput input_p input_n dc 0" \
         [trim_lines {0 0 0 0}] \
@@ -378,7 +395,7 @@ proc strobe_step {} {
     }
     set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
     set control [join [list [control_head] \
-        [simulate_lines delay 27.1e-9 $saves $waves {i(vstrobe)}] \
+        [simulate_lines delay $delay_stop $saves $waves {i(vstrobe)}] \
         [control_tail]] \n]
     write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
     run_deck delay
@@ -418,10 +435,22 @@ proc strobe_step {} {
             [format %.0f [expr {1e12 * $delay_b}]] ps (pair B) from the bench clock"
     }
 
+    # Count the whole periods of the code-0 delay from the first edge through the line, since the
+    # phases above give it only modulo a strobe period. The first edge leaves a line that starts
+    # from its operating point, so it may take up to about 250 ps longer than the settled edges.
+    set first_delay [expr {[lindex $output_a 0] - [lindex $input_rise 0]}]
+    set line_delay [expr {[lindex $delays_a 0] + $period * round(($first_delay - [lindex $delays_a 0]) / $period)}]
+    if {abs($first_delay - $line_delay) > 0.3 * $period} {
+        fail "strobe: the first edge took [format %.0f [expr {1e12 * $first_delay}]] ps through the line, against\
+            [format %.0f [expr {1e12 * [lindex $delays_a 0]}]] ps modulo the period"
+    }
+
     # Move the front-end delays onto the lane's restored clock, whose edges differ from the bench clock's
     set shift_a [measure::wrap [expr {$lane_delay_a - [lindex $delays_a 0]}] $period]
     set shift_b [measure::wrap [expr {$lane_delay_b - [lindex $delays_b 0]}] $period]
     set delays_a [lmap delay $delays_a {expr {$delay + $shift_a}}]
+    set line_delay [expr {$line_delay + $shift_a}]
+    say "strobe: the line delays the restored clock by [format %.0f [expr {1e12 * $line_delay}]] ps at code 0"
     set delays_b [lmap delay $delays_b {expr {$delay + $shift_b}}]
 
     # Find when the comparator decides: the instant, after the 50 % point of its strobe edge, at
@@ -492,7 +521,9 @@ proc strobe_step {} {
     }
 
     return [dict create latency $latency strobe_code $strobe_code strobe_error $strobe_error \
-        line_energy $line_energy aperture $aperture]
+        line_energy $line_energy aperture $aperture phase_rise $phase_rise phase_fall $phase_fall \
+        code_steps $code_steps delays_a $delays_a delays_b $delays_b skew $skew earliest $earliest line_delay $line_delay \
+        peak_phase [expr {$peak_time - $phase_rise}]]
 }
 
 # Step 2: search the trim codes on the sense path
@@ -606,11 +637,34 @@ proc trim_step {strobe} {
             threshold [format %.1f $threshold_mv($comparator)] mV"
     }
 
-    return [dict create trims $trims threshold_mv [array get threshold_mv]]
+    return [dict create trims $trims threshold_mv [array get threshold_mv] trained 0]
+}
+
+# Take bit 0's strobe and trim codes from the logic's training on the model
+# Bit 0's StrongARMs have only this corner's systematic offset in the front-end file, as the
+# transistor lane's have, so their trims apply to it.
+proc trained_codes {strobe codes} {
+    global ui
+    set text [read_text $codes]
+    if {![regexp -line {^strobe 0 (-?\d+)$} $text -> code] || $code < 0 || $code > 255} {
+        fail "training: $codes holds no strobe code for bit 0"
+    }
+    set trims {}
+    foreach index {0 1 2 3} {
+        if {![regexp -line "^trim 0 $index (-?\\d+)\$" $text -> trim] || $trim < -128 || $trim > 127} {
+            fail "training: $codes holds no trim $index for bit 0"
+        }
+        lappend trims $trim
+    }
+    set delay [lindex [measure::sample [dict get $strobe code_steps] [dict get $strobe earliest] [list $code]] 0]
+    dict set strobe strobe_code $code
+    dict set strobe strobe_error [measure::wrap [expr {$delay - [dict get $strobe peak_phase]}] $ui]
+    say "training: bit 0 trained to strobe code $code and trims $trims"
+    return [list $strobe [dict create trims $trims threshold_mv {} trained 1]]
 }
 
 # Step 3: run PRBS7 with both neighbours toggling and print the figures
-proc prbs_step {strobe trim} {
+proc prbs_step {strobe trim model} {
     global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
     set level [expr {$vdd / 2}]
     dict with strobe {}
@@ -646,7 +700,7 @@ proc prbs_step {strobe trim} {
     set control [join [list [control_head] \
         [simulate_lines prbs $prbs_stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
         [control_tail]] \n]
-    write_deck prbs {transmit lane} [parameters 0.5e-9] $stimulus $control
+    write_deck prbs {transmit clock_receiver lane} [parameters 0.5e-9] $stimulus $control
     run_deck prbs
     lassign [read_run prbs] table supply_table
     set times [measure::column $table time]
@@ -711,6 +765,28 @@ proc prbs_step {strobe trim} {
     say "prbs: largest input at the decision in a UI without a pulse [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$hold]}]] mV,\
         decisions [format %.0f [expr {1e12 * [tcl::mathop::+ {*}$offsets] / [llength $offsets]}]] ps after the peak on average"
 
+    # Compare the model's prediction of this run with the transistors, at the same decision instants
+    # The transistor transmitter has no taps yet, so the model runs with none.
+    set instants {}
+    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
+        lappend instants [expr {[launch $n] + $latency}]
+    }
+    set decisions {}
+    set n $first_compared
+    foreach decision [measure::nearest $decision_edges $instants] {
+        lappend decisions [expr {$decision - [launch $n]}]
+        incr n
+    }
+    set threshold [dict get $model threshold_v]
+    set lane_margin [expr {min([measure::smallest $detect] - $threshold, \
+        $threshold - [tcl::mathfunc::max {*}$hold])}]
+    lassign [model_compare $model $stream $first_compared [llength $prbs] $decisions] model_peak model_margin
+    set peak_error [expr {100 * abs($model_peak - $pulse_peak) / $pulse_peak}]
+    set margin_error [expr {100 * abs($model_margin - $lane_margin) / abs($lane_margin)}]
+    say "compare: smallest first-lobe peak [format %.2f [expr {1e3 * $model_peak}]] mV in the model against\
+        [format %.2f [expr {1e3 * $pulse_peak}]] mV; sampling margin [format %.2f [expr {1e3 * $model_margin}]] mV\
+        against [format %.2f [expr {1e3 * $lane_margin}]] mV, at [format %.2f [expr {1e3 * $threshold}]] mV"
+
     # Energy over one PRBS7 period for the data supplies and 64 clock periods for the others
     set supply_times [measure::column $supply_table time]
     set transmit_start [expr {[launch $first_compared] - $ui / 2}]
@@ -741,6 +817,9 @@ proc prbs_step {strobe trim} {
     puts "bit_errors = [dict get $result errors]"
     puts "bits_compared = [dict get $result compared]"
     puts "pulse_peak_mv = [format %.2f [expr {1e3 * $pulse_peak}]]"
+    puts "prbs_margin_mv = [format %.2f [expr {1e3 * $lane_margin}]]"
+    puts "peak_error_pct = [format %.2f $peak_error]"
+    puts "margin_error_pct = [format %.2f $margin_error]"
     puts "energy_pj_per_bit = [format %.3f $energy_total]"
     puts "energy_tx_data_pj = [format %.3f $energy_tx_data]"
     puts "energy_tx_clock_pj = [format %.3f $energy_tx_clock]"
@@ -748,15 +827,252 @@ proc prbs_step {strobe trim} {
     puts "energy_rx_clock_pj = [format %.3f $energy_rx_clock]"
     puts "energy_strobe_pj = [format %.3f $energy_strobe]"
     puts "energy_bias_pj = [format %.3f $energy_bias]"
+    puts "trained_codes = [dict get $trim trained]"
     puts "strobe_code = $strobe_code"
     puts "strobe_error_ps = [format %.1f [expr {1e12 * $strobe_error}]]"
     foreach comparator $comparators code $trims {
         puts "trim_${comparator}_code = $code"
-        puts "threshold_${comparator}_mv = [format %.2f $threshold_mv($comparator)]"
+        if {![dict get $trim trained]} {
+            puts "threshold_${comparator}_mv = [format %.2f $threshold_mv($comparator)]"
+        }
     }
 }
 
-# Run the three steps
+# Model step 1: the victim's pulses and both aggressors' response at the StrongARM input
+# The strobe is parked, so that no kickback lands on the responses, and the clock lane's
+# transmitter sends the aggressors' transition, whose coil current both neighbours copy.
+proc pulse_run {} {
+    global ui
+    say "model: victim and aggressor pulses at the StrongARM input"
+    # Send an isolated rise, a fall and a rise one UI apart, an isolated fall, a rise and a fall one
+    # UI apart, then the aggressors' rise, each 8 UI after the one before. The aggressors then toggle
+    # every UI, and their settled wave is read over two UI from a rise at UI 63.
+    set victim [concat [lrepeat 16 0] [lrepeat 8 1] 0 [lrepeat 7 1] [lrepeat 8 0] 1 [lrepeat 31 0]]
+    set aggressor [concat [lrepeat 48 0] [lrepeat 8 1] {*}[lrepeat 8 {0 1}]]
+    set events [dict create victim_rise_s [launch 16] victim_fall_rise_s [launch 24] victim_fall_s [launch 32] \
+        victim_rise_fall_s [launch 40] aggressor_rise_s [launch 48] aggressor_toggle_s [launch 63]]
+    set stop [expr {[launch 65] + 0.1e-9}]
+    set stimulus [join [list \
+        [data_lines $victim] \
+        [data_lines $aggressor toggle] \
+        [neighbour_lines 1] \
+        [trim_lines {0 0 0 0}]] \n]
+    set waves {sample {v(xrx.sample_p) - v(xrx.sample_n)}}
+    set control [join [list [control_head] \
+        [simulate_lines pulses $stop {v(xrx.sample_p) v(xrx.sample_n)} $waves {i(vtx_data)}] \
+        [control_tail]] \n]
+    write_deck pulses {transmit clock_end sense} [parameters 0.5e-9 1] $stimulus $control
+    run_deck pulses
+    return $events
+}
+
+# Model step 2: noise at the StrongARM input and kickback on the sense path, and the StrongARM's
+# own noise from a fixture driven by ideal sources
+# KLU is left out, because it breaks .noise. The StrongARM's noise is not taken from .noise: its
+# operating point with the strobe high is latched, with the input pair in triode, so .noise reads
+# 5 to 9 mV there. The input pair's thermal noise is integrated over the boxcar bandwidth of the
+# integration phase instead, from the pair's gm during that phase, with gamma taken as 1.
+proc noise_run {} {
+    global vdd ui strobe_phase strobe_edge comparators max_step env
+    say "model: noise, kickback and the StrongARM's integration phase"
+    set fixture {
+        vsa_supply vdd_sa 0 {vdd}
+        vsa_common sa_common 0 dc 1.0
+        vsa_input sa_in_p sa_common dc 0
+        vsa_reference sa_in_n sa_common dc 0
+        vsa_clock sa_clk 0 pulse(0 {vdd} 640p 40p 40p 500p 1.25n)
+        xsa sa_in_p sa_in_n sa_clk 0 0 0 0 0 0 0 0 sa_out_p sa_out_n vdd_sa 0 rx_strongarm
+    }
+    set gm "@m.xsa.xminput_p.msky130_fd_pr__nfet_01v8_lvt\[gm\]"
+    set before [expr {$strobe_phase - 20e-12}]
+    set next [expr {$strobe_phase + $ui + $strobe_edge / 2}]
+    set stop [expr {$next + 0.2e-9}]
+    set lines [list [control_head none] "noise v(xrx.sample_p, xrx.sample_n) vinput dec 20 1e5 30e9" \
+        "echo model_preamp_noise \$&onoise_total" \
+        "save v(xrx.sample_p) v(xrx.sample_n) v(xsa.drain_p) v(xsa.drain_n) $gm"]
+    foreach {run code} {high 127 low -128} {
+        foreach comparator $comparators bits [lrepeat 4 [code_bits $code]] {
+            foreach bit $bits index {7 6 5 4 3 2 1 0} {
+                lappend lines "alter v_trim_$comparator$index dc = [expr {$bit * $vdd}]"
+            }
+        }
+        lappend lines "tran 2p $stop 0 $max_step" \
+            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
+            "let common = (v(xsa.drain_p) + v(xsa.drain_n)) / 2" \
+            "meas tran before find sample at=$before" \
+            "meas tran next find sample at=$next" \
+            "meas tran integrated when common=[expr {$vdd - 0.4}] fall=1 td=0.66n" \
+            "let middle = (0.66n + integrated) / 2" \
+            "meas tran transconductance find $gm at=\$&middle" \
+            "echo model_kick $run \$&before \$&next \$&integrated \$&transconductance"
+    }
+    lappend lines [control_tail]
+    set stimulus [join [list "vinput input_p input_n dc 0 ac 1" [trim_lines {0 0 0 0}] $fixture] \n]
+    write_deck noise {sense bench_input} [parameters 1] $stimulus [join $lines \n]
+    set log [run_deck noise]
+
+    # Read the preamp's noise and each run's kick, integration time and input pair gm
+    if {![regexp -line {^model_preamp_noise (\S+)$} $log -> preamp] || ![string is double -strict $preamp] \
+        || $preamp <= 0} {
+        fail "noise: no preamp noise"
+    }
+    foreach run {high low} {
+        if {![regexp -line "^model_kick $run (\\S+) (\\S+) (\\S+) (\\S+)\$" $log -> \
+                at_before($run) at_next($run) integrated($run) transconductance($run)]} {
+            fail "noise: no kickback reading for the $run run"
+        }
+        foreach value [list $at_before($run) $at_next($run) $integrated($run) $transconductance($run)] {
+            measure::number $value "noise: $run run"
+        }
+    }
+    set kickback [expr {abs(($at_next(high) - $at_before(high)) - ($at_next(low) - $at_before(low))) / 2}]
+    set integration [expr {$integrated(high) - 0.66e-9}]
+    set gm_integrating $transconductance(high)
+    if {$integration <= 10e-12 || $integration > 0.5e-9} {
+        fail "noise: the StrongARM integrates for [format %.0f [expr {1e12 * $integration}]] ps, no comparator's time"
+    }
+    if {$gm_integrating < 1e-4 || $gm_integrating > 0.1} {
+        fail "noise: the input pair's gm of $gm_integrating S is no integrating pair's"
+    }
+
+    # Integrate both input devices' thermal noise over the boxcar bandwidth 1 / (2 T)
+    set kt [expr {1.380649e-23 * (273.15 + [measure::number $env(SIGNOFF_TEMP) SIGNOFF_TEMP])}]
+    set strongarm [expr {sqrt(2 * 4 * $kt / $gm_integrating / (2 * $integration))}]
+    say "noise: preamp [format %.3f [expr {1e3 * $preamp}]] mV rms at the StrongARM input, StrongARM\
+        [format %.3f [expr {1e3 * $strongarm}]] mV rms (integration [format %.0f [expr {1e12 * $integration}]] ps,\
+        gm [format %.2f [expr {1e3 * $gm_integrating}]] mS), kickback [format %.3f [expr {1e3 * $kickback}]] mV"
+    return [dict create noise_preamp_v $preamp noise_strongarm_v $strongarm kickback_v $kickback]
+}
+
+# Model step 3: the StrongARM's trip points at codes 0, -128 and 127 from the offset bench's search
+proc trip_run {} {
+    global folder env
+    say "model: trip points of the StrongARM at codes 0, -128 and 127"
+    source [file join [file dirname [file normalize [info script]]] offset.tcl]
+    set deck [file join $folder trips.sp]
+    write_text $deck [fill_template [read_text benches/offset.sp] \
+        [dict create HEADER $env(SIGNOFF_HEADER) NETLIST $env(SIGNOFF_NETLIST) SUPPLY $env(SIGNOFF_VDD)]]
+    set search [parse_search [run_ngspice $deck [file join $folder trips.log]]]
+    set figures [offset_figures $search]
+    set raw [expr {1e-3 * [dict get $search raw_trip_mv]}]
+    set low [expr {1e-3 * [dict get $search low_trip_mv]}]
+    set high [expr {1e-3 * [dict get $search high_trip_mv]}]
+    say "trips: [format %.2f [expr {1e3 * $raw}]] mV at code 0, [format %.1f [expr {1e3 * $low}]] mV at -128,\
+        [format %.1f [expr {1e3 * $high}]] mV at 127, LSB [format %.3f [dict get $figures lsb_mv]] mV"
+    return [dict create raw_trip_v $raw trim_low_v $low trim_high_v $high \
+        trim_lsb_v [expr {1e-3 * [dict get $figures lsb_mv]}]]
+}
+
+# Model step 4: write the block figures, run the model and the logic's training on it
+proc model_step {strobe} {
+    global folder ui threshold_code env
+    set events [pulse_run]
+    set noise [noise_run]
+    set trips [trip_run]
+
+    # Place pair A's decision at code 0 within a UI of the pulse's peak
+    set latency [dict get $strobe latency]
+    set decision [expr {[dict get $strobe phase_rise] + [lindex [dict get $strobe delays_a] 0] \
+        + [dict get $strobe aperture] - [launch 0]}]
+    set strobe0 [expr {$latency + [measure::wrap [expr {$decision - $latency}] [expr {2 * $ui}]]}]
+    set delays [lmap delay [dict get $strobe delays_a] {expr {$delay - [lindex [dict get $strobe delays_a] 0]}}]
+
+    set lines [list "corner $env(SIGNOFF_CORNER)" "ui_s $ui" "response_s 5e-9" \
+        "threshold_code $threshold_code" "strobe0_s $strobe0" \
+        "pair_skew_s [lindex [dict get $strobe skew] 0]" \
+        "line_delay0_s [dict get $strobe line_delay]" \
+        "delay_codes [dict get $strobe code_steps]" "delay_s $delays"]
+    dict for {name value} [dict merge $events $noise $trips] {
+        lappend lines "$name $value"
+    }
+    set blocks [file join $folder blocks.txt]
+    write_text $blocks [join $lines \n]\n
+    set frontend [file join $folder frontend_$env(SIGNOFF_CORNER).txt]
+
+    # Run the model on one thread
+    say "model: statistical eye"
+    set python [file normalize build/venv/bin/python]
+    if {![file executable $python]} {
+        fail "model: no Python environment at build/venv (make venv)"
+    }
+    set env(OMP_NUM_THREADS) 1
+    set env(OPENBLAS_NUM_THREADS) 1
+    if {[catch {exec $python -m model.reicoil_model $blocks [file join $folder pulses.waves.txt] \
+            --frontend $frontend 2>@1} output]} {
+        fail "model: $output"
+    }
+    puts $output
+    return [dict create blocks $blocks waves [file join $folder pulses.waves.txt] \
+        threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes [train $frontend]]
+}
+
+# Run the model on a description of a PRBS run and read its peak and margin
+proc model_compare {model stream first count decisions} {
+    global folder
+    set run [file join $folder compare.txt]
+    write_text $run [join [list "stream $stream" "first $first" "count $count" "decisions_s $decisions" \
+        "aggressor_first 1"] \n]\n
+    set python [file normalize build/venv/bin/python]
+    if {[catch {exec $python -m model.reicoil_model [dict get $model blocks] [dict get $model waves] \
+            --compare $run 2>@1} output]} {
+        fail "compare: $output"
+    }
+    foreach name {model_pulse_peak_mv model_sampling_margin_mv} {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value($name)]} {
+            fail "compare: the model printed no $name\n$output"
+        }
+        measure::number $value($name) compare
+    }
+    return [list [expr {1e-3 * $value(model_pulse_peak_mv)}] [expr {1e-3 * $value(model_sampling_margin_mv)}]]
+}
+
+# Train the logic on the model's front end
+# Training runs the RTL in Icarus around the front-end file from several starting words of the
+# training frame, and writes the codes of bit 0 and the worst training time. A training that fails
+# prints no train_us, so that its row fails, and leaves the model's other figures standing.
+proc train {frontend} {
+    global folder
+    set codes [file join $folder trained_codes.txt]
+    if {![file exists scripts/logic.tcl]} {
+        say "training: no training run of the logic (scripts/logic.tcl), so no train_us"
+        return {}
+    }
+    say "training: tclsh scripts/logic.tcl train [file tail $frontend] [file tail $codes]"
+    if {[catch {exec tclsh scripts/logic.tcl train $frontend $codes 2>@1} output]} {
+        puts $output
+        say "training: the logic did not train on this front end, so no train_us"
+        return {}
+    }
+    puts $output
+    if {![file readable $codes] || ![regexp -line {^train_us\s+(\S+)$} [read_text $codes] -> train_us] \
+        || ![string is double -strict $train_us] || $train_us <= 0} {
+        fail "training: $codes holds no train_us"
+    }
+    puts "train_us = $train_us"
+    return $codes
+}
+
+# Run the bench: the model alone, or the model and the transistor lane
+# A bare call runs the lane, as the configuration did before the model bench
+# The lane takes the logic's trained codes only when asked with "lane trained". With them it had 8
+# errors at tt (trims 17, -22, 21 and -19, strobe 23 ps before the peak), so its own search stays the
+# default until training on the model gives codes that the transistors pass with.
+set mode [expr {$argc ? [lindex $argv 0] : "lane"}]
+set codes_from [expr {$argc > 1 ? [lindex $argv 1] : "search"}]
+if {$argc > 2 || $mode ni {model lane} || $codes_from ni {search trained}} {
+    fail "usage: tclsh scripts/lane.tcl model|lane ?trained?"
+}
 set strobe [strobe_step]
-set trim [trim_step $strobe]
-prbs_step $strobe $trim
+set model [model_step $strobe]
+if {$mode eq "lane"} {
+    if {$codes_from eq "trained"} {
+        if {[dict get $model codes] eq {}} {
+            fail "lane: the logic gave no trained codes"
+        }
+        lassign [trained_codes $strobe [dict get $model codes]] strobe trim
+    } else {
+        say "searching the lane's own strobe and trim codes"
+        set trim [trim_step $strobe]
+    }
+    prbs_step $strobe $trim $model
+}

@@ -1,0 +1,284 @@
+"""Statistical model tests"""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+from scipy.special import erfcinv
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import frontend, reicoil_model as model  # noqa: E402
+
+UI = 625e-12
+THRESHOLD = 24.3e-3
+BOUNDED = 2.0e-3
+SIGMA = 0.5e-3
+
+
+def box(start, width, height, length=1000):
+    """A pulse on the block responses' 5 ps step: height from start for width."""
+    time = np.arange(length) * model.STEP
+    return np.where((time >= start) & (time < start + width), height, 0.0)
+
+
+def on_grid(pulse):
+    return model.on_grid(pulse, model.STEP)
+
+
+def blocks_text(**changes):
+    values = {
+        "corner": "tt", "ui_s": UI, "response_s": 5e-9, "victim_rise_s": 10e-9, "victim_fall_s": 16e-9,
+        "aggressor_rise_s": 22e-9, "victim_rise_fall_s": 28e-9, "victim_fall_rise_s": 34e-9,
+        "aggressor_toggle_s": 40e-9, "noise_preamp_v": 0.6e-3, "noise_strongarm_v": 0.8e-3, "kickback_v": 0.5e-3,
+        "trim_lsb_v": 1.35e-3, "trim_low_v": -0.17, "trim_high_v": 0.17, "raw_trip_v": 1e-3,
+        "threshold_code": 18, "strobe0_s": 1.1e-9, "pair_skew_s": -20e-12, "line_delay0_s": 0.48e-9,
+        "delay_codes": "0 1 2 4 8 16 32 64 128 255",
+        "delay_s": " ".join(str(7e-12 * code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)),
+    }
+    values.update(changes)
+    return "\n".join(f"{key} {value}" for key, value in values.items() if value is not None) + "\n"
+
+
+class Written(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, name, text):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+
+class EyeWidth(unittest.TestCase):
+    """A flat 100 mV pulse 300 ps wide with no ISI: its eye is the pulse less the jitter."""
+
+    def test_width_in_closed_form(self):
+        print("model test: eye width of a flat pulse against the closed form")
+        rise = on_grid(box(1e-9, 300e-12, 0.1))
+        eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
+
+        # The BER at an edge is the share of UIs with a transition (64 of 127) times the dual-Dirac
+        # side that lands outside the pulse, so each edge loses half the DJ and this much RJ
+        transition_share = np.count_nonzero(model.transitions(model.prbs7(127))) / 127
+        random = math.sqrt(2) * erfcinv(2 * 2 * model.TARGET_BER / transition_share) * model.RANDOM_JITTER
+        expected = (300e-12 - model.DETERMINISTIC_JITTER * UI - 2 * random) / UI
+        self.assertAlmostEqual(eye.timing_margin_ui, expected, delta=0.006)
+        self.assertAlmostEqual(eye.centre_s, 1.15e-9, delta=3e-12)
+
+    def test_open_width_is_the_pulse_without_noise_or_jitter(self):
+        rise = on_grid(box(1e-9, 300e-12, 0.1))
+        width = model.open_width(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, BOUNDED)
+        self.assertAlmostEqual(width, 300e-12 / UI, delta=0.01)
+        late = on_grid(box(1e-9, 300e-12, 0.1) + box(1e-9 + UI + 150e-12, 300e-12, 0.03))
+        width = model.open_width(late, -late, np.zeros_like(late), UI, THRESHOLD, BOUNDED)
+        self.assertAlmostEqual(width, 150e-12 / UI, delta=0.01)
+
+    def test_skew_between_pairs_narrows_the_eye(self):
+        rise = on_grid(box(1e-9, 300e-12, 0.1))
+        plain = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
+        skewed = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 40e-12)
+        self.assertAlmostEqual(plain.timing_margin_ui - skewed.timing_margin_ui, 40e-12 / UI, delta=0.003)
+
+    def test_pulse_under_the_threshold_has_no_eye(self):
+        rise = on_grid(box(1e-9, 300e-12, THRESHOLD + BOUNDED))
+        eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
+        self.assertEqual(eye.timing_margin_ui, 0.0)
+
+
+class Margins(unittest.TestCase):
+    """An 80 mV main cursor with a post-cursor one UI later."""
+
+    def margins(self, cursor, aggressor=0.0):
+        rise = on_grid(box(1e-9, 300e-12, 0.08) + box(1e-9 + UI, 300e-12, cursor))
+        crosstalk = on_grid(box(1e-9, 300e-12, aggressor))
+        return model.margins(rise, -rise, crosstalk, UI, THRESHOLD, 1.15e-9)
+
+    def test_positive_cursor(self):
+        print("model test: detect and hold margins with a known post-cursor")
+        detect, hold = self.margins(0.01)
+        self.assertAlmostEqual(detect, 0.08 - 0.01 - THRESHOLD, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD - 0.01, delta=1e-6)
+
+    def test_negative_cursor(self):
+        detect, hold = self.margins(-0.01)
+        self.assertAlmostEqual(detect, 0.08 - THRESHOLD, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD - 0.01, delta=1e-6)
+
+    def test_cut_pulse_of_a_rise_and_fall(self):
+        print("model test: interaction of two transitions one UI apart, and the toggling aggressors")
+        rise = on_grid(box(1e-9, 300e-12, 0.08))
+        weaker = on_grid(box(1e-9 + UI, 300e-12, 0.01))
+        pairs = (weaker, -weaker)
+        detect, hold = model.margins(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, 1.15e-9, pairs=pairs)
+        self.assertAlmostEqual(detect, 0.08 - 0.01 - THRESHOLD, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD, delta=1e-6)
+
+    def test_toggling_aggressors_replace_their_transitions(self):
+        rise = on_grid(box(1e-9, 300e-12, 0.08))
+        period = int(round(2 * UI / model.GRID))
+        toggle = np.where(np.arange(period) < period // 2, 0.004, -0.004)
+        detect, hold = model.margins(rise, -rise, np.full_like(rise, 0.05), UI, THRESHOLD, 1.15e-9, toggle=toggle)
+        self.assertAlmostEqual(detect, 0.08 - 0.004 - THRESHOLD, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD - 0.004, delta=1e-6)
+
+    def test_aggressors_take_both_signs(self):
+        detect, hold = self.margins(0.0, aggressor=0.004)
+        self.assertAlmostEqual(detect, 0.08 - 0.004 - THRESHOLD, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD - 0.004, delta=1e-6)
+
+
+class Compare(Written):
+    def test_prediction_of_a_bench_run(self):
+        print("model test: prediction of a bench's PRBS run")
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        threshold = model.threshold_of(blocks)
+        rise = box(1e-9, 300e-12, 0.08) + box(1e-9 + UI - 50e-12, 400e-12, 0.01)
+        stream = np.concatenate([np.zeros(8), model.prbs7(127), np.zeros(4)])
+        peak, margin = model.compare(blocks, rise, -rise, np.zeros_like(rise), stream, 8, 127,
+                                     np.full(127, 1.15e-9), 1.0)
+        self.assertAlmostEqual(peak, 0.07, delta=1e-6)
+        self.assertAlmostEqual(margin, threshold - 0.01, delta=1e-6)
+
+        # A decision that misses the pulse leaves no margin
+        peak, margin = model.compare(blocks, rise, -rise, np.zeros_like(rise), stream, 8, 127,
+                                     np.full(127, 0.2e-9), 1.0)
+        self.assertAlmostEqual(margin, -threshold, delta=1e-6)
+
+    def test_refuses_a_garbled_run(self):
+        good = "stream 0 1 0 1\nfirst 1\ncount 2\ndecisions_s 1e-9 1e-9\naggressor_first 1\n"
+        model.read_run(self.write("run.txt", good))
+        for name, text in {"missing": good.replace("first 1\n", ""), "long": good.replace("count 2", "count 4"),
+                           "garbled": good.replace("1e-9 1e-9", "1e-9 x")}.items():
+            with self.subTest(name), self.assertRaises(ValueError):
+                model.read_run(self.write("run.txt", text))
+
+
+class Taps(unittest.TestCase):
+    def test_taps_cancel_a_known_cursor(self):
+        print("model test: tap choice against known cursors")
+        main = box(1e-9, 300e-12, 0.075)
+        lsb = model.TAP_LSB
+        pulse = main - 4 * lsb * model.delayed(main, UI, model.STEP) + 6 * lsb * model.delayed(main, 2 * UI, model.STEP)
+        self.assertEqual(model.choose_taps(pulse, model.STEP, UI), (4, -6))
+
+    def test_tap_is_a_delayed_copy(self):
+        main = box(1e-9, 300e-12, 0.075)
+        result = model.tapped(main, model.STEP, UI, (15, 0))
+        index = int(round((1e-9 + UI + 100e-12) / model.STEP))
+        self.assertAlmostEqual(result[index], 0.2 * 0.075, delta=1e-9)
+        with self.assertRaises(ValueError):
+            model.tapped(main, model.STEP, UI, (16, 0))
+
+
+class Patterns(unittest.TestCase):
+    def test_prbs7_matches_the_bench(self):
+        # First bits of the bench's generator from state 0x7f
+        self.assertEqual(list(model.prbs7(10)), [0, 0, 0, 0, 0, 0, 1, 0, 0, 0])
+        self.assertEqual(int(model.prbs7(127).sum()), 64)
+
+    def test_transitions(self):
+        self.assertEqual(list(model.transitions([0, 1, 1, 0], previous=0)), [0, 1, 0, -1])
+
+
+class Inputs(Written):
+    def test_reads_good_blocks(self):
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        self.assertEqual(blocks["corner"], "tt")
+        self.assertEqual(len(blocks["delay_codes"]), 10)
+
+    def test_refuses_garbled_blocks(self):
+        print("model test: garbled and missing inputs")
+        cases = {
+            "unknown key": blocks_text() + "extra_s 1\n",
+            "missing key": blocks_text(kickback_v=None),
+            "not a number": blocks_text(kickback_v="0.5m"),
+            "not finite": blocks_text(kickback_v="nan"),
+            "two values": blocks_text(kickback_v="1 2"),
+            "twice": blocks_text() + "ui_s 625e-12\n",
+            "ragged delays": blocks_text(delay_codes="0 1 2"),
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(ValueError):
+                model.read_blocks(self.write("blocks.txt", text))
+
+    def test_refuses_garbled_waves(self):
+        cases = {
+            "no header": "0 1\n1 2\n2 3\n",
+            "ragged": "time sample\n0 1\n1\n2 3\n",
+            "backwards": "time sample\n0 1\n2 2\n1 3\n",
+            "not a number": "time sample\n0 1\n1 x\n2 3\n",
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(ValueError):
+                model.read_waves(self.write("waves.txt", text))
+
+    def test_refuses_missing_pulses(self):
+        time = np.arange(0, 30e-9, 2e-12)
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        waves = {"time": time, "sample": np.zeros_like(time)}
+        with self.assertRaises(ValueError):
+            model.responses(blocks, waves)
+
+    def test_responses_take_the_baseline_off(self):
+        time = np.arange(0, 30e-9, 2e-12)
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        wave = 0.003 + np.interp(time, [11e-9, 11.2e-9, 11.4e-9], [0, 0.07, 0], left=0, right=0) \
+            - np.interp(time, [17e-9, 17.2e-9, 17.4e-9], [0, 0.06, 0], left=0, right=0) \
+            + np.interp(time, [23e-9, 23.2e-9, 23.4e-9], [0, 0.005, 0], left=0, right=0)
+        rise, fall, aggressor = model.responses(blocks, {"time": time, "sample": wave})
+        self.assertAlmostEqual(rise.max(), 0.07, delta=1e-6)
+        self.assertAlmostEqual(fall.min(), -0.06, delta=1e-6)
+        self.assertAlmostEqual(model.peak_time(rise, model.STEP), 1.2e-9, delta=1e-12)
+        self.assertAlmostEqual(aggressor.max(), 0.005, delta=1e-6)
+
+
+class FrontEnd(Written):
+    def test_file_holds_every_key_as_integers(self):
+        print("model test: front-end file")
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        rise = box(1e-9, 300e-12, 0.075)
+        path = Path(self.folder.name) / "frontend.txt"
+        frontend.write(path, blocks, rise, 0.05 * rise, model.STEP)
+        keys = {}
+        for line in path.read_text().splitlines():
+            words = line.split("#", 1)[0].split()
+            if words:
+                keys[words[0]] = words[1:]
+        self.assertEqual(set(keys), {
+            "corner", "ui_ps", "step_ps", "pulse_n", "pulse_uv", "xtalk_uv", "strobe0_ps", "delay_ps", "noise_uv",
+            "kickback_uv", "trim_lsb_uv", "trim_min", "trim_max", "threshold_code", "offset_uv", "ring_ps"})
+        for key, values in keys.items():
+            if key != "corner":
+                self.assertTrue(all(value.lstrip("-").isdigit() for value in values), key)
+        self.assertEqual(int(keys["pulse_n"][0]), len(keys["pulse_uv"]))
+        self.assertEqual(max(int(value) for value in keys["pulse_uv"]), 75000)
+        self.assertEqual(int(keys["noise_uv"][0]), 1000)
+        self.assertEqual(len(keys["offset_uv"]), 32)
+        delays = [int(value) for value in keys["delay_ps"]]
+        self.assertEqual((len(delays), delays[0], delays[255]), (256, 0, 1785))
+        self.assertTrue(all(b > a for a, b in zip(delays, delays[1:])))
+
+    def test_delay_table_interpolates_and_refuses_a_falling_delay(self):
+        codes = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255]
+        good = [0.4e-9 + 7e-12 * code for code in codes]
+        table = frontend.delay_table(codes, good)
+        self.assertAlmostEqual(table[100], 700e-12, delta=1e-15)
+        falling = list(good)
+        falling[8] = 0.4e-9 + 7e-12 * 60
+        with self.assertRaises(ValueError):
+            frontend.delay_table(codes, falling)
+        with self.assertRaises(ValueError):
+            frontend.delay_table(codes[:-1], good[:-1])
+        self.assertAlmostEqual(frontend.bit_sum_error(codes, good), 0.0, delta=1e-12)
+        heavy = list(good)
+        heavy[1] += 12.75e-12
+        self.assertAlmostEqual(frontend.bit_sum_error(codes, heavy), 0.00714, delta=1e-4)
+
+if __name__ == "__main__":
+    unittest.main()
