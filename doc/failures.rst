@@ -347,6 +347,34 @@ Strobe drift left after tracking (open)
    law leaves 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff. A law that counts the ring at code 255 as well gives
    9.9 to 21.4 ps on the candidate line but 24.3 to 59.4 ps on the installed one.
 
+Statistical model
+-----------------
+
+StrongARM noise from .noise read 5 to 9 mV
+   With the strobe high the operating point is latched with the input pair in triode, so a .noise run reads the
+   latch, not the integrating comparator. The model integrates the input pair's thermal noise with its gm during
+   integration over a bandwidth of 1/(2T), with a gamma of 1, and takes the preamp's noise from .noise.
+
+No data saved for the noise analysis
+   A save line placed before the noise analysis gave "no data saved for Noise analysis". The save follows it.
+
+Delay read modulo the strobe period
+   The strobe line's code-0 delay was read only modulo a period (483 ps instead of 1733 ps at tt), which made the
+   ring estimate wrong. The bench counts whole periods from the first edge, and each delay window opens 1 ns plus
+   12 ps a code after the code change.
+
+Superposition of isolated pulses missed the lane
+   Adding isolated pulses missed the lane's waveform by 8 mV rms and 45 mV at worst, because the second pulse of
+   010 is 13 to 17 mV weaker after the bridge cuts the first short. The model adds a term for a pulse cut short by
+   the next edge of either order and the settled wave of both aggressors toggling, and the sampling margin then
+   agreed with the lane within 10.8 % at tt instead of 187 %.
+
+Trained codes failed on the transistors
+   Codes that the logic trained on the model's front end gave 8, then 30 errors in 127 bits at tt, with the strobe
+   about 70 ps before the peak, where the model itself predicts a -31 mV margin. The front-end file carries
+   isolated pulses only, and the logic bench takes the clock lane's crosstalk as half of the two aggressors'. The
+   lane keeps its own codes until the file carries the model's interaction terms.
+
 Logic
 -----
 

@@ -414,3 +414,28 @@ proc measure::at_strobe {times values edges instants} {
     }
     return $result
 }
+
+# Read the waves that wrdata wrote and refuse a file that is short, garbled or not finite
+proc measure::read_waves {path columns} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase {[-+]?\m(nan|inf)\M} $text value]} {
+        error "read_waves: $path holds '$value'"
+    }
+    set table [measure::read_columns $path]
+    if {[dict keys $table] ne $columns} {
+        error "read_waves: $path has columns '[dict keys $table]', not '$columns'"
+    }
+    set previous {}
+    foreach time [dict get $table time] {
+        if {$previous ne {} && $time <= $previous} {
+            error "read_waves: time goes back from $previous to $time in $path"
+        }
+        set previous $time
+    }
+    return $table
+}

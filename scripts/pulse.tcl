@@ -191,22 +191,7 @@ proc pulse::run_ngspice {deck log} {
 # Read the waves that wrdata wrote and refuse a file that is short, garbled or not finite
 proc pulse::read_waves {path} {
     variable columns
-    set text [read_text $path]
-    if {[regexp -nocase {[-+]?\m(nan|inf)\M} $text value]} {
-        error "read_waves: $path holds '$value'"
-    }
-    set table [measure::read_columns $path]
-    if {[dict keys $table] ne $columns} {
-        error "read_waves: $path has columns '[dict keys $table]', not '$columns'"
-    }
-    set previous {}
-    foreach time [dict get $table time] {
-        if {$previous ne {} && $time <= $previous} {
-            error "read_waves: time goes back from $previous to $time in $path"
-        }
-        set previous $time
-    }
-    return $table
+    return [measure::read_waves $path $columns]
 }
 
 # Cut the samples of a window out of a wave, with the samples either side of it

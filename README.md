@@ -21,19 +21,32 @@ sets each bit's strobe.
  clock lane: tx_lane sending 1010 =||= channel =||= rx_bias -> rx_preamp -> rx_hyst -> 8 strobe lines
 ```
 
-The first lane is built at the typical corner. Every block of the data path and the clock path is a first-cut
-transistor cell: an xschem schematic in `cells/` for each leaf and SPICE in `netlist/` for the upper levels
-(`tx_lane`, `rx_lane`, `rx_clock`). The channel in `channel/` is the project's own model: lumped coil pairs with
-their coupling coefficients, 150 fF die pads, an RLGC ladder for the 10 mm trace pair with skin-effect and
-dielectric branches, and two whole neighbour channels coupled to the victim through four paths at each end.
-The shaper is biased from `bias_gen` and the transmitter has no post-cursor taps yet, so its edges follow the
-process. The clock lane's bridge runs at half the data lane's current, which is all that rx_hyst needs. The delay-locked shaper bias, the taps, the logic, the statistical model and the drawn front end come
-later; `signoff/pending` lists each of them.
+Every block of the data path and the clock path is a transistor cell: an xschem schematic in `cells/` for each
+leaf and SPICE in `netlist/` for the upper levels (`tx_lane`, `tx_lane_taps`, `rx_lane`, `rx_clock`, `rx_ring`).
+The channel in `channel/` is the project's own model: lumped coil pairs with their coupling coefficients, 150 fF
+die pads, an RLGC ladder for the 10 mm trace pair with skin-effect and dielectric branches, and two whole
+neighbour channels coupled to the victim through four paths at each end.
+
+The design is at this stage:
+
+- The lane bench carries PRBS7 on the first-cut transmitter (shaper biased from `bias_gen`, bridge without
+  taps) at tt, ss and ff on codes of its own search, and compares its run with the statistical model.
+- `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
+  (`tx_pulse_dll`) drives the bridge with two post-cursor taps (`tx_bridge_taps`) on the pulse bench. The lane
+  does not place them yet.
+- The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
+  in the model bench.
+- The model in `model/` builds the pulse response at the StrongARM input from block runs at the corner and
+  gives the statistical eye.
+- The strobe line's tracking ring `rx_ring` runs on the delay bench, which applies the tracking law.
+
+The drawn front end, the logic's OpenROAD flow, the 2 Gb/s lane and the datasheet come later, and
+`signoff/pending` lists them with every row that is not met.
 
 ## Getting started
 
-You need the machine's tools on `PATH`: ngspice, xschem, Tcl with tcllib, Python 3 and the sign-off command
-`signoff`, which judges the project's figures against its limits. The SKY130 PDK must be in `$PDK_ROOT`
+You need the machine's tools on `PATH`: ngspice, xschem, Icarus Verilog, Yosys, Tcl with tcllib, Python 3 and
+the sign-off command `signoff`, which judges the project's figures against its limits. The SKY130 PDK must be in `$PDK_ROOT`
 (default `/opt/pdk`). Only the last line of `signoff run`, when it reads `SIGNOFF PASS`, is a sign-off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -41,6 +54,8 @@ You need the machine's tools on `PATH`: ngspice, xschem, Tcl with tcllib, Python
 |---|---|
 | `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its figures |
 | `make check` | builds the Python environment and the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make logic` | runs the logic bench and the reset test in Icarus |
+| `make crossed` | runs the clock and offset benches at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
 
 `.ci/run` installs the Debian packages that the build uses and calls `make check`. The Python packages in
 `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib) are installed into `build/venv` from PyPI.
@@ -108,29 +123,85 @@ that `signoff` writes and finds its own codes in three steps, which it prints:
    clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
    rebuilt from the set and reset decisions, and the bits are compared with those sent.
 
-These codes are the bench's own. The logic that trains them on the model is not built yet, and
-`signoff/pending` says so.
+Before these steps the bench runs the model's block simulations and the model, and after the PRBS7 run it asks
+the model for the same run's smallest first-lobe peak and sampling margin at the same decision instants, and
+prints their errors against the transistors. The codes are the bench's own: `tclsh scripts/lane.tcl lane
+trained` runs the lane on the codes that the logic trained on the model, which still fail at tt, and
+`signoff/pending` says why.
+
+## The transmit side
+
+`tx_dll` is a replica of the shaper's delay stages (20 stages, 16 at 2 Gb/s by its `rate2g` select) closed
+around one period of the 800 MHz clock by a phase detector and a charge pump with a 1.8 pF MIM loop capacitor.
+Its control voltage `vctl` sets the stages of every shaper on the die, so the pulse edges follow the clock. The
+`dll` bench locks it from both ends of the control range and after a switch to 2 Gb/s, and prints the lock times,
+the periods that the replica holds, the ripple on `vctl` and the replica's delay error. The lane, pulse and model
+benches are meant to run `tx_dll` alone first and start their whole deck by `.ic` from its settled control
+voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse bench does so.
+
+`tx_bridge_taps` adds two post-cursor tap groups to the H-bridge. Each has a sign and a 4-bit size in steps of
+about 1.3 % of the main pulse, and fires the shape of a pulse from a serial stream one or two UI late
+(`tx_lane_taps` holds the two late final multiplexers and the three shapers a bit). The register defaults are
+no first tap and -4 on the second, chosen on the pulse bench's cursors at tt.
+
+## The logic
+
+`rtl/` holds synthesisable SystemVerilog for eight bits: `reicoil_tx` (PRBS7 and PRBS15 generators, the 16:8
+stage, the 1024-word training frame and the start word), `reicoil_rx` and `reicoil_rx_bit` (four-entry buffers,
+level rebuild, PRBS checkers with saturating counters that refuse the all-zero state, alignment, start-word
+deskew and data valid), `reicoil_cal` (the sequencer with a time-out on every state counted on the receiving
+die's reference clock, offset trim repeated until two results agree within 2 LSB, the range-checked threshold
+add, strobe centring started by the first decision after 32 silent words, the second trim at the final strobe
+codes, and strobe tracking from the ring count) and `reicoil_regs`. `reicoil_tx_die` and `reicoil_rx_die` are
+the tops of the two dies.
+
+The `logic` bench (`scripts/logic.tcl`) runs the testbench in `tests/logic/` in Icarus around a behavioural
+front end read from a file (`tests/cases/frontend_*.txt`: the model's pulse response, aggressors, strobe delays,
+noise, trim LSB and offsets at a corner). It prints the number of cases and of failed checks, and the reset test
+prints the number of unknown output bits after reset. `tclsh scripts/logic.tcl case NAME` runs one case, and
+`tclsh scripts/logic.tcl train FRONTEND CODES` trains on one front end and writes the codes and `train_us`.
+
+## The model
+
+`model/reicoil_model.py` takes the block runs that the bench has just made at its corner: the victim's isolated
+rise and fall and both aggressors at the StrongARM input, the terms of a pulse cut short by the next edge, the
+preamp's noise and the StrongARM's integration, the kickback, the trim trips at codes -128, 0 and 127, and the
+strobe delay at each code. It forms the PRBS7 statistical eye on both sides of the threshold with Gaussian noise,
+the offset residual and kickback as bounded terms, 2 ps rms random and 0.05 UI dual-Dirac deterministic strobe
+jitter, and prints the timing margin at an estimated BER of 1e-12, the detect and hold margins and the cursors.
+`scripts/lane.tcl model` runs these block simulations, the model and the logic's training on the model's front
+end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the model with it.
+
+## The strobe path
+
+`rx_ring` closes one replica `rx_delay` into a ring through the enable gate `rx_ring_gate` and divides it by eight
+for the logic. The `delay` bench runs it at code 0 and 255 at the corner, at 1.71 and 1.89 V and at -40 and
+125 C, applies the tracking law (`model/tracking.py`) to codes near 0.5 and 1.5 UI of delay and prints the drift
+with and without tracking, the supply and temperature range that tracking covers, and the edge displacement when
+the code steps from 127 to 128 under a running strobe.
 
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
-each with its reason. CI prints it after the sign-off run. The main open items of the first lane are the
-smallest pulse peak over the PRBS7 run at tt and ss (the 010 pattern, which the taps are meant to cure), the
-clock input's dips, which no static hysteresis clears, and codes trained by the logic in place of the bench's
-own.
+each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
+timing margin, which is zero at every corner on the first-cut transmitter, the smallest pulse peak over the
+lane's PRBS7 run at tt and ss, the hold-side ISI with the taps at every corner, the received peak at ff, the
+strobe drift left after tracking and the step at the 127 to 128 carry, the clock input's dips, and codes
+trained by the logic in place of the lane's own.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, each device's size with its reason |
-| `netlist/` | SPICE upper levels: `tx_lane`, `rx_lane`, `rx_clock` |
+| `netlist/` | SPICE upper levels: `tx_lane`, `tx_lane_taps`, `rx_lane`, `rx_clock`, `rx_ring` |
 | `channel/` | channel model, generated by `model/channel.py` |
 | `benches/` | ngspice deck templates of the benches |
 | `scripts/` | Tcl bench drivers and the measurement code |
-| `model/` | Python channel model and plot generators |
-| `signoff/` | sign-off configuration, the locked limits and `pending` |
-| `tests/` | tests of the measurement code and the channel, and their inputs in `tests/cases/` |
+| `model/` | Python channel model, statistical model, front-end writer, tracking law and plot generators |
+| `rtl/` | SystemVerilog logic of both dies |
+| `signoff/` | sign-off configuration, the locked limits, `pending`, and the crossed corners in `crossed/` |
+| `tests/` | tests of the measurement code, the channel and the model, the logic's testbenches in `tests/logic/`, planted faults in `tests/faults/`, and inputs in `tests/cases/` |
 | `doc/` | design review table, design failures, plots |
 
 `make plots` regenerates `doc/channel_loss.png` and `doc/lane_eye.png`, the eye from the last `make lane`.
