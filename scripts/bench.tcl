@@ -1,7 +1,7 @@
 # Bench helpers shared by the drivers
 
 namespace eval bench {
-    namespace export environment_value read_text write_text cpu_seconds fill_template
+    namespace export environment_value read_text write_text cpu_seconds fill_template require_cells
 }
 
 proc bench::environment_value {name} {
@@ -64,4 +64,15 @@ proc bench::run_ngspice {deck log marker} {
         error "the run did not finish, see $log"
     }
     return $output
+}
+
+# Refuse a netlist that lacks one of the cells, and return its text
+proc bench::require_cells {netlist cells} {
+    set text [read_text $netlist]
+    foreach cell $cells {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+            error "no subcircuit $cell in $netlist"
+        }
+    }
+    return $text
 }

@@ -495,12 +495,7 @@ proc delay::main {} {
     puts "delay: corner $corner at $supply V and $temperature C"
 
     # Check the cells and the templates before simulating
-    set cells [read_text $netlist]
-    foreach cell {rx_delay rx_ring_gate rx_div2 rx_demux} {
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $cells]} {
-            error "no subcircuit $cell in $netlist"
-        }
-    }
+    set cells [bench::require_cells $netlist {rx_delay rx_ring_gate rx_div2 rx_demux}]
     set ring [file join $root netlist rx_ring.spice]
     if {![regexp -nocase -line {^\.subckt\s+rx_ring\s} [read_text $ring]]} {
         error "no subcircuit rx_ring in $ring"

@@ -11,12 +11,7 @@ proc dll::main {} {
     say "corner $corner at $supply V"
 
     # Check the cells before simulating
-    set text [read_text $netlist]
-    foreach cell {tx_dll bias_gen} {
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
-            error "no subcircuit $cell in $netlist"
-        }
-    }
+    bench::require_cells $netlist {tx_dll bias_gen}
     file mkdir $folder
 
     # Lock from both ends of the control range at 1.6 Gb/s, then switch to 2 Gb/s at that lock

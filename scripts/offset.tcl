@@ -117,12 +117,7 @@ proc main {} {
     puts "offset: corner $corner, seed $seed"
 
     # Check the cells before simulating them
-    set cells [read_text $netlist]
-    foreach cell {rx_strongarm rx_srlatch} {
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $cells]} {
-            error "no subcircuit $cell in $netlist"
-        }
-    }
+    set cells [bench::require_cells $netlist {rx_strongarm rx_srlatch}]
 
     # Write the deck
     set template [read_text [file join $root benches offset.sp]]

@@ -444,12 +444,7 @@ proc pulse::main {} {
     say "corner $corner at $supply V"
 
     # Check the cells before simulating
-    set text [read_text $netlist]
-    foreach cell $cells {
-        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
-            error "no subcircuit $cell in $netlist"
-        }
-    }
+    bench::require_cells $netlist $cells
     set channel [file join $root channel channel.spice]
     read_text $channel
     set template [read_text [file join $root benches pulse.sp]]

@@ -457,6 +457,22 @@ set scratch [file join $here .. build test clock]
 file delete -force $scratch
 file mkdir $scratch
 
+test cells-present {a netlist holding every cell passes and gives its text} -body {
+    set path [file join $scratch cells.spice]
+    bench::write_text $path ".subckt rx_hyst in_p in_n out\n.ends\n.SUBCKT rx_delay in out\n.ends\n"
+    string length [bench::require_cells $path {rx_hyst rx_delay}]
+} -result 66
+
+test cells-prefix {a cell whose name only starts another cell's name fails} -body {
+    set path [file join $scratch cells.spice]
+    bench::write_text $path ".subckt rx_delay_old in out\n.ends\n"
+    bench::require_cells $path {rx_delay}
+} -returnCodes error -match glob -result {no subcircuit rx_delay in *cells.spice}
+
+test cells-missing-file {a missing netlist fails} -body {
+    bench::require_cells [file join $scratch no_such.spice] {rx_hyst}
+} -returnCodes error -match glob -result {cannot read *no_such.spice}
+
 test run-unfinished {a run that does not reach its end marker fails} -body {
     set deck [file join $scratch unfinished.sp]
     clock::write_text $deck "unfinished\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
