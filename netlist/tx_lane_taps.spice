@@ -1,12 +1,14 @@
-* Transmit lane with two post-cursor taps, one bit
+* Transmit lane with two post-cursor taps, one data bit
+* vctl comes from the die's tx_dll; ibridge is the bridge's reference current from bias_gen.
 
 * Shapers and bridge
-* The three shapers are alike and take the same bias, so each tap fires the main pulse's shape.
-.subckt tx_taps_drive serial late1 late2 ibias ibridge
+* The three shapers are alike and take the same control voltage from tx_dll, so each tap fires the
+* main pulse's shape.
+.subckt tx_taps_drive serial late1 late2 vctl ibridge
 + tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 coil_p coil_n vdd vss
-xshaper serial ibias p1 p2 p3 p4 n1 n2 n3 n4 vdd vss tx_pulse
-xshaper_tap1 late1 ibias a1 a2 a3 a4 b1 b2 b3 b4 vdd vss tx_pulse
-xshaper_tap2 late2 ibias c1 c2 c3 c4 e1 e2 e3 e4 vdd vss tx_pulse
+xshaper serial vctl p1 p2 p3 p4 n1 n2 n3 n4 vdd vss tx_pulse_dll
+xshaper_tap1 late1 vctl a1 a2 a3 a4 b1 b2 b3 b4 vdd vss tx_pulse_dll
+xshaper_tap2 late2 vctl c1 c2 c3 c4 e1 e2 e3 e4 vdd vss tx_pulse_dll
 xbridge p1 p2 p3 p4 n1 n2 n3 n4
 + a1 a2 a3 a4 b1 b2 b3 b4 tap1_s tap1_3 tap1_2 tap1_1 tap1_0
 + c1 c2 c3 c4 e1 e2 e3 e4 tap2_s tap2_3 tap2_2 tap2_1 tap2_0
@@ -37,7 +39,7 @@ cw_e3 e3 vss 6f  $ 30 um tap shaper to bridge
 cw_e4 e4 vss 6f  $ 30 um tap shaper to bridge
 .ends tx_taps_drive
 
-.subckt tx_lane_taps d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk400 clk800 ibias ibridge
+.subckt tx_lane_taps d0 d1 d2 d3 d4 d5 d6 d7 clk200 clk400 clk800 vctl ibridge
 + tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 coil_p coil_n vdd vss
 
 * Serialise 8:4 at 200 MHz
@@ -74,7 +76,7 @@ cw_late1 late1 vss 4f  $ 20 um to the shaper
 cw_late2 late2 vss 4f  $ 20 um to the shaper
 
 * Shape the pulses and drive the die coil
-xdrive serial late1 late2 ibias ibridge
+xdrive serial late1 late2 vctl ibridge
 + tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 coil_p coil_n vdd vss tx_taps_drive
 
 .ends tx_lane_taps
