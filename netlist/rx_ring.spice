@@ -6,9 +6,15 @@
 xgate en back ring en_n vdd vss rx_ring_gate
 xline ring code7 code6 code5 code4 code3 code2 code1 code0 back back_n vdd vss rx_delay
 
-* Replica strobe loads, two StrongARM clocks and 100 um of wire on each output
-xload_a back vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
-xload_b back_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
+* Replica strobe loads: the clock inputs of two StrongARMs, a tail and four precharge devices each, and
+* 100 um of wire on each output. Gate loads change with supply and temperature as the strobe line's own
+* loads do, which a kit capacitor in their place does not.
+xload_a_tail vss back vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.75 nf=1 ad=1.96 as=1.96 pd=14.08 ps=14.08 mult=2 m=2
+xload_a_reset vdd back vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 mult=8 m=8
+cwire_a back vss 20f
+xload_b_tail vss back_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.75 nf=1 ad=1.96 as=1.96 pd=14.08 ps=14.08 mult=2 m=2
+xload_b_reset vdd back_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.25 nf=1 ad=0.36 as=0.36 pd=3.08 ps=3.08 mult=8 m=8
+cwire_b back_n vss 20f
 
 * Divide by eight to under 100 MHz for the logic, the first divider on back_n as on every strobe line
 xhalf back_n en_n half half_n vdd vss rx_div2

@@ -243,12 +243,12 @@ module reicoil_cal
     end
   end
 
-  // Measure ring edges in a window: code 255 once after each start, then code 0 repeatedly
+  // Measure ring edges in windows that alternate between codes 255 and 0, code 255 first after each start
   logic [1:0][15:0] ring_sync;
   logic [15:0] ring_binary;
   logic [15:0] ring_start;
   logic [11:0] window_count;
-  logic [1:0] windows_done;
+  logic slow_window;
   logic [15:0] count_slow;
   logic [15:0] count_fast;
   logic measure_toggle;
@@ -259,12 +259,13 @@ module reicoil_cal
     for (int i = 14; i >= 0; i--) ring_binary[i] = ring_binary[i + 1] ^ ring_sync[1][i];
   end
 
+  // Toggle after each code-0 window, so that both counts then come from neighbouring windows
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       ring_sync <= '0;
       ring_start <= '0;
       window_count <= '0;
-      windows_done <= '0;
+      slow_window <= 1'b1;
       count_slow <= '0;
       count_fast <= '0;
       measure_toggle <= 1'b0;
@@ -273,25 +274,25 @@ module reicoil_cal
       ring_sync <= {ring_sync[0], ring_gray};
       run_seen <= run;
       if (run && !run_seen) begin
-        windows_done <= '0;
+        slow_window <= 1'b1;
         window_count <= '0;
         ring_start <= ring_binary;
       end else if (window_count >= ring_window - 12'd1) begin
         window_count <= '0;
         ring_start <= ring_binary;
-        if (windows_done == 2'd0) count_slow <= ring_binary - ring_start;
+        slow_window <= ~slow_window;
+        if (slow_window) count_slow <= ring_binary - ring_start;
         else begin
           count_fast <= ring_binary - ring_start;
           measure_toggle <= ~measure_toggle;
         end
-        if (windows_done != 2'd3) windows_done <= windows_done + 2'd1;
       end else begin
         window_count <= window_count + 12'd1;
       end
     end
   end
   assign ring_enable = 1'b1;
-  assign ring_code = (windows_done == 2'd0) ? 8'd255 : 8'd0;
+  assign ring_code = slow_window ? 8'd255 : 8'd0;
 
   // ---------------------------------------------------------------------------------------------
   // Receive clock side: the sequencer
@@ -399,23 +400,27 @@ module reicoil_cal
   end
 
   // Tracking arithmetic by shift and add, one multiplier bit a cycle
-  typedef enum logic [1:0] {BOUND, WEIGHT, PRODUCT} track_phase_t;
+  typedef enum logic [1:0] {PAIR, BOUND, WEIGHT, PRODUCT} track_phase_t;
   track_phase_t track_phase;
   logic [15:0] span;
+  logic [15:0] now_span;
   logic [7:0] track_code;
-  logic [41:0] multiplicand_a;
-  logic [41:0] multiplicand_b;
-  logic [16:0] multiplier_a;
-  logic [16:0] multiplier_b;
-  logic [41:0] accumulator_a;
-  logic [41:0] accumulator_b;
-  logic [4:0] multiply_count;
-  logic [31:0] bound;
-  logic bound_ready;
+  logic [57:0] multiplicand_a;
+  logic [57:0] multiplicand_b;
+  logic [31:0] multiplier_a;
+  logic [31:0] multiplier_b;
+  logic [57:0] accumulator_a;
+  logic [57:0] accumulator_b;
+  logic [5:0] multiply_count;
+  logic [31:0] pair_trained;
+  logic [31:0] pair_now;
+  logic [57:0] bound;
   logic [15:0] now_fast;
+  logic [15:0] now_slow;
   logic [BITS-1:0][7:0] trained_code;
   assign track_code = code[track_index[2:0]];
   assign span = train_fast - train_slow;
+  assign now_span = now_fast - now_slow;
 
   always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
@@ -462,7 +467,7 @@ module reicoil_cal
       upper_failed <= '0;
       train_fast <= '0;
       train_slow <= '0;
-      track_phase <= BOUND;
+      track_phase <= PAIR;
       multiplicand_a <= '0;
       multiplicand_b <= '0;
       multiplier_a <= '0;
@@ -470,9 +475,11 @@ module reicoil_cal
       accumulator_a <= '0;
       accumulator_b <= '0;
       multiply_count <= '0;
+      pair_trained <= '0;
+      pair_now <= '0;
       bound <= '0;
-      bound_ready <= 1'b0;
       now_fast <= '0;
+      now_slow <= '0;
       trained_code <= '0;
       latest_fast <= '0;
       latest_slow <= '0;
@@ -690,7 +697,6 @@ module reicoil_cal
             start_enable <= 1'b1;
             train_fast <= latest_fast;
             train_slow <= latest_slow;
-            bound_ready <= 1'b0;
             trained_code <= code;
             if (latest_fast <= latest_slow || latest_slow == 16'd0) begin
               sticky[S_RING_FAILURE] <= 1'b1;
@@ -785,66 +791,74 @@ module reicoil_cal
         latest_slow <= count_slow;
         latest_valid <= 1'b1;
       end
-      // Step each code towards (c0 + R) / k - R with one count of hysteresis, where c0 is its trained code
-      // and k = T / now with T and S the trained ring counts at codes 0 and 255. Scaled by T (T - S), the
-      // target is (c0 (T - S) + 255 S) now against (c (T - S) + 255 S) T, one count being (T - S) T.
-      // Two shift-and-add units work side by side, the target in a and the present code in b.
+      // Step each code towards the code whose ring period now equals that of its trained code c0 at
+      // training, the period taken as linear in the code between the counts at codes 0 and 255, with
+      // one count of hysteresis. With F and S the counts at codes 0 and 255 at training and f and s now,
+      // the target less the present code c is A - B in units of F S (f - s), where
+      //   A = f s (c0 (F - S) + 255 S) and B = F S (c (f - s) + 255 s).
+      // Two shift-and-add units work side by side, A in a and B in b.
       if (state == MISSION && measure_sync[2] != measure_sync[1] && !tracking) begin
-        tracking <= 1'b1;
-        track_index <= '0;
-        now_fast <= count_fast;
-        accumulator_a <= '0;
-        accumulator_b <= '0;
-        multiplicand_a <= 42'(span);
-        multiplicand_b <= 42'(span);
-        if (bound_ready) begin
-          track_phase <= WEIGHT;
-          multiplier_a <= 17'(trained_code[0]);
-          multiplier_b <= 17'(code[0]);
-          multiply_count <= 5'd8;
-        end else begin
-          track_phase <= BOUND;
-          multiplier_a <= 17'(train_fast);
-          multiply_count <= 5'd16;
+        if (count_fast <= count_slow) sticky[S_RING_FAILURE] <= 1'b1;
+        else begin
+          tracking <= 1'b1;
+          track_index <= '0;
+          now_fast <= count_fast;
+          now_slow <= count_slow;
+          accumulator_a <= '0;
+          accumulator_b <= '0;
+          track_phase <= PAIR;
+          multiplicand_a <= 58'(train_fast);
+          multiplicand_b <= 58'(count_fast);
+          multiplier_a <= 32'(train_slow);
+          multiplier_b <= 32'(count_slow);
+          multiply_count <= 6'd16;
         end
       end else if (tracking) begin
-        if (multiply_count != 5'd0) begin
+        if (multiply_count != 6'd0) begin
           if (multiplier_a[0]) accumulator_a <= accumulator_a + multiplicand_a;
           if (multiplier_b[0]) accumulator_b <= accumulator_b + multiplicand_b;
           multiplicand_a <= multiplicand_a << 1;
           multiplicand_b <= multiplicand_b << 1;
           multiplier_a <= multiplier_a >> 1;
           multiplier_b <= multiplier_b >> 1;
-          multiply_count <= multiply_count - 5'd1;
+          multiply_count <= multiply_count - 6'd1;
         end else begin
           accumulator_a <= '0;
           accumulator_b <= '0;
           case (track_phase)
+            PAIR: begin
+              pair_trained <= accumulator_a[31:0];
+              pair_now <= accumulator_b[31:0];
+              track_phase <= BOUND;
+              multiplicand_a <= 58'(accumulator_a[31:0]);
+              multiplier_a <= 32'(now_span);
+              multiplier_b <= '0;
+              multiply_count <= 6'd16;
+            end
             BOUND: begin
-              bound <= accumulator_a[31:0];
-              bound_ready <= 1'b1;
+              bound <= accumulator_a;
               track_phase <= WEIGHT;
-              multiplicand_a <= 42'(span);
-              multiplicand_b <= 42'(span);
-              multiplier_a <= 17'(trained_code[track_index[2:0]]);
-              multiplier_b <= 17'(track_code);
-              multiply_count <= 5'd8;
+              multiplicand_a <= 58'(span);
+              multiplicand_b <= 58'(now_span);
+              multiplier_a <= 32'(trained_code[track_index[2:0]]);
+              multiplier_b <= 32'(track_code);
+              multiply_count <= 6'd8;
             end
             WEIGHT: begin
               track_phase <= PRODUCT;
-              multiplicand_a <= 42'(accumulator_a[24:0] + {1'b0, train_slow, 8'd0} - 25'(train_slow));
-              multiplicand_b <= 42'(accumulator_b[24:0] + {1'b0, train_slow, 8'd0} - 25'(train_slow));
-              multiplier_a <= 17'(now_fast);
-              multiplier_b <= 17'(train_fast);
-              multiply_count <= 5'd16;
+              multiplicand_a <= 58'(accumulator_a[24:0] + {1'b0, train_slow, 8'd0} - 25'(train_slow));
+              multiplicand_b <= 58'(accumulator_b[24:0] + {1'b0, now_slow, 8'd0} - 25'(now_slow));
+              multiplier_a <= pair_now;
+              multiplier_b <= pair_trained;
+              multiply_count <= 6'd32;
             end
             default: begin
-              if (accumulator_a > accumulator_b + 42'(bound)) begin
+              if (accumulator_a > accumulator_b + bound) begin
                 if (track_code == 8'hff) begin
                   sticky[S_RETRAIN_REQUEST] <= 1'b1;
                   retrain_event <= ~retrain_event;
                 end else code[track_index[2:0]] <= track_code + 8'd1;
-              end else if (accumulator_a + 42'(bound) < accumulator_b) begin
+              end else if (accumulator_a + bound < accumulator_b) begin
                 if (track_code == 8'h00) begin
                   sticky[S_RETRAIN_REQUEST] <= 1'b1;
                   retrain_event <= ~retrain_event;
@@ -853,11 +867,11 @@ module reicoil_cal
               track_index <= track_index + 4'd1;
               if (track_index == 4'd7) tracking <= 1'b0;
               track_phase <= WEIGHT;
-              multiplicand_a <= 42'(span);
-              multiplicand_b <= 42'(span);
-              multiplier_a <= 17'(trained_code[track_index[2:0] + 3'd1]);
-              multiplier_b <= 17'(code[track_index[2:0] + 3'd1]);
-              multiply_count <= 5'd8;
+              multiplicand_a <= 58'(span);
+              multiplicand_b <= 58'(now_span);
+              multiplier_a <= 32'(trained_code[track_index[2:0] + 3'd1]);
+              multiplier_b <= 32'(code[track_index[2:0] + 3'd1]);
+              multiply_count <= 6'd8;
             end
           endcase
         end

@@ -260,8 +260,17 @@ proc delay::offset_steps {zero full} {
     return [expr {255.0 * $zero / ($full - $zero)}]
 }
 
-# Tracking law: the code that keeps the strobe where training put it
-proc delay::tracked_code {code zero_now zero_trained full_trained} {
+# Tracking law: the code whose ring period now equals the trained code's ring period at training, each
+# period taken as linear in the code between the ring's ends
+proc delay::tracked_code {code zero_now full_now zero_trained full_trained} {
+    offset_steps $zero_now $full_now
+    offset_steps $zero_trained $full_trained
+    set period [expr {$zero_trained + $code * ($full_trained - $zero_trained) / 255.0}]
+    return [expr {($period - $zero_now) * 255.0 / ($full_now - $zero_now)}]
+}
+
+# Former law of the code-0 ring alone, printed for comparison
+proc delay::code0_law_code {code zero_now zero_trained full_trained} {
     set offset [offset_steps $zero_trained $full_trained]
     if {$zero_now <= 0} {
         error "the ring period must be positive"
@@ -270,27 +279,21 @@ proc delay::tracked_code {code zero_now zero_trained full_trained} {
     return [expr {($code + $offset) / $ratio - $offset}]
 }
 
-# Code whose ring period now equals the trained code's ring period at training, from both ends
-# of the ring counted now
-proc delay::two_point_code {code zero_now full_now zero_trained full_trained} {
-    offset_steps $zero_now $full_now
-    offset_steps $zero_trained $full_trained
-    set period [expr {$zero_trained + $code * ($full_trained - $zero_trained) / 255.0}]
-    return [expr {($period - $zero_now) * 255.0 / ($full_now - $zero_now)}]
-}
-
-# Run the ring at one code and report its period, and at code 0 the divided output's period too
+# Run the ring at one code and report its period, and at code 0 the divided output's period too. The
+# period is taken over the sixth and seventh periods, because the floating plates of the units that are off
+# take a few periods to find their swing (the second period at code 0 read 0.7 % long at ss), and the logic
+# counts the settled ring.
 proc delay::ring_control {tag supply temperature code estimate divided} {
     set half [expr {$supply / 2.0}]
     set lines [list "option temp=$temperature" "alter vsupply dc=$supply" \
         "alter @venable\[pwl\] = \[ 0 0 0.2n 0 0.25n $supply \]"]
     lappend lines {*}[code_lines $supply $code]
-    set periods [expr {$divided ? 20 : 4}]
+    set periods [expr {$divided ? 20 : 9}]
     lappend lines "tran 10p [format %.6g [expr {0.3e-9 + $periods * 1.3 * $estimate * 1e-12}]]"
     lappend lines "let first = -1" "let last = -1"
-    lappend lines "meas tran first when v(xring.ring)=$half fall=2"
-    lappend lines "meas tran last when v(xring.ring)=$half fall=3"
-    lappend lines "let period_ps = (last - first) * 1e12"
+    lappend lines "meas tran first when v(xring.ring)=$half fall=6"
+    lappend lines "meas tran last when v(xring.ring)=$half fall=8"
+    lappend lines "let period_ps = (last - first) * 1e12 / 2"
     lappend lines "echo \"ring $tag $code period \$&period_ps\""
     if {$divided} {
         lappend lines "let first = -1" "let last = -1"
@@ -336,23 +339,24 @@ proc delay::parse_rings {text expected} {
     return $rings
 }
 
-# Supply or temperature range over which a trained code stays in range, from ring periods at a few
-# points (position, period), the period taken as linear between neighbouring points
-proc delay::covered_interval {points nominal code offset} {
+# Supply or temperature range over which a trained code stays in range under the law, from ring periods at
+# a few points (position, period at code 0, period at code 255), each period taken as linear between
+# neighbouring points
+proc delay::covered_interval {points nominal code} {
     set points [lsort -real -index 0 $points]
-    set zero {}
+    set training {}
     foreach point $points {
         if {abs([lindex $point 0] - $nominal) < 1e-9} {
-            set zero [lindex $point 1]
+            set training [lrange $point 1 2]
         }
     }
-    if {$zero eq {}} {
+    if {$training eq {}} {
         error "no ring period at the training point $nominal"
     }
+    lassign $training zero full
+    set target [expr {$zero + $code * ($full - $zero) / 255.0}]
 
-    # Ratios at which the code reaches 255 and 0
-    set ratio_low [expr {($code + $offset) / (255.0 + $offset)}]
-    set ratio_high [expr {($code + $offset) / double($offset)}]
+    # Walk outwards from training, and stop where the tracked code reaches 0 or 255
     set ends {}
     foreach direction {-1 1} {
         set walk {}
@@ -363,18 +367,20 @@ proc delay::covered_interval {points nominal code offset} {
         }
         set reach [lindex $walk end 0]
         foreach from [lrange $walk 0 end-1] to [lrange $walk 1 end] {
-            lassign $from x0 period0
-            lassign $to x1 period1
-            set k0 [expr {double($period0) / $zero}]
-            set k1 [expr {double($period1) / $zero}]
+            lassign $from x0 low0 high0
+            lassign $to x1 low1 high1
+            set moved [tracked_code $code $low1 $high1 $zero $full]
             set bound {}
-            if {$k1 < $ratio_low} {
-                set bound $ratio_low
-            } elseif {$k1 > $ratio_high} {
-                set bound $ratio_high
+            if {$moved < 0} {
+                set bound 0.0
+            } elseif {$moved > 255} {
+                set bound 255.0
             }
             if {$bound ne {}} {
-                set reach [expr {$x0 + ($x1 - $x0) * ($bound - $k0) / ($k1 - $k0)}]
+                set share [expr {$bound / 255.0}]
+                set fraction [expr {($target - $low0 - $share * ($high0 - $low0)) / \
+                    (($low1 - $low0) + $share * (($high1 - $high0) - ($low1 - $low0)))}]
+                set reach [expr {$x0 + ($x1 - $x0) * $fraction}]
                 break
             }
         }
@@ -471,7 +477,7 @@ proc delay::step_control {supply estimates first last stop} {
 
 proc delay::print_figures {figures} {
     foreach name {range_ps step_max_ps step_mean_ps monotonic step_ratio code0_steps ring_steps ring_period0_ns
-            ring_period255_ns ring_out_mhz drift_untracked_ps drift_tracked_ps drift_two_point_ps track_margin_codes
+            ring_period255_ns ring_out_mhz drift_untracked_ps drift_tracked_ps drift_code0_law_ps track_margin_codes
             track_supply_low_v track_supply_high_v track_temp_low_c track_temp_high_c supply_ps_per_mv step_jump_ps} {
         set value [dict get $figures $name]
         if {$name eq "monotonic"} {
@@ -579,14 +585,14 @@ proc delay::main {} {
     }
 
     # Run the ring at both ends in every condition, and count its divided output at the corner
-    set guess [expr {2 * $zero + 100.0}]
+    set guess [expr {2 * $zero + 300.0}]
     set control {}
     set expected [list {nominal 0 divided}]
     dict for {name condition} $conditions {
         lassign $condition level heat
         set divided [expr {$name eq "nominal"}]
         lappend control [ring_control $name $level $heat 0 $guess $divided]
-        lappend control [ring_control $name $level $heat 255 [expr {2 * $full + 100.0}] 0]
+        lappend control [ring_control $name $level $heat 255 [expr {2 * $full + 300.0}] 0]
         lappend expected [list $name 0 period] [list $name 255 period]
     }
     set text [fill_template $ring_template [dict create HEADER $header NETLIST $netlist RING $ring SUPPLY $supply \
@@ -603,24 +609,25 @@ proc delay::main {} {
     puts [format "delay: ring period %.1f ps at code 0 and %.1f ps at code 255, %.1f steps, divided to %.1f MHz" \
         $ring_zero $ring_full $offset $ring_out]
 
-    # Train at codes near 0.5 UI and 1.5 UI above code 0, then apply the law in every condition
+    # Train at codes near 0.5 UI and 1.5 UI above code 0, then apply the law, which counts both ring ends,
+    # in every condition, and for comparison the law of the code-0 ring alone
     set trained [list [code_near $zero $full [expr {$period / 4 * 1e12}]] \
         [code_near $zero $full [expr {$period * 3 / 4 * 1e12}]]]
     set tracked {}
-    set paired {}
+    set single {}
     set margin 1e9
     dict for {name condition} $conditions {
         set now [dict get $rings [list $name 0 period]]
         set now_full [dict get $rings [list $name 255 period]]
         foreach code $trained {
-            set exact [tracked_code $code $now $ring_zero $ring_full]
+            set exact [tracked_code $code $now $now_full $ring_zero $ring_full]
             set moved [expr {int(round($exact))}]
             set margin [expr {min($margin, min($moved, 255 - $moved))}]
             dict set tracked $name $code $moved
-            set both [two_point_code $code $now $now_full $ring_zero $ring_full]
-            dict set paired $name $code [expr {int(round($both))}]
-            puts [format "delay: %s, trained code %d tracks to %.2f (%d), with both ring ends to %.2f" \
-                $name $code $exact $moved $both]
+            set alone [code0_law_code $code $now $ring_zero $ring_full]
+            dict set single $name $code [expr {int(round($alone))}]
+            puts [format "delay: %s, trained code %d tracks to %.2f (%d), with the code-0 ring alone to %.2f" \
+                $name $code $exact $moved $alone]
         }
     }
     dict set figures track_margin_codes $margin
@@ -630,12 +637,14 @@ proc delay::main {} {
     set control {}
     dict for {name condition} $conditions {
         lassign $condition level heat
-        set ratio [expr {double([dict get $rings [list $name 0 period]]) / $ring_zero}]
+        set now [dict get $rings [list $name 0 period]]
+        set ratio [expr {double($now) / $ring_zero}]
+        set slope [expr {([dict get $rings [list $name 255 period]] - $now) / ($ring_full - $ring_zero)}]
         set estimates {}
         foreach code [lsort -integer -unique [concat $trained [dict values [dict get $tracked $name]] \
-                [dict values [dict get $paired $name]]]] {
+                [dict values [dict get $single $name]]]] {
             if {$code >= 0 && $code <= 255} {
-                dict set estimates $code [expr {$ratio * ($zero + $code * $step)}]
+                dict set estimates $code [expr {$ratio * $zero + $slope * $code * $step}]
             }
         }
         dict set measured_codes $name [dict keys $estimates]
@@ -646,7 +655,7 @@ proc delay::main {} {
     # Compare every condition with training, with and without the law
     set drift_tracked 0.0
     set drift_untracked 0.0
-    set drift_paired 0.0
+    set drift_single 0.0
     set base [parse_delays $output nominal [dict get $measured_codes nominal]]
     dict for {name condition} $conditions {
         set delays [parse_delays $output $name [dict get $measured_codes $name]]
@@ -663,17 +672,18 @@ proc delay::main {} {
                 puts [format "delay: %s, code %d moves %+.1f ps untracked and leaves the range tracked" \
                     $name $code $untracked]
             }
-            set moved [dict get $paired $name $code]
+            set moved [dict get $single $name $code]
             if {$moved >= 0 && $moved <= 255} {
                 set after [expr {[dict get $delays $moved] - [dict get $base $code]}]
-                set drift_paired [expr {max($drift_paired, abs($after))}]
-                puts [format "delay: %s, code %d moves %+.1f ps at code %d with both ring ends" $name $code $after $moved]
+                set drift_single [expr {max($drift_single, abs($after))}]
+                puts [format "delay: %s, code %d moves %+.1f ps at code %d with the code-0 ring alone" \
+                    $name $code $after $moved]
             }
         }
     }
     dict set figures drift_tracked_ps $drift_tracked
     dict set figures drift_untracked_ps $drift_untracked
-    dict set figures drift_two_point_ps $drift_paired
+    dict set figures drift_code0_law_ps $drift_single
 
     # Supply sensitivity between both supplies, at the larger trained code
     set code [lindex $trained end]
@@ -684,24 +694,24 @@ proc delay::main {} {
     dict set figures supply_ps_per_mv [expr {($at(low_supply) - $at(high_supply)) / (($high - $low) * 1000.0)}]
 
     # Range of supply and temperature over which both trained codes stay in range
-    set supplies [list [list $supply $ring_zero]]
-    set temperatures [list [list $temperature $ring_zero]]
+    set supplies [list [list $supply $ring_zero $ring_full]]
+    set temperatures [list [list $temperature $ring_zero $ring_full]]
     foreach name {low_supply high_supply} level [list $low $high] {
         if {[dict exists $conditions $name]} {
-            lappend supplies [list $level [dict get $rings [list $name 0 period]]]
+            lappend supplies [list $level [dict get $rings [list $name 0 period]] [dict get $rings [list $name 255 period]]]
         }
     }
     foreach name {cold hot} heat [list $cold $hot] {
         if {[dict exists $conditions $name]} {
-            lappend temperatures [list $heat [dict get $rings [list $name 0 period]]]
+            lappend temperatures [list $heat [dict get $rings [list $name 0 period]] [dict get $rings [list $name 255 period]]]
         }
     }
     set supply_ends [list $low $high]
     set temperature_ends [list $cold $hot]
     foreach code $trained {
-        lassign [covered_interval $supplies $supply $code $offset] bottom top
+        lassign [covered_interval $supplies $supply $code] bottom top
         set supply_ends [list [expr {max([lindex $supply_ends 0], $bottom)}] [expr {min([lindex $supply_ends 1], $top)}]]
-        lassign [covered_interval $temperatures $temperature $code $offset] bottom top
+        lassign [covered_interval $temperatures $temperature $code] bottom top
         set temperature_ends [list [expr {max([lindex $temperature_ends 0], $bottom)}] [expr {min([lindex $temperature_ends 1], $top)}]]
     }
     lassign $supply_ends a b

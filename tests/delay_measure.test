@@ -143,79 +143,91 @@ test offset-swapped {swapped ends fail} -body {
     delay::offset_steps 3000 1000
 } -returnCodes error -result {code 255 must be slower than code 0, both positive}
 
-test law-slower {a ring 10 % slower lowers a code of 100 to 79.32} -body {
-    format %.2f [delay::tracked_code 100 1100 1000 3000]
+test law-scaled-slower {a ring 10 % slower at both ends lowers a code of 100 to 79.32} -body {
+    format %.2f [delay::tracked_code 100 1100 3300 1000 3000]
 } -result 79.32
 
-test law-faster {a ring 10 % faster raises a code of 100 to 125.28} -body {
-    format %.2f [delay::tracked_code 100 900 1000 3000]
+test law-scaled-faster {a ring 10 % faster at both ends raises a code of 100 to 125.28} -body {
+    format %.2f [delay::tracked_code 100 900 2700 1000 3000]
 } -result 125.28
 
-test law-double {a ring twice as slow halves c + R} -body {
-    format %.2f [delay::tracked_code 100 2000 1000 3000]
-} -result -13.75
-
-test law-model {the bench's law agrees with the model's at four points} -body {
-    set python [expr {[file executable [file join $here .. build venv bin python]] ?
-        [file join $here .. build venv bin python] : "python3"}]
-    set result {}
-    foreach {code now trained full} {100 1100 1000 3000 20 930 1000 2600 240 870 1000 4100 0 1000 1000 1500} {
-        set model [exec $python [file join $here .. model tracking.py] law $code $now $trained $full]
-        lappend result [expr {abs($model - [delay::tracked_code $code $now $trained $full]) < 1e-6}]
-    }
-    set result
-} -result {1 1 1 1}
-
-test two-point-scaled {with both ends scaled alike the two-point law equals the law} -body {
-    expr {abs([delay::two_point_code 100 1100 3300 1000 3000] - [delay::tracked_code 100 1100 1000 3000]) < 1e-9}
-} -result 1
-
-test two-point-known {code 100 of a 1000 to 3000 ps ring moves to 91.34 when the ring runs 1050 to 3100 ps} -body {
-    format %.2f [delay::two_point_code 100 1050 3100 1000 3000]
+test law-known {code 100 of a 1000 to 3000 ps ring moves to 91.34 when the ring runs 1050 to 3100 ps} -body {
+    format %.2f [delay::tracked_code 100 1050 3100 1000 3000]
 } -result 91.34
 
-test two-point-slower-end {a slower code-255 end alone lowers the code} -body {
-    format %.2f [delay::two_point_code 100 1000 4000 1000 3000]
+test law-slower-end {a slower code-255 end alone lowers the code} -body {
+    format %.2f [delay::tracked_code 100 1000 4000 1000 3000]
 } -result 66.67
 
-test two-point-swapped {swapped ring ends now fail} -body {
-    delay::two_point_code 100 3100 1050 1000 3000
+test law-swapped {swapped ring ends now fail} -body {
+    delay::tracked_code 100 3100 1050 1000 3000
 } -returnCodes error -result {code 255 must be slower than code 0, both positive}
 
-test two-point-model {the bench's two-point law agrees with the model's at three points} -body {
+test law-stopped {a ring that did not run fails} -body {
+    delay::tracked_code 100 0 3000 1000 3000
+} -returnCodes error -result {code 255 must be slower than code 0, both positive}
+
+test law-model {the bench's law agrees with the model's at three points} -body {
     set python [expr {[file executable [file join $here .. build venv bin python]] ?
         [file join $here .. build venv bin python] : "python3"}]
     set result {}
     foreach {code zero full trained trained_full} {100 1050 3100 1000 3000 20 930 2700 1000 2600 240 870 3900 1000 4100} {
-        set model [exec $python [file join $here .. model tracking.py] two-point $code $zero $full $trained $trained_full]
-        lappend result [expr {abs($model - [delay::two_point_code $code $zero $full $trained $trained_full]) < 1e-6}]
+        set model [exec $python [file join $here .. model tracking.py] law $code $zero $full $trained $trained_full]
+        lappend result [expr {abs($model - [delay::tracked_code $code $zero $full $trained $trained_full]) < 1e-6}]
     }
     set result
 } -result {1 1 1}
 
-test law-stopped {a ring that did not run fails} -body {
-    delay::tracked_code 100 0 1000 3000
+test code0-law-slower {the code-0 ring alone 10 % slower lowers a code of 100 to 79.32} -body {
+    format %.2f [delay::code0_law_code 100 1100 1000 3000]
+} -result 79.32
+
+test code0-law-double {the code-0 ring alone twice as slow halves c + R} -body {
+    format %.2f [delay::code0_law_code 100 2000 1000 3000]
+} -result -13.75
+
+test code0-law-scaled {with both ends scaled alike the law equals the code-0 ring's} -body {
+    expr {abs([delay::tracked_code 100 1100 3300 1000 3000] - [delay::code0_law_code 100 1100 1000 3000]) < 1e-9}
+} -result 1
+
+test code0-law-model {the bench's code-0 law agrees with the model's at four points} -body {
+    set python [expr {[file executable [file join $here .. build venv bin python]] ?
+        [file join $here .. build venv bin python] : "python3"}]
+    set result {}
+    foreach {code now trained full} {100 1100 1000 3000 20 930 1000 2600 240 870 1000 4100 0 1000 1000 1500} {
+        set model [exec $python [file join $here .. model tracking.py] code0 $code $now $trained $full]
+        lappend result [expr {abs($model - [delay::code0_law_code $code $now $trained $full]) < 1e-6}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test code0-law-stopped {a code-0 ring that did not run fails} -body {
+    delay::code0_law_code 100 0 1000 3000
 } -returnCodes error -result {the ring period must be positive}
 
 # Supply and temperature range that tracking covers
 test covered-all {a ring within 10 % covers both ends} -body {
-    delay::covered_interval {{1.71 1100} {1.8 1000} {1.89 920}} 1.8 200 127.5
+    delay::covered_interval {{1.71 1100 3300} {1.8 1000 3000} {1.89 920 2760}} 1.8 200
 } -result {1.71 1.89}
 
-test covered-high {a ring 20 % faster at 1.89 V stops a code of 200 at 1.8647 V} -body {
-    lmap value [delay::covered_interval {{1.89 800} {1.71 1100} {1.8 1000}} 1.8 200 127.5] {format %.4f $value}
+test covered-high {a ring 20 % faster at 1.89 V at both ends stops a code of 200 at 1.8647 V} -body {
+    lmap value [delay::covered_interval {{1.89 800 2400} {1.71 1100 3300} {1.8 1000 3000}} 1.8 200] {format %.4f $value}
 } -result {1.7100 1.8647}
 
 test covered-hot {a ring 30 % slower when hot stops a code of 10 at 52.6 C} -body {
-    lmap value [delay::covered_interval {{-40 900} {27 1000} {125 1300}} 27 10 127.5] {format %.1f $value}
+    lmap value [delay::covered_interval {{-40 900 2700} {27 1000 3000} {125 1300 3900}} 27 10] {format %.1f $value}
 } -result {-40.0 52.6}
 
 test covered-cold {the same ring reversed in temperature stops the code at 9.5 C} -body {
-    lmap value [delay::covered_interval {{-40 1300} {27 1000} {125 900}} 27 10 127.5] {format %.1f $value}
+    lmap value [delay::covered_interval {{-40 1300 3900} {27 1000 3000} {125 900 2700}} 27 10] {format %.1f $value}
 } -result {9.5 125.0}
 
+test covered-end-only {a code-255 end 25 % faster at 1.89 V alone stops a code of 200 at 1.8518 V} -body {
+    lmap value [delay::covered_interval {{1.71 1000 3000} {1.8 1000 3000} {1.89 1000 2250}} 1.8 200] {format %.4f $value}
+} -result {1.7100 1.8518}
+
 test covered-no-training {a training point without a ring period fails} -body {
-    delay::covered_interval {{1.71 1100} {1.89 920}} 1.8 200 127.5
+    delay::covered_interval {{1.71 1100 3300} {1.89 920 2760}} 1.8 200
 } -returnCodes error -result {no ring period at the training point 1.8}
 
 # Reading the ring periods
