@@ -281,8 +281,7 @@ proc delay::code0_law_code {code zero_now zero_trained full_trained} {
 
 # Run the ring at one code and report its period, and at code 0 the divided output's period too. The
 # period is taken over the sixth and seventh periods, because the floating plates of the units that are off
-# take a few periods to find their swing (the second period at code 0 read 0.7 % long at ss), and the logic
-# counts the settled ring.
+# take a few periods to find their swing, and the logic counts the settled ring.
 proc delay::ring_control {tag supply temperature code estimate divided} {
     set half [expr {$supply / 2.0}]
     set lines [list "option temp=$temperature" "alter vsupply dc=$supply" \

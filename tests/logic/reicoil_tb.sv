@@ -239,6 +239,7 @@ module reicoil_tb;
   integer base_delay_ps [0:BITS-1];
   integer extra_skew_ps = 0;
   real drift = 1.0;
+  real drift_step = 1.0;
   real code0_delay_ps;
   integer seed = 1;
   integer rng;
@@ -262,7 +263,7 @@ module reicoil_tb;
 
   // Strobe offset after the UI boundary at a code and the present drift
   function automatic real strobe_time(input integer b, input integer code);
-    return strobe0_ps + extra_skew_ps + clock_skew_ps[b] + (code0_delay_ps + delay_ps[code]) * drift - code0_delay_ps;
+    return strobe0_ps + extra_skew_ps + clock_skew_ps[b] + code0_delay_ps * drift + delay_ps[code] * drift_step - code0_delay_ps;
   endfunction
 
   // Coefficients of each past transition at the present strobe. The front end's crosstalk is that of both
@@ -333,6 +334,7 @@ module reicoil_tb;
   integer bit_delay [0:BITS-1];
   integer last_code [0:BITS-1];
   real last_drift [0:BITS-1];
+  real last_step [0:BITS-1];
   for (genvar b = 0; b < BITS; b++) begin : g_lane
     always @(posedge clk_rx) bit_clk[b] <= #(bit_delay[b]) 1'b1;
     always @(negedge clk_rx) bit_clk[b] <= #(bit_delay[b]) 1'b0;
@@ -345,9 +347,10 @@ module reicoil_tb;
       int trip [0:3];
       logic [7:0] set_group, reset_group;
       // Follow the code and the drift
-      if (code_flat[b * 8 +: 8] !== last_code[b] || drift != last_drift[b]) begin
+      if (code_flat[b * 8 +: 8] !== last_code[b] || drift != last_drift[b] || drift_step != last_step[b]) begin
         last_code[b] = code_flat[b * 8 +: 8];
         last_drift[b] = drift;
+        last_step[b] = drift_step;
         tau = strobe_time(b, last_code[b]);
         prepare(b, tau);
         bit_delay[b] = base_delay_ps[b] + $rtoi(tau - strobe0_ps - clock_skew_ps[b] - extra_skew_ps);
@@ -405,13 +408,13 @@ module reicoil_tb;
     end
   end
 
-  // Replica ring at code 0 or 255, scaled by the drift
+  // Replica ring at code 0 or 255, its code-0 part scaled by the drift and the rest by the drift of the steps
   bit frontend_loaded = 0;
   initial begin
     wait (frontend_loaded);
     forever begin
       real period;
-      period = (ring_code == 8'd255 ? ring255_ps : ring0_ps) * drift;
+      period = ring0_ps * drift + (ring_code == 8'd255 ? (ring255_ps - ring0_ps) * drift_step : 0.0);
       if (!ring_enable) period = ring0_ps;
       #(period / 2.0) ring_clk = ~ring_clk;
     end
@@ -836,17 +839,23 @@ module reicoil_tb;
               integer codes_before [0:BITS-1];
               real target;
               for (int b = 0; b < BITS; b++) codes_before[b] = code_flat[b * 8 +: 8];
+              // Speed up the code-0 part and slow down the steps, so that only a law that counts both ring ends
+              // lands on the target
               for (int step = 0; step < 40; step++) begin
                 drift = drift - 0.0005;
+                drift_step = drift_step + 0.0015;
                 #1000000;
               end
               #20000000;
-              // Allow the one count of hysteresis and two ring counts of the 128-cycle window
+              // Allow the one count of hysteresis and two ring counts of each 128-cycle window
               for (int b = 0; b < BITS; b++) begin
-                real rho, allowed;
+                real rho, allowed, zero_now, full_now;
                 rho = code0_delay_ps * 255.0 / delay_ps[255];
-                target = (codes_before[b] + rho) / drift - rho;
-                allowed = 1.0 + 2.0 * (codes_before[b] + rho) / (128.0 * 2.0 * ref_half_ps / ring0_ps);
+                target = (codes_before[b] + rho * (1.0 - drift)) / drift_step;
+                zero_now = ring0_ps * drift;
+                full_now = zero_now + (ring255_ps - ring0_ps) * drift_step;
+                allowed = 1.0 + 2.0 * (codes_before[b] + rho) / (128.0 * 2.0 * ref_half_ps / ring0_ps)
+                          + 2.0 * target * full_now / ((full_now - zero_now) * 128.0 * 2.0 * ref_half_ps / full_now);
                 $display("bench: bit %0d code %0d -> %0d, law %0.1f, allowed %0.1f", b, codes_before[b], code_flat[b * 8 +: 8], target, allowed);
                 if (code_flat[b * 8 +: 8] - target > allowed || target - code_flat[b * 8 +: 8] > allowed)
                   fail($sformatf("bit %0d tracked to %0d, law %0.1f", b, code_flat[b * 8 +: 8], target));
