@@ -866,6 +866,7 @@ module reicoil_tb;
             else if (case_name == "tracking_range") begin
               real start;
               drift = 0.85;
+              drift_step = 0.85;
               start = $realtime;
               while (u_rx_die.status[11] !== 1'b1 && $realtime - start < 100e6) @(posedge ref_clk);
               if (u_rx_die.status[11] !== 1'b1) fail("no retrain request within 100 us of the drift");
