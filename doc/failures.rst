@@ -342,10 +342,24 @@ Code change near a retime edge
    In the first step-jump deck the code changed near a retime sampling edge, so the bits switched half a period
    apart and an edge moved by 1080 ps. The change now lands midway between the divided strobe's rising edges.
 
-Strobe drift left after tracking (open)
-   The code-0 ring and the loaded line have different temperature coefficients, of opposite sign at ss, so the
-   law leaves 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff. A law that counts the ring at code 255 as well gives
-   9.9 to 21.4 ps on the candidate line but 24.3 to 59.4 ps on the installed one.
+Strobe drift left after tracking
+   At ss, from 125 to -40 C, the line's code-0 delay falls 3.5 % while its code-dependent part grows 11.8 %, so
+   a law on the code-0 ring alone left 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff. First attempt, a law that
+   also counts the ring at code 255: 24.3 to 59.4 ps. Second, gate replicas of the strobe loads on the ring and
+   its period read once the floating plates have settled: 24.3 ps at tt and 59.4 ps at ss, unchanged. The cause
+   was the ring's enable gate, a NAND that held the replica line high while disabled, so the plates of its off
+   units sat in another state than those of the strobe lines, which idle low, and the ring ran about 32 ps a pass
+   unlike them. Third, a NOR of the inverted enable, so that the ring idles low: 18.8 ps at tt, 23.2 ps at ss and
+   22.7 ps at ff (delay bench, schematic), with the law mapping each trained code to the code of equal ring period
+   between the two ring ends. The rest is the line's rise and fall drifting apart and its curvature between codes
+   0 and 255.
+
+Step jump at the major carry (open)
+   At tt the settled code 128 is 5.4 ps slower than code 127, but under a running strobe the edges move by +17 and
+   then +55 ps and settle about 20 ps slow for tens of ns, because units turned off while their node is high keep
+   their plates at the rail. A switch that shorts each group's plate to its node when off grew the code-0 delay by
+   23 % and left a 194 ps step at ss in an exploratory run, and was not installed. A segmented upper code, with a
+   decoder inside rx_delay, is the next step.
 
 Statistical model
 -----------------
