@@ -1,8 +1,18 @@
 # Delay-locked bias testbench
 source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
 
+# Report the figures of one run
+proc dll::report {name result} {
+    say [format "%s: settled %.1f ns after the start of the loop, replica %.2f ps (%+.2f %% of the period),\
+        vctl %.4f V, loop capacitor %.4f V, ripple %.2f mV, lock %d, %.1f CPU seconds" $name \
+        [expr {[dict get $result lock_time] * 1e9}] [expr {[dict get $result delay] * 1e12}] \
+        [expr {[dict get $result error] * 100}] [dict get $result vctl] \
+        [dict get $result vloop] [expr {[dict get $result ripple] * 1e3}] \
+        [dict get $result lock] [cpu_seconds]]
+}
+
 proc dll::main {} {
-    variable period
+    variable release
     set folder [environment_value SIGNOFF_DIR]
     set header [environment_value SIGNOFF_HEADER]
     set netlist [environment_value SIGNOFF_NETLIST]
@@ -14,30 +24,26 @@ proc dll::main {} {
     bench::require_cells $netlist {tx_dll bias_gen}
     file mkdir $folder
 
-    # Lock from both ends of the control range at 1.6 Gb/s, then switch to 2 Gb/s at that lock
-    # The 2 Gb/s run starts by .ic with the detector not yet armed, as the benches that place tx_dll do.
-    variable release
-    foreach name {fast slow fast_2g} {
-        if {$name eq "fast_2g"} {
-            set start [list [dict get $result(fast) vctl] [dict get $result(fast) vloop]]
-            set rate 1
-            set from 0.0
-            say [format "running %s, 1 GHz clock and 16 stages, from the 800 MHz lock" $name]
-        } else {
-            set start $name
-            set rate 0
-            set from $release
-            say "running $name, 800 MHz clock and 20 stages, from the $name end"
-        }
-        set table [simulate $folder $name $header $netlist $supply $start $rate]
-        set result($name) [figures $table $supply $rate $from]
-        say [format "%s: settled %.1f ns after the start of the loop, replica %.2f ps (%+.2f %% of the period),\
-            vctl %.4f V, loop capacitor %.4f V, ripple %.2f mV, lock %d, %.1f CPU seconds" $name \
-            [expr {[dict get $result($name) lock_time] * 1e9}] [expr {[dict get $result($name) delay] * 1e12}] \
-            [expr {[dict get $result($name) error] * 100}] [dict get $result($name) vctl] \
-            [dict get $result($name) vloop] [expr {[dict get $result($name) ripple] * 1e3}] \
-            [dict get $result($name) lock] [cpu_seconds]]
+    # Lock from both ends of the control range at 1.6 Gb/s, side by side
+    set runs {}
+    foreach name {fast slow} {
+        set deck [write_deck $folder $name $header $netlist $supply $name 0]
+        lappend runs [list $deck [file join $folder $name.log] dll_run_complete]
     }
+    say "running fast and slow side by side, 800 MHz clock and 20 stages, from either end"
+    run_side_by_side $runs
+    foreach name {fast slow} {
+        set result($name) [figures [read_run $folder $name $name] $supply 0 $release]
+        report $name $result($name)
+    }
+
+    # Switch to 2 Gb/s at the fast lock
+    # The 2 Gb/s run starts by .ic with the detector not yet armed, as the benches that place tx_dll do.
+    set start [list [dict get $result(fast) vctl] [dict get $result(fast) vloop]]
+    say "running fast_2g, 1 GHz clock and 16 stages, from the 800 MHz lock"
+    set table [simulate $folder fast_2g $header $netlist $supply $start 1]
+    set result(fast_2g) [figures $table $supply 1 0.0]
+    report fast_2g $result(fast_2g)
 
     # Print the worse run of each figure
     # The 2 Gb/s stage delay is compared with the 1.6 Gb/s one, which it must equal.

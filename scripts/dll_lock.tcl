@@ -139,11 +139,11 @@ proc dll::mean {times values from to} {
     return [expr {[measure::integral $times $values $from $to] / ($to - $from)}]
 }
 
-# Run tx_dll alone and read its waves
+# Write the deck of one tx_dll run and give its path
 # start is fast (loop and vctl at the supply) or slow (both at ground), each with reset held for the
 # first 10 ns, or a {vctl vloop} pair from an earlier lock with reset low throughout and the detector
 # not yet armed, as a bench that starts at lock by .ic has it. rate is 1 for 2 Gb/s.
-proc dll::simulate {folder name header netlist supply start rate} {
+proc dll::write_deck {folder name header netlist supply start rate} {
     variable root
     variable edge
     variable phase
@@ -168,12 +168,54 @@ proc dll::simulate {folder name header netlist supply start rate} {
     set deck [file join $folder $name.sp]
     write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
         PARAMETERS $parameters START $start_lines CONTROL $control]]
-    bench::run_ngspice $deck [file join $folder $name.log] dll_run_complete
-    set table [read_waves $waves]
-    if {[lindex [dict get $table time] end] < [run_length $start] * 0.999} {
-        error "simulate: the waves of $name end at [lindex [dict get $table time] end] s, before [run_length $start] s"
+    return $deck
+}
+
+# Read the waves of a finished run and refuse a run that stopped short
+proc dll::read_run {folder name start} {
+    set length [run_length $start]
+    set table [read_waves [file join $folder $name.waves.txt]]
+    if {[lindex [dict get $table time] end] < $length * 0.999} {
+        error "read_run: the waves of $name end at [lindex [dict get $table time] end] s, before $length s"
     }
     return $table
+}
+
+# Run tx_dll alone and read its waves
+proc dll::simulate {folder name header netlist supply start rate} {
+    set deck [write_deck $folder $name $header $netlist $supply $start $rate]
+    bench::run_ngspice $deck [file join $folder $name.log] dll_run_complete
+    return [read_run $folder $name $start]
+}
+
+# Run decks side by side, each in its own ngspice, and refuse the lot if any run failed
+# Each run is a {deck log marker} list. A child tclsh runs each deck through bench::run_ngspice, so
+# that every run meets the same checks as a run alone.
+proc dll::run_side_by_side {runs} {
+    variable root
+    set children {}
+    foreach run $runs {
+        if {[llength $run] != 3} {
+            error "run_side_by_side: run '$run' is not a {deck log marker} list"
+        }
+        lassign $run deck log marker
+        set script [format {source %s
+if {[catch {bench::run_ngspice %s %s %s} message]} {
+    puts $message
+    exit 1
+}} [list [file join $root scripts bench.tcl]] [list $deck] [list $log] [list $marker]]
+        lappend children [open |[list [info nameofexecutable] << $script 2>@1]]
+    }
+    set failures {}
+    foreach child $children run $runs {
+        set output [string trim [read $child]]
+        if {[catch {close $child}] || $output ne ""} {
+            lappend failures [expr {$output eq "" ? "[lindex $run 0] failed" : $output}]
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
 }
 
 # Length of a run from its start

@@ -257,4 +257,44 @@ test waves-missing {a missing file fails} -body {
     dll::read_waves [file join $cases no_such_waves.txt]
 } -returnCodes error -match glob -result {cannot read *}
 
+# Decks and runs on file
+set scratch [file join $here .. build test dll]
+file delete -force $scratch
+file mkdir $scratch
+
+test deck-fast {a deck from the fast end simulates 300 ns with reset held and both nodes at the supply} -body {
+    set text [dll::read_text [dll::write_deck $scratch fast header.spice cells.spice 1.8 fast 0]]
+    list [regexp -line {^tran 10p 3e-07$} $text] [regexp -line {^\.ic v\(xdll\.vloop\)=1\.8000 v\(vctl\)=1\.8000$} $text] \
+        [regexp -line {held=1$} $text] [regexp -line {rate=0 } $text]
+} -result {1 1 1 1}
+
+test deck-locked {a deck from a lock at 2 Gb/s holds reset low and simulates 120 ns} -body {
+    set text [dll::read_text [dll::write_deck $scratch locked header.spice cells.spice 1.8 {0.88 0.87} 1]]
+    list [regexp -line {^tran 10p 1\.2e-07$} $text] [regexp -line {held=0$} $text] [regexp -line {rate=1 } $text] \
+        [regexp {period=1e-09 } $text]
+} -result {1 1 1 1}
+
+test deck-old-waves {writing a deck removes the waves of an earlier run} -body {
+    dll::write_text [file join $scratch again.waves.txt] "old"
+    dll::write_deck $scratch again header.spice cells.spice 1.8 slow 0
+    file exists [file join $scratch again.waves.txt]
+} -result 0
+
+test run-whole {waves that reach the run's length are read} -body {
+    set saved $dll::stop
+    dict set dll::stop locked 1e-9
+    llength [dict get [dll::read_run $cases dll_run {0.88 0.87}] time]
+} -cleanup {
+    set dll::stop $saved
+} -result 5
+
+test run-short {waves that end before the run's length fail} -body {
+    dll::read_run $cases dll_run {0.88 0.87}
+} -returnCodes error -match glob -result {read_run: the waves of dll_run end at 1.0000000000e-09 s, before 120e-9 s}
+
+test run-absent {a run that wrote no waves fails} -body {
+    dll::read_run $scratch no_such_run fast
+} -returnCodes error -match glob -result {cannot read *no_such_run.waves.txt}
+
+file delete -force $scratch
 cleanupTests
