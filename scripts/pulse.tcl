@@ -183,11 +183,6 @@ proc pulse::hold_isi {cursors} {
     return $total
 }
 
-# Run ngspice in batch mode and refuse a crash, an error or an unfinished run
-proc pulse::run_ngspice {deck log} {
-    return [bench::run_ngspice $deck $log pulse_run_complete]
-}
-
 # Read the waves that wrdata wrote and refuse a file that is short, garbled or not finite
 proc pulse::read_waves {path} {
     variable columns
@@ -333,7 +328,7 @@ proc pulse::overlap {times first second from to} {
     return [measure::integral $times $common $from $to]
 }
 
-# Write a deck for each tap state, run it and read its waves
+# Write a deck for each tap state, run both side by side and read their waves
 # Each state runs in its own ngspice session from its own operating point. In one session the second
 # operating point started from the first run's end and once settled the preamplifier into another
 # state, which cut the received pulse to a quarter.
@@ -364,7 +359,7 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     set parameters ".param ui=$ui edge=$edge phase800=$phase800"
     set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
         [data_lines [late $bits 2] $supply late2_]] \n]
-    set tables {}
+    set runs {}
     foreach state {off on} code [list $taps_off $taps] end [list $stop_off $stop] {
         set path [file join $folder pulse_$state.waves.txt]
         file delete $path
@@ -387,11 +382,17 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
         write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
             UPPER ".include \"$channel\"" PARAMETERS $parameters TAPS [tap_lines $code $supply] \
             STIMULUS $stimulus CONTROL $control]]
+        lappend runs [list $deck [file join $folder pulse_$state.log] pulse_run_complete]
         say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $state \
             [tap_weight [dict get $code tap1]] [tap_weight [dict get $code tap2]] [expr {$end * 1e9}]]
-        run_ngspice $deck [file join $folder pulse_$state.log]
-        say [format "taps %s: simulated, %.1f CPU seconds so far" $state [cpu_seconds]]
-        set table [read_waves $path]
+    }
+
+    # Run both states side by side
+    dll::run_side_by_side $runs
+    say [format "both states simulated, %.1f CPU seconds so far" [cpu_seconds]]
+    set tables {}
+    foreach state {off on} end [list $stop_off $stop] {
+        set table [read_waves [file join $folder pulse_$state.waves.txt]]
         if {[lindex [dict get $table time] end] < $end * 0.999} {
             error "the $state waves end at [lindex [dict get $table time] end] s, before $end s"
         }
