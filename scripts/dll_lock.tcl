@@ -9,6 +9,12 @@ namespace eval dll {
     variable phase 0.5e-9
     variable release 10e-9
     variable stop {fast 300e-9 slow 300e-9 locked 120e-9}
+
+    # A lock for another bench ends at the first checkpoint where vctl and the loop capacitor each
+    # moved by less than 0.1 mV between the last two spans of 40 periods, 0.1 mV being the step of
+    # the .ic lines that it gives. The ss corner settles slowest and runs the whole 300 ns.
+    variable checkpoints {200e-9 225e-9 250e-9 275e-9}
+    variable drift 1e-4
     variable columns {time vctl vloop lock tap1 tap5 tap9 tap13 tap17 tap21}
 
     # Clock period and the taps, four stages apart, up to the feedback tap of each rate
@@ -143,7 +149,7 @@ proc dll::mean {times values from to} {
 # start is fast (loop and vctl at the supply) or slow (both at ground), each with reset held for the
 # first 10 ns, or a {vctl vloop} pair from an earlier lock with reset low throughout and the detector
 # not yet armed, as a bench that starts at lock by .ic has it. rate is 1 for 2 Gb/s.
-proc dll::write_deck {folder name header netlist supply start rate} {
+proc dll::write_deck {folder name header netlist supply start rate {run {}}} {
     variable root
     variable edge
     variable phase
@@ -157,7 +163,7 @@ proc dll::write_deck {folder name header netlist supply start rate} {
     set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "option klu" \
         "save [join $vectors { }]" \
-        "tran 10p [format %.6g [run_length $start]]" \
+        [expr {[llength $run] ? [join $run \n] : "tran 10p [format %.6g [run_length $start]]"}] \
         "let vloop = v(xdll.vloop)" \
         [join [lmap tap [lrange $columns 4 end] {format "let %s = v(xdll.%s)" $tap $tap}] \n] \
         "wrdata $waves vctl vloop lock [join [lrange $columns 4 end] { }]" \
@@ -265,17 +271,58 @@ proc dll::figures {table supply rate from_time} {
         vloop [mean $times [dict get $table vloop] $from $to] lock $lock]
 }
 
+# Control lines of a run from the fast end that pauses at each checkpoint and ends at the first one
+# where vctl and the loop capacitor have held
+proc dll::checkpoint_lines {rate} {
+    variable checkpoints
+    variable drift
+    variable hold
+    variable period
+    set span [expr {$hold * [dict get $period $rate]}]
+    set lines [list "stop when time > [format %.6g [lindex $checkpoints 0]]" \
+        "tran 10p [format %.6g [run_length fast]]" "let held = 0"]
+    set first 1
+    foreach checkpoint $checkpoints {
+        set measures {}
+        foreach {name vector} {vctl v(vctl) vloop v(xdll.vloop)} {
+            lappend measures [format "meas tran %s_now avg %s from=%.6g to=%.6g" $name $vector \
+                [expr {$checkpoint - $span}] $checkpoint] \
+                [format "meas tran %s_before avg %s from=%.6g to=%.6g" $name $vector \
+                [expr {$checkpoint - 2 * $span}] [expr {$checkpoint - $span}]]
+        }
+        lappend measures "if abs(vctl_now - vctl_before) < $drift" "if abs(vloop_now - vloop_before) < $drift" \
+            "let held = 1" end end
+        if {$first} {
+            lappend lines {*}$measures
+            set first 0
+        } else {
+            lappend lines "if held = 0" "delete all" "stop when time > [format %.6g $checkpoint]" resume \
+                {*}$measures end
+        }
+    }
+    lappend lines "if held = 0" "delete all" resume end
+    return $lines
+}
+
 # Lock tx_dll alone at a corner and give its control and loop-capacitor voltages
 # Benches that place tx_dll start their decks with .ic on vctl and xdll.vloop at these values.
 proc dll::lock {folder header netlist supply {rate 0}} {
     variable release
+    variable checkpoints
     file mkdir $folder
-    set table [simulate $folder [expr {$rate ? "lock_2g" : "lock"}] $header $netlist $supply fast $rate]
+    set name [expr {$rate ? "lock_2g" : "lock"}]
+    set deck [write_deck $folder $name $header $netlist $supply fast $rate [checkpoint_lines $rate]]
+    bench::run_ngspice $deck [file join $folder $name.log] dll_run_complete
+    set table [read_waves [file join $folder $name.waves.txt]]
+    set end [lindex [dict get $table time] end]
+    if {$end < [lindex $checkpoints 0]} {
+        error "lock: the waves of $name end at $end s, before the first checkpoint at [lindex $checkpoints 0] s"
+    }
     set result [figures $table $supply $rate $release]
     if {[dict get $result periods] != 1} {
         error "lock: the replica holds [dict get $result periods] periods"
     }
-    say [format "locked in %.1f ns, vctl %.4f V, loop capacitor %.4f V" [expr {[dict get $result lock_time] * 1e9}] \
-        [dict get $result vctl] [dict get $result vloop]]
+    say [format "locked in %.1f ns, vctl %.4f V, loop capacitor %.4f V, run ended at %.0f ns" \
+        [expr {[dict get $result lock_time] * 1e9}] [dict get $result vctl] [dict get $result vloop] [expr {$end * 1e9}]]
     return [dict create vctl [dict get $result vctl] vloop [dict get $result vloop]]
 }

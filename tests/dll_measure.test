@@ -296,5 +296,44 @@ test run-absent {a run that wrote no waves fails} -body {
     dll::read_run $scratch no_such_run fast
 } -returnCodes error -match glob -result {cannot read *no_such_run.waves.txt}
 
+
+# Checkpoints of a lock run, on two RC decays in place of vctl and the loop capacitor
+# A decay of 17 ns moves its 50 ns mean by 0.195 mV at 225 ns and 0.045 mV at 250 ns, so the run
+# ends at 250 ns. One of 22 ns still moves by 0.124 mV at 275 ns, so the run goes on to 300 ns.
+proc decay_run {name vctl_tau vloop_tau} {
+    global scratch
+    set waves [file join $scratch $name.txt]
+    set deck [file join $scratch $name.sp]
+    dll::write_text $deck [join [list $name \
+        "rctl vctl 0 [expr {$vctl_tau * 1e12}]" "cctl vctl 0 1p" \
+        ".subckt loop" "rloop vloop 0 [expr {$vloop_tau * 1e12}]" "cloop vloop 0 1p" ".ends" "xdll loop" \
+        ".ic v(vctl)=1 v(xdll.vloop)=1" \
+        .control "set num_threads=1" {*}[dll::checkpoint_lines 0] "wrdata $waves v(vctl)" \
+        "echo dll_run_complete" .endc .end] \n]\n
+    bench::run_ngspice $deck [file join $scratch $name.log] dll_run_complete
+    set last [lindex [split [string trim [dll::read_text $waves]] \n] end]
+    return [format %.0f [expr {[lindex $last 0] * 1e9}]]
+}
+
+test checkpoint-held {a run ends at the first checkpoint where both levels held} -body {
+    decay_run held 17e-9 17e-9
+} -result 250
+
+test checkpoint-slow {a run whose levels move to the last checkpoint runs its whole length} -body {
+    decay_run slow 22e-9 22e-9
+} -result 300
+
+test checkpoint-vloop {a run goes on while the loop capacitor moves though vctl has held} -body {
+    decay_run vloop 17e-9 22e-9
+} -result 300
+
+test checkpoint-vctl {a run goes on while vctl moves though the loop capacitor has held} -body {
+    decay_run vctl 22e-9 17e-9
+} -result 300
+
+test checkpoint-spans {at 2 Gb/s the spans are 40 periods of 1 ns} -body {
+    lrange [lsearch -inline -all [dll::checkpoint_lines 1] "meas tran vctl_*"] 0 1
+} -result {{meas tran vctl_now avg v(vctl) from=1.6e-07 to=2e-07} {meas tran vctl_before avg v(vctl) from=1.2e-07 to=1.6e-07}}
+
 file delete -force $scratch
 cleanupTests
