@@ -257,4 +257,83 @@ test waves-missing {a missing file fails} -body {
     dll::read_waves [file join $cases no_such_waves.txt]
 } -returnCodes error -match glob -result {cannot read *}
 
+# Decks and runs on file
+set scratch [file join $here .. build test dll]
+file delete -force $scratch
+file mkdir $scratch
+
+test deck-fast {a deck from the fast end simulates 300 ns with reset held and both nodes at the supply} -body {
+    set text [dll::read_text [dll::write_deck $scratch fast header.spice cells.spice 1.8 fast 0]]
+    list [regexp -line {^tran 10p 3e-07$} $text] [regexp -line {^\.ic v\(xdll\.vloop\)=1\.8000 v\(vctl\)=1\.8000$} $text] \
+        [regexp -line {held=1$} $text] [regexp -line {rate=0 } $text]
+} -result {1 1 1 1}
+
+test deck-locked {a deck from a lock at 2 Gb/s holds reset low and simulates 120 ns} -body {
+    set text [dll::read_text [dll::write_deck $scratch locked header.spice cells.spice 1.8 {0.88 0.87} 1]]
+    list [regexp -line {^tran 10p 1\.2e-07$} $text] [regexp -line {held=0$} $text] [regexp -line {rate=1 } $text] \
+        [regexp {period=1e-09 } $text]
+} -result {1 1 1 1}
+
+test deck-old-waves {writing a deck removes the waves of an earlier run} -body {
+    dll::write_text [file join $scratch again.waves.txt] "old"
+    dll::write_deck $scratch again header.spice cells.spice 1.8 slow 0
+    file exists [file join $scratch again.waves.txt]
+} -result 0
+
+test run-whole {waves that reach the run's length are read} -body {
+    set saved $dll::stop
+    dict set dll::stop locked 1e-9
+    llength [dict get [dll::read_run $cases dll_run {0.88 0.87}] time]
+} -cleanup {
+    set dll::stop $saved
+} -result 5
+
+test run-short {waves that end before the run's length fail} -body {
+    dll::read_run $cases dll_run {0.88 0.87}
+} -returnCodes error -match glob -result {read_run: the waves of dll_run end at 1.0000000000e-09 s, before 120e-9 s}
+
+test run-absent {a run that wrote no waves fails} -body {
+    dll::read_run $scratch no_such_run fast
+} -returnCodes error -match glob -result {cannot read *no_such_run.waves.txt}
+
+
+# Checkpoints of a lock run, on two RC decays in place of vctl and the loop capacitor
+# A decay of 17 ns moves its 50 ns mean by 0.195 mV at 225 ns and 0.045 mV at 250 ns, so the run
+# ends at 250 ns. One of 22 ns still moves by 0.124 mV at 275 ns, so the run goes on to 300 ns.
+proc decay_run {name vctl_tau vloop_tau} {
+    global scratch
+    set waves [file join $scratch $name.txt]
+    set deck [file join $scratch $name.sp]
+    dll::write_text $deck [join [list $name \
+        "rctl vctl 0 [expr {$vctl_tau * 1e12}]" "cctl vctl 0 1p" \
+        ".subckt loop" "rloop vloop 0 [expr {$vloop_tau * 1e12}]" "cloop vloop 0 1p" ".ends" "xdll loop" \
+        ".ic v(vctl)=1 v(xdll.vloop)=1" \
+        .control "set num_threads=1" {*}[dll::checkpoint_lines 0] "wrdata $waves v(vctl)" \
+        "echo dll_run_complete" .endc .end] \n]\n
+    bench::run_ngspice $deck [file join $scratch $name.log] dll_run_complete
+    set last [lindex [split [string trim [dll::read_text $waves]] \n] end]
+    return [format %.0f [expr {[lindex $last 0] * 1e9}]]
+}
+
+test checkpoint-held {a run ends at the first checkpoint where both levels held} -body {
+    decay_run held 17e-9 17e-9
+} -result 250
+
+test checkpoint-slow {a run whose levels move to the last checkpoint runs its whole length} -body {
+    decay_run slow 22e-9 22e-9
+} -result 300
+
+test checkpoint-vloop {a run goes on while the loop capacitor moves though vctl has held} -body {
+    decay_run vloop 17e-9 22e-9
+} -result 300
+
+test checkpoint-vctl {a run goes on while vctl moves though the loop capacitor has held} -body {
+    decay_run vctl 22e-9 17e-9
+} -result 300
+
+test checkpoint-spans {at 2 Gb/s the spans are 40 periods of 1 ns} -body {
+    lrange [lsearch -inline -all [dll::checkpoint_lines 1] "meas tran vctl_*"] 0 1
+} -result {{meas tran vctl_now avg v(vctl) from=1.6e-07 to=2e-07} {meas tran vctl_before avg v(vctl) from=1.2e-07 to=1.6e-07}}
+
+file delete -force $scratch
 cleanupTests
