@@ -122,22 +122,30 @@ proc delay::condition_lines {supply temperature} {
 }
 
 # Measure one short run a code, each output edge looked for around an estimate of its delay. Three
-# periods of warm-up let the floating plates of the units that are off find their swing.
-proc delay::window_control {tag supply estimates} {
+# periods of warm-up let the floating plates of the units that are off find their swing. With pairs
+# set, the run also measures pair B's strobe, out_n rising after the falling input edge.
+proc delay::window_control {tag supply estimates {pairs 0}} {
     variable period
     set half [expr {$supply / 2.0}]
     set lines {}
     dict for {code estimate} $estimates {
         set seconds [expr {$estimate * 1e-12}]
+        set stop [expr {3 * $period + 0.15e-9 + $seconds + 0.6e-9 + ($pairs ? $period / 2 : 0)}]
         lappend lines {*}[code_lines $supply $code]
-        lappend lines "tran 10p [format %.6g [expr {3 * $period + 0.15e-9 + $seconds + 0.6e-9}]]"
-        lappend lines "let launch = -1" "let arrive = -1"
-        lappend lines "meas tran launch when v(in)=$half rise=4"
-        lappend lines "let window = launch + [format %.6g [expr {$seconds - $period / 2}]]"
-        lappend lines "meas tran arrive when v(out)=$half rise=1 td=\$&window"
-        lappend lines "let delay_ps = (arrive - launch) * 1e12"
-        lappend lines "let launch_ns = launch * 1e9"
-        lappend lines "echo \"delay $tag $code \$&launch_ns \$&delay_ps\""
+        lappend lines "tran 10p [format %.6g $stop]"
+        set edges [list delay rise out]
+        if {$pairs} {
+            lappend edges delay_b fall out_n
+        }
+        foreach {kind edge output} $edges {
+            lappend lines "let launch = -1" "let arrive = -1"
+            lappend lines "meas tran launch when v(in)=$half $edge=4"
+            lappend lines "let window = launch + [format %.6g [expr {$seconds - $period / 2}]]"
+            lappend lines "meas tran arrive when v($output)=$half rise=1 td=\$&window"
+            lappend lines "let delay_ps = (arrive - launch) * 1e12"
+            lappend lines "let launch_ns = launch * 1e9"
+            lappend lines "echo \"$kind $tag $code \$&launch_ns \$&delay_ps\""
+        }
         lappend lines "destroy all"
     }
     return [join $lines \n]
@@ -158,16 +166,17 @@ proc delay::run_ngspice {deck log} {
     return $output
 }
 
-# Read the delay lines that a deck echoes under one tag, one a code, in picoseconds
-proc delay::parse_delays {text tag expected} {
+# Read the delay lines that a deck echoes under one tag, one a code, in picoseconds. The kind delay
+# holds pair A's strobe and delay_b pair B's.
+proc delay::parse_delays {text tag expected {kind delay}} {
     set delays {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {![string match "delay *" $line]} {
+        if {![string match "$kind *" $line]} {
             continue
         }
         if {[llength $line] != 5} {
-            error "garbled delay line: $line"
+            error "garbled $kind line: $line"
         }
         lassign $line -> name code launch value
         if {$name ne $tag} {
@@ -191,7 +200,7 @@ proc delay::parse_delays {text tag expected} {
     }
     foreach code $expected {
         if {![dict exists $delays $code]} {
-            error "no delay for code $code under $tag"
+            error "no $kind for code $code under $tag"
         }
     }
     if {[dict size $delays] != [llength [lsort -unique $expected]]} {
@@ -240,6 +249,26 @@ proc delay::carry_figures {delays} {
     }
     return [dict create range_ps $range step_max_ps $largest step_min_ps $smallest \
         step_mean_ps $mean monotonic [expr {$smallest > 0 && $range > 0 ? 1 : 0}]]
+}
+
+# Largest difference between the strobe delays of pair A and pair B at any code, and its sign
+proc delay::pair_skew {rises falls} {
+    if {![dict size $rises]} {
+        error "no delays of pair A"
+    }
+    if {[lsort -integer [dict keys $rises]] ne [lsort -integer [dict keys $falls]]} {
+        error "pair A and pair B are measured at different codes"
+    }
+    set worst 0.0
+    set largest -1.0
+    dict for {code rise} $rises {
+        set difference [expr {[number $rise "pair A delay of code $code"] - [number [dict get $falls $code] "pair B delay of code $code"]}]
+        if {abs($difference) > $largest} {
+            set largest [expr {abs($difference)}]
+            set worst $difference
+        }
+    }
+    return $worst
 }
 
 # Estimate the code nearest a target delay above code 0 from both ends
@@ -477,7 +506,8 @@ proc delay::step_control {supply estimates first last stop} {
 proc delay::print_figures {figures} {
     foreach name {range_ps step_max_ps step_mean_ps monotonic step_ratio code0_steps ring_steps ring_period0_ns
             ring_period255_ns ring_out_mhz drift_untracked_ps drift_tracked_ps drift_code0_law_ps track_margin_codes
-            track_supply_low_v track_supply_high_v track_temp_low_c track_temp_high_c supply_ps_per_mv step_jump_ps} {
+            track_supply_low_v track_supply_high_v track_temp_low_c track_temp_high_c supply_ps_per_mv step_jump_ps
+            pair_skew_ps} {
         set value [dict get $figures $name]
         if {$name eq "monotonic"} {
             puts "$name = $value"
@@ -537,8 +567,9 @@ proc delay::main {} {
     foreach code [carry_codes] {
         dict set estimates $code [expr {$zero + $code * ($full - $zero) / 255.0}]
     }
-    set output [apply $run carries [apply $line_deck $header $supply [window_control corner $supply $estimates]]]
+    set output [apply $run carries [apply $line_deck $header $supply [window_control corner $supply $estimates 1]]]
     set carries [parse_delays $output corner [carry_codes]]
+    set falls [parse_delays $output corner [carry_codes] delay_b]
 
     # Allow the short runs 1 % of the range against the settled ends. Three periods of warm-up leave
     # the slow corner short of the steady state at the top codes, spread over many steps.
@@ -557,6 +588,16 @@ proc delay::main {} {
     puts [format "delay: range %.1f ps, carry steps %.2f to %.2f ps, monotonic %d, code 0 at %.1f steps" \
         $range [dict get $figures step_min_ps] [dict get $figures step_max_ps] [dict get $figures monotonic] \
         [dict get $figures code0_steps]]
+
+    # Compare the strobes of both pairs at every carry code
+    set differences {}
+    foreach code [carry_codes] {
+        lappend differences [format %d:%+.1f $code [expr {[dict get $carries $code] - [dict get $falls $code]}]]
+    }
+    puts "delay: pair A less pair B in ps at each code, $differences"
+    set skew [pair_skew $carries $falls]
+    dict set figures pair_skew_ps [expr {abs($skew)}]
+    puts [format "delay: largest pair skew %+.1f ps" $skew]
 
     # Take the typical mean step from a run of both ends with typical models
     set typical_supply [dict get $typical vdd]

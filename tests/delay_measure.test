@@ -384,4 +384,51 @@ test template-open {a placeholder left without a value fails} -body {
     delay::fill_template "x @HEADER@ @NETLIST@" [dict create HEADER h]
 } -returnCodes error -result {placeholder @NETLIST@ has no value}
 
+# Skew between the strobe pairs
+test parse-pair-b {pair B's delays are read apart from pair A's} -body {
+    set text "[delay_log {0 2050.5 255 4615}]\ndelay_b corner 0 1.75 2043.25\ndelay_b corner 255 1.75 4612"
+    list [dict get [delay::parse_delays $text corner {0 255} delay_b] 0] [dict get [delay::parse_delays $text corner {0 255}] 0]
+} -result {2043.25 2050.5}
+
+test parse-pair-b-missing {a code without pair B's delay fails} -body {
+    delay::parse_delays "[delay_log {0 2050 255 4615}]\ndelay_b corner 0 1.75 2043" corner {0 255} delay_b
+} -returnCodes error -result {no delay_b for code 255 under corner}
+
+test pair-skew-known {the largest difference is taken with its sign} -body {
+    delay::pair_skew {0 2050.5 32 2400.5 255 4615.0} {0 2045.0 32 2412.0 255 4610.0}
+} -result -11.5
+
+test pair-skew-swapped {swapping the pairs turns the sign and keeps the size} -body {
+    delay::pair_skew {0 2045.0 32 2412.0 255 4610.0} {0 2050.5 32 2400.5 255 4615.0}
+} -result 11.5
+
+test pair-skew-order {the worst code is found in either order of the codes} -body {
+    list [delay::pair_skew {0 2060.0 32 2404.0} {0 2045.0 32 2400.0}] \
+        [delay::pair_skew {32 2404.0 0 2060.0} {32 2400.0 0 2045.0}] \
+        [delay::pair_skew {0 2049.0 32 2420.0} {0 2045.0 32 2400.0}]
+} -result {15.0 15.0 20.0}
+
+test pair-skew-codes {pairs measured at different codes fail} -body {
+    delay::pair_skew {0 2050.0 32 2400.0} {0 2045.0 64 2700.0}
+} -returnCodes error -result {pair A and pair B are measured at different codes}
+
+test pair-skew-word {a delay of pair B that is not a number fails} -body {
+    delay::pair_skew {0 2050.0} {0 nan}
+} -returnCodes error -match glob -result {pair B delay of code 0*not a number}
+
+test pair-skew-empty {no delays fail} -body {
+    delay::pair_skew {} {}
+} -returnCodes error -result {no delays of pair A}
+
+test window-pairs {pair B is measured from the falling input to the rising out_n} -body {
+    set text [delay::window_control corner 1.8 {0 2000.0} 1]
+    list [regexp {meas tran launch when v\(in\)=0.9 fall=4} $text] [regexp {v\(out_n\)=0.9 rise=1 td=} $text] \
+        [regexp {echo "delay_b corner 0 } $text] [regexp {v\(out\)=0.9 rise=1 td=} $text]
+} -result {1 1 1 1}
+
+test window-single {without pairs only pair A's strobe is measured} -body {
+    set text [delay::window_control corner 1.8 {0 2000.0}]
+    list [regexp {out_n} $text] [regexp {fall=} $text]
+} -result {0 0}
+
 cleanupTests
