@@ -350,13 +350,23 @@ Strobe drift left after tracking
    was the ring's enable gate, a NAND that held the replica line high while disabled, so the plates of its off
    units sat in another state than those of the strobe lines, which idle low, and the ring ran about 32 ps a pass
    unlike them. Third, a NOR of the inverted enable, so that the ring idles low: 18.8 ps at tt, 23.2 ps at ss and
-   22.7 ps at ff (delay bench, schematic), with the law mapping each trained code to the code of equal ring period
+   22.7 ps at ff (delay bench, schematic), and 18.9, 14.3 and 20.2 ps on the line with mirrored halves, with the law mapping each trained code to the code of equal ring period
    between the two ring ends. The rest is the line's rise and fall drifting apart and its curvature between codes
    0 and 255.
 
+Skew between the strobe pairs
+   Pair A decides on the line's rising output and pair B on its falling one. The second half of the line had PMOS
+   switches to vdd and stage 9 a restorer of a driver's size, so the halves did not mirror and the pairs differed
+   by 22 to 59 ps at ss. First attempt, NMOS switches to vss on both halves: 7 to 8.5 ps at ss up to code 128,
+   but 65 ps at code 255, where the nodes did not settle within half a period, and a stronger pull-up of 3.4 um
+   lost the pulse at code 255. Second, a 2.9 um pull-up: 11.3 ps at ss, with the inverter after the first half
+   moving -0.1 to -12.9 ps over corners. Third, stage 9's restorer at the common size and the output path's extra
+   inverter at 3.5 um: 2.55 ps at tt, 6.5 ps at ss and 3.22 ps at ff over every carry code (delay bench,
+   schematic).
+
 Step jump at the major carry (open)
-   At tt the settled code 128 is 5.4 ps slower than code 127, but under a running strobe the edges move by +17 and
-   then +55 ps and settle about 20 ps slow for tens of ns, because units turned off while their node is high keep
+   At tt the settled code 128 is 5.4 ps slower than code 127, but under a running strobe the edges moved by +17 and
+   then +55 ps (35.2 ps on the line with mirrored halves) and settle about 20 ps slow for tens of ns, because units turned off while their node is high keep
    their plates at the rail. A switch that shorts each group's plate to its node when off grew the code-0 delay by
    23 % and left a 194 ps step at ss in an exploratory run, and was not installed. A segmented upper code, with a
    decoder inside rx_delay, is the next step.
