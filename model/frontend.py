@@ -44,11 +44,17 @@ def offsets(raw_trip):
     return -raw_trip + spread
 
 
-def lines(blocks, rise, aggressor, step, source="the model bench"):
+def lines(blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench"):
     """The front-end file's lines, every value an integer."""
     ui = blocks["ui_s"]
     delays = delay_table(blocks["delay_codes"], blocks["delay_s"])
     line0 = blocks["line_delay0_s"]
+    responses = [rise, fall, aggressor, *pairs]
+    if len(pairs) != 2 or any(len(wave) != len(rise) for wave in responses):
+        raise ValueError("the pulses, the aggressors' response and the two cut-pulse terms differ in length")
+    period = int(round(2 * ui / step))
+    if abs(period * step - 2 * ui) > 1e-15 or len(toggle) != period:
+        raise ValueError(f"the toggling wave holds {len(toggle)} samples, not the {period} of two UI")
 
     def integers(values, scale):
         return " ".join(str(int(round(value * scale))) for value in values)
@@ -56,16 +62,27 @@ def lines(blocks, rise, aggressor, step, source="the model bench"):
     return [
         f"# Reicoil front end at {blocks['corner']}, written by model/frontend.py from the block runs (schematic)"
         f" of {source}",
-        "# strobe0_ps is the decision instant of pair A at code 0 (strobe edge plus the comparator's aperture).",
+        "# strobe0_ps is the decision instant of pair A at code 0 (strobe edge plus the comparator's aperture),",
+        "# and pair B decides pair_skew_ps after it, less one UI.",
         "# ring_ps is estimated as twice the strobe line's own delay, since rx_ring is not built yet.",
-        "# pulse_uv has no transmit taps, as the transistor lane has none yet.",
+        "# pulse_uv and fall_uv have no transmit taps, as the transistor lane has none yet.",
+        "# pair_rise_uv is what a rise followed one UI later by a fall adds to their two pulses, from the rise,",
+        "# and pair_fall_uv the same for a fall followed by a rise.",
+        "# xtalk_uv is one rise of both aggressors, and toggle_uv their settled wave when both toggle every UI,",
+        "# over two UI from the start of a UI in which they rise.",
         f"corner {blocks['corner']}",
         f"ui_ps {round(ui * 1e12)}",
         f"step_ps {round(step * 1e12)}",
         f"pulse_n {len(rise)}",
         f"pulse_uv {integers(rise, 1e6)}",
+        f"fall_uv {integers(fall, 1e6)}",
+        f"pair_rise_uv {integers(pairs[0], 1e6)}",
+        f"pair_fall_uv {integers(pairs[1], 1e6)}",
         f"xtalk_uv {integers(aggressor, 1e6)}",
+        f"toggle_n {period}",
+        f"toggle_uv {integers(toggle, 1e6)}",
         f"strobe0_ps {round(blocks['strobe0_s'] * 1e12)}",
+        f"pair_skew_ps {round(blocks['pair_skew_s'] * 1e12)}",
         f"delay_ps {integers(delays, 1e12)}",
         f"noise_uv {round(math.hypot(blocks['noise_preamp_v'], blocks['noise_strongarm_v']) * 1e6)}",
         f"kickback_uv {round(blocks['kickback_v'] * 1e6)}",
@@ -78,6 +95,6 @@ def lines(blocks, rise, aggressor, step, source="the model bench"):
     ]
 
 
-def write(path, blocks, rise, aggressor, step, source="the model bench"):
+def write(path, blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench"):
     with open(path, "w") as handle:
-        handle.write("\n".join(lines(blocks, rise, aggressor, step, source)) + "\n")
+        handle.write("\n".join(lines(blocks, rise, fall, aggressor, pairs, toggle, step, source)) + "\n")

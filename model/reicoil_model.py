@@ -337,6 +337,29 @@ def margins(rise, fall, aggressor, ui, threshold, at, **terms):
     return float(min(detect)), float(min(hold))
 
 
+def best_strobe(rise, fall, ui, threshold, skew, pairs=None):
+    """Decision instant of pair A, with pair B skew later, where the smallest margin of the rebuilt level over
+    a PRBS7 cycle is largest, with no noise or jitter; and that margin.
+
+    The level is rebuilt as the receiver does it: a UI with a transition needs the comparator of its sign
+    to fire, and a UI without one needs the comparator of the other sign to stay quiet, so a same-sign
+    cursor in an idle UI does no harm. The toggling aggressors add a constant to each pair's input, which
+    the trims null at the trained instant, so they are left out. Pair A is kept within half a UI of the
+    first lobe's peak, since the later lobes of a ringing pulse can clear the threshold too."""
+    bits = prbs7(127)
+    edges = transitions(bits)
+    level = np.where(bits == 1, 1.0, -1.0)[:, None]
+    waves = pattern_waves(rise, fall, edges, ui, pairs=pairs)
+    margin = np.where(edges[:, None] != 0, level * waves - threshold, level * waves + threshold).min(axis=0)
+    index = np.arange(len(margin))
+    other = np.interp(index + int(round(skew / GRID)), index, margin, left=-np.inf, right=-np.inf)
+    both = np.minimum(margin, other)
+    peak = peak_time(0.5 * (rise - fall), GRID)
+    both[np.abs(index * GRID - peak) > ui / 2] = -np.inf
+    best = int(np.argmax(both))
+    return best * GRID, float(both[best])
+
+
 def first_lobe_peak(signed, centre_index):
     """Largest local maximum of a signed wave, or its value at the centre when it has none."""
     inner = signed[1:-1]
@@ -471,7 +494,8 @@ def main(arguments=None):
     waves = read_waves(options.waves)
     rise, fall, aggressor = responses(blocks, waves)
     step, ui = STEP, blocks["ui_s"]
-    terms = terms_on_grid(*interactions(blocks, waves, rise, fall), ui)
+    pairs, toggle = interactions(blocks, waves, rise, fall)
+    terms = terms_on_grid(pairs, toggle, ui)
     print(f"model: corner {blocks['corner']}, {len(rise)} samples of {step * 1e12:.1f} ps a response")
 
     # Predict the bench's own run, with the taps that its transmitter had
@@ -503,12 +527,16 @@ def main(arguments=None):
 
     if options.frontend:
         source = f"the model bench run in {os.path.relpath(options.blocks.resolve().parent)}"
-        frontend.write(options.frontend, blocks, rise, aggressor, step, source)
+        frontend.write(options.frontend, blocks, rise, fall, aggressor, pairs, toggle, step, source)
         print(f"model: front-end file written to {options.frontend}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"timing_margin_notaps_ui = {plain['timing_margin_ui']:.4f}")
+    best, best_margin = best_strobe(on_grid(rise, step), on_grid(fall, step), ui, threshold_of(blocks),
+                                    blocks["pair_skew_s"], terms["pairs"])
+    print(f"best_strobe_notaps_ps = {best * 1e12:.1f}")
+    print(f"best_strobe_notaps_margin_mv = {best_margin * 1e3:.4f}")
     print(f"delay_bit_sum_error_pct = {100 * frontend.bit_sum_error(blocks['delay_codes'], blocks['delay_s']):.2f}")
     print(f"trim_lsb_mv = {1e3 * blocks['trim_lsb_v']:.4f}")
     print(f"trim_range_mv = {1e3 * min(blocks['trim_high_v'] - blocks['raw_trip_v'], blocks['raw_trip_v'] - blocks['trim_low_v']):.3f}")

@@ -526,123 +526,10 @@ proc strobe_step {} {
         peak_phase [expr {$peak_time - $phase_rise}]]
 }
 
-# Step 2: search the trim codes on the sense path
-proc trim_step {strobe} {
-    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
-    set aperture [dict get $strobe aperture]
-
-    # Each comparator's code is found by successive approximation, all four at once, first at zero
-    # input for the null and then at a test input, which gives the LSB at this corner. Every trial
-    # is its own short run from the operating point, so that the trim network starts settled. The
-    # preamp is AC coupled, so the test input is a step just after the start, and the StrongARM
-    # input is read at each pair's decision instant.
-    say "step 2: trim search at zero input, then at a test input for the LSB"
-    set trim_input 10e-3
-    set trim_stop [expr {$strobe_phase + $ui + 0.8e-9}]
-    set lines [list [control_head] \
-        "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) v(strobe_b) [join $comparators { }]" \
-        "let vdd_level = $vdd"]
-    foreach pass {zero plus} {
-        foreach comparator $comparators {
-            lappend lines "let code_$comparator = 0"
-        }
-        if {$pass eq "plus"} {
-            lappend lines "alter @vinput\[pwl\] = \[ 0 0 10p $trim_input \]"
-        }
-        foreach weight {128 64 32 16 8 4 2 1} {
-
-            # Set the trial codes in offset binary, the top bit inverted for two's complement
-            foreach comparator $comparators {
-                lappend lines "let trial_$comparator = code_$comparator + $weight"
-                foreach index {7 6 5 4 3 2 1 0} {
-                    set bit "(floor(trial_$comparator / [expr {1 << $index}]) - 2 * floor(trial_$comparator / [expr {2 << $index}]))"
-                    if {$index == 7} {
-                        set bit "(1 - $bit)"
-                    }
-                    lappend lines "let level = vdd_level * $bit" "alter v_trim_$comparator$index dc = \$&level"
-                }
-            }
-
-            # Run one strobe period and keep each bit whose decision is high
-            lappend lines "tran 2p $trim_stop 0 $max_step" "let last = length(time) - 1"
-            foreach comparator $comparators {
-                lappend lines "let decision = v($comparator)\[last\]" \
-                    "if decision > vdd_level / 2" "let code_$comparator = trial_$comparator" "end"
-            }
-            if {$pass eq "plus"} {
-                lappend lines "let sample = v(xrx.sample_p) - v(xrx.sample_n)"
-                foreach pair {a b} {
-                    lappend lines "meas tran edge_$pair when v(strobe_$pair)=[expr {$vdd / 2}] rise=1" \
-                        "let decision_$pair = edge_$pair + $aperture" \
-                        "meas tran input_$pair find sample at=\$&decision_$pair" \
-                        "echo lane_input $pair \$&edge_$pair \$&input_$pair"
-                }
-            }
-        }
-        foreach comparator $comparators {
-            lappend lines "echo lane_trim $pass $comparator \$&code_$comparator"
-        }
-    }
-    lappend lines [control_tail]
-    set stimulus [join [list \
-        "vinput input_p input_n pwl(0 0 10p 0)" \
-        [trim_lines {0 0 0 0}]] \n]
-    write_deck trim {sense bench_input} [parameters 1] $stimulus [join $lines \n]
-    set log [run_deck trim]
-
-    # Read the codes of each pass, offset binary in the search
-    foreach pass {zero plus} {
-        foreach comparator $comparators {
-            if {![regexp -line "^lane_trim $pass $comparator (\\S+)" $log -> value] || ![string is double -strict $value]} {
-                fail "trim: no $pass code for $comparator"
-            }
-            set found($pass,$comparator) [expr {round($value) - 128}]
-        }
-    }
-
-    # Average the StrongARM input at each pair's strobe edge over the trials with the test input
-    foreach pair {a b} {
-        set inputs [regexp -all -line -inline "^lane_input $pair (\\S+) (\\S+)" $log]
-        if {[llength $inputs] != 24} {
-            fail "trim: [expr {[llength $inputs] / 3}] readings of the pair $pair input, not 8"
-        }
-        set values {}
-        foreach {line strobe_time value} $inputs {
-            if {$strobe_time < $strobe_phase || $strobe_time > $trim_stop} {
-                fail "trim: pair $pair strobe edge at $strobe_time s lies outside the run"
-            }
-            lappend values [measure::number $value trim]
-        }
-        set test_level($pair) [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-        say "trim: pair [string toupper $pair] sees [format %.1f [expr {1e3 * $test_level($pair)}]] mV at the test input"
-    }
-
-    # Add the threshold code to the +Vth comparators and subtract it from the -Vth ones
-    set trims {}
-    foreach comparator $comparators {
-        set null $found(zero,$comparator)
-        set sign [expr {[string match *_set $comparator] ? 1 : -1}]
-        set code [expr {$null + $sign * $threshold_code}]
-        if {$code < -128 || $code > 127} {
-            fail "trim: $comparator needs code $code, outside -128 to 127"
-        }
-        set span [expr {$found(plus,$comparator) - $null}]
-        if {$span < 8} {
-            fail "trim: $comparator moved only $span codes for the test input"
-        }
-        set lsb [expr {$test_level([string index $comparator 0]) / $span}]
-        set threshold_mv($comparator) [expr {1e3 * ($code - $null) * $lsb}]
-        lappend trims $code
-        say "trim: $comparator null $null, code $code, LSB [format %.3f [expr {1e3 * $lsb}]] mV,\
-            threshold [format %.1f $threshold_mv($comparator)] mV"
-    }
-
-    return [dict create trims $trims threshold_mv [array get threshold_mv] trained 0]
-}
-
-# Take bit 0's strobe and trim codes from the logic's training on the model
+# Step 2: take bit 0's strobe and trim codes from the logic's training on the model
 # Bit 0's StrongARMs have only this corner's systematic offset in the front-end file, as the
-# transistor lane's have, so their trims apply to it.
+# transistor lane's have, and bit 0 trains with both neighbours toggling, as in the lane, so its
+# trims apply to it. The trims hold the threshold code, added by the logic.
 proc trained_codes {strobe codes} {
     global ui
     set text [read_text $codes]
@@ -656,10 +543,19 @@ proc trained_codes {strobe codes} {
         }
         lappend trims $trim
     }
-    set delay [lindex [measure::sample [dict get $strobe code_steps] [dict get $strobe earliest] [list $code]] 0]
+    set code_steps [dict get $strobe code_steps]
+    set delay [lindex [measure::sample $code_steps [dict get $strobe earliest] [list $code]] 0]
     dict set strobe strobe_code $code
     dict set strobe strobe_error [measure::wrap [expr {$delay - [dict get $strobe peak_phase]}] $ui]
-    say "training: bit 0 trained to strobe code $code and trims $trims"
+
+    # Find pair A's decision instant after its UI's launch, within half a UI of the peak as the model's best instant
+    set latency [dict get $strobe latency]
+    set delay_a [lindex [measure::sample $code_steps [dict get $strobe delays_a] [list $code]] 0]
+    set decision [expr {[dict get $strobe phase_rise] + $delay_a + [dict get $strobe aperture] - [launch 0]}]
+    set decision [expr {$latency + [measure::wrap [expr {$decision - $latency}] $ui]}]
+    say "training: bit 0 trained to strobe code $code and trims $trims; pair A decides\
+        [format %.0f [expr {1e12 * $decision}]] ps after its UI's launch, the earlier pair\
+        [format %.1f [expr {1e12 * [dict get $strobe strobe_error]}]] ps from the peak"
     return [list $strobe [dict create trims $trims threshold_mv {} trained 1]]
 }
 
@@ -1052,27 +948,17 @@ proc train {frontend} {
     return $codes
 }
 
-# Run the bench: the model alone, or the model and the transistor lane
-# A bare call runs the lane, as the configuration did before the model bench
-# The lane takes the logic's trained codes only when asked with "lane trained". With them it had 8
-# errors at tt (trims 17, -22, 21 and -19, strobe 23 ps before the peak), so its own search stays the
-# default until training on the model gives codes that the transistors pass with.
+# Run the bench: the model alone, or the model and the transistor lane on bit 0's trained codes
 set mode [expr {$argc ? [lindex $argv 0] : "lane"}]
-set codes_from [expr {$argc > 1 ? [lindex $argv 1] : "search"}]
-if {$argc > 2 || $mode ni {model lane} || $codes_from ni {search trained}} {
-    fail "usage: tclsh scripts/lane.tcl model|lane ?trained?"
+if {$argc > 1 || $mode ni {model lane}} {
+    fail "usage: tclsh scripts/lane.tcl model|lane"
 }
 set strobe [strobe_step]
 set model [model_step $strobe]
 if {$mode eq "lane"} {
-    if {$codes_from eq "trained"} {
-        if {[dict get $model codes] eq {}} {
-            fail "lane: the logic gave no trained codes"
-        }
-        lassign [trained_codes $strobe [dict get $model codes]] strobe trim
-    } else {
-        say "searching the lane's own strobe and trim codes"
-        set trim [trim_step $strobe]
+    if {[dict get $model codes] eq {}} {
+        fail "lane: the logic gave no trained codes"
     }
+    lassign [trained_codes $strobe [dict get $model codes]] strobe trim
     prbs_step $strobe $trim $model
 }

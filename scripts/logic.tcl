@@ -248,14 +248,14 @@ proc logic::train {frontend codes} {
     file mkdir $folder
     compile $folder reicoil_tb [concat $sources tests/logic/reicoil_tb.sv] tb.vvp
 
-    # Train from four starting words side by side
+    # Train from four starting words side by side, bit 0 with both neighbours toggling as in the lane
     set runs {}
     set extra {}
     foreach start {00 05 10 15} {
         set output_file [file join $folder codes_$start.txt]
         file delete $output_file
         lappend runs start_$start $frontend start_$start 1
-        dict set extra start_$start [list +codes=$output_file]
+        dict set extra start_$start [list +codes=$output_file +neighbours_toggling]
     }
     set results [run_cases $folder tb.vvp $runs $extra]
     set worst 0.0

@@ -48,19 +48,43 @@ proc xtalk {t} {
 
 set lines {}
 lappend lines "# Synthetic front end, written by scripts/synthetic_frontend.tcl, not from a simulation"
+lappend lines "# The fall mirrors the rise, no pulse is cut short by the next edge, and the toggling wave is"
+lappend lines "# the sum of the aggressors' single transitions."
 lappend lines "corner synthetic"
 lappend lines "ui_ps $ui"
 lappend lines "step_ps $step"
 lappend lines "pulse_n $samples"
 set values {}
+set falls {}
 set cross {}
 for {set k 0} {$k < $samples} {incr k} {
     lappend values [pulse [expr {$k * $step}]]
+    lappend falls [expr {-[lindex $values end]}]
     lappend cross [xtalk [expr {$k * $step}]]
 }
 lappend lines "pulse_uv $values"
+lappend lines "fall_uv $falls"
+lappend lines "pair_rise_uv [lrepeat $samples 0]"
+lappend lines "pair_fall_uv [lrepeat $samples 0]"
 lappend lines "xtalk_uv $cross"
+
+# Sum the aggressors' transitions, a rise at the start of the UI and alternating signs each UI before and after
+set per_ui [expr {$ui / $step}]
+set toggle {}
+for {set k 0} {$k < 2 * $per_ui} {incr k} {
+    set sum 0
+    for {set j -2} {$k + $j * $per_ui < $samples - 1} {incr j} {
+        set index [expr {$k + $j * $per_ui}]
+        if {$index >= 0} {
+            set sum [expr {$sum + ($j % 2 ? -1 : 1) * [lindex $cross $index]}]
+        }
+    }
+    lappend toggle $sum
+}
+lappend lines "toggle_n [expr {2 * $per_ui}]"
+lappend lines "toggle_uv $toggle"
 lappend lines "strobe0_ps 120"
+lappend lines "pair_skew_ps 0"
 set delays {}
 for {set code 0} {$code < 256} {incr code} {
     lappend delays [expr {5 * $code}]

@@ -44,6 +44,14 @@ proc drop_ring {text} {
     regsub -line {^ring_ps.*$} $text ""
 }
 
+proc drop_fall {text} {
+    regsub -line {^fall_uv.*$} $text ""
+}
+
+proc short_toggle {text} {
+    regsub -line {^(toggle_uv)(?: \S+){10}} $text {\1}
+}
+
 logic::compile $folder reicoil_tb [concat $logic::sources tests/logic/reicoil_tb.sv] tb.vvp
 
 test frontend-garbled {a value that is not a number fails the case} -body {
@@ -56,6 +64,22 @@ test frontend-unknown-key {an unknown key fails the case} -body {
 
 test frontend-missing-key {a missing key fails the case} -body {
     frontend_case missing drop_ring
+} -result failed
+
+test frontend-missing-fall {a front end without its falling pulse fails the case} -body {
+    frontend_case missing_fall drop_fall
+} -result failed
+
+test frontend-short-toggle {a toggling wave shorter than toggle_n fails the case} -body {
+    frontend_case short_toggle short_toggle
+} -result failed
+
+test frontend-toggle-span {a toggling wave that does not span two UI fails the case} -body {
+    frontend_case toggle_span {string map {"ui_ps 625" "ui_ps 600"}}
+} -result failed
+
+test frontend-skew-range {a pair skew of a whole UI fails the case} -body {
+    frontend_case skew_range {string map {"pair_skew_ps 0" "pair_skew_ps 625"}}
 } -result failed
 
 test frontend-missing-file {a missing file fails the case} -body {

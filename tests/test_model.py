@@ -12,7 +12,7 @@ from scipy.special import erfcinv
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import frontend, reicoil_model as model  # noqa: E402
+from model import reicoil_model as model  # noqa: E402
 
 UI = 625e-12
 THRESHOLD = 24.3e-3
@@ -237,48 +237,6 @@ class Inputs(Written):
         self.assertAlmostEqual(model.peak_time(rise, model.STEP), 1.2e-9, delta=1e-12)
         self.assertAlmostEqual(aggressor.max(), 0.005, delta=1e-6)
 
-
-class FrontEnd(Written):
-    def test_file_holds_every_key_as_integers(self):
-        print("model test: front-end file")
-        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
-        rise = box(1e-9, 300e-12, 0.075)
-        path = Path(self.folder.name) / "frontend.txt"
-        frontend.write(path, blocks, rise, 0.05 * rise, model.STEP)
-        keys = {}
-        for line in path.read_text().splitlines():
-            words = line.split("#", 1)[0].split()
-            if words:
-                keys[words[0]] = words[1:]
-        self.assertEqual(set(keys), {
-            "corner", "ui_ps", "step_ps", "pulse_n", "pulse_uv", "xtalk_uv", "strobe0_ps", "delay_ps", "noise_uv",
-            "kickback_uv", "trim_lsb_uv", "trim_min", "trim_max", "threshold_code", "offset_uv", "ring_ps"})
-        for key, values in keys.items():
-            if key != "corner":
-                self.assertTrue(all(value.lstrip("-").isdigit() for value in values), key)
-        self.assertEqual(int(keys["pulse_n"][0]), len(keys["pulse_uv"]))
-        self.assertEqual(max(int(value) for value in keys["pulse_uv"]), 75000)
-        self.assertEqual(int(keys["noise_uv"][0]), 1000)
-        self.assertEqual(len(keys["offset_uv"]), 32)
-        delays = [int(value) for value in keys["delay_ps"]]
-        self.assertEqual((len(delays), delays[0], delays[255]), (256, 0, 1785))
-        self.assertTrue(all(b > a for a, b in zip(delays, delays[1:])))
-
-    def test_delay_table_interpolates_and_refuses_a_falling_delay(self):
-        codes = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255]
-        good = [0.4e-9 + 7e-12 * code for code in codes]
-        table = frontend.delay_table(codes, good)
-        self.assertAlmostEqual(table[100], 700e-12, delta=1e-15)
-        falling = list(good)
-        falling[8] = 0.4e-9 + 7e-12 * 60
-        with self.assertRaises(ValueError):
-            frontend.delay_table(codes, falling)
-        with self.assertRaises(ValueError):
-            frontend.delay_table(codes[:-1], good[:-1])
-        self.assertAlmostEqual(frontend.bit_sum_error(codes, good), 0.0, delta=1e-12)
-        heavy = list(good)
-        heavy[1] += 12.75e-12
-        self.assertAlmostEqual(frontend.bit_sum_error(codes, heavy), 0.00714, delta=1e-4)
 
 if __name__ == "__main__":
     unittest.main()

@@ -11,10 +11,14 @@ module reicoil_tb;
   localparam int MAX_SAMPLES = 4096;
 
   string corner_name;
-  int ui_ps, step_ps, pulse_n, strobe0_ps, noise_uv, kickback_uv, trim_lsb_uv;
+  int ui_ps, step_ps, pulse_n, toggle_n, strobe0_ps, pair_skew_ps, noise_uv, kickback_uv, trim_lsb_uv;
   integer trim_min, trim_max, threshold_code, ring0_ps, ring255_ps;
   integer pulse_uv [0:MAX_SAMPLES-1];
+  integer fall_uv [0:MAX_SAMPLES-1];
+  integer pair_rise_uv [0:MAX_SAMPLES-1];
+  integer pair_fall_uv [0:MAX_SAMPLES-1];
   integer xtalk_uv [0:MAX_SAMPLES-1];
+  integer toggle_uv [0:MAX_SAMPLES-1];
   integer delay_ps [0:255];
   int offset_uv [0:31];
   integer bench_errors;
@@ -34,7 +38,7 @@ module reicoil_tb;
   task automatic read_frontend(input string path);
     integer handle, count, value;
     string key, rest;
-    bit [15:0] seen;
+    bit [21:0] seen;
     handle = $fopen(path, "r");
     if (handle == 0) begin
       $display("bench: front end: cannot open %s", path);
@@ -60,7 +64,8 @@ module reicoil_tb;
           $finish;
         end
         seen[3] = 1;
-      end else if (key == "pulse_uv" || key == "xtalk_uv") begin
+      end else if (key == "pulse_uv" || key == "fall_uv" || key == "pair_rise_uv" || key == "pair_fall_uv"
+                   || key == "xtalk_uv") begin
         if (!seen[3]) begin
           $display("bench: front end: %s before pulse_n", key);
           $display("status failed frontend");
@@ -69,11 +74,34 @@ module reicoil_tb;
         for (int k = 0; k < pulse_n; k++) begin
           value = read_value(handle, key);
           if (key == "pulse_uv") pulse_uv[k] = value;
+          else if (key == "fall_uv") fall_uv[k] = value;
+          else if (key == "pair_rise_uv") pair_rise_uv[k] = value;
+          else if (key == "pair_fall_uv") pair_fall_uv[k] = value;
           else xtalk_uv[k] = value;
         end
         if (key == "pulse_uv") seen[4] = 1;
+        else if (key == "fall_uv") seen[16] = 1;
+        else if (key == "pair_rise_uv") seen[17] = 1;
+        else if (key == "pair_fall_uv") seen[18] = 1;
         else seen[5] = 1;
+      end else if (key == "toggle_n") begin
+        toggle_n = read_value(handle, key);
+        if (toggle_n < 2 || toggle_n > MAX_SAMPLES) begin
+          $display("bench: front end: toggle_n %0d out of range", toggle_n);
+          $display("status failed frontend");
+          $finish;
+        end
+        seen[19] = 1;
+      end else if (key == "toggle_uv") begin
+        if (!seen[19]) begin
+          $display("bench: front end: toggle_uv before toggle_n");
+          $display("status failed frontend");
+          $finish;
+        end
+        for (int k = 0; k < toggle_n; k++) toggle_uv[k] = read_value(handle, key);
+        seen[20] = 1;
       end else if (key == "strobe0_ps") begin strobe0_ps = read_value(handle, key); seen[6] = 1; end
+      else if (key == "pair_skew_ps") begin pair_skew_ps = read_value(handle, key); seen[21] = 1; end
       else if (key == "delay_ps") begin
         for (int c = 0; c < 256; c++) delay_ps[c] = read_value(handle, key);
         seen[7] = 1;
@@ -97,12 +125,13 @@ module reicoil_tb;
       end
     end
     $fclose(handle);
-    if (seen != 16'hffff) begin
+    if (seen != '1) begin
       $display("bench: front end: missing keys, mask %h", seen);
       $display("status failed frontend");
       $finish;
     end
-    if (delay_ps[0] != 0 || ui_ps <= 0 || step_ps <= 0 || trim_lsb_uv <= 0 || ring255_ps <= ring0_ps) begin
+    if (delay_ps[0] != 0 || ui_ps <= 0 || step_ps <= 0 || trim_lsb_uv <= 0 || ring255_ps <= ring0_ps
+        || toggle_n * step_ps != 2 * ui_ps || pair_skew_ps <= -ui_ps || pair_skew_ps >= ui_ps) begin
       $display("bench: front end: inconsistent values");
       $display("status failed frontend");
       $finish;
@@ -248,16 +277,35 @@ module reicoil_tb;
   integer xtalk_scale_percent = 100;
 
   // Pulse response at a time after the transition, linear between samples
+  localparam int RISE = 0, FALL = 1, PAIR_RISE = 2, PAIR_FALL = 3, XTALK = 4;
+  function automatic real sample_of(input integer kind, input integer k);
+    case (kind)
+      RISE: return pulse_uv[k];
+      FALL: return fall_uv[k];
+      PAIR_RISE: return pair_rise_uv[k];
+      PAIR_FALL: return pair_fall_uv[k];
+      default: return xtalk_uv[k];
+    endcase
+  endfunction
+
   function automatic real response(input integer kind, input real t);
     integer k;
-    real fraction, a, b;
+    real fraction;
     if (t < 0.0) return 0.0;
     k = $rtoi(t / step_ps);
     if (k >= pulse_n - 1) return 0.0;
     fraction = t / step_ps - k;
-    a = kind == 0 ? pulse_uv[k] : xtalk_uv[k];
-    b = kind == 0 ? pulse_uv[k + 1] : xtalk_uv[k + 1];
-    return a + fraction * (b - a);
+    return sample_of(kind, k) + fraction * (sample_of(kind, k + 1) - sample_of(kind, k));
+  endfunction
+
+  // Both aggressors' settled toggling wave, at a time after the start of a UI in which they rise
+  function automatic real toggle_at(input real t);
+    real place, fraction;
+    integer k;
+    place = t / step_ps - toggle_n * $floor(t / step_ps / toggle_n);
+    k = $rtoi(place);
+    fraction = place - k;
+    return toggle_uv[k % toggle_n] + fraction * (toggle_uv[(k + 1) % toggle_n] - toggle_uv[k % toggle_n]);
   endfunction
 
   // Strobe offset after the UI boundary at a code and the present drift
@@ -265,32 +313,44 @@ module reicoil_tb;
     return strobe0_ps + extra_skew_ps + clock_skew_ps[b] + (code0_delay_ps + delay_ps[code]) * drift - code0_delay_ps;
   endfunction
 
-  // Coefficients of each past transition at the present strobe. The front end's crosstalk is that of both
-  // neighbours together, so each neighbour carries half of it: the data bits on either side with their own
-  // transitions, and for bit 0 the clock lane, which toggles every UI while it runs.
-  int coefficient [0:BITS*MAX_TAPS-1];
-  int neighbour_coefficient [0:BITS*MAX_TAPS-1];
-  int crosstalk [0:BITS-1];
-  int first_tap [0:BITS-1];
-  int tap_count [0:BITS-1];
-  real coefficient_time [0:BITS-1];
+  // Coefficients of each past transition at each pair's strobe, pair A on even UIs and pair B on odd ones,
+  // pair_skew_ps later. The front end's crosstalk is that of both neighbours together, so each neighbour
+  // carries half of it: the data bits on either side with their own transitions, and for bit 0 the clock
+  // lane, which toggles every UI while it runs. With +neighbours_toggling, bit 0's other neighbour toggles
+  // with the clock lane as in the transistor lane, so bit 0 takes the whole toggling wave and no data
+  // transitions from bit 1.
+  int rise_coefficient [0:2*BITS*MAX_TAPS-1];
+  int fall_coefficient [0:2*BITS*MAX_TAPS-1];
+  int pair_rise_coefficient [0:2*BITS*MAX_TAPS-1];
+  int pair_fall_coefficient [0:2*BITS*MAX_TAPS-1];
+  int neighbour_coefficient [0:2*BITS*MAX_TAPS-1];
+  int crosstalk [0:2*BITS-1];
+  int first_tap [0:2*BITS-1];
+  int tap_count [0:2*BITS-1];
+  bit neighbours_toggling = 0;
 
   task automatic prepare(input integer b, input real tau);
-    integer j;
-    real sum;
-    first_tap[b] = -$rtoi(tau / ui_ps) - 1;
-    sum = 0.0;
-    tap_count[b] = 0;
-    for (int t = 0; t < MAX_TAPS; t++) begin
-      j = first_tap[b] + t;
-      coefficient[b * MAX_TAPS + t] = $rtoi(response(0, tau + j * ui_ps));
-      neighbour_coefficient[b * MAX_TAPS + t] = $rtoi(response(1, tau + j * ui_ps) / 2.0);
-      if (coefficient[b * MAX_TAPS + t] != 0 || neighbour_coefficient[b * MAX_TAPS + t] != 0) tap_count[b] = t + 1;
-      sum = sum + ((j % 2 == 0) ? 1.0 : -1.0) * response(1, tau + j * ui_ps);
+    integer j, index;
+    real at;
+    for (int pair = 0; pair < 2; pair++) begin
+      at = pair == 0 ? tau : tau + pair_skew_ps;
+      first_tap[2 * b + pair] = -$rtoi(at / ui_ps) - 1;
+      tap_count[2 * b + pair] = 0;
+      for (int t = 0; t < MAX_TAPS; t++) begin
+        j = first_tap[2 * b + pair] + t;
+        index = (2 * b + pair) * MAX_TAPS + t;
+        rise_coefficient[index] = $rtoi(response(RISE, at + j * ui_ps));
+        fall_coefficient[index] = $rtoi(response(FALL, at + j * ui_ps));
+        pair_rise_coefficient[index] = $rtoi(response(PAIR_RISE, at + j * ui_ps));
+        pair_fall_coefficient[index] = $rtoi(response(PAIR_FALL, at + j * ui_ps));
+        neighbour_coefficient[index] = $rtoi(response(XTALK, at + j * ui_ps) / 2.0);
+        if (rise_coefficient[index] != 0 || fall_coefficient[index] != 0 || pair_rise_coefficient[index] != 0
+            || pair_fall_coefficient[index] != 0 || neighbour_coefficient[index] != 0) tap_count[2 * b + pair] = t + 1;
+      end
+      // Only bit 0 lies beside the clock lane, whose transition rises in pair A's UIs
+      crosstalk[2 * b + pair] = b != 0 ? 0 : $rtoi(toggle_at(pair == 0 ? at : at + ui_ps)
+                                                   * xtalk_scale_percent / (neighbours_toggling ? 100.0 : 200.0));
     end
-    // Only bit 0 lies beside the clock lane, the one aggressor that toggles every UI
-    crosstalk[b] = b == 0 ? $rtoi(sum * xtalk_scale_percent / 200.0) : 0;
-    coefficient_time[b] = tau;
   endtask
 
   // Serialise each transmit word, UI by UI in the mux tree's order
@@ -374,16 +434,28 @@ module reicoil_tb;
       band = 7 * noise_uv;
       base = b * HISTORY;
       for (int k = 0; k < 8; k++) begin
+        int set_of;
+        set_of = 2 * b + (k & 1);
         n = rx_pointer[b] + k;
         v = 0;
-        for (int t = 0; t < tap_count[b]; t++) begin
-          int m;
-          m = (n - first_tap[b] - t) & (HISTORY - 1);
-          v = v + transition[base + m] * coefficient[b * MAX_TAPS + t];
-          if (b > 0) v = v + transition[base - HISTORY + m] * neighbour_coefficient[b * MAX_TAPS + t];
-          if (b < BITS - 1) v = v + transition[base + HISTORY + m] * neighbour_coefficient[b * MAX_TAPS + t];
+        for (int t = 0; t < tap_count[set_of]; t++) begin
+          int m, change, index;
+          m = (n - first_tap[set_of] - t) & (HISTORY - 1);
+          index = set_of * MAX_TAPS + t;
+          change = transition[base + m];
+          // Add the pulse, and the cut-pulse term when the next UI has the opposite transition
+          if (change > 0) begin
+            v = v + rise_coefficient[index];
+            if (transition[base + ((m + 1) & (HISTORY - 1))] != 0) v = v + pair_rise_coefficient[index];
+          end else if (change < 0) begin
+            v = v + fall_coefficient[index];
+            if (transition[base + ((m + 1) & (HISTORY - 1))] != 0) v = v + pair_fall_coefficient[index];
+          end
+          if (b > 0) v = v + transition[base - HISTORY + m] * neighbour_coefficient[index];
+          if (b < BITS - 1 && !(b == 0 && neighbours_toggling))
+            v = v + transition[base + HISTORY + m] * neighbour_coefficient[index];
         end
-        if (clock_lane_on) v = v + ((k & 1) ? -crosstalk[b] : crosstalk[b]);
+        if (clock_lane_on) v = v + crosstalk[set_of];
         set_limit = trip[2 * (k & 1)];
         reset_limit = trip[2 * (k & 1) + 1];
         noise = 0;
@@ -607,7 +679,7 @@ module reicoil_tb;
       side = i % 2;
       tau = strobe_time(b, code_flat[b * 8 +: 8]);
       prepare(b, tau);
-      x = pair == 0 ? crosstalk[b] : -crosstalk[b];
+      x = crosstalk[2 * b + pair];
       expected = $rtoi($floor((offset_uv[i] + x) / trim_lsb_uv)) + (side == 0 ? threshold_code : -threshold_code);
       actual = $signed(trim_flat[i * 8 +: 8]);
       if (actual - expected > worst_trim || expected - actual > worst_trim) begin
@@ -662,6 +734,7 @@ module reicoil_tb;
     end
     if (!$value$plusargs("case=%s", case_name)) case_name = "train";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    neighbours_toggling = $test$plusargs("neighbours_toggling");
     noise_seed = seed * 7919 + 13;
     for (int i = 0; i < 65536; i++) gaussian[i] = $dist_normal(noise_seed, 0, 1000);
     for (int i = 0; i < BITS * HISTORY; i++) transition[i] = 0;
