@@ -356,6 +356,16 @@ module reicoil_cal
   logic [BITS-1:0][7:0] upper_edge;
   logic [BITS-1:0] upper_failed;
   logic [BITS-1:0] pass;
+  logic [BITS-1:0] near_pass;
+  logic [BITS-1:0] near_in_run;
+  logic [BITS-1:0] near_failed_before;
+  logic [BITS-1:0] near_found;
+  logic [BITS-1:0][4:0] near_run_first;
+  logic [BITS-1:0][4:0] near_first;
+  logic [BITS-1:0][4:0] near_last;
+  logic [BITS-1:0][7:0] near_room;
+  logic [BITS-1:0] near_mode;
+  logic [BITS-1:0] fine_passed;
 
   // Tracking state
   logic [15:0] train_fast;
@@ -396,6 +406,13 @@ module reicoil_cal
   always_comb begin
     for (int b = 0; b < BITS; b++)
       pass[b] = errors[b] == 16'd0 && set_count[b] >= 8'd20 && reset_count[b] >= 8'd20;
+  end
+
+  // A coarse code with a few errors marks a window narrower than the coarse step, which no coarse
+  // code may hit cleanly; the fine codes around it must still pass cleanly
+  always_comb begin
+    for (int b = 0; b < BITS; b++)
+      near_pass[b] = errors[b] < 16'd16 && set_count[b] >= 8'd20 && reset_count[b] >= 8'd20;
   end
 
   // Tracking arithmetic by shift and add, one multiplier bit a cycle
@@ -460,6 +477,15 @@ module reicoil_cal
       lower_edge <= '0;
       upper_edge <= '0;
       upper_failed <= '0;
+      near_in_run <= '0;
+      near_failed_before <= '0;
+      near_found <= '0;
+      near_run_first <= '0;
+      near_first <= '0;
+      near_last <= '0;
+      near_room <= '0;
+      near_mode <= '0;
+      fine_passed <= '0;
       train_fast <= '0;
       train_slow <= '0;
       track_phase <= BOUND;
@@ -609,6 +635,10 @@ module reicoil_cal
             in_run <= '0;
             failed_before <= '0;
             found <= '0;
+            near_in_run <= '0;
+            near_failed_before <= '0;
+            near_found <= '0;
+            near_mode <= '0;
             for (int b = 0; b < BITS; b++) code[b] <= '0;
           end else if (any) silent_words <= '0;
           else if (word_phase && silent_words != 6'd32) silent_words <= silent_words + 6'd1;
@@ -636,20 +666,31 @@ module reicoil_cal
 
         GAP: begin
           if (!evaluating && !judge && sweep_pending == '0) begin
+            // Fall back on a window of near passes for a bit with no clean one
             if (sweep_index == 6'd32) begin
-              if (found != '1) begin
+              if ((found | near_found) != '1) begin
                 sticky[S_WINDOW_EMPTY] <= 1'b1;
                 next = FAIL;
               end else begin
                 next = FINE;
                 sweep_cycle <= '0;
+                fine_passed <= '0;
                 for (int b = 0; b < BITS; b++) begin
-                  code[b] <= {window_first[b], 3'd0} - 8'd7;
-                  lower_edge[b] <= {window_first[b], 3'd0} - 8'd7;
-                  upper_edge[b] <= {window_last[b], 3'd0} + 8'd7;
+                  logic [4:0] first, last;
+                  first = found[b] ? window_first[b] : near_first[b];
+                  last = found[b] ? window_last[b] : near_last[b];
+                  window_first[b] <= first;
+                  window_last[b] <= last;
+                  near_mode[b] <= !found[b];
+                  code[b] <= {first, 3'd0} - 8'd7;
+                  lower_edge[b] <= {first, 3'd0} - 8'd7;
+                  upper_edge[b] <= {last, 3'd0} + 8'd7;
                   upper_failed[b] <= 1'b0;
                 end
               end
+            end else if ((near_mode & ~fine_passed) != '0) begin
+              sticky[S_WINDOW_EMPTY] <= 1'b1;
+              next = FAIL;
             end else begin
               next = PLACE;
             end
@@ -749,6 +790,25 @@ module reicoil_cal
       if (judge) begin
         for (int b = 0; b < BITS; b++) begin
           if (judge_index < 6'd32) begin
+            if (near_pass[b]) begin
+              if (!near_in_run[b]) near_run_first[b] <= judge_index[4:0];
+              near_in_run[b] <= 1'b1;
+            end else begin
+              if (near_in_run[b] && near_failed_before[b]) begin
+                logic [8:0] centre;
+                logic [7:0] room;
+                centre = 9'(({4'd0, near_run_first[b], 3'd0} + {4'd0, judge_index[4:0] - 5'd1, 3'd0}) >> 1);
+                room = (centre[7:0] < 8'd255 - centre[7:0]) ? centre[7:0] : 8'd255 - centre[7:0];
+                if (!near_found[b] || room > near_room[b]) begin
+                  near_found[b] <= 1'b1;
+                  near_room[b] <= room;
+                  near_first[b] <= near_run_first[b];
+                  near_last[b] <= judge_index[4:0] - 5'd1;
+                end
+              end
+              near_in_run[b] <= 1'b0;
+              near_failed_before[b] <= 1'b1;
+            end
             if (pass[b]) begin
               if (!in_run[b]) run_first[b] <= judge_index[4:0];
               in_run[b] <= 1'b1;
@@ -767,6 +827,16 @@ module reicoil_cal
               end
               in_run[b] <= 1'b0;
               failed_before[b] <= 1'b1;
+            end
+          end else if (near_mode[b]) begin
+            // Take the first and last clean passes of the fine codes around a near window
+            if (pass[b]) begin
+              logic [7:0] fine_code;
+              fine_code = judge_index < 6'd40 ? {window_first[b], 3'd0} - 8'd7 + 8'(judge_index - 6'd32)
+                                              : {window_last[b], 3'd0} + 8'(judge_index - 6'd40);
+              if (!fine_passed[b]) lower_edge[b] <= fine_code;
+              upper_edge[b] <= fine_code;
+              fine_passed[b] <= 1'b1;
             end
           end else if (judge_index < 6'd40) begin
             if (!pass[b]) lower_edge[b] <= {window_first[b], 3'd0} - 8'd7 + 8'(judge_index - 6'd32) + 8'd1;
