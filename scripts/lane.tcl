@@ -556,7 +556,7 @@ proc trained_codes {strobe codes} {
     say "training: bit 0 trained to strobe code $code and trims $trims; pair A decides\
         [format %.0f [expr {1e12 * $decision}]] ps after its UI's launch, the earlier pair\
         [format %.1f [expr {1e12 * [dict get $strobe strobe_error]}]] ps from the peak"
-    return [list $strobe [dict create trims $trims threshold_mv {} trained 1]]
+    return [list $strobe [dict create trims $trims]]
 }
 
 # Step 3: run PRBS7 with both neighbours toggling and print the figures
@@ -565,7 +565,6 @@ proc prbs_step {strobe trim model} {
     set level [expr {$vdd / 2}]
     dict with strobe {}
     set trims [dict get $trim trims]
-    array set threshold_mv [dict get $trim threshold_mv]
 
     say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
     set prbs [measure::prbs7 127]
@@ -723,14 +722,10 @@ proc prbs_step {strobe trim model} {
     puts "energy_rx_clock_pj = [format %.3f $energy_rx_clock]"
     puts "energy_strobe_pj = [format %.3f $energy_strobe]"
     puts "energy_bias_pj = [format %.3f $energy_bias]"
-    puts "trained_codes = [dict get $trim trained]"
     puts "strobe_code = $strobe_code"
     puts "strobe_error_ps = [format %.1f [expr {1e12 * $strobe_error}]]"
     foreach comparator $comparators code $trims {
         puts "trim_${comparator}_code = $code"
-        if {![dict get $trim trained]} {
-            puts "threshold_${comparator}_mv = [format %.2f $threshold_mv($comparator)]"
-        }
     }
 }
 

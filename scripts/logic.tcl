@@ -48,6 +48,7 @@ namespace eval logic {
         prbs7 frontend_synthetic.txt prbs7 29
         prbs15 frontend_synthetic.txt prbs15 30
         second_trim frontend_synthetic.txt second_trim 31
+        narrow_window frontend_synthetic.txt narrow_window 32
     }
 }
 

@@ -653,7 +653,8 @@ module reicoil_tb;
     after_us = ($realtime - start) / 1e6;
   endtask
 
-  // Check that the final codes sit on the lobe and the trims null at the final strobe
+  // Check that the final codes sit on the lobe, midway between the two pairs' decisions, and the trims null
+  // at the final strobe
   task automatic check_codes();
     integer worst_trim, worst_index, worst_expected, worst_actual;
     worst_index = 0;
@@ -662,7 +663,7 @@ module reicoil_tb;
     for (int b = 0; b < BITS; b++) begin
       real tau, peak;
       integer best;
-      tau = strobe_time(b, code_flat[b * 8 +: 8]);
+      tau = strobe_time(b, code_flat[b * 8 +: 8]) + pair_skew_ps / 2.0;
       peak = 0.0;
       for (int k = 0; k < pulse_n; k++) if (pulse_uv[k] > peak) peak = pulse_uv[k];
       best = -4;
@@ -768,6 +769,8 @@ module reicoil_tb;
     else if (case_name == "peak_low") strobe0_shift = 240;
     else if (case_name == "peak_high") strobe0_shift = -300;
     else if (case_name == "two_window") step_scale_percent = 150;
+    // Pairs 130 ps apart leave a window of both pairs narrower than the coarse step of 40 ps
+    else if (case_name == "narrow_window") pair_skew_ps = 130;
     else if (case_name == "trim_plus50") begin offset_index = 12; offset_value = 50 * trim_lsb_uv + trim_lsb_uv / 2; second_index = 13; second_value = -50 * trim_lsb_uv + trim_lsb_uv / 2; end
     else if (case_name == "threshold_top") begin noise_uv = 0; offset_index = 16; offset_value = 100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 27; end
     else if (case_name == "threshold_top_over") begin noise_uv = 0; offset_index = 16; offset_value = 100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 28; end
@@ -951,6 +954,8 @@ module reicoil_tb;
         end
       end
 
+    if (case_name == "narrow_window" && u_rx_die.u_cal.near_mode == '0)
+      fail("every bit found a clean coarse window, so the narrow window was not tested");
     if (false_windows != 0) fail($sformatf("%0d codes passed off the lobe", false_windows));
     if (unknown_outputs() != 0) fail($sformatf("%0d unknown outputs", unknown_outputs()));
     if (bench_errors != 0) fail($sformatf("%0d bench model errors (UI not yet sent or unknown trim)", bench_errors));
