@@ -434,14 +434,14 @@ module reicoil_tb;
       band = 7 * noise_uv;
       base = b * HISTORY;
       for (int k = 0; k < 8; k++) begin
-        int set_of;
-        set_of = 2 * b + (k & 1);
+        int pair_index;
+        pair_index = 2 * b + (k & 1);
         n = rx_pointer[b] + k;
         v = 0;
-        for (int t = 0; t < tap_count[set_of]; t++) begin
+        for (int t = 0; t < tap_count[pair_index]; t++) begin
           int m, change, index;
-          m = (n - first_tap[set_of] - t) & (HISTORY - 1);
-          index = set_of * MAX_TAPS + t;
+          m = (n - first_tap[pair_index] - t) & (HISTORY - 1);
+          index = pair_index * MAX_TAPS + t;
           change = transition[base + m];
           // Add the pulse, and the cut-pulse term when the next UI has the opposite transition
           if (change > 0) begin
@@ -455,7 +455,7 @@ module reicoil_tb;
           if (b < BITS - 1 && !(b == 0 && neighbours_toggling))
             v = v + transition[base + HISTORY + m] * neighbour_coefficient[index];
         end
-        if (clock_lane_on) v = v + crosstalk[set_of];
+        if (clock_lane_on) v = v + crosstalk[pair_index];
         set_limit = trip[2 * (k & 1)];
         reset_limit = trip[2 * (k & 1) + 1];
         noise = 0;
