@@ -365,7 +365,11 @@ module reicoil_cal
   logic [BITS-1:0][4:0] near_last;
   logic [BITS-1:0][7:0] near_room;
   logic [BITS-1:0] near_mode;
-  logic [BITS-1:0] fine_passed;
+  logic [BITS-1:0][7:0] near_base;
+  logic [BITS-1:0] fine_active;
+  logic [BITS-1:0][7:0] fine_first;
+  logic [BITS-1:0][4:0] fine_length;
+  logic [BITS-1:0][4:0] fine_best;
 
   // Tracking state
   logic [15:0] train_fast;
@@ -485,7 +489,11 @@ module reicoil_cal
       near_last <= '0;
       near_room <= '0;
       near_mode <= '0;
-      fine_passed <= '0;
+      near_base <= '0;
+      fine_active <= '0;
+      fine_first <= '0;
+      fine_length <= '0;
+      fine_best <= '0;
       train_fast <= '0;
       train_slow <= '0;
       track_phase <= BOUND;
@@ -657,6 +665,7 @@ module reicoil_cal
                 logic [5:0] n;
                 n = sweep_index + 6'd1;
                 if (state == COARSE) code[b] <= {n[4:0], 3'd0};
+                else if (near_mode[b]) code[b] <= near_base[b] + 8'(n - 6'd32);
                 else if (n < 6'd40) code[b] <= {window_first[b], 3'd0} - 8'd7 + 8'(n - 6'd32);
                 else code[b] <= {window_last[b], 3'd0} + 8'(n - 6'd40);
               end
@@ -674,25 +683,35 @@ module reicoil_cal
               end else begin
                 next = FINE;
                 sweep_cycle <= '0;
-                fine_passed <= '0;
+                fine_active <= '0;
+                fine_length <= '0;
+                fine_best <= '0;
+                // Centre the sixteen fine codes on a near window, which may hold its clean passes
+                // anywhere between its coarse codes
                 for (int b = 0; b < BITS; b++) begin
-                  logic [4:0] first, last;
-                  first = found[b] ? window_first[b] : near_first[b];
-                  last = found[b] ? window_last[b] : near_last[b];
-                  window_first[b] <= first;
-                  window_last[b] <= last;
+                  logic [8:0] centre;
+                  logic [7:0] base;
+                  centre = 9'(({4'd0, near_first[b], 3'd0} + {4'd0, near_last[b], 3'd0}) >> 1);
+                  base = centre < 9'd8 ? 8'd0 : centre > 9'd247 ? 8'd240 : 8'(centre - 9'd8);
                   near_mode[b] <= !found[b];
-                  code[b] <= {first, 3'd0} - 8'd7;
-                  lower_edge[b] <= {first, 3'd0} - 8'd7;
-                  upper_edge[b] <= {last, 3'd0} + 8'd7;
+                  near_base[b] <= base;
+                  code[b] <= found[b] ? {window_first[b], 3'd0} - 8'd7 : base;
+                  lower_edge[b] <= {window_first[b], 3'd0} - 8'd7;
+                  upper_edge[b] <= {window_last[b], 3'd0} + 8'd7;
                   upper_failed[b] <= 1'b0;
                 end
               end
-            end else if ((near_mode & ~fine_passed) != '0) begin
-              sticky[S_WINDOW_EMPTY] <= 1'b1;
-              next = FAIL;
             end else begin
-              next = PLACE;
+              // Refuse a near window without two clean fine codes in a row, which one lucky count can fake
+              logic narrow;
+              narrow = 1'b0;
+              for (int b = 0; b < BITS; b++) if (near_mode[b] && fine_best[b] < 5'd2) narrow = 1'b1;
+              if (narrow) begin
+                sticky[S_WINDOW_EMPTY] <= 1'b1;
+                next = FAIL;
+              end else begin
+                next = PLACE;
+              end
             end
           end
         end
@@ -829,14 +848,23 @@ module reicoil_cal
               failed_before[b] <= 1'b1;
             end
           end else if (near_mode[b]) begin
-            // Take the first and last clean passes of the fine codes around a near window
+            // Keep the longest run of clean passes among the fine codes around a near window
             if (pass[b]) begin
-              logic [7:0] fine_code;
-              fine_code = judge_index < 6'd40 ? {window_first[b], 3'd0} - 8'd7 + 8'(judge_index - 6'd32)
-                                              : {window_last[b], 3'd0} + 8'(judge_index - 6'd40);
-              if (!fine_passed[b]) lower_edge[b] <= fine_code;
-              upper_edge[b] <= fine_code;
-              fine_passed[b] <= 1'b1;
+              logic [7:0] now_code, start_code;
+              logic [4:0] length;
+              now_code = near_base[b] + 8'(judge_index - 6'd32);
+              start_code = fine_active[b] ? fine_first[b] : now_code;
+              length = fine_active[b] ? fine_length[b] + 5'd1 : 5'd1;
+              fine_active[b] <= 1'b1;
+              fine_first[b] <= start_code;
+              fine_length[b] <= length;
+              if (length > fine_best[b]) begin
+                fine_best[b] <= length;
+                lower_edge[b] <= start_code;
+                upper_edge[b] <= now_code;
+              end
+            end else begin
+              fine_active[b] <= 1'b0;
             end
           end else if (judge_index < 6'd40) begin
             if (!pass[b]) lower_edge[b] <= {window_first[b], 3'd0} - 8'd7 + 8'(judge_index - 6'd32) + 8'd1;

@@ -769,8 +769,8 @@ module reicoil_tb;
     else if (case_name == "peak_low") strobe0_shift = 240;
     else if (case_name == "peak_high") strobe0_shift = -300;
     else if (case_name == "two_window") step_scale_percent = 150;
-    // Pairs 130 ps apart leave a window of both pairs narrower than the coarse step of 40 ps
-    else if (case_name == "narrow_window") pair_skew_ps = 130;
+    // Pairs 125 ps apart leave a window of both pairs narrower than the coarse step of 40 ps
+    else if (case_name == "narrow_window") pair_skew_ps = 125;
     else if (case_name == "trim_plus50") begin offset_index = 12; offset_value = 50 * trim_lsb_uv + trim_lsb_uv / 2; second_index = 13; second_value = -50 * trim_lsb_uv + trim_lsb_uv / 2; end
     else if (case_name == "threshold_top") begin noise_uv = 0; offset_index = 16; offset_value = 100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 27; end
     else if (case_name == "threshold_top_over") begin noise_uv = 0; offset_index = 16; offset_value = 100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 28; end
