@@ -14,7 +14,7 @@ C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=vss}
 T {Input pair with diode and cross-coupled loads: the cross-coupled pair sets the hysteresis} 400 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=Mtail
 L=1
-W=40
+W=60
 nf=1
 mult=1
 model=nfet_01v8
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 420 630 2 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 420 690 2 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 420 660 2 1 {name=l4 lab=vss}
-T {* 200 uA from the 5 uA/um mirror, fast enough at ss} 460 700 0 0 0.2 0.2 {}
+T {* 300 uA at tt from the 5 uA/um mirror, so the stage follows the 24 mV fundamental at ss and -40 C} 460 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 440 0 0 {name=Minput_p
 L=0.15
 W=16
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 420 -30 2 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=stage_n}
 C {devices/lab_pin.sym} 420 30 2 1 {name=l15 lab=stage_n}
 C {devices/lab_pin.sym} 420 0 2 1 {name=l16 lab=vdd}
-T {* diode load, outputs near 1.3 V} 460 40 0 0 0.2 0.2 {}
+T {* diode load, outputs at 0.91 V at tt and 0.67 V at ss and -40 C} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mload_p
 L=0.15
 W=8
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1020 -30 2 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=stage_p}
 C {devices/lab_pin.sym} 1020 30 2 1 {name=l23 lab=stage_n}
 C {devices/lab_pin.sym} 1020 0 2 1 {name=l24 lab=vdd}
-T {* 1.3 of the diode, trips near 2 mV at tt} 1060 40 0 0 0.2 0.2 {}
+T {* 1.3 of the diode, trips near 4 mV at tt} 1060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=Mcross_p
 L=0.15
 W=10.4
@@ -100,131 +100,107 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 660 0 0 {name=Cbias model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1000 630 2 1 {name=l29 lab=ibias}
 C {devices/lab_pin.sym} 1000 690 2 1 {name=l30 lab=vss}
 T {* 200 fF holds the mirror line against the tail's kick} 1060 700 0 0 0.2 0.2 {}
-T {Two mirrored converters to full swing, one for each polarity} 1900 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 660 0 0 {name=Mtail_a
-L=1
-W=10
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1920 630 2 1 {name=l31 lab=tail_a}
-C {devices/lab_pin.sym} 1880 660 0 0 {name=l32 lab=ibias}
-C {devices/lab_pin.sym} 1920 690 2 1 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 1920 660 2 1 {name=l34 lab=vss}
-T {* 50 uA a converter} 1960 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 440 0 0 {name=Mout_a
+T {Two converters to full swing, pfet copies of the stage currents against an nfet mirror, one for each polarity} 1900 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=Msource_a
 L=0.15
 W=4
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 410 2 1 {name=l35 lab=convert_a}
-C {devices/lab_pin.sym} 1880 440 0 0 {name=l36 lab=stage_n}
-C {devices/lab_pin.sym} 1920 470 2 1 {name=l37 lab=tail_a}
-C {devices/lab_pin.sym} 1920 440 2 1 {name=l38 lab=vss}
-T {* wide enough to leave the tail its headroom} 1960 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 440 0 0 {name=Mmirror_a
+C {devices/lab_pin.sym} 1920 30 2 1 {name=l31 lab=convert_a}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l32 lab=stage_n}
+C {devices/lab_pin.sym} 1920 -30 2 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1920 0 2 1 {name=l34 lab=vdd}
+T {* half the diode load, 48 uA at balance at tt} 1960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Mfeed_a
 L=0.15
 W=4
 nf=1
 mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 30 2 1 {name=l35 lab=sink_a}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l36 lab=stage_p}
+C {devices/lab_pin.sym} 2220 -30 2 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 2220 0 2 1 {name=l38 lab=vdd}
+T {* matches the source} 2260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 440 0 0 {name=Mdiode_a
+L=0.3
+W=2
+nf=1
+mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 410 2 1 {name=l39 lab=mirror_a}
-C {devices/lab_pin.sym} 2180 440 0 0 {name=l40 lab=stage_p}
-C {devices/lab_pin.sym} 2220 470 2 1 {name=l41 lab=tail_a}
+C {devices/lab_pin.sym} 2220 410 2 1 {name=l39 lab=sink_a}
+C {devices/lab_pin.sym} 2180 440 0 0 {name=l40 lab=sink_a}
+C {devices/lab_pin.sym} 2220 470 2 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 2220 440 2 1 {name=l42 lab=vss}
-T {* matches the output device} 2260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=Mload_a
+T {* mirror, 0.3 um for a steadier ratio} 2260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 440 0 0 {name=Msink_a
 L=0.3
-W=2
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -30 2 1 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l44 lab=mirror_a}
-C {devices/lab_pin.sym} 1920 30 2 1 {name=l45 lab=convert_a}
-C {devices/lab_pin.sym} 1920 0 2 1 {name=l46 lab=vdd}
-T {* mirror, 0.3 um for a steadier ratio} 1960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Mdiode_a
-L=0.3
-W=2
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -30 2 1 {name=l47 lab=vdd}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l48 lab=mirror_a}
-C {devices/lab_pin.sym} 2220 30 2 1 {name=l49 lab=mirror_a}
-C {devices/lab_pin.sym} 2220 0 2 1 {name=l50 lab=vdd}
-T {* matches the mirror} 2260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 660 0 0 {name=Mtail_b
-L=1
-W=10
+W=2.9
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 630 2 1 {name=l51 lab=tail_b}
-C {devices/lab_pin.sym} 2780 660 0 0 {name=l52 lab=ibias}
-C {devices/lab_pin.sym} 2820 690 2 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 2820 660 2 1 {name=l54 lab=vss}
-T {* 50 uA a converter} 2860 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=Mout_b
+C {devices/lab_pin.sym} 1920 410 2 1 {name=l43 lab=convert_a}
+C {devices/lab_pin.sym} 1880 440 0 0 {name=l44 lab=sink_a}
+C {devices/lab_pin.sym} 1920 470 2 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1920 440 2 1 {name=l46 lab=vss}
+T {* 1.45 of the diode, which halves the duty spread over corners against 1.0} 1960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Msource_b
 L=0.15
 W=4
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 410 2 1 {name=l55 lab=convert_b}
-C {devices/lab_pin.sym} 2780 440 0 0 {name=l56 lab=stage_p}
-C {devices/lab_pin.sym} 2820 470 2 1 {name=l57 lab=tail_b}
-C {devices/lab_pin.sym} 2820 440 2 1 {name=l58 lab=vss}
-T {* wide enough to leave the tail its headroom} 2860 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 440 0 0 {name=Mmirror_b
+C {devices/lab_pin.sym} 2820 30 2 1 {name=l47 lab=convert_b}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l48 lab=stage_p}
+C {devices/lab_pin.sym} 2820 -30 2 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 2820 0 2 1 {name=l50 lab=vdd}
+T {* matches source a} 2860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 0 0 0 {name=Mfeed_b
 L=0.15
 W=4
 nf=1
 mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3120 30 2 1 {name=l51 lab=sink_b}
+C {devices/lab_pin.sym} 3080 0 0 0 {name=l52 lab=stage_n}
+C {devices/lab_pin.sym} 3120 -30 2 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 3120 0 2 1 {name=l54 lab=vdd}
+T {* matches the source} 3160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 440 0 0 {name=Mdiode_b
+L=0.3
+W=2
+nf=1
+mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 410 2 1 {name=l59 lab=mirror_b}
-C {devices/lab_pin.sym} 3080 440 0 0 {name=l60 lab=stage_n}
-C {devices/lab_pin.sym} 3120 470 2 1 {name=l61 lab=tail_b}
-C {devices/lab_pin.sym} 3120 440 2 1 {name=l62 lab=vss}
-T {* matches the output device} 3160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Mload_b
+C {devices/lab_pin.sym} 3120 410 2 1 {name=l55 lab=sink_b}
+C {devices/lab_pin.sym} 3080 440 0 0 {name=l56 lab=sink_b}
+C {devices/lab_pin.sym} 3120 470 2 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 3120 440 2 1 {name=l58 lab=vss}
+T {* matches diode a} 3160 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=Msink_b
 L=0.3
-W=2
+W=2.9
 nf=1
 mult=1
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -30 2 1 {name=l63 lab=vdd}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l64 lab=mirror_b}
-C {devices/lab_pin.sym} 2820 30 2 1 {name=l65 lab=convert_b}
-C {devices/lab_pin.sym} 2820 0 2 1 {name=l66 lab=vdd}
-T {* mirror, 0.3 um for a steadier ratio} 2860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 0 0 0 {name=Mdiode_b
-L=0.3
-W=2
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 3120 -30 2 1 {name=l67 lab=vdd}
-C {devices/lab_pin.sym} 3080 0 0 0 {name=l68 lab=mirror_b}
-C {devices/lab_pin.sym} 3120 30 2 1 {name=l69 lab=mirror_b}
-C {devices/lab_pin.sym} 3120 0 2 1 {name=l70 lab=vdd}
-T {* matches the mirror} 3160 40 0 0 0.2 0.2 {}
-T {Cross-coupled inverters align both polarities; the output taps one side, a dummy loads the other} 4000 -120 0 0 0.4 0.4 {}
+C {devices/lab_pin.sym} 2820 410 2 1 {name=l59 lab=convert_b}
+C {devices/lab_pin.sym} 2780 440 0 0 {name=l60 lab=sink_b}
+C {devices/lab_pin.sym} 2820 470 2 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 2820 440 2 1 {name=l62 lab=vss}
+T {* matches sink a} 2860 480 0 0 0.2 0.2 {}
+T {Cross-coupled inverters merge both polarities, the output taps one side and a dummy loads the other} 4000 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=Mlevel_a_p
 L=0.15
-W=1.26
+W=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -233,10 +209,10 @@ C {devices/lab_pin.sym} 4020 -30 2 1 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l72 lab=convert_a}
 C {devices/lab_pin.sym} 4020 30 2 1 {name=l73 lab=level_a}
 C {devices/lab_pin.sym} 4020 0 2 1 {name=l74 lab=vdd}
-T {* small, on the converter output} 4060 40 0 0 0.2 0.2 {}
+T {* wide, so the pair leaves the converters' dead band quickly at ss and -40 C} 4060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 220 0 0 {name=Mlevel_a_n
 L=0.15
-W=0.5
+W=1.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -248,7 +224,7 @@ C {devices/lab_pin.sym} 4020 220 2 1 {name=l78 lab=vss}
 T {* pull-down of the same stage} 4060 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4300 0 0 0 {name=Mlevel_b_p
 L=0.15
-W=1.26
+W=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -260,7 +236,7 @@ C {devices/lab_pin.sym} 4320 0 2 1 {name=l82 lab=vdd}
 T {* matches level a} 4360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 220 0 0 {name=Mlevel_b_n
 L=0.15
-W=0.5
+W=1.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -272,7 +248,7 @@ C {devices/lab_pin.sym} 4320 220 2 1 {name=l86 lab=vss}
 T {* pull-down of the same stage} 4360 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=Mkeep_a_p
 L=0.15
-W=0.42
+W=3
 nf=1
 mult=1
 model=pfet_01v8
@@ -281,10 +257,10 @@ C {devices/lab_pin.sym} 4620 -30 2 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l88 lab=level_b}
 C {devices/lab_pin.sym} 4620 30 2 1 {name=l89 lab=level_a}
 C {devices/lab_pin.sym} 4620 0 2 1 {name=l90 lab=vdd}
-T {* weak, aligns the pair} 4660 40 0 0 0.2 0.2 {}
+T {* as strong as the level inverters, so the pair flips between the two converters' edges} 4660 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 220 0 0 {name=Mkeep_a_n
 L=0.15
-W=0.42
+W=1.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -296,7 +272,7 @@ C {devices/lab_pin.sym} 4620 220 2 1 {name=l94 lab=vss}
 T {* pull-down of the same stage} 4660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 0 0 0 {name=Mkeep_b_p
 L=0.15
-W=0.42
+W=3.15
 nf=1
 mult=1
 model=pfet_01v8
@@ -305,10 +281,10 @@ C {devices/lab_pin.sym} 4920 -30 2 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l96 lab=level_a}
 C {devices/lab_pin.sym} 4920 30 2 1 {name=l97 lab=level_b}
 C {devices/lab_pin.sym} 4920 0 2 1 {name=l98 lab=vdd}
-T {* matches keep a} 4960 40 0 0 0.2 0.2 {}
+T {* 5 % over keep a, so that with both converters low the pair has one operating point, level_b high} 4960 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 220 0 0 {name=Mkeep_b_n
 L=0.15
-W=0.42
+W=1.2
 nf=1
 mult=1
 model=nfet_01v8
@@ -380,7 +356,7 @@ C {devices/lab_pin.sym} 5820 0 2 1 {name=l122 lab=vdd}
 T {* 224 fF of strobe wire and eight delay lines in 60 ps} 5860 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5800 220 0 0 {name=Mdrive_n
 L=0.15
-W=6.5
+W=8.8
 nf=1
 mult=1
 model=nfet_01v8
@@ -389,4 +365,4 @@ C {devices/lab_pin.sym} 5820 190 2 1 {name=l123 lab=out}
 C {devices/lab_pin.sym} 5780 220 0 0 {name=l124 lab=buffered}
 C {devices/lab_pin.sym} 5820 250 2 1 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 5820 220 2 1 {name=l126 lab=vss}
-T {* pull-down of the same stage} 5860 260 0 0 0.2 0.2 {}
+T {* pull-down set with the buffer's ratio for duty near zero over corners} 5860 260 0 0 0.2 0.2 {}
