@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1020 -30 2 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=stage_p}
 C {devices/lab_pin.sym} 1020 30 2 1 {name=l23 lab=stage_n}
 C {devices/lab_pin.sym} 1020 0 2 1 {name=l24 lab=vdd}
-T {* 1.3 of the diode, trips near 4 mV at tt} 1060 40 0 0 0.2 0.2 {}
+T {* 1.3 of the diode, trips near 4.5 mV at tt} 1060 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=Mcross_p
 L=0.15
 W=10.4
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1920 410 2 1 {name=l43 lab=convert_a}
 C {devices/lab_pin.sym} 1880 440 0 0 {name=l44 lab=sink_a}
 C {devices/lab_pin.sym} 1920 470 2 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1920 440 2 1 {name=l46 lab=vss}
-T {* 1.45 of the diode, which halves the duty spread over corners against 1.0} 1960 480 0 0 0.2 0.2 {}
+T {* 1.45 of the diode, so both converters rest low near balance and the pair holds its state} 1960 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Msource_b
 L=0.15
 W=4
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 4920 -30 2 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l96 lab=level_a}
 C {devices/lab_pin.sym} 4920 30 2 1 {name=l97 lab=level_b}
 C {devices/lab_pin.sym} 4920 0 2 1 {name=l98 lab=vdd}
-T {* 5 % over keep a, so that with both converters low the pair has one operating point, level_b high} 4960 40 0 0 0.2 0.2 {}
+T {* 5 % over keep a, because an exactly balanced pair stopped gmin stepping at ff} 4960 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 220 0 0 {name=Mkeep_b_n
 L=0.15
 W=1.2
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 5220 -30 2 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 5180 0 0 0 {name=l104 lab=level_b}
 C {devices/lab_pin.sym} 5220 30 2 1 {name=l105 lab=buffered}
 C {devices/lab_pin.sym} 5220 0 2 1 {name=l106 lab=vdd}
-T {* ratio trimmed for duty near zero over corners} 5260 40 0 0 0.2 0.2 {}
+T {* 2.7 to 1.0, sets the duty with the driver's ratio} 5260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 220 0 0 {name=Mbuffer_n
 L=0.15
 W=1.0
@@ -365,4 +365,4 @@ C {devices/lab_pin.sym} 5820 190 2 1 {name=l123 lab=out}
 C {devices/lab_pin.sym} 5780 220 0 0 {name=l124 lab=buffered}
 C {devices/lab_pin.sym} 5820 250 2 1 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 5820 220 2 1 {name=l126 lab=vss}
-T {* pull-down set with the buffer's ratio for duty near zero over corners} 5860 260 0 0 0.2 0.2 {}
+T {* pull-down set with the buffer's ratio to centre the duty error over corners} 5860 260 0 0 0.2 0.2 {}
