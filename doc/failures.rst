@@ -208,9 +208,14 @@ Raising rx_hyst's hysteresis stopped the clock
    follow the dips and moved edges by 300 to 400 ps. rx_hyst keeps its first-cut circuit.
 
 Restored clock duty error at ss and ff
-   The duty error is 5.6 ps at tt, +25.3 ps at ss and -37.3 ps at ff against 10 ps. With a clean 100 mV sine,
-   rx_hyst alone gives -0.4, +8.1 and -14.3 ps, and the slow first stage turns the input's shape into the rest.
-   Still open.
+   The first cut's duty error was 5.6 ps at tt, +25.3 ps at ss and -37.3 ps at ff against 10 ps. With a clean
+   100 mV sine, rx_hyst alone gave -0.4, +8.1 and -14.3 ps, and the slow first stage turned the input's shape into
+   the rest. Both level nodes stay high together while the converters are in their dead band, longest at ss and
+   -40 C. Level inverters and keepers of 3/1.2 um and a level driver of 8.8 um give +6.8 ps at tt, +6.5 ps at ss
+   and -12.5 ps at ff (clock bench, schematic). At ff the dips pass the first stage, whose output crosses zero four
+   times a period. Mirror ratios of 1.25 and 1.65 and a 12 fF capacitor across the stage, replayed on rx_hyst
+   alone with each corner's recorded input, left 9.8 to 20.3 ps at ff or at ff, 1.71 V and 125 C, and 50 fF
+   stopped the clock. Still open at ff.
 
 Input crossings counted on a sound clock
    Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now
@@ -430,5 +435,8 @@ Restored clock stuck at ss and -40 C
    inverters' threshold. A replay of the bench's input on rx_hyst alone showed it. Converters made of PMOS copies
    of the stage currents into an NMOS mirror need no headroom below the stage, and with keepers as strong as the
    level inverters, a 1.45 mirror ratio and a 300 uA tail they gave two transitions a period at tt, ss and all four
-   crossings, with duty errors of 0.7 to 13.6 ps. But with rx_hyst driving the eight strobe lines the clock bench's
-   operating point at ff failed gmin and source stepping at its inputs, so the first cut stays for now.
+   crossings, with duty errors of 0.7 to 13.6 ps. With rx_hyst driving the eight strobe lines the clock bench's
+   operating point at ff then failed gmin and source stepping: at t=0 the input is balanced, both converters rest
+   low, and both level inverters pull up against equally strong keepers, so gmin stepping follows the balanced
+   path until the pair's loop gain passes one. Keeper b 5 % wider than keeper a gives one operating point with a
+   trip-point offset of 0.16 mV or less, and the clock bench completes at tt, ss, ff and the four crossings.
