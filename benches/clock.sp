@@ -24,9 +24,15 @@ rclock200 clock200_source clk200 50
 * TX die bias, ibias_rx left as its own diode
 xtx_bias ibias_tx tx_spare ibias_clock vdd_tx 0 bias_gen
 
+* Delay-locked bias of the TX die's shapers, started at the lock of its own run
+* The die's other 24 shapers load vctl with their current-copy gates.
+xdll clk800 0 0 ibias_tx vctl dll_lock vdd_tx 0 tx_dll
+cshapers vctl 0 3.84p  $ 24 shapers' copy gates, 0.16 pF each
+@START@
+
 * Forwarded clock lane
 xtx toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6 toggle7
-+ clk200 clk400 clk800 ibias_tx ibias_clock tx_p tx_n vdd_tx 0 tx_lane
++ clk200 clk400 clk800 vctl ibias_clock tx_p tx_n vdd_tx 0 tx_lane_clock
 
 * Channel
 xlink tx_p tx_n rx_p rx_n channel_link

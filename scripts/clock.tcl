@@ -1,5 +1,6 @@
 # Clock-lane testbench
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
+source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
 
 namespace eval clock {
     namespace import ::bench::*
@@ -444,7 +445,7 @@ proc clock::main {} {
     say "corner $corner at $supply V"
 
     # Check the cells and upper levels before simulating
-    set cells [bench::require_cells $netlist {tx_mux2 tx_pulse tx_bridge bias_gen rx_bias rx_preamp rx_hyst rx_delay}]
+    set cells [bench::require_cells $netlist {tx_mux2 tx_pulse_dll tx_bridge tx_dll bias_gen rx_bias rx_preamp rx_hyst rx_delay}]
     if {![regexp -nocase {\n\.subckt rx_delay\s.*?\n\.ends} $cells body]} {
         error "no rx_delay body in $netlist"
     }
@@ -452,12 +453,16 @@ proc clock::main {} {
         error "rx_delay holds a resistor, which the kit's fixed-width models do not multiply by m=8"
     }
     set upper {}
-    foreach path [list [file join $root netlist tx_lane.spice] [file join $root channel channel.spice]] {
+    foreach path [list [file join $root netlist tx_lane_clock.spice] [file join $root channel channel.spice]] {
         read_text $path
         lappend upper ".include \"$path\""
     }
     set template [read_text [file join $root benches clock.sp]]
     file mkdir $folder
+
+    # Lock tx_dll alone, then start the whole deck from its control voltage
+    set locked [dll::lock [file join $folder dll] $header $netlist $supply]
+    set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $supply]
 
     # Run from the operating point through the settling time, the window and its alignment
     # A largest step of 10 ps keeps the duty error within 0.3 ps of a run at 5 ps. At 20 ps it
@@ -479,7 +484,7 @@ proc clock::main {} {
         ".param phase200=$phase200 phase400=[expr {$phase200 + 2 * $ui}] phase800=[expr {$phase200 + $ui}]"] \n]
     set deck [file join $folder clock.sp]
     write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
-        UPPER [join $upper \n] PARAMETERS $parameters DATA [data_lines $supply] CONTROL $control]]
+        UPPER [join $upper \n] PARAMETERS $parameters START $start DATA [data_lines $supply] CONTROL $control]]
     say [format "running %.1f ns from the operating point, 1010 at 1.6 Gb/s" [expr {$stop * 1e9}]]
     run_ngspice $deck [file join $folder clock.log]
     say [format "simulated, %.1f CPU seconds" [cpu_seconds]]
