@@ -322,8 +322,23 @@ Hold-side ISI over 5 % (open)
 
 Received peak window over corners (open)
    With the shaper set by tx_dll the isolated peak is 94 mV at tt, 87 at ss and 108 to 112 at ff. The bridge's
-   reference copy went from 52 to 46 uA, which brings tt and ss inside 70 to 86 mV, but ff stays above it, since
-   the preamp's gain and the edges' speed rise together there. A bridge current that falls at ff is the next step.
+   reference copy went from 52 to 46 uA and then 42 uA, which gives 77.2 mV at tt and 71.5 mV at ss, but ff stays
+   at 91.4 mV. At 41 uA ss fell to 70.0 mV. The peak's ratio of ff to ss is 1.28 against the window's 1.23, so
+   one bridge current cannot serve both, and a reference that falls at ff is the next step.
+
+A pulse after a pulse of the other sign
+   A pulse sent one UI after a pulse of the other sign crossed the StrongARM threshold 4 to 11 ps late at tt and
+   51 to 83 ps late at ss. Two things cut the running pulse short: every shaper window also needed d, so the
+   opposite edge closed the running pulse's last window about 60 ps early, and the new pulse's end turned its low
+   side off three stages after its window opened, while the running pulse still returned through it. Delaying
+   the low-side swap alone left 36 ps at ss, and ungating the windows alone left 92 ps, because the uncut pulse
+   was then cut harder by the swap. Both together, with the swap delayed two stages, gave -18 to -29 ps but
+   moved the leading edge and grew the crowbar charge. Each coil end's low side now stays on until the other
+   end's headers are off, through a series NMOS and a small hold PMOS, with load devices that keep the shaper's
+   tuned split: -17 ps at tt, +5 ps at ss and -28 to -33 ps at ff (own deck, schematic). The same hold in the
+   clock lane's tx_bridge made the first-cut shaper's next pulse 53 to 57 ps late, so it was taken out again.
+   What is left comes from the shaper's starved stages, which do not settle within one UI and run about 4 ps
+   faster a stage on an edge one UI after another.
 
 Strobe path
 -----------
