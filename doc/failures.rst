@@ -404,8 +404,8 @@ No data saved for the noise analysis
 
 Delay read modulo the strobe period
    The strobe line's code-0 delay was read only modulo a period (483 ps instead of 1733 ps at tt), which made the
-   ring estimate wrong. The bench counts whole periods from the first edge, and each delay window opens 1 ns plus
-   12 ps a code after the code change.
+   ring estimate wrong. The bench counts whole periods from the first edge, and each delay window opens 3.6 ns plus
+   13 ps a code after the code change, longer than the line's delay at ss.
 
 Superposition of isolated pulses missed the lane
    Adding isolated pulses missed the lane's waveform by 8 mV rms and 45 mV at worst, because the second pulse of

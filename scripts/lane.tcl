@@ -373,13 +373,14 @@ proc strobe_step {} {
     # Step the delay code on the front end, driven by a bench clock
     # Each power of two gives one code bit's weight, and 255 checks their sum
     # A window opens only after the edges that entered the line before the code changed have left
-    # it, allowing 1 ns and 12 ps a code, more than the slow corner's delay.
+    # it, allowing 3.6 ns and 13 ps a code, more than the slow corner's delay. At ss the line's first
+    # edge leaves about 3.5 ns after its input's, so the code-0 window opens at 5 ns.
     set code_steps {0 1 2 4 8 16 32 64 128 255}
     set code_changes {0}
-    set code_windows {{3.3e-9 5.9e-9}}
+    set code_windows {{5.0e-9 8.0e-9}}
     foreach code [lrange $code_steps 1 end] {
         set change [lindex $code_windows end 1]
-        set start [expr {$change + 1e-9 + $code * 12e-12}]
+        set start [expr {$change + 3.6e-9 + $code * 13e-12}]
         lappend code_changes $change
         lappend code_windows [list $start [expr {$start + 2.6e-9}]]
     }
