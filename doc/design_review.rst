@@ -151,9 +151,10 @@ delay line.
        codes with it. A code about to leave its range raises a retrain request. While codes stay in range, the
        remaining drift is within 30 ps (finding 19).
      - ``delay`` bench runs rx_ring at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5
-       and 1.5 UI and prints the drift with and without tracking: 32.1 ps at tt, 61.5 ps at ss and 38.4 ps at ff
-       after tracking (schematic), over the 30 ps row, which stays open in ``signoff/pending``. ``logic`` bench
-       case with the ring count moving as supply and temperature drift (codes within 0.3 of the law).
+       and 1.5 UI and prints the drift with and without tracking: 18.9 ps at tt, 14.3 ps at ss and 20.2 ps at ff
+       after tracking (schematic), within the 30 ps row, with the ring counted at codes 0 and 255 and the law
+       on both ends. ``logic`` bench case with the ring's code-0 part and its steps drifting apart, which only
+       the law on both ends follows. Training at one supply extreme and running at the other is not run.
    * - 16
      - The first trim cancels the clock lane's crosstalk as seen at the reset strobe phase (as much as 4.6 mV for
        a 70 mV peak). Once centring moves the strobe, that crosstalk can flip sign, and the hold sum grows to
@@ -161,8 +162,8 @@ delay line.
      - medium
      - Before trained is asserted, trim runs again at the final strobe codes during the following quiet segment.
      - ``logic`` bench case with the clock lane's crosstalk at 1.5 times its size, where the second trim moved
-       four StrongARMs and left every trim within 1 LSB. The lane at each corner on trained codes is listed in
-       ``signoff/pending``.
+       four StrongARMs and left every trim within 1 LSB. The ``lane`` bench runs on the strobe code and trims
+       that the logic trained on the model of its corner.
    * - 17
      - A vote over PRBS7 comes out close to the quiet result, since three UIs out of four have either no pulse
        or a pulse with the residual's sign. Two trims may therefore agree during PRBS7, and a sweep started
@@ -192,8 +193,8 @@ delay line.
        that tracking covers.
      - ``delay`` bench tracking runs at every corner print the drift left and the supply and temperature range
        covered. The redesigned rx_delay is not installed: the best of three attempts reached 218 steps at ff
-       (failure notes), so the first cut's 224 to 345 steps stand, and tracking keeps its codes in range from
-       training at the corner's own conditions with 2 codes to spare at ff. Listed in ``signoff/pending``.
+       (failure notes), so the installed line's 206 to 312 steps stand, and tracking keeps its codes in range from
+       training at the corner's own conditions with 16 codes to spare at ff. Listed in ``signoff/pending``.
    * - 20
      - If trained is a bare level, stale state answers a transmitter reset or a clock loss in mission. The
        transmitter comes back in another divider phase, finds trained high and goes to mission on a start word

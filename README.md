@@ -18,11 +18,12 @@ sets each bit's strobe.
                        10 mm trace pair,                            |         pair B on its falling edge
                        package coil, die coil                   rx_delay (8-bit code, one per bit)
                                                                     ^
- clock lane: tx_lane sending 1010 =||= channel =||= rx_bias -> rx_preamp -> rx_hyst -> 8 strobe lines
+ clock lane: tx_lane_clock sending 1010 =||= channel =||= rx_bias -> rx_preamp -> rx_hyst -> 8 strobe lines
 ```
 
 Every block of the data path and the clock path is a transistor cell: an xschem schematic in `cells/` for each
-leaf and SPICE in `netlist/` for the upper levels (`tx_lane`, `tx_lane_taps`, `rx_lane`, `rx_clock`, `rx_ring`).
+leaf and SPICE in `netlist/` for the upper levels (`tx_lane`, `tx_lane_taps`, `tx_lane_clock`, `rx_lane`,
+`rx_clock`, `rx_ring`).
 The channel in `channel/` is the project's own model: lumped coil pairs with their coupling coefficients, 150 fF
 die pads, an RLGC ladder for the 10 mm trace pair with skin-effect and dielectric branches, and two whole
 neighbour channels coupled to the victim through four paths at each end.
@@ -30,10 +31,12 @@ neighbour channels coupled to the victim through four paths at each end.
 The design is at this stage:
 
 - The lane bench carries PRBS7 on the first-cut transmitter (shaper biased from `bias_gen`, bridge without
-  taps) at tt, ss and ff on codes of its own search, and compares its run with the statistical model.
+  taps) at tt, ss and ff on the strobe and trim codes that the logic trained on the model of its corner, and
+  compares its run with the statistical model.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse_dll`) drives the bridge with two post-cursor taps (`tx_bridge_taps`) on the pulse bench. The lane
-  does not place them yet.
+  (`tx_pulse_dll`) drives the bridge with two post-cursor taps (`tx_bridge_taps`) on the pulse bench and the
+  clock lane's first-cut bridge on the clock bench. The lane, model and crosstalk benches do not place them yet,
+  because the tapped bridge more than doubles the lane's CPU time.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
   in the model bench.
 - The model in `model/` builds the pulse response at the StrongARM input from block runs at the corner and
@@ -66,7 +69,7 @@ Every figure below comes from a transistor-level run of the schematics (with jun
 loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout.
 Figures marked model come from the statistical model on that bench's own block runs at the corner. Each was
 printed by `signoff sim signoff/reicoil.toml BENCH --corner CORNER` on the bench named in the run column; the
-lane ran on the first-cut transmitter with codes of its own search.
+lane ran on the first-cut transmitter with the codes that the logic trained on the model.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
@@ -117,29 +120,29 @@ not simulate in full are counted at code 255 from the bench's own run of one lin
 The lane with its model steps cost about 1550 CPU seconds at tt, 1500 at ss and 1820 at ff, one bench at a time
 on a machine shared with other runs, against a budget of 300 for the lane and 150 for the model. Its PRBS7 run
 alone is a transistor deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger steps moved the
-strobe line's delay.
+strobe line's delay. With the tapped transmitter and `tx_dll` in place of the first cut, the lane cost 3737 CPU
+seconds at tt in a trial run, its PRBS7 run alone 1595.
 
 ## The lane bench
 
 `scripts/lane.tcl` drives the bench at one corner. It simulates the blocks through the corner header and netlist
-that `signoff` writes and finds its own codes in three steps, which it prints:
+that `signoff` writes, in three steps, which it prints:
 
 1. An isolated pulse through the whole lane gives the peak time at the StrongARM input and the phase of the
-   restored clock. A run of the strobe line at codes 0, 16, 128 and 255 and a bisection of the StrongARM's
-   decision instant then give the delay code that puts the earlier of the two comparator pairs on the peak.
-2. A successive-approximation search on the sense path finds each StrongARM's trim null, and a test input
-   gives the LSB. The threshold code of 25 mV at tt (18 LSB) is added to the +Vth comparators and subtracted
-   from the -Vth ones.
+   restored clock. A run of the strobe line at codes 0, 1, 2, 4 to 128 and 255 and a bisection of the
+   StrongARM's decision instant give the delay of each code at the decision.
+2. The model's block runs and the model follow, and the logic trains in Icarus on the model's front-end file
+   (`tclsh scripts/logic.tcl train`). The lane takes bit 0's trained strobe code and its four trims, with the
+   threshold code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the
+   -Vth ones.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
    every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries twice the
    clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
    rebuilt from the set and reset decisions, and the bits are compared with those sent.
 
-Before these steps the bench runs the model's block simulations and the model, and after the PRBS7 run it asks
-the model for the same run's smallest first-lobe peak and sampling margin at the same decision instants, and
-prints their errors against the transistors. The codes are the bench's own: `tclsh scripts/lane.tcl lane
-trained` runs the lane on the codes that the logic trained on the model, which still fail at tt, and
-`signoff/pending` says why.
+After the PRBS7 run the bench asks the model for the same run's smallest first-lobe peak and sampling margin at
+the same decision instants, and prints their errors against the transistors. `tclsh scripts/lane.tcl model` stops
+after the second step.
 
 ## The transmit side
 
@@ -149,12 +152,16 @@ Its control voltage `vctl` sets the stages of every shaper on the die, so the pu
 `dll` bench locks it from both ends of the control range and after a switch to 2 Gb/s, and prints the lock times,
 the periods that the replica holds, the ripple on `vctl` and the replica's delay error. The lane, pulse and model
 benches are meant to run `tx_dll` alone first and start their whole deck by `.ic` from its settled control
-voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse bench does so.
+voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse and clock benches do so. A lock for another
+bench ends at the first checkpoint from 200 ns at which `vctl` and the loop capacitor have held within 0.1 mV.
 
 `tx_bridge_taps` adds two post-cursor tap groups to the H-bridge. Each has a sign and a 4-bit size in steps of
 about 1.3 % of the main pulse, and fires the shape of a pulse from a serial stream one or two UI late
 (`tx_lane_taps` holds the two late final multiplexers and the three shapers a bit). The register defaults are
-no first tap and -4 on the second, chosen on the pulse bench's cursors at tt.
+no first tap and -4 on the second, chosen on the pulse bench's cursors at tt. The windows of `tx_pulse_dll` end on
+their own chain taps, and each coil end's low side in `tx_bridge_taps` stays on until the other end's headers are
+off, so that a pulse one UI after a pulse of the other sign is neither late nor cut short. The clock lane
+(`tx_lane_clock`) has no taps: one `tx_pulse_dll` drives the first-cut bridge at half the data lane's current.
 
 ## The logic
 
@@ -186,27 +193,32 @@ end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the mod
 
 ## The strobe path
 
-`rx_ring` closes one replica `rx_delay` into a ring through the enable gate `rx_ring_gate` and divides it by eight
-for the logic. The `delay` bench runs it at code 0 and 255 at the corner, at 1.71 and 1.89 V and at -40 and
-125 C, applies the tracking law (`model/tracking.py`) to codes near 0.5 and 1.5 UI of delay and prints the drift
-with and without tracking, the supply and temperature range that tracking covers, and the edge displacement when
-the code steps from 127 to 128 under a running strobe.
+`rx_delay` is a line of 16 stages in two mirrored halves, each node with switched MIM loads to ground, so that
+the rising and the falling edge see the same loads and the two comparator pairs' strobes differ by a few ps at
+every code. `rx_ring` closes one replica `rx_delay`, loaded with gate replicas of the strobe loads, into a ring
+through the enable gate `rx_ring_gate` (a NOR of the inverted enable, so that the line idles low as the strobe
+lines do) and divides it by eight for the logic. The ring alternates windows at codes 255 and 0. The tracking
+law (`model/tracking.py`, the same in `reicoil_cal`) moves each trained code to the code whose ring period now
+equals the one it had at training, with the period taken as linear between the two ring ends. The `delay` bench
+runs the ring at the corner, at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5 and
+1.5 UI of delay and prints the drift with and without tracking, the supply and temperature range that tracking
+covers, the skew between the pairs over the codes, and the edge displacement when the code steps from 127 to
+128 under a running strobe.
 
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
-timing margin, which is zero at every corner on the first-cut transmitter, the smallest pulse peak over the
-lane's PRBS7 run at tt and ss, the hold-side ISI with the taps at every corner, the received peak at ff, the
-strobe drift left after tracking and the step at the 127 to 128 carry, the clock input's dips, and codes
-trained by the logic in place of the lane's own.
+timing margin, which is zero at every corner on the first-cut transmitter, the tapped transmitter in the lane,
+the smallest pulse peak over the lane's PRBS7 run, the hold-side ISI with the taps at every corner, the received
+peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, each device's size with its reason |
-| `netlist/` | SPICE upper levels: `tx_lane`, `tx_lane_taps`, `rx_lane`, `rx_clock`, `rx_ring` |
+| `netlist/` | SPICE upper levels: `tx_lane`, `tx_lane_taps`, `tx_lane_clock`, `rx_lane`, `rx_clock`, `rx_ring` |
 | `channel/` | channel model, generated by `model/channel.py` |
 | `benches/` | ngspice deck templates of the benches |
 | `scripts/` | Tcl bench drivers and the measurement code |
