@@ -415,9 +415,15 @@ Superposition of isolated pulses missed the lane
 
 Trained codes failed on the transistors
    Codes that the logic trained on the model's front end gave 8, then 30 errors in 127 bits at tt, with the strobe
-   about 70 ps before the peak, where the model itself predicts a -31 mV margin. The front-end file carries
-   isolated pulses only, and the logic bench takes the clock lane's crosstalk as half of the two aggressors'. The
-   lane keeps its own codes until the file carries the model's interaction terms.
+   about 70 ps before the peak, where the model itself predicts a -31 mV margin. The front-end file carried the
+   rise only, with falls as its mirror, no term for a pulse cut short by the next edge, the clock lane's crosstalk
+   as half of the superposed transitions, and both pairs deciding at one instant. The file now carries the fall,
+   the cut-pulse terms of both orders, both aggressors toggling and the skew between the pairs, and bit 0 trains
+   with both neighbours toggling; centring then lands within 3 to 4 ps of the model's best instant at tt and ss,
+   and the lane at tt gave 5 errors. The rest came from the lane's delay table, read on a rising run of codes,
+   which put the decisions about 25 ps early, because the line's delay depends on the code it came from. With the
+   mirrored strobe line and the window of each code opened after the line's delay at ss, the lane at tt on
+   trained codes gave 0 errors in 127 bits (lane bench, schematic).
 
 Logic
 -----
@@ -440,6 +446,12 @@ Tracking crept from the present code
 
 Multipliers in the tracking law
    The law used combinational multipliers. It uses two shift-and-add units.
+
+Narrow window missed by the coarse sweep
+   At ss the window that both pairs pass is 46 ps against a coarse step of 78 ps, so no coarse code passed and
+   the training at ss ended with an empty window. When a bit has no clean coarse code, a coarse code with fewer
+   than 16 errors now marks the window, its 16 fine codes are swept, and the longest run of at least 2 fine codes
+   without an error is placed. The logic case narrow_window fails on the earlier RTL and passes.
 
 Crossed corners
 ---------------
