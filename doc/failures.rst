@@ -394,6 +394,21 @@ Step jump at the major carry (open)
 Statistical model
 -----------------
 
+Timing margin of zero (open)
+   The model gives 0.000 UI of timing margin at tt, ss and ff on the first-cut transmitter. Its eye arithmetic
+   was checked against a triangle pulse with known answers (open width, jitter, noise, skew and one post-cursor,
+   each within 0.4 ps). The first lobe stays above the threshold for 210 to 242 ps, but the second lobe is larger
+   than the first (-115 mV against 83 mV at tt), and added term by term on the model's inputs of each corner, the
+   ISI over PRBS7 costs 0.10 to 0.24 UI, the delay of a pulse that follows a pulse of the other sign up to 0.13 UI,
+   the toggling aggressors up to 0.10 UI, and the jitter 0.05 to 0.06 UI. First attempt, the model's own tap
+   choice (-13 and +1 as scaled copies of the main pulse): 0 UI at every corner. Second, the best of all 961 tap
+   pairs at ss: 0 UI with the strobe pairs 42 ps apart, 0.067 UI with none, under the rule that a UI without a
+   pulse must stay inside both thresholds. Third, the delay of the following pulse taken out of the model's
+   inputs, which the transmitter's hold on each low side now removes on the pulse bench: 0.047 UI at 42 ps of
+   skew and 0.115 UI at none, at taps 0 and -2. The pairs are now 14 ps apart at tt and 23 ps at ss in the lane's
+   model runs, after the mirrored strobe line and rx_hyst's level stage. The margin asks for the tapped
+   transmitter in the lane with less hold-side ringing, which the lane does not place yet.
+
 StrongARM noise from .noise read 5 to 9 mV
    With the strobe high the operating point is latched with the input pair in triode, so a .noise run reads the
    latch, not the integrating comparator. The model integrates the input pair's thermal noise with its gm during
