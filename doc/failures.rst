@@ -468,6 +468,12 @@ Narrow window missed by the coarse sweep
    than 16 errors now marks the window, its 16 fine codes are swept, and the longest run of at least 2 fine codes
    without an error is placed. The logic case narrow_window fails on the earlier RTL and passes.
 
+Training at ff on the lane's model (open)
+   On the model of the ff block runs, from two of four starting words, bit 1, beside data neighbours, made 2 and
+   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us. At ff the window that both pairs
+   pass on the first lobe is about 18 ps, narrower than the coarse step, and the bits beside data neighbours get
+   one or two codes, so the lane at ff has no trained codes to run.
+
 Crossed corners
 ---------------
 
