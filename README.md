@@ -73,28 +73,29 @@ lane ran on the first-cut transmitter with the codes that the logic trained on t
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, bench codes | 0 | 0 in 127 bits at tt, ss and ff | `lane`, tt, ss, ff | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.1 mV at tt, 51.5 mV at ss (open), 73.1 mV at ff | `lane`, tt, ss, ff | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 42.95 pJ/bit at tt (44.7 at ss, 43.7 at ff) | `lane`, tt, ss, ff | schematic |
-| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.6 % at tt, 4.0 % at ss, 5.9 % at ff | `lane`, tt, ss, ff | model and schematic |
-| Model against transistors, sampling margin | at most 20 % | 10.8 % at tt; 110 % at ss and 143 % at ff (open) | `lane`, tt, ss, ff | model and schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and ss; no trained codes at ff (open) | `lane`, tt, ss, ff | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.0 mV at tt, 51.5 mV at ss (open) | `lane`, tt, ss | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 43.61 pJ/bit at tt (45.5 at ss) | `lane`, tt, ss | schematic |
+| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
+| Model against transistors, sampling margin | at most 20 % | 6.0 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
 | Timing margin at an estimated BER of 1e-12 | at least 0.12 UI at ss | 0 UI at tt, ss and ff (open); noiseless opening 0.10, 0.21 and 0.02 UI | `model`, tt, ss, ff | model |
 | Detect and hold margins at the eye centre, in noise sigma | plan 7 | 34.8 and 14.7 at tt; 25.5 and 7.7 at ss; 41.8 and -14.7 at ff (open) | `model`, tt, ss, ff | model |
 | Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
-| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt, ss and ff | `model`, tt, ss, ff | RTL on the model |
-| Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 47 cases, 0 failures, 0 unknowns | `logic` | RTL |
+| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ss; no training at ff (open) | `model`, tt, ss, ff | RTL on the model |
+| Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 48 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
-| Strobe delay range | at least 640 ps at ff | 946 ps at ff, 1569 ps at tt, 2488 ps at ss | `delay`, ff, tt, ss | schematic |
-| Largest strobe delay step, monotonic | at most 20 ps at ss | 11.2 ps at ss, 8.1 ps at tt, 5.8 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
-| Strobe drift over 1.71 to 1.89 V and -40 to 125 C, untracked and tracked | 30 ps tracked | 241 and 32.1 ps at tt, 444 and 61.5 ps at ss, 410 and 38.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
-| Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 55.0 ps at tt, 104 ps at ss, 63.7 ps at ff (open) | `delay`, tt, ss, ff | schematic |
+| Strobe delay range | at least 640 ps at ff | 1000 ps at ff, 1639 ps at tt, 2549 ps at ss | `delay`, ff, tt, ss | schematic |
+| Largest strobe delay step, monotonic | at most 20 ps at ss | 10.95 ps at ss, 7.85 ps at tt, 4.66 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
+| Strobe drift over 1.71 to 1.89 V and -40 to 125 C, untracked and tracked | 30 ps tracked | 234 and 18.9 ps at tt, 431 and 14.3 ps at ss, 396 and 20.2 ps at ff | `delay`, tt, ss, ff | schematic |
+| Largest skew between the two strobe pairs over the codes | 10 ps | 2.55 ps at tt, 6.5 ps at ss, 3.22 ps at ff | `delay`, tt, ss, ff | schematic |
+| Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 35.2 ps at tt, 96.8 ps at ss, 57.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
-| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 252.8 / 267.5 and 379.4 / 382.1 ps at tt; +9.3 % and +8.1 % at ss, -11.9 % and +9.1 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -1.3, +7.4, -2.7 % and 6.8 % at tt; +14.5, +3.5, -1.3 % at ss; about -27, +9, -4 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Isolated peak at the StrongARM inputs, tx_dll shaper and bridge with taps | plan 70 to 86 mV | 82.8 mV at tt, 75.9 mV at ss, 98.5 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Restored clock transitions per period, duty error | 2, plan 10 ps | 2 at every corner; 1.0 ps at tt, 24.0 ps at ss, 30.5 ps at ff | `clock`, tt, ss, ff | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -21.4 mV at tt, -11.3 mV at ss, -52.8 mV at ff (open) | `clock`, tt, ss, ff | schematic |
+| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 267.3 and 379.0 ps at tt; +8.2 % and +8.1 % at ss, -12.4 % and -2.0 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -6.4, +8.9, -3.2 % and 9.1 % at tt; +9.1, +3.5, -1.3 % and 16.1 % at ss; -27.3, +12.9, -4.5 % and 68.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Isolated peak at the StrongARM inputs, tx_dll shaper and bridge with taps | plan 70 to 86 mV | 77.2 mV at tt, 71.5 mV at ss, 91.4 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at tt with 6.6 ps | `clock`, tt | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -37.4 mV at tt (open) | `clock`, tt | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
@@ -111,11 +112,11 @@ not simulate in full are counted at code 255 from the bench's own run of one lin
 |---|---|
 | TX data lane | 8.36 |
 | TX clock lane, bridge at half the data lane's current | 10.74 |
-| RX data lane | 5.36 |
-| RX clock path without the strobe lines | 4.65 |
-| Eight strobe lines | 13.73 |
+| RX data lane | 5.39 |
+| RX clock path without the strobe lines | 4.91 |
+| Eight strobe lines | 14.09 |
 | Bias generators | 0.11 |
-| Total | 42.95 |
+| Total | 43.61 |
 
 The lane with its model steps cost about 1550 CPU seconds at tt, 1500 at ss and 1820 at ff, one bench at a time
 on a machine shared with other runs, against a budget of 300 for the lane and 150 for the model. Its PRBS7 run
