@@ -246,9 +246,10 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        received 010 pattern (76 mV isolated peak, every PRBS7 pulse at least 44 mV at its decision and every
        UI without a pulse under 20 mV at tt, ``lane`` bench, schematic). The ``pulse`` bench, on the shaper set
        by tx_dll and the bridge with taps, prints the cursors with the taps off and on at every corner. With the
-       taps off they are -1.3, +7.4 and -2.7 % at tt, close to the channel model's, but +14.5 % on the first
-       cursor at ss, where the preamp is slower, so the 5 % hold-side row is open at every corner. Listed in
-       ``signoff/pending``.
+       taps off they are -6.4, +8.9 and -3.2 % at tt, but +9.1 % on the first cursor at ss, where the preamp is
+       slower, and -27.3 % at ff, so the 5 % hold-side row is open at every corner (9.1, 16.1 and 68.5 % with
+       the taps on). The lane, model and crosstalk benches still place the first-cut transmitter: a lane trial
+       on the tapped one cost 3737 CPU seconds at tt and had 9 errors. Listed in ``signoff/pending``.
    * - 23
      - Locking tx_dll can take 2 us, yet the lane settles for only 16 bits (10 ns). A PRBS run started before
        lock measures a pulse that never occurs in use, and settling for 2 us would make the lane some 20 times
@@ -259,7 +260,8 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        within one bench.
      - ``dll`` bench at every corner: lock from the fast end in 84.6, 144.6 and 83.3 ns and from the slow end in
        79.6, 132.1 and 79.6 ns (tt, ss, ff), locked at one period, ripple 0.54 to 0.99 mV, replica within 0.5 %
-       of the period (schematic). The ``pulse`` bench runs tx_dll alone first and starts its deck by .ic.
+       of the period (schematic). The ``pulse`` and ``clock`` benches run tx_dll alone first and start their decks by
+       .ic; the lane and model benches do not place tx_dll yet.
    * - 24
      - tx_dll corrects its replica only. Mismatch in the replica shifts all shapers on the die, each shaper has
        its own spread as well, and all bits share one tap pair. Another 3 to 4.5 % of local edge error raises
@@ -286,8 +288,8 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
      - medium
      - The detect inequality includes the residual ISI after the taps, and the received peak must lie between
        70 and 86 mV at all corners.
-     - ``pulse`` bench rows on the isolated peak against 70 and 86 mV at every corner: 83.2 mV at tt and
-       75.9 mV at ss are inside, 98.5 mV at ff is over (schematic). The model bench prints the detect margin and
+     - ``pulse`` bench rows on the isolated peak against 70 and 86 mV at every corner: 77.2 mV at tt and
+       71.5 mV at ss are inside, 91.4 mV at ff is over (schematic, bridge reference 42 uA). The model bench prints the detect margin and
        the timing margin. Open rows are listed in ``signoff/pending``.
    * - 27
      - On the clock lane, each half period at rx_hyst's input is a double hump whose middle dip goes 4 to 16 mV
