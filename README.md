@@ -68,16 +68,17 @@ the sign-off command `signoff`, which judges the project's figures against its l
 Every figure below comes from a transistor-level run of the schematics (with junction areas and estimated wire
 loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout.
 Figures marked model come from the statistical model on that bench's own block runs at the corner. Each was
-printed by `signoff sim signoff/reicoil.toml BENCH --corner CORNER` on the bench named in the run column; the
-lane ran on the first-cut transmitter with the codes that the logic trained on the model.
+printed by `signoff sim signoff/reicoil.toml BENCH --corner CORNER` or by the whole `signoff run` on the bench
+named in the run column; the lane ran on the first-cut transmitter with the codes that the logic trained on the
+model.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and ss; no trained codes at ff (open) | `lane`, tt, ss, ff | schematic |
 | Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.0 mV at tt, 51.5 mV at ss (open) | `lane`, tt, ss | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 43.61 pJ/bit at tt (45.5 at ss) | `lane`, tt, ss | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 43.56 pJ/bit at tt (45.5 at ss) | `lane`, tt, ss | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
-| Model against transistors, sampling margin | at most 20 % | 6.0 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
+| Model against transistors, sampling margin | at most 20 % | 5.8 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
 | Timing margin at an estimated BER of 1e-12 | at least 0.12 UI at ss | 0 UI at tt, ss and ff (open); noiseless opening 0.10, 0.21 and 0.02 UI | `model`, tt, ss, ff | model |
 | Detect and hold margins at the eye centre, in noise sigma | plan 7 | 34.8 and 14.7 at tt; 25.5 and 7.7 at ss; 41.8 and -14.7 at ff (open) | `model`, tt, ss, ff | model |
 | Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
@@ -94,8 +95,8 @@ lane ran on the first-cut transmitter with the codes that the logic trained on t
 | Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 267.3 and 379.0 ps at tt; +8.2 % and +8.1 % at ss, -12.4 % and -2.0 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -6.4, +8.9, -3.2 % and 9.1 % at tt; +9.1, +3.5, -1.3 % and 16.1 % at ss; -27.3, +12.9, -4.5 % and 68.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Isolated peak at the StrongARM inputs, tx_dll shaper and bridge with taps | plan 70 to 86 mV | 77.2 mV at tt, 71.5 mV at ss, 91.4 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at tt with 6.6 ps | `clock`, tt | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -37.4 mV at tt (open) | `clock`, tt | schematic |
+| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
