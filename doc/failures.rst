@@ -286,6 +286,14 @@ tx_dll static phase offset
    -3 %, and sources driven by an inverter +2.7 %. Always-on mirror switches and a pump-up device of 12 um, sized
    on a pump-only deck, left +0.23 % at tt, +0.48 % at ss and -0.29 % at ff.
 
+Shorter tx_dll runs for other benches
+   A 40 ps largest step on the dll bench's fast run at tt moved the settled vctl from 0.8968 to 0.9009 V and the
+   ripple from 0.48 to 2.7 mV, so the step stays at 10 ps. A lock cut to a fixed shorter run still moved at ss
+   between 250 and 300 ns (ripple 2.49 to 0.60 mV), so the dll bench keeps 300 ns, and a lock for another bench
+   stops at the first of four checkpoints from 200 ns where vctl and the loop capacitor held within 0.1 mV.
+   ngspice's "stop when time > X" stayed true after a resume and paused the run again one step later, so each
+   checkpoint deletes the old stop before setting the next.
+
 tx_dll reference path slow, lock flag low while locked
    The tap-1 multiplexer also carried the lock flip-flops' clocks and was 64 ps slower than the feedback path, and
    the lock samples were 235 ps late. A separate sample multiplexer, matched loads on every timed tap, a load-only
