@@ -2,6 +2,7 @@
 
 namespace eval bench {
     namespace export environment_value read_text write_text cpu_seconds fill_template require_cells
+    variable script [file normalize [info script]]
 }
 
 proc bench::environment_value {name} {
@@ -64,6 +65,36 @@ proc bench::run_ngspice {deck log marker} {
         error "the run did not finish, see $log"
     }
     return $output
+}
+
+# Run decks side by side, each in its own ngspice, and refuse the lot if any run failed
+# Each run is a {deck log marker} list. A child tclsh runs each deck through bench::run_ngspice, so
+# that every run meets the same checks as a run alone.
+proc bench::run_side_by_side {runs} {
+    variable script
+    set children {}
+    foreach run $runs {
+        if {[llength $run] != 3} {
+            error "run_side_by_side: run '$run' is not a {deck log marker} list"
+        }
+        lassign $run deck log marker
+        set text [format {source %s
+if {[catch {bench::run_ngspice %s %s %s} message]} {
+    puts $message
+    exit 1
+}} [list $script] [list $deck] [list $log] [list $marker]]
+        lappend children [open |[list [info nameofexecutable] << $text 2>@1]]
+    }
+    set failures {}
+    foreach child $children run $runs {
+        set output [string trim [read $child]]
+        if {[catch {close $child}] || $output ne ""} {
+            lappend failures [expr {$output eq "" ? "[lindex $run 0] failed" : $output}]
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
 }
 
 # Refuse a netlist that lacks one of the cells, and return its text

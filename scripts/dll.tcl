@@ -31,7 +31,7 @@ proc dll::main {} {
         lappend runs [list $deck [file join $folder $name.log] dll_run_complete]
     }
     say "running fast and slow side by side, 800 MHz clock and 20 stages, from either end"
-    run_side_by_side $runs
+    bench::run_side_by_side $runs
     foreach name {fast slow} {
         set result($name) [figures [read_run $folder $name $name] $supply 0 $release]
         report $name $result($name)

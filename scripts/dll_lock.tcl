@@ -194,36 +194,6 @@ proc dll::simulate {folder name header netlist supply start rate} {
     return [read_run $folder $name $start]
 }
 
-# Run decks side by side, each in its own ngspice, and refuse the lot if any run failed
-# Each run is a {deck log marker} list. A child tclsh runs each deck through bench::run_ngspice, so
-# that every run meets the same checks as a run alone.
-proc dll::run_side_by_side {runs} {
-    variable root
-    set children {}
-    foreach run $runs {
-        if {[llength $run] != 3} {
-            error "run_side_by_side: run '$run' is not a {deck log marker} list"
-        }
-        lassign $run deck log marker
-        set script [format {source %s
-if {[catch {bench::run_ngspice %s %s %s} message]} {
-    puts $message
-    exit 1
-}} [list [file join $root scripts bench.tcl]] [list $deck] [list $log] [list $marker]]
-        lappend children [open |[list [info nameofexecutable] << $script 2>@1]]
-    }
-    set failures {}
-    foreach child $children run $runs {
-        set output [string trim [read $child]]
-        if {[catch {close $child}] || $output ne ""} {
-            lappend failures [expr {$output eq "" ? "[lindex $run 0] failed" : $output}]
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures "; "]
-    }
-}
-
 # Length of a run from its start
 proc dll::run_length {start} {
     variable stop

@@ -388,7 +388,7 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     }
 
     # Run both states side by side
-    dll::run_side_by_side $runs
+    bench::run_side_by_side $runs
     say [format "both states simulated, %.1f CPU seconds so far" [cpu_seconds]]
     set tables {}
     foreach state {off on} end [list $stop_off $stop] {

@@ -435,34 +435,34 @@ proc deck {name lines} {
 }
 
 test run-unfinished {a run that does not reach its end marker fails beside one that does} -body {
-    dll::run_side_by_side [list [deck complete {op {echo pulse_run_complete}}] [deck unfinished {op}]]
+    bench::run_side_by_side [list [deck complete {op {echo pulse_run_complete}}] [deck unfinished {op}]]
 } -returnCodes error -match glob -result {the run did not finish, see *unfinished.log}
 
 test run-error {a run that stops on an error fails beside one that passes} -body {
     set broken [deck broken {op {echo pulse_run_complete}}]
     pulse::write_text [lindex $broken 0] "broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\necho pulse_run_complete\n.endc\n.end\n"
-    dll::run_side_by_side [list $broken [deck complete {op {echo pulse_run_complete}}]]
+    bench::run_side_by_side [list $broken [deck complete {op {echo pulse_run_complete}}]]
 } -returnCodes error -match glob -result {ngspice failed on *broken.sp, see *broken.log}
 
 test run-vector {a run that asks for a device current it lacks fails} -body {
-    dll::run_side_by_side [list [deck vector {{tran 1n 10n} {let low = @m.xbridge.xmlow_p[id]} {echo pulse_run_complete}}]]
+    bench::run_side_by_side [list [deck vector {{tran 1n 10n} {let low = @m.xbridge.xmlow_p[id]} {echo pulse_run_complete}}]]
 } -returnCodes error -match glob -result {ngspice reported "*", see *vector.log}
 
 test run-missing {a missing deck fails} -body {
-    dll::run_side_by_side [list [list [file join $scratch absent.sp] [file join $scratch absent.log] pulse_run_complete]]
+    bench::run_side_by_side [list [list [file join $scratch absent.sp] [file join $scratch absent.log] pulse_run_complete]]
 } -returnCodes error -match glob -result {ngspice failed on *absent.sp, see *absent.log}
 
 test run-both {two failed runs both name their logs, in the order given} -body {
-    dll::run_side_by_side [list [deck second {op}] [deck first {op}]]
+    bench::run_side_by_side [list [deck second {op}] [deck first {op}]]
 } -returnCodes error -match glob -result {the run did not finish, see *second.log; the run did not finish, see *first.log}
 
 test run-malformed {a run without its marker fails before any simulation} -body {
-    dll::run_side_by_side [list [lrange [deck complete {op {echo pulse_run_complete}}] 0 1]]
+    bench::run_side_by_side [list [lrange [deck complete {op {echo pulse_run_complete}}] 0 1]]
 } -returnCodes error -match glob -result {run_side_by_side: run '*complete.sp *complete.log' is not a {deck log marker} list}
 
 test run-complete {two runs that reach their end markers pass and each writes its own log} -body {
     file delete [file join $scratch off.log] [file join $scratch on.log]
-    dll::run_side_by_side [list [deck off {op {echo pulse_run_complete}}] [deck on {{tran 1n 10n} {echo pulse_run_complete}}]]
+    bench::run_side_by_side [list [deck off {op {echo pulse_run_complete}}] [deck on {{tran 1n 10n} {echo pulse_run_complete}}]]
     list [regexp -line {^pulse_run_complete} [pulse::read_text [file join $scratch off.log]]] \
         [regexp {Initial Transient Solution} [pulse::read_text [file join $scratch on.log]]] \
         [regexp {Initial Transient Solution} [pulse::read_text [file join $scratch off.log]]]
