@@ -398,6 +398,17 @@ module reicoil_cal
     end
   end
 
+  // Centre of a window of coarse codes, and its room to the nearer end of the code range
+  function automatic logic [8:0] coarse_centre(input logic [4:0] first, input logic [4:0] last);
+    return 9'(({4'd0, first, 3'd0} + {4'd0, last, 3'd0}) >> 1);
+  endfunction
+
+  function automatic logic [7:0] coarse_room(input logic [4:0] first, input logic [4:0] last);
+    logic [8:0] centre;
+    centre = coarse_centre(first, last);
+    return (centre[7:0] < 8'd255 - centre[7:0]) ? centre[7:0] : 8'd255 - centre[7:0];
+  endfunction
+
   // Add the threshold to a null code and check the range
   function automatic logic [8:0] with_threshold(input logic [7:0] offset_binary, input logic reset_side,
                                                 input logic [7:0] amount);
@@ -698,7 +709,7 @@ module reicoil_cal
                 for (int b = 0; b < BITS; b++) begin
                   logic [8:0] centre;
                   logic [7:0] base;
-                  centre = 9'(({4'd0, near_first[b], 3'd0} + {4'd0, near_last[b], 3'd0}) >> 1);
+                  centre = coarse_centre(near_first[b], near_last[b]);
                   base = centre < 9'd8 ? 8'd0 : centre > 9'd247 ? 8'd240 : 8'(centre - 9'd8);
                   near_mode[b] <= !found[b];
                   near_base[b] <= base;
@@ -820,10 +831,8 @@ module reicoil_cal
               near_in_run[b] <= 1'b1;
             end else begin
               if (near_in_run[b] && near_failed_before[b]) begin
-                logic [8:0] centre;
                 logic [7:0] room;
-                centre = 9'(({4'd0, near_run_first[b], 3'd0} + {4'd0, judge_index[4:0] - 5'd1, 3'd0}) >> 1);
-                room = (centre[7:0] < 8'd255 - centre[7:0]) ? centre[7:0] : 8'd255 - centre[7:0];
+                room = coarse_room(near_run_first[b], judge_index[4:0] - 5'd1);
                 if (!near_found[b] || room > near_room[b]) begin
                   near_found[b] <= 1'b1;
                   near_room[b] <= room;
@@ -839,10 +848,8 @@ module reicoil_cal
               in_run[b] <= 1'b1;
             end else begin
               if (in_run[b] && failed_before[b]) begin
-                logic [8:0] centre;
                 logic [7:0] room;
-                centre = 9'(({4'd0, run_first[b], 3'd0} + {4'd0, judge_index[4:0] - 5'd1, 3'd0}) >> 1);
-                room = (centre[7:0] < 8'd255 - centre[7:0]) ? centre[7:0] : 8'd255 - centre[7:0];
+                room = coarse_room(run_first[b], judge_index[4:0] - 5'd1);
                 if (!found[b] || room > window_room[b]) begin
                   found[b] <= 1'b1;
                   window_room[b] <= room;
