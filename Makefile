@@ -43,13 +43,12 @@ logic:
 logic-train:
 	tclsh scripts/logic.tcl train $(FRONTEND) $(CODES)
 
-# Shortest benches at the crossings of the specification's ranges, outside CI
-CROSSED := ss_cold ff_hot_low ss_passives_low ff_passives_high
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSED := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSED_BENCHES := dll pulse offset delay clock
 crossed: netlists
-	@status=0; for corner in $(CROSSED); do \
-	  signoff sim signoff/crossed/crossed.toml clock offset --corner $$corner --samples 0 \
-	    --out build/crossed/$$corner || status=1; \
-	done; exit $$status
+	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
+	  -j $(JOBS) --out build/crossed
 
 # Plots in doc/, the eye from the last make lane
 plots: venv

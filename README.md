@@ -58,7 +58,7 @@ the sign-off command `signoff`, which judges the project's figures against its l
 | `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its figures |
 | `make check` | builds the Python environment and the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make logic` | runs the logic bench and the reset test in Icarus |
-| `make crossed` | runs the clock and offset benches at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
+| `make crossed` | runs the shortest bench of each block (dll, pulse, offset, delay, clock) at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
 
 `.ci/run` installs the Debian packages that the build uses and calls `make check`. The Python packages in
 `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib) are installed into `build/venv` from PyPI.
