@@ -19,6 +19,7 @@ module reicoil_cal
   input  logic [BITS-1:0][9:0]  frame_word,
   input  logic [BITS-1:0]       started,
   input  logic                  data_valid,
+  input  logic [BITS-1:0]       strobe_running,
   output logic                  restart,
   output logic                  word_phase,
   output logic                  long_sequence,
@@ -46,7 +47,7 @@ module reicoil_cal
   input  logic                  strobe_override,
   input  logic [BITS-1:0][7:0]  strobe_value,
   output logic                  trained,        // sideband to the transmitter
-  output logic [12:0]           status,
+  output logic [13:0]           status,
   output logic [BITS-1:0][15:0] error_view,
   output logic [4*BITS-1:0][7:0] trim_view,
   output logic [BITS-1:0][7:0]  strobe_view
@@ -66,9 +67,14 @@ module reicoil_cal
   localparam int S_START_TIMEOUT = 10;
   localparam int S_RETRAIN_REQUEST = 11;
   localparam int S_RING_FAILURE = 12;
+  localparam int S_STROBE_STOPPED = 13;
 
   // Cycles from a code change to the decisions it makes at the checker
   localparam int LATENCY = 8;
+
+  // Coarse step of the sweep, and frames that the second trim may take
+  localparam int SWEEP_STEP = (SWEEP_TOP + 1) / 32;
+  localparam int TRIM2_FRAMES = 3;
 
   typedef enum logic [3:0] {
     IDLE, TRIM, THRESHOLD, QUIET, COARSE, GAP, FINE, PLACE, ALIGN, TRIM2_WAIT, TRIM2, THRESHOLD2,
@@ -93,8 +99,8 @@ module reicoil_cal
   logic [1:0] retrain_event_sync;
   logic retrain_event_seen;
   logic [3:0] state_seen;
-  logic [12:0] ref_status;
-  logic [1:0][12:0] sticky_sync;
+  logic [13:0] ref_status;
+  logic [1:0][13:0] sticky_sync;
   logic clear_toggle;
   logic [2:0] clear_sync;
 
@@ -135,7 +141,7 @@ module reicoil_cal
   logic trained_request;
   logic fail_flag;
   logic retrain_event;
-  logic [12:0] sticky;
+  logic [13:0] sticky;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -180,7 +186,7 @@ module reicoil_cal
       state_seen <= '0;
       clear_toggle <= 1'b0;
     end else begin
-      logic [12:0] flags;
+      logic [13:0] flags;
       flags = '0;
       if (change_sync[2] != change_sync[1] || state_seen != state_sync[1]) watchdog <= '0;
       else if (watchdog != 10'h3ff) watchdog <= watchdog + 10'd1;
@@ -346,10 +352,7 @@ module reicoil_cal
   logic evaluating;
   logic judge;
   logic [5:0] judge_index;
-  logic [BITS-1:0] in_run;
-  logic [BITS-1:0] failed_before;
   logic [BITS-1:0] found;
-  logic [BITS-1:0][4:0] run_first;
   logic [BITS-1:0][4:0] window_first;
   logic [BITS-1:0][4:0] window_last;
   logic [BITS-1:0][7:0] window_room;
@@ -358,15 +361,22 @@ module reicoil_cal
   logic [BITS-1:0] upper_failed;
   logic [BITS-1:0] pass;
   logic [BITS-1:0] near_pass;
-  logic [BITS-1:0] near_in_run;
-  logic [BITS-1:0] near_failed_before;
   logic [BITS-1:0] near_found;
-  logic [BITS-1:0][4:0] near_run_first;
   logic [BITS-1:0][4:0] near_first;
   logic [BITS-1:0][4:0] near_last;
   logic [BITS-1:0][7:0] near_room;
   logic [BITS-1:0] near_mode;
   logic [BITS-1:0][7:0] near_base;
+  logic [31:0] coarse_pass [BITS];
+  logic [31:0] coarse_near [BITS];
+  logic scan_second;
+  logic scan_done;
+  logic [4:0] scan_index;
+  logic [BITS-1:0] scan_in_run [2];
+  logic [BITS-1:0] scan_failed [2];
+  logic [4:0] scan_first [2][BITS];
+  logic [4:0] widest [2][BITS];
+  logic [1:0] trim2_frames;
   logic [BITS-1:0] fine_active;
   logic [BITS-1:0][7:0] fine_first;
   logic [BITS-1:0][4:0] fine_length;
@@ -398,15 +408,20 @@ module reicoil_cal
     end
   end
 
-  // Centre of a window of coarse codes, and its room to the nearer end of the code range
+  // Code of a coarse step, the centre of a window of coarse codes, and its room to the nearer end of the
+  // swept range
+  function automatic logic [7:0] coarse_code(input logic [4:0] index);
+    return 8'({3'd0, index} * 8'(SWEEP_STEP));
+  endfunction
+
   function automatic logic [8:0] coarse_centre(input logic [4:0] first, input logic [4:0] last);
-    return 9'(({4'd0, first, 3'd0} + {4'd0, last, 3'd0}) >> 1);
+    return 9'(({5'd0, first} + {5'd0, last}) * 10'(SWEEP_STEP) >> 1);
   endfunction
 
   function automatic logic [7:0] coarse_room(input logic [4:0] first, input logic [4:0] last);
     logic [8:0] centre;
     centre = coarse_centre(first, last);
-    return (centre[7:0] < 8'd255 - centre[7:0]) ? centre[7:0] : 8'd255 - centre[7:0];
+    return (centre < 9'(SWEEP_TOP) - centre) ? centre[7:0] : 8'(9'(SWEEP_TOP) - centre);
   endfunction
 
   // Add the threshold to a null code and check the range
@@ -487,20 +502,30 @@ module reicoil_cal
       evaluating <= 1'b0;
       judge <= 1'b0;
       judge_index <= '0;
-      in_run <= '0;
-      failed_before <= '0;
       found <= '0;
-      run_first <= '0;
+      scan_second <= 1'b0;
+      scan_done <= 1'b0;
+      scan_index <= '0;
+      for (int k = 0; k < 2; k++) begin
+        scan_in_run[k] <= '0;
+        scan_failed[k] <= '0;
+        for (int b = 0; b < BITS; b++) begin
+          scan_first[k][b] <= '0;
+          widest[k][b] <= '0;
+        end
+      end
+      for (int b = 0; b < BITS; b++) begin
+        coarse_pass[b] <= '0;
+        coarse_near[b] <= '0;
+      end
+      trim2_frames <= '0;
       window_first <= '0;
       window_last <= '0;
       window_room <= '0;
       lower_edge <= '0;
       upper_edge <= '0;
       upper_failed <= '0;
-      near_in_run <= '0;
-      near_failed_before <= '0;
       near_found <= '0;
-      near_run_first <= '0;
       near_first <= '0;
       near_last <= '0;
       near_room <= '0;
@@ -584,22 +609,31 @@ module reicoil_cal
           restart <= 1'b1;
           checker_lock_hold <= 1'b1;
           tracking <= 1'b0;
+          // Hold the spread codes while idle, so that a line stopped at a higher code runs again
+          for (int b = 0; b < BITS; b++) code[b] <= 8'(b) * spread_sync[1];
           if (run_sync[1]) begin
             next = TRIM;
             have_previous <= 1'b0;
             have_result <= 1'b0;
             latest_valid <= 1'b0;
             wait_cycles <= '0;
-            for (int b = 0; b < BITS; b++) code[b] <= 8'(b) * spread_sync[1];
           end
         end
 
         // Repeat the search until two results agree within 2 LSB for every StrongARM
         TRIM, TRIM2: begin
           if (wait_cycles != 8'd16) wait_cycles <= wait_cycles + 8'd1;
+          // Give the second trim up at the end of its quiet segment, and for good after TRIM2_FRAMES frames,
+          // because each new frame restarts the watchdog
           if (state == TRIM2 && frame_word[0] >= 10'd184 && frame_word[0] < 10'd1000) begin
             searching <= 1'b0;
-            next = TRIM2_WAIT;
+            if (trim2_frames == 2'(TRIM2_FRAMES - 1)) begin
+              sticky[S_TRIM_TIMEOUT] <= 1'b1;
+              next = FAIL;
+            end else begin
+              trim2_frames <= trim2_frames + 2'd1;
+              next = TRIM2_WAIT;
+            end
           end else if (!searching && wait_cycles == 8'd16) begin
             logic agree;
             agree = have_result && have_previous;
@@ -658,12 +692,16 @@ module reicoil_cal
             sweep_index <= '0;
             sweep_cycle <= '0;
             evaluating <= 1'b0;
-            in_run <= '0;
-            failed_before <= '0;
             found <= '0;
-            near_in_run <= '0;
-            near_failed_before <= '0;
             near_found <= '0;
+            scan_done <= 1'b0;
+            scan_second <= 1'b0;
+            scan_index <= '0;
+            for (int k = 0; k < 2; k++) begin
+              scan_in_run[k] <= '0;
+              scan_failed[k] <= '0;
+              for (int b = 0; b < BITS; b++) widest[k][b] <= '0;
+            end
             near_mode <= '0;
             for (int b = 0; b < BITS; b++) code[b] <= '0;
           end else if (any) silent_words <= '0;
@@ -682,17 +720,67 @@ module reicoil_cal
               for (int b = 0; b < BITS; b++) begin
                 logic [5:0] n;
                 n = sweep_index + 6'd1;
-                if (state == COARSE) code[b] <= {n[4:0], 3'd0};
+                if (state == COARSE) code[b] <= coarse_code(n[4:0]);
                 else if (near_mode[b]) code[b] <= near_base[b] + 8'(n - 6'd32);
-                else if (n < 6'd40) code[b] <= {window_first[b], 3'd0} - 8'd7 + 8'(n - 6'd32);
-                else code[b] <= {window_last[b], 3'd0} + 8'(n - 6'd40);
+                else if (n < 6'd40) code[b] <= coarse_code(window_first[b]) - 8'd7 + 8'(n - 6'd32);
+                else code[b] <= coarse_code(window_last[b]) + 8'(n - 6'd40);
               end
             end
           end
         end
 
         GAP: begin
-          if (!evaluating && !judge && sweep_pending == '0) begin
+          if (!evaluating && !judge && sweep_pending == '0 && sweep_index == 6'd32 && !scan_done) begin
+            // Scan the coarse results twice, one code a cycle: first for the widest complete window, then
+            // for the one with the most room among those at least 80 % as wide. A complete window has a
+            // failing code on either side. The lines are parked at code 0 meanwhile, so that a line
+            // stopped at a high code runs again before the fine sweep.
+            for (int b = 0; b < BITS; b++) code[b] <= '0;
+            for (int k = 0; k < 2; k++) begin
+              for (int b = 0; b < BITS; b++) begin
+                logic present;
+                logic [7:0] width;
+                logic [7:0] room;
+                present = k == 0 ? coarse_pass[b][scan_index] : coarse_near[b][scan_index];
+                width = 8'(scan_index - scan_first[k][b]);
+                room = coarse_room(scan_first[k][b], scan_index - 5'd1);
+                if (present) begin
+                  if (!scan_in_run[k][b]) scan_first[k][b] <= scan_index;
+                  scan_in_run[k][b] <= 1'b1;
+                end else begin
+                  if (scan_in_run[k][b] && scan_failed[k][b]) begin
+                    if (!scan_second) begin
+                      if (width > 8'(widest[k][b])) widest[k][b] <= width[4:0];
+                    end else if (width * 8'd5 >= 8'(widest[k][b]) * 8'd4) begin
+                      if (k == 0 && (!found[b] || room > window_room[b])) begin
+                        found[b] <= 1'b1;
+                        window_room[b] <= room;
+                        window_first[b] <= scan_first[k][b];
+                        window_last[b] <= scan_index - 5'd1;
+                      end
+                      if (k == 1 && (!near_found[b] || room > near_room[b])) begin
+                        near_found[b] <= 1'b1;
+                        near_room[b] <= room;
+                        near_first[b] <= scan_first[k][b];
+                        near_last[b] <= scan_index - 5'd1;
+                      end
+                    end
+                  end
+                  scan_in_run[k][b] <= 1'b0;
+                  scan_failed[k][b] <= 1'b1;
+                end
+              end
+            end
+            scan_index <= scan_index + 5'd1;
+            if (scan_index == 5'd31) begin
+              for (int k = 0; k < 2; k++) begin
+                scan_in_run[k] <= '0;
+                scan_failed[k] <= '0;
+              end
+              scan_second <= 1'b1;
+              if (scan_second) scan_done <= 1'b1;
+            end
+          end else if (!evaluating && !judge && sweep_pending == '0) begin
             // Fall back on a window of near passes for a bit with no clean one
             if (sweep_index == 6'd32) begin
               if ((found | near_found) != '1) begin
@@ -710,12 +798,12 @@ module reicoil_cal
                   logic [8:0] centre;
                   logic [7:0] base;
                   centre = coarse_centre(near_first[b], near_last[b]);
-                  base = centre < 9'd8 ? 8'd0 : centre > 9'd247 ? 8'd240 : 8'(centre - 9'd8);
+                  base = centre < 9'd8 ? 8'd0 : centre > 9'(SWEEP_TOP - 8) ? 8'(SWEEP_TOP - 15) : 8'(centre - 9'd8);
                   near_mode[b] <= !found[b];
                   near_base[b] <= base;
-                  code[b] <= found[b] ? {window_first[b], 3'd0} - 8'd7 : base;
-                  lower_edge[b] <= {window_first[b], 3'd0} - 8'd7;
-                  upper_edge[b] <= {window_last[b], 3'd0} + 8'd7;
+                  code[b] <= found[b] ? coarse_code(window_first[b]) - 8'd7 : base;
+                  lower_edge[b] <= coarse_code(window_first[b]) - 8'd7;
+                  upper_edge[b] <= coarse_code(window_last[b]) + 8'd7;
                   upper_failed[b] <= 1'b0;
                 end
               end
@@ -729,21 +817,24 @@ module reicoil_cal
                 next = FAIL;
               end else begin
                 next = PLACE;
+                wait_cycles <= '0;
               end
             end
           end
         end
 
-        // Set the centre of the chosen window
+        // Set the centre of the chosen window, and wait for every line to pass edges at it
         PLACE: begin
           for (int b = 0; b < BITS; b++) code[b] <= 8'(({1'b0, lower_edge[b]} + {1'b0, upper_edge[b]}) >> 1);
-          next = ALIGN;
+          if (wait_cycles != 8'd31) wait_cycles <= wait_cycles + 8'd1;
+          else if (strobe_running == '1) next = ALIGN;
         end
 
         ALIGN: begin
           align_enable <= 1'b1;
           if (aligned == '1) begin
             next = TRIM2_WAIT;
+            trim2_frames <= '0;
           end
         end
 
@@ -826,40 +917,8 @@ module reicoil_cal
       if (judge) begin
         for (int b = 0; b < BITS; b++) begin
           if (judge_index < 6'd32) begin
-            if (near_pass[b]) begin
-              if (!near_in_run[b]) near_run_first[b] <= judge_index[4:0];
-              near_in_run[b] <= 1'b1;
-            end else begin
-              if (near_in_run[b] && near_failed_before[b]) begin
-                logic [7:0] room;
-                room = coarse_room(near_run_first[b], judge_index[4:0] - 5'd1);
-                if (!near_found[b] || room > near_room[b]) begin
-                  near_found[b] <= 1'b1;
-                  near_room[b] <= room;
-                  near_first[b] <= near_run_first[b];
-                  near_last[b] <= judge_index[4:0] - 5'd1;
-                end
-              end
-              near_in_run[b] <= 1'b0;
-              near_failed_before[b] <= 1'b1;
-            end
-            if (pass[b]) begin
-              if (!in_run[b]) run_first[b] <= judge_index[4:0];
-              in_run[b] <= 1'b1;
-            end else begin
-              if (in_run[b] && failed_before[b]) begin
-                logic [7:0] room;
-                room = coarse_room(run_first[b], judge_index[4:0] - 5'd1);
-                if (!found[b] || room > window_room[b]) begin
-                  found[b] <= 1'b1;
-                  window_room[b] <= room;
-                  window_first[b] <= run_first[b];
-                  window_last[b] <= judge_index[4:0] - 5'd1;
-                end
-              end
-              in_run[b] <= 1'b0;
-              failed_before[b] <= 1'b1;
-            end
+            coarse_pass[b][judge_index[4:0]] <= pass[b];
+            coarse_near[b][judge_index[4:0]] <= near_pass[b];
           end else if (near_mode[b]) begin
             // Keep the longest run of clean passes among the fine codes around a near window
             if (pass[b]) begin
@@ -880,11 +939,11 @@ module reicoil_cal
               fine_active[b] <= 1'b0;
             end
           end else if (judge_index < 6'd40) begin
-            if (!pass[b]) lower_edge[b] <= {window_first[b], 3'd0} - 8'd7 + 8'(judge_index - 6'd32) + 8'd1;
+            if (!pass[b]) lower_edge[b] <= coarse_code(window_first[b]) - 8'd7 + 8'(judge_index - 6'd32) + 8'd1;
           end else begin
             if (!pass[b] && !upper_failed[b]) begin
               upper_failed[b] <= 1'b1;
-              upper_edge[b] <= {window_last[b], 3'd0} + 8'(judge_index - 6'd40) - 8'd1;
+              upper_edge[b] <= coarse_code(window_last[b]) + 8'(judge_index - 6'd40) - 8'd1;
             end
           end
         end
@@ -959,7 +1018,7 @@ module reicoil_cal
             end
             default: begin
               if (accumulator_a > accumulator_b + bound) begin
-                if (track_code == 8'hff) begin
+                if (track_code == 8'(SWEEP_TOP)) begin
                   sticky[S_RETRAIN_REQUEST] <= 1'b1;
                   retrain_event <= ~retrain_event;
                 end else code[track_index[2:0]] <= track_code + 8'd1;
@@ -982,6 +1041,12 @@ module reicoil_cal
         end
       end
 
+      // Note a stopped strobe line; outside the sweep its bit has no decisions, so start again
+      if (strobe_running != '1 && state != IDLE && state != FAIL) begin
+        sticky[S_STROBE_STOPPED] <= 1'b1;
+        if (state != COARSE && state != GAP && state != FINE && state != PLACE) next = FAIL;
+      end
+
       if (clear_sync[2] != clear_sync[1]) sticky <= '0;
       if (!run_sync[1] && state != IDLE) next = IDLE;
       if (next != state) state_change <= ~state_change;
@@ -998,12 +1063,17 @@ module reicoil_cal
   // The trim override holds static register values, so it drives the trims directly
   assign trim = trim_override ? trim_value : trim_drive;
 
-  // Retime each code into its bit's clock: load only two equal samples, so every bit moves on one edge
+  // Retime each code into its bit's clock: load only two equal samples, so every bit moves on one edge.
+  // While the bit's clock is stopped the line takes the code directly, because no edge is in flight
+  // then and a retimed code would stay frozen. The retimed register has taken the same code three bit
+  // clocks after the line starts, well before the monitor counts eight moves and switches back.
   for (genvar b = 0; b < BITS; b++) begin : g_retime
     logic [1:0] bit_reset_sync;
     logic [7:0] source;
     logic [1:0][7:0] sample;
+    logic [7:0] retimed;
     assign source = strobe_override ? strobe_value[b] : code[b];
+    assign strobe_code[b] = strobe_running[b] ? retimed : source;
     always_ff @(posedge bit_clk[b] or negedge rst_n) begin
       if (!rst_n) bit_reset_sync <= 2'b00;
       else bit_reset_sync <= {bit_reset_sync[0], 1'b1};
@@ -1011,10 +1081,10 @@ module reicoil_cal
     always_ff @(posedge bit_clk[b] or negedge bit_reset_sync[1]) begin
       if (!bit_reset_sync[1]) begin
         sample <= '0;
-        strobe_code[b] <= '0;
+        retimed <= '0;
       end else begin
         sample <= {sample[0], source};
-        if (sample[1] == sample[0]) strobe_code[b] <= sample[1];
+        if (sample[1] == sample[0]) retimed <= sample[1];
       end
     end
   end

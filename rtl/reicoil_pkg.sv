@@ -13,6 +13,11 @@ package reicoil_pkg;
   localparam logic [15:0] ALIGN_WORD = 16'h00ff;
   localparam logic [15:0] START_WORD = 16'ha5c3;
 
+  // Top code of the strobe sweep, the highest code at which every strobe line passes edges at ss, 1.71 V
+  // and -40 C. The coarse sweep steps by (SWEEP_TOP + 1) / 32 codes, which must be at least 7, so that the
+  // fine codes around a window stay between its coarse neighbours.
+  localparam int SWEEP_TOP = 255;
+
   // Test modes
   localparam logic [1:0] MODE_MISSION = 2'd0;
   localparam logic [1:0] MODE_PRBS7 = 2'd1;

@@ -25,7 +25,7 @@ module reicoil_regs
   output logic [BITS-1:0][7:0]   strobe_value,
 
   // Views
-  input  logic [12:0]            status,
+  input  logic [13:0]            status,
   input  logic [BITS-1:0][15:0]  error_view,
   input  logic [4*BITS-1:0][7:0] trim_view,
   input  logic [BITS-1:0][7:0]   strobe_view
@@ -83,7 +83,7 @@ module reicoil_regs
     read_data = '0;
     case (address)
       8'h00: read_data = {11'd0, strobe_override, trim_override, mode, auto_retrain};
-      8'h02: read_data = {3'd0, status};
+      8'h02: read_data = {2'd0, status};
       8'h03: read_data = {8'd0, threshold};
       8'h04: read_data = {8'd0, spread};
       8'h05: read_data = {4'd0, ring_window};

@@ -26,7 +26,8 @@ module reicoil_rx
   output logic [BITS-1:0][9:0]  frame_word,
   output logic [BITS-1:0]       started,
   output logic [BITS-1:0][15:0] data,
-  output logic                  data_valid
+  output logic                  data_valid,
+  output logic [BITS-1:0]       strobe_running
 );
 
   logic [BITS-1:0][3:0] shift;
@@ -60,7 +61,8 @@ module reicoil_rx
       .shift         (shift[b]),
       .frame_word    (frame_word[b]),
       .started       (started[b]),
-      .word          (word[b])
+      .word          (word[b]),
+      .strobe_running (strobe_running[b])
     );
   end
 

@@ -27,7 +27,8 @@ module reicoil_rx_bit
   output logic [3:0]       shift,
   output logic [9:0]       frame_word,
   output logic             started,
-  output logic [15:0]      word
+  output logic [15:0]      word,
+  output logic             strobe_running  // the bit's own clock toggles
 );
 
   logic [1:0] bit_reset_sync;
@@ -36,6 +37,9 @@ module reicoil_rx_bit
   logic [15:0] buffer [4];
   logic [1:0][1:0] gray_sync;
   logic [1:0] read_pointer;
+  logic [1:0] gray_seen;
+  logic [1:0] quiet_cycles;
+  logic [2:0] moving_cycles;
   logic [2:0] settle;
   logic [7:0] level;
   logic held;
@@ -68,13 +72,38 @@ module reicoil_rx_bit
     else gray_sync <= {gray_sync[0], write_gray};
   end
 
+  // Watch the bit's clock through the synchronised write pointer, which moves on every bit clock: four
+  // equal samples stop it, eight moves start it again
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_seen <= '0;
+      quiet_cycles <= '0;
+      moving_cycles <= '0;
+      strobe_running <= 1'b0;
+    end else begin
+      gray_seen <= gray_sync[1];
+      if (gray_sync[1] == gray_seen) begin
+        if (quiet_cycles != 2'd3) quiet_cycles <= quiet_cycles + 2'd1;
+        else begin
+          moving_cycles <= '0;
+          strobe_running <= 1'b0;
+        end
+      end else begin
+        quiet_cycles <= '0;
+        if (moving_cycles != 3'd7) moving_cycles <= moving_cycles + 3'd1;
+        else strobe_running <= 1'b1;
+      end
+    end
+  end
+
   // Start reading at the synchronised write pointer, two entries behind the writer, then run
-  // freely at the same rate because both clocks come from the restored clock
+  // freely at the same rate because both clocks come from the restored clock. Start again after the
+  // bit's clock has stopped, because the writer then lost its place.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       settle <= '0;
       read_pointer <= '0;
-    end else if (restart) begin
+    end else if (restart || !strobe_running) begin
       settle <= '0;
     end else if (settle != 3'd7) begin
       settle <= settle + 3'd1;

@@ -42,6 +42,7 @@ module reicoil_rx_die
   logic [BITS-1:0] aligned;
   logic [BITS-1:0][9:0] frame_word;
   logic [BITS-1:0] started;
+  logic [BITS-1:0] strobe_running;
 
   logic auto_retrain;
   logic [1:0] mode;
@@ -54,7 +55,7 @@ module reicoil_rx_die
   logic [11:0] ring_window;
   logic [4*BITS-1:0][7:0] trim_value;
   logic [BITS-1:0][7:0] strobe_value;
-  logic [12:0] status;
+  logic [13:0] status;
   logic [BITS-1:0][15:0] error_view;
   logic [4*BITS-1:0][7:0] trim_view;
   logic [BITS-1:0][7:0] strobe_view;
@@ -106,7 +107,8 @@ module reicoil_rx_die
     .frame_word    (frame_word),
     .started       (started),
     .data          (data),
-    .data_valid    (data_valid)
+    .data_valid    (data_valid),
+    .strobe_running (strobe_running)
   );
 
   reicoil_cal u_cal (
@@ -124,6 +126,7 @@ module reicoil_rx_die
     .frame_word      (frame_word),
     .started         (started),
     .data_valid      (data_valid),
+    .strobe_running  (strobe_running),
     .restart         (restart),
     .word_phase      (word_phase),
     .long_sequence   (long_sequence),

@@ -43,7 +43,7 @@ module reicoil_tx_die
     .taps            (taps),
     .trim_value      (),
     .strobe_value    (),
-    .status          ({11'd0, state_sync[1]}),
+    .status          ({12'd0, state_sync[1]}),
     .error_view      ('0),
     .trim_view       ('0),
     .strobe_view     ('0)
