@@ -3,6 +3,9 @@
 # Usage: tclsh scripts/logic.tcl                     bench logic, in $SIGNOFF_DIR or build/logic
 #        tclsh scripts/logic.tcl case NAME             one case, exit status 1 when it fails
 #        tclsh scripts/logic.tcl train FRONTEND CODES  training on one front end for the model
+#
+# The cases run in Verilator. The reset test runs in Icarus, because Verilator has no unknown state,
+# and so does the training for the model, whose trained codes came from Icarus's noise draws.
 
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
@@ -13,7 +16,7 @@ namespace eval logic {
         rtl/reicoil_pkg.sv rtl/reicoil_tx.sv rtl/reicoil_rx_bit.sv rtl/reicoil_rx.sv rtl/reicoil_cal.sv
         rtl/reicoil_regs.sv rtl/reicoil_tx_die.sv rtl/reicoil_rx_die.sv
     }
-    variable jobs 3
+    variable jobs 2
 
     # Cases: name, front end in tests/cases, bench case, seed
     variable cases {
@@ -49,6 +52,11 @@ namespace eval logic {
         prbs15 frontend_synthetic.txt prbs15 30
         second_trim frontend_synthetic.txt second_trim 31
         narrow_window frontend_synthetic.txt narrow_window 32
+        second_trim_never frontend_synthetic.txt second_trim_never 33
+        second_lobe frontend_synthetic.txt second_lobe 34
+        line_stop frontend_synthetic.txt line_stop 35
+        line_stop_low frontend_synthetic.txt line_stop_low 36
+        tx_reset_trained_high frontend_synthetic.txt tx_reset_trained_high 37
     }
 }
 
@@ -74,6 +82,31 @@ proc logic::compile {folder top files output} {
     }
 }
 
+# Build one top with Verilator into a program, refusing any error
+proc logic::build {folder top files output} {
+    variable root
+    set paths {}
+    foreach file $files {
+        lappend paths [file join $root $file]
+    }
+    set objects [file join $folder obj_$top]
+    set program [file join [file normalize $folder] $output]
+    set command [list verilator --binary --timing --timescale 1ps/1ps -Wno-fatal -Wno-lint -Wno-style \
+        -Wno-TIMESCALEMOD -Wno-ZERODLY -j 2 --top-module $top -Mdir $objects -o $program {*}$paths]
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "verilator failed on $top: [string range $message end-2000 end]"
+    }
+    write_text [file join $folder $top.build.log] $message
+    foreach line [split $message \n] {
+        if {[regexp {^%Error} $line]} {
+            error "verilator reported: $line"
+        }
+    }
+    if {![file executable $program]} {
+        error "verilator built no program for $top"
+    }
+}
+
 # Read one case's output: every line must be known, and the last verdict decides
 proc logic::parse_case {name text} {
     set verdict ""
@@ -96,7 +129,7 @@ proc logic::parse_case {name text} {
             lappend notes $line
         } elseif {[regexp {^trace: } $line]} {
             continue
-        } elseif {[regexp {\$finish called at} $line]} {
+        } elseif {[regexp {\$finish called at} $line] || [regexp {^- \S+: Verilog \$finish$} $line]} {
             continue
         } else {
             error "$name: unparsed line '$line'"
@@ -108,7 +141,8 @@ proc logic::parse_case {name text} {
     return [dict create verdict $verdict train_us $train_us notes $notes]
 }
 
-# Run the cases, a few at a time, each in its own process, with more plusargs for some of them
+# Run the cases, a few at a time, each in its own process, with more plusargs for some of them. The
+# program is a command list: the Verilator program, or vvp with its compiled file.
 proc logic::run_cases {folder program cases {extra {}}} {
     variable root
     variable jobs
@@ -121,7 +155,7 @@ proc logic::run_cases {folder program cases {extra {}}} {
             set queue [lassign $queue name frontend bench_case seed]
             set log [file join $folder $name.log]
             set more [expr {[dict exists $extra $name] ? [dict get $extra $name] : {}}]
-            set command [list vvp -n [file join $folder $program] +frontend=[file join $root tests cases $frontend] \
+            set command [list {*}$program +frontend=[file join $root tests cases $frontend] \
                 +case=$bench_case +seed=$seed {*}$more 2>@1]
             set pipe [open |$command r]
             fconfigure $pipe -blocking 0
@@ -139,7 +173,7 @@ proc logic::run_cases {folder program cases {extra {}}} {
                 dict unset running $pipe
                 write_text $log [dict get $outputs $pipe]
                 if {$status} {
-                    error "$name: vvp failed: $message"
+                    error "$name: simulation failed: $message"
                 }
                 set result [parse_case $name [dict get $outputs $pipe]]
                 dict set results $name $result
@@ -191,9 +225,12 @@ proc logic::bench {} {
     file mkdir $folder
     set started [clock milliseconds]
 
-    puts "logic: compiling in $folder"
-    compile $folder reicoil_tb [concat $sources tests/logic/reicoil_tb.sv] tb.vvp
-    set results [run_cases $folder tb.vvp $cases]
+    set cpu_started [cpu_seconds]
+
+    puts "logic: building the testbench with Verilator in $folder"
+    build $folder reicoil_tb [concat $sources tests/logic/reicoil_tb.sv] tb
+    puts [format "logic: built in %.0f CPU s" [expr {[cpu_seconds] - $cpu_started}]]
+    set results [run_cases $folder [list [file join $folder tb] +verilator+quiet] $cases]
 
     # Report misses and the training time
     set failures 0
@@ -207,9 +244,11 @@ proc logic::bench {} {
             set worst_train [expr {max($worst_train, [dict get $result train_us])}]
         }
     }
+    puts "logic: reset test in Icarus"
     set unknowns [reset_test $folder]
     puts [format "logic: worst training over the starting words, synthetic front end: %.2f us" $worst_train]
-    puts [format "logic: %.0f s of wall time" [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "logic: %.0f s of wall time, %.0f CPU s" [expr {([clock milliseconds] - $started) / 1000.0}] \
+        [expr {[cpu_seconds] - $cpu_started}]]
     puts "cases = [dict size $results]"
     puts "failures = $failures"
     puts "reset_unknowns = $unknowns"
@@ -231,8 +270,8 @@ proc logic::one_case {name} {
     if {![llength $found]} {
         error "no case $name"
     }
-    compile $folder reicoil_tb [concat $sources tests/logic/reicoil_tb.sv] tb.vvp
-    set results [run_cases $folder tb.vvp $found]
+    build $folder reicoil_tb [concat $sources tests/logic/reicoil_tb.sv] tb
+    set results [run_cases $folder [list [file join $folder tb] +verilator+quiet] $found]
     return [dict get $results $name verdict]
 }
 
@@ -258,7 +297,7 @@ proc logic::train {frontend codes} {
         lappend runs start_$start $frontend start_$start 1
         dict set extra start_$start [list +codes=$output_file +neighbours_toggling]
     }
-    set results [run_cases $folder tb.vvp $runs $extra]
+    set results [run_cases $folder [list vvp -n [file join $folder tb.vvp]] $runs $extra]
     set worst 0.0
     dict for {name result} $results {
         set start [string range $name 6 end]

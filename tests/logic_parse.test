@@ -13,6 +13,15 @@ test parse-passed {a passing case gives its verdict and training time} -body {
     list [dict get $result verdict] [dict get $result train_us]
 } -result {passed 31.250}
 
+test parse-verilator {Verilator's finish line is read, not refused} -body {
+    set result [logic::parse_case demo "bench: case demo, seed 1\ntrain_us 22.588\nstatus passed demo\n- tests/logic/reicoil_tb.sv:974: Verilog \$finish\n"]
+    list [dict get $result verdict] [dict get $result train_us]
+} -result {passed 22.588}
+
+test parse-verilator-other {another Verilator message fails} -body {
+    logic::parse_case demo "%Error: reicoil_tb.sv:12: Assertion failed\nstatus passed demo\n"
+} -returnCodes error -match glob -result {*unparsed line*}
+
 test parse-failed {a failing case is a miss, not an error} -body {
     dict get [logic::parse_case demo "bench: case demo: no mission\nstatus failed demo\n"] verdict
 } -result failed
@@ -36,7 +45,7 @@ proc frontend_case {name edit} {
     set text [bench::read_text [file join $root tests cases frontend_synthetic.txt]]
     set path [file join $folder frontend_$name.txt]
     bench::write_text $path [{*}$edit $text]
-    set output [exec vvp -n [file join $folder tb.vvp] +frontend=$path +case=synthetic 2>@1]
+    set output [exec [file join $folder tb] +verilator+quiet +frontend=$path +case=synthetic 2>@1]
     return [dict get [logic::parse_case $name $output] verdict]
 }
 
@@ -52,7 +61,9 @@ proc short_toggle {text} {
     regsub -line {^(toggle_uv)(?: \S+){10}} $text {\1}
 }
 
-logic::compile $folder reicoil_tb [concat $logic::sources tests/logic/reicoil_tb.sv] tb.vvp
+# Build the testbench as the bench does, in Verilator
+puts "logic_parse: building the testbench with Verilator"
+logic::build $folder reicoil_tb [concat $logic::sources tests/logic/reicoil_tb.sv] tb
 
 test frontend-garbled {a value that is not a number fails the case} -body {
     frontend_case garbled {string map {"noise_uv 1000" "noise_uv abc"}}
@@ -83,7 +94,7 @@ test frontend-skew-range {a pair skew of a whole UI fails the case} -body {
 } -result failed
 
 test frontend-missing-file {a missing file fails the case} -body {
-    set output [exec vvp -n [file join $folder tb.vvp] +frontend=[file join $folder nothing.txt] +case=synthetic 2>@1]
+    set output [exec [file join $folder tb] +verilator+quiet +frontend=[file join $folder nothing.txt] +case=synthetic 2>@1]
     dict get [logic::parse_case missing_file $output] verdict
 } -result failed
 

@@ -23,14 +23,24 @@ module reicoil_tb;
   int offset_uv [0:31];
   integer bench_errors;
 
+  // Refuse the run once: Verilator carries on past $finish until the process waits, so later
+  // refusals print nothing and the run stops at its next wait
+  bit refused = 0;
+  function automatic void refuse(input string message, input string verdict);
+    if (!refused) begin
+      $display("%s", message);
+      $display("status failed %s", verdict);
+      $finish;
+    end
+    refused = 1;
+  endfunction
+
   // Read one integer or stop the run
   function automatic integer read_value(input integer handle, input string key);
     integer value, count;
     count = $fscanf(handle, "%d", value);
     if (count != 1) begin
-      $display("bench: front end: key %s has a missing or garbled value", key);
-      $display("status failed frontend");
-      $finish;
+      refuse($sformatf("bench: front end: key %s has a missing or garbled value", key), "frontend");
     end
     return value;
   endfunction
@@ -41,9 +51,7 @@ module reicoil_tb;
     bit [21:0] seen;
     handle = $fopen(path, "r");
     if (handle == 0) begin
-      $display("bench: front end: cannot open %s", path);
-      $display("status failed frontend");
-      $finish;
+      refuse($sformatf("bench: front end: cannot open %s", path), "frontend");
     end
     seen = '0;
     forever begin
@@ -59,17 +67,13 @@ module reicoil_tb;
       else if (key == "pulse_n") begin
         pulse_n = read_value(handle, key);
         if (pulse_n < 2 || pulse_n > MAX_SAMPLES) begin
-          $display("bench: front end: pulse_n %0d out of range", pulse_n);
-          $display("status failed frontend");
-          $finish;
+          refuse($sformatf("bench: front end: pulse_n %0d out of range", pulse_n), "frontend");
         end
         seen[3] = 1;
       end else if (key == "pulse_uv" || key == "fall_uv" || key == "pair_rise_uv" || key == "pair_fall_uv"
                    || key == "xtalk_uv") begin
         if (!seen[3]) begin
-          $display("bench: front end: %s before pulse_n", key);
-          $display("status failed frontend");
-          $finish;
+          refuse($sformatf("bench: front end: %s before pulse_n", key), "frontend");
         end
         for (int k = 0; k < pulse_n; k++) begin
           value = read_value(handle, key);
@@ -87,16 +91,12 @@ module reicoil_tb;
       end else if (key == "toggle_n") begin
         toggle_n = read_value(handle, key);
         if (toggle_n < 2 || toggle_n > MAX_SAMPLES) begin
-          $display("bench: front end: toggle_n %0d out of range", toggle_n);
-          $display("status failed frontend");
-          $finish;
+          refuse($sformatf("bench: front end: toggle_n %0d out of range", toggle_n), "frontend");
         end
         seen[19] = 1;
       end else if (key == "toggle_uv") begin
         if (!seen[19]) begin
-          $display("bench: front end: toggle_uv before toggle_n");
-          $display("status failed frontend");
-          $finish;
+          refuse("bench: front end: toggle_uv before toggle_n", "frontend");
         end
         for (int k = 0; k < toggle_n; k++) toggle_uv[k] = read_value(handle, key);
         seen[20] = 1;
@@ -119,29 +119,22 @@ module reicoil_tb;
         ring255_ps = read_value(handle, key);
         seen[15] = 1;
       end else begin
-        $display("bench: front end: unknown key %s", key);
-        $display("status failed frontend");
-        $finish;
+        refuse($sformatf("bench: front end: unknown key %s", key), "frontend");
       end
     end
     $fclose(handle);
+    if (refused) return;
     if (seen != '1) begin
-      $display("bench: front end: missing keys, mask %h", seen);
-      $display("status failed frontend");
-      $finish;
+      refuse($sformatf("bench: front end: missing keys, mask %h", seen), "frontend");
     end
     if (delay_ps[0] != 0 || ui_ps <= 0 || step_ps <= 0 || trim_lsb_uv <= 0 || ring255_ps <= ring0_ps
         || toggle_n * step_ps != 2 * ui_ps || pair_skew_ps <= -ui_ps || pair_skew_ps >= ui_ps) begin
-      $display("bench: front end: inconsistent values");
-      $display("status failed frontend");
-      $finish;
+      refuse("bench: front end: inconsistent values", "frontend");
     end
     for (int c = 1; c < 256; c++) if (delay_ps[c] < delay_ps[c - 1]) begin
-      $display("bench: front end: delay not monotonic at code %0d", c);
-      $display("status failed frontend");
-      $finish;
+      refuse($sformatf("bench: front end: delay not monotonic at code %0d", c), "frontend");
     end
-    $display("bench: front end %s from %s", corner_name, path);
+    if (!refused) $display("bench: front end %s from %s", corner_name, path);
   endtask
 
   // ---------------------------------------------------------------------------------------------
@@ -182,6 +175,8 @@ module reicoil_tb;
   logic tx_write = 1'b0;
   logic [15:0] tx_read_data;
   logic trained;
+  logic trained_to_tx;
+  bit hold_trained = 0;
   logic [BITS-1:0][15:0] tx_data;
   logic tx_data_taken;
   logic [BITS-1:0][7:0] lane;
@@ -196,7 +191,7 @@ module reicoil_tb;
     .write_data   (tx_write_data),
     .write        (tx_write),
     .read_data    (tx_read_data),
-    .trained      (trained),
+    .trained      (trained_to_tx),
     .data         (tx_data),
     .data_taken   (tx_data_taken),
     .lane         (lane),
@@ -229,6 +224,8 @@ module reicoil_tb;
   assign lane_flat = lane;
   assign rx_data_flat = rx_data;
   assign tx_data = tx_data_flat;
+
+  assign trained_to_tx = hold_trained ? 1'b1 : trained;
 
   reicoil_rx_die u_rx_die (
     .clk         (clk_rx),
@@ -276,6 +273,8 @@ module reicoil_tb;
   integer invert_ui_bit = -1;
   longint invert_ui = -1;
   integer xtalk_scale_percent = 100;
+  integer flip_index = -1;
+  integer flip_sign = 1;
 
   // Pulse response at a time after the transition, linear between samples
   localparam int RISE = 0, FALL = 1, PAIR_RISE = 2, PAIR_FALL = 3, XTALK = 4;
@@ -390,13 +389,19 @@ module reicoil_tb;
     gate_seen <= clock_gate;
   end
 
-  // Each bit's clock is the receive clock delayed by its strobe line
+  // Each bit's clock is the receive clock delayed by its strobe line. A line passes no edge above its top
+  // code, and its decisions then skip the UIs that pass meanwhile.
   integer bit_delay [0:BITS-1];
   integer last_code [0:BITS-1];
   real last_drift [0:BITS-1];
   real last_step [0:BITS-1];
+  integer line_top [0:BITS-1];
+  integer skipped [0:BITS-1];
   for (genvar b = 0; b < BITS; b++) begin : g_lane
-    always @(posedge clk_rx) bit_clk[b] <= #(bit_delay[b]) 1'b1;
+    always @(posedge clk_rx) begin
+      if (code_flat[b * 8 +: 8] > line_top[b]) skipped[b] = skipped[b] + 1;
+      else bit_clk[b] <= #(bit_delay[b]) 1'b1;
+    end
     always @(negedge clk_rx) bit_clk[b] <= #(bit_delay[b]) 1'b0;
 
     // Decide eight UIs a cycle: pair A on even UIs, pair B on odd, set and reset StrongARMs. The front
@@ -406,6 +411,9 @@ module reicoil_tb;
       int v, n, noise, base, band, set_limit, reset_limit;
       int trip [0:3];
       logic [7:0] set_group, reset_group;
+      rx_pointer[b] = rx_pointer[b] + 8 * skipped[b];
+      skipped[b] = 0;
+
       // Follow the code and the drift
       if (code_flat[b * 8 +: 8] !== last_code[b] || drift != last_drift[b] || drift_step != last_step[b]) begin
         last_code[b] = code_flat[b * 8 +: 8];
@@ -427,6 +435,7 @@ module reicoil_tb;
           bench_errors = bench_errors + 1;
         end
         trip[index] = -offset_uv[4 * b + index] + code * trim_lsb_uv;
+        if (4 * b + index == flip_index && u_rx_die.u_cal.state == 4'd10) trip[index] = trip[index] + flip_sign * 12 * trim_lsb_uv;
       end
       if (rx_pointer[b] + 38 >= tx_ui) begin
         if (bench_errors == 0) $display("bench: %0t ps bit %0d decides UI %0d, only %0d sent", $time, b, rx_pointer[b], tx_ui);
@@ -491,6 +500,9 @@ module reicoil_tb;
       #(period / 2.0) ring_clk = ~ring_clk;
     end
   end
+
+  // Move a StrongARM's offset by 24 LSB at every search of the second trim, so that it never agrees
+  always @(posedge u_rx_die.u_cal.searching) if (u_rx_die.u_cal.state == 4'd10) flip_sign = -flip_sign;
 
   // ---------------------------------------------------------------------------------------------
   // Registers
@@ -575,6 +587,21 @@ module reicoil_tb;
   // ---------------------------------------------------------------------------------------------
   // Checks
 
+  // Count second-trim entries and sweeps, and refuse a transmitter that leaves its frames on a held sideband
+  integer trim2_entries = 0;
+  integer sweeps = 0;
+  real first_trim2_time = 0.0;
+  integer held_starts = 0;
+  always @(u_rx_die.u_cal.state) begin
+    if (u_rx_die.u_cal.state == 4'd10) begin
+      if (trim2_entries == 0) first_trim2_time = $realtime;
+      trim2_entries = trim2_entries + 1;
+    end
+    if (u_rx_die.u_cal.state == 4'd4) sweeps = sweeps + 1;
+  end
+  always @(u_tx_die.u_tx.state)
+    if (hold_trained && (u_tx_die.u_tx.state == 2'd2 || u_tx_die.u_tx.state == 2'd3)) held_starts = held_starts + 1;
+
   // Keep the first trim's codes, with the threshold, as the sweep starts
   logic [32*8-1:0] first_trims;
   always @(posedge clk_rx) if (u_rx_die.u_cal.state == 4'd3 && u_rx_die.u_cal.silent_words == 0) first_trims = trim_flat;
@@ -586,12 +613,12 @@ module reicoil_tb;
       for (int b = 0; b < BITS; b++) begin
         if (u_rx_die.u_cal.pass[b]) begin
           real tau, best;
-          tau = strobe_time(b, 8 * u_rx_die.u_cal.judge_index);
+          tau = strobe_time(b, (SWEEP_TOP + 1) / 32 * u_rx_die.u_cal.judge_index);
           best = 0.0;
           for (int j = -4; j < 4; j++) if (response(0, tau + j * ui_ps) > best) best = response(0, tau + j * ui_ps);
           if (best < 0.5 * threshold_code * trim_lsb_uv) begin
             $display("bench: bit %0d passes code %0d, where the lobe reaches only %0.1f mV", b,
-                     8 * u_rx_die.u_cal.judge_index, best / 1000.0);
+                     (SWEEP_TOP + 1) / 32 * u_rx_die.u_cal.judge_index, best / 1000.0);
             false_windows = false_windows + 1;
           end
         end
@@ -720,6 +747,7 @@ module reicoil_tb;
   integer second_index = -1;
   integer second_value = 0;
   integer strobe0_shift = 0;
+  integer first_lobe_ps = 0;
   integer step_scale_percent = 100;
 
   initial begin
@@ -732,9 +760,7 @@ module reicoil_tb;
     tx_rst_n = 1'b0;
     rx_rst_n = 1'b0;
     if (!$value$plusargs("frontend=%s", frontend_path)) begin
-      $display("bench: no +frontend= given");
-      $display("status failed frontend");
-      $finish;
+      refuse("bench: no +frontend= given", "frontend");
     end
     if (!$value$plusargs("case=%s", case_name)) case_name = "train";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -743,9 +769,14 @@ module reicoil_tb;
     for (int i = 0; i < 65536; i++) gaussian[i] = $dist_normal(noise_seed, 0, 1000);
     for (int i = 0; i < BITS * HISTORY; i++) transition[i] = 0;
     read_frontend(frontend_path);
+    if (refused) #1;
     frontend_loaded = 1;
 
-    // Default lane skews: dividers in any phase, strobes spread within a cycle
+    // Default lane skews: dividers in any phase, strobes spread within a cycle, every line passing edges
+    for (int b = 0; b < BITS; b++) begin
+      line_top[b] = 255;
+      skipped[b] = 0;
+    end
     rng = seed;
     for (int b = 0; b < BITS; b++) begin
       divider_ui[b] = 2 * ({$random(rng)} % 4);
@@ -780,20 +811,40 @@ module reicoil_tb;
     else if (case_name == "threshold_bottom") begin noise_uv = 0; offset_index = 17; offset_value = -100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 28; end
     else if (case_name == "threshold_bottom_over") begin noise_uv = 0; offset_index = 17; offset_value = -100 * trim_lsb_uv + trim_lsb_uv * 4 / 10; threshold_register = 29; end
     else if (case_name == "divider_skew") begin divider_ui[2] = 14; divider_ui[3] = 16; end
+    else if (case_name == "second_trim_never") flip_index = 9;
+    else if (case_name == "second_lobe") begin end
+    // Bit 3's line stops above its first lobe's later window, bit 2's above code 40, below every window
+    else if (case_name == "line_stop") line_top[3] = 160;
+    else if (case_name == "line_stop_low") line_top[2] = 40;
+    else if (case_name == "tx_reset_trained_high") begin end
     else if (case_name == "rx_retrain" || case_name == "clock_off" || case_name == "tracking" || case_name == "tracking_range" || case_name == "tx_reset" || case_name == "prbs7" || case_name == "prbs15") begin end
     else if (case_name.substr(0, 5) == "start_") begin
                  string number;
                  number = case_name.substr(6, 7);
                  rx_reset_after_us = 2.0 + number.atoi() * 64 * 0.01;
                end else begin
-                 $display("bench: unknown case %s", case_name);
-                 $display("status failed case");
-                 $finish;
+                 refuse($sformatf("bench: unknown case %s", case_name), "case");
+                 #1;
                end
     if (offset_index >= 0) offset_uv[offset_index] = offset_value;
     if (second_index >= 0) offset_uv[second_index] = second_value;
     strobe0_ps = strobe0_ps + strobe0_shift;
     if (step_scale_percent != 100) for (int c = 0; c < 256; c++) delay_ps[c] = delay_ps[c] * step_scale_percent / 100;
+
+    // Add a later lobe, 0.8 of the peak and 470 ps after it, narrower than the first, so that its window
+    // is nearer the middle of the range than the first lobe's
+    first_lobe_ps = 0;
+    for (int k = 0; k < pulse_n; k++) if (pulse_uv[k] > pulse_uv[first_lobe_ps / step_ps]) first_lobe_ps = k * step_ps;
+    if (case_name == "second_lobe") begin
+      real peak;
+      peak = pulse_uv[first_lobe_ps / step_ps];
+      for (int k = 0; k < pulse_n; k++) begin
+        real x;
+        x = (k * step_ps - first_lobe_ps - 470.0) / 60.0;
+        pulse_uv[k] = pulse_uv[k] + $rtoi(0.8 * peak * $exp(-x * x));
+        fall_uv[k] = fall_uv[k] - $rtoi(0.8 * peak * $exp(-x * x));
+      end
+    end
     // Only one complete window, near the top of the range, so that a drift soon takes its code past 255
     if (case_name == "tracking_range") begin
       strobe0_ps = strobe0_ps - 345;
@@ -841,6 +892,37 @@ module reicoil_tb;
         if (trained === 1'b1) fail("trained with a StrongARM out of trim range");
       end
 
+      else if (case_name == "second_trim_never") begin
+        wait_status(5, 80.0, reached, after_us);
+        if (!reached) fail("no trim time-out status within 80 us");
+        else if (trim2_entries == 0) fail("trim time-out before the second trim");
+        else begin
+          after_us = ($realtime - first_trim2_time) / 1e6;
+          $display("bench: trim time-out %0.2f us after the second trim began, %0d entries", after_us, trim2_entries);
+          if (after_us > 4 * 10.24 + 1.0) fail("the second trim ran for more than four frames");
+        end
+        wait_status(0, 1.0, reached, after_us);
+        if (reached) fail("trained with a second trim that never agrees");
+        begin
+          real start;
+          start = $realtime;
+          while (u_rx_die.u_cal.state != 4'd1 && $realtime - start < 10e6) @(posedge ref_clk);
+          if (u_rx_die.u_cal.state != 4'd1) fail("no new trim within 10 us of the time-out");
+          else $display("bench: trim again %0.2f us after the time-out", ($realtime - start) / 1e6);
+        end
+      end
+
+      else if (case_name == "line_stop_low") begin
+        real start;
+        start = $realtime;
+        while (sweeps < 2 && $realtime - start < 90e6) @(posedge ref_clk);
+        if (sweeps < 2) fail($sformatf("%0d sweeps within 90 us, status %h", sweeps, u_rx_die.status));
+        else $display("bench: second sweep %0.2f us after reset, status %h", ($realtime - reset_time) / 1e6, u_rx_die.status);
+        if (u_rx_die.status[7] !== 1'b1) fail("no empty-window status");
+        if (u_rx_die.status[13] !== 1'b1) fail("no stopped-strobe status");
+        if (trained === 1'b1) fail("trained with no window below the stopped line");
+      end
+
       else if (case_name == "clock_off") begin
         wait_status(2, 15.0, reached, after_us);
         if (!reached) fail("no missing-clock status within 15 us");
@@ -858,6 +940,20 @@ module reicoil_tb;
           $display("train_us %0.3f", train_us);
           check_mission(32);
           check_codes();
+          if (case_name == "second_lobe") begin
+            for (int b = 0; b < BITS; b++) begin
+              real phase;
+              phase = strobe_time(b, code_flat[b * 8 +: 8]) + pair_skew_ps / 2.0 - first_lobe_ps;
+              phase = phase - ui_ps * $floor(phase / ui_ps + 0.5);
+              $display("bench: bit %0d code %0d samples %0.0f ps from the first lobe's peak", b, code_flat[b * 8 +: 8], phase);
+              if (phase > 100.0 || phase < -100.0) fail($sformatf("bit %0d samples %0.0f ps off the first lobe", b, phase));
+            end
+          end
+          if (case_name == "line_stop") begin
+            $display("bench: bit 3 trained at code %0d below its line's top of %0d, status %h", code_flat[3 * 8 +: 8], line_top[3], u_rx_die.status);
+            if (code_flat[3 * 8 +: 8] > line_top[3]) fail("bit 3 trained above its line's top");
+            if (u_rx_die.status[13] !== 1'b1) fail("no stopped-strobe status");
+          end
           if (case_name == "second_trim") begin
             integer moved;
             moved = 0;
@@ -872,7 +968,21 @@ module reicoil_tb;
           end
 
           // Second part of the cases that continue in mission
-          if (case_name == "rx_retrain" || case_name == "tx_reset") begin
+          if (case_name == "tx_reset_trained_high") begin
+              hold_trained = 1;
+              tx_rst_n = 1'b0;
+              #1000000;
+              tx_rst_n = 1'b1;
+              #15000000;
+              hold_trained = 0;
+              $display("bench: the transmitter reached start or mission %0d times on the held sideband", held_starts);
+              if (held_starts != 0) fail("the transmitter left its frames on a sideband held high through its reset");
+              wait_mission(80.0, reached);
+              if (!reached) fail("no mission again within 80 us");
+              else check_mission(32);
+            end
+
+            else if (case_name == "rx_retrain" || case_name == "tx_reset") begin
               if (case_name == "rx_retrain") rx_write_register(8'h01, 16'h0001);
               else begin
                 tx_rst_n = 1'b0;
