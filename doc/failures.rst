@@ -476,11 +476,55 @@ Narrow window missed by the coarse sweep
    than 16 errors now marks the window, its 16 fine codes are swept, and the longest run of at least 2 fine codes
    without an error is placed. The logic case narrow_window fails on the earlier RTL and passes.
 
+Stopped strobe line froze its own code
+   Each bit's code was retimed on that bit's own divided strobe, so a line that passes no edge above some code
+   kept the first such code for good. The sweep stopped the line there, the code never came down again, and
+   every retry found the same stuck bit. With bit 3's line stopped above code 160, the earlier RTL ended in the
+   alignment time-out and never reached mission in 80 us (logic case line_stop). Each bit's buffer now watches its
+   synchronised write pointer, the line takes the code directly while its strobe is stopped, the buffer starts
+   again when the strobe returns, and the codes of a stopped strobe fail the sweep. The lines are parked at code 0
+   while the coarse results are scanned, so that they run again before the fine sweep. Bit 3 then trains at code
+   58, and with bit 2 stopped above code 40, below every window, each sweep ends in the empty-window status and
+   the sequencer sweeps again (logic case line_stop_low).
+
+Second trim looped without a status bit
+   The second trim gave up at frame word 184 and started again at word 8 of the next frame, and each state change
+   restarted the watchdog, so a StrongARM that never agreed looped with no status. The second trim now counts its
+   frames and sets the trim time-out after three. With one StrongARM's offset moved by 24 LSB at every search of
+   the second trim, the status came 22.3 us after the second trim began, and the next trim 0.3 us later (logic
+   case second_trim_never). The earlier RTL set no status within 80 us.
+
+Transmitter accepted a stale trained
+   The transmitter's synchroniser of the trained sideband reset low, so its seen-low flag was set from the reset
+   value. With trained held high through the transmitter's reset and for 15 us after it, the earlier RTL left its
+   frames for the start word and mission. The synchroniser now resets high, and the transmitter stays in its
+   frames until the sideband is released (logic case tx_reset_trained_high).
+
+Centring took a later lobe
+   Centring took the complete window with the most room to the ends of the range. A later lobe of 0.8 times the
+   peak, 470 ps after the first and narrower, had its window nearer the middle, and every bit sampled it, 160 ps
+   off the first lobe's peak (logic case second_lobe). Centring now scans the coarse results twice and takes, of
+   the windows at least 80 % as wide as the widest, the one with the most room. Every bit then samples within 5 ps
+   of the first lobe's peak.
+
+Verilator carried on past $finish
+   In Verilator a $finish inside the front-end reader let the process run on until its next wait, so a garbled
+   file printed two verdicts. The testbench refuses a run once, prints nothing more, and waits.
+
 Training at ff on the lane's model (open)
    On the model of the ff block runs, from two of four starting words, bit 1, beside data neighbours, made 2 and
-   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us. At ff the window that both pairs
-   pass on the first lobe is about 18 ps, narrower than the coarse step, and the bits beside data neighbours get
-   one or two codes, so the lane at ff has no trained codes to run.
+   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us (model bench). On the front-end file
+   in tests/cases, which an earlier model bench run at ff wrote, the logic trained from all four starting words
+   with the RTL before and after the changes above, in Icarus and in Verilator, but it put three to six of the
+   eight bits on the second lobe (codes 102 to 109, sampling 1.50 ns after the edge, where the second lobe peaks at
+   78 mV) and the rest on the first (codes 141 to 143, 1.63 ns). A superposition of that file's pulses over 500
+   PRBS7 UIs with both neighbours sending data, outside the benches, gives the first lobe a window of codes 140
+   to 143 (10 ps), best at code 141 with 8.6 mV of detect and 6.3 mV of hold margin against 1.0 mV rms of noise,
+   and gives the second lobe no code with both margins positive (at best -0.4 mV of hold margin at code 108). The
+   coarse step is 8 codes, about 29 ps at ff, so the first lobe's window holds at most one coarse code, while the
+   second lobe passes codes 104 and 112 on some bits, because 10 words rarely meet the neighbours' worst
+   alignment. The front end therefore leaves no window that meets 7 sigma at ff, and the first lobe's window is
+   narrower than the coarse step, so the widest-window rule cannot keep it.
 
 Crossed corners
 ---------------

@@ -48,8 +48,8 @@ The drawn front end, the logic's OpenROAD flow, the 2 Gb/s lane and the datashee
 
 ## Getting started
 
-You need the machine's tools on `PATH`: ngspice, xschem, Icarus Verilog, Yosys, Tcl with tcllib, Python 3 and
-the sign-off command `signoff`, which judges the project's figures against its limits. The SKY130 PDK must be in `$PDK_ROOT`
+You need the machine's tools on `PATH`: ngspice, xschem, Icarus Verilog, Verilator, Yosys, Tcl with tcllib,
+Python 3 and the sign-off command `signoff`, which judges the project's figures against its limits. The SKY130 PDK must be in `$PDK_ROOT`
 (default `/opt/pdk`). Only the last line of `signoff run`, when it reads `SIGNOFF PASS`, is a sign-off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -57,7 +57,7 @@ the sign-off command `signoff`, which judges the project's figures against its l
 |---|---|
 | `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its figures |
 | `make check` | builds the Python environment and the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make logic` | runs the logic bench and the reset test in Icarus |
+| `make logic` | runs the logic bench's cases in Verilator and the reset test in Icarus |
 | `make crossed` | runs the clock and offset benches at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
 
 `.ci/run` installs the Debian packages that the build uses and calls `make check`. The Python packages in
@@ -83,7 +83,7 @@ model.
 | Detect and hold margins at the eye centre, in noise sigma | plan 7 | 34.8 and 14.7 at tt; 25.5 and 7.7 at ss; 41.8 and -14.7 at ff (open) | `model`, tt, ss, ff | model |
 | Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ss; no training at ff (open) | `model`, tt, ss, ff | RTL on the model |
-| Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 48 cases, 0 failures, 0 unknowns | `logic` | RTL |
+| Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
 | Strobe delay range | at least 640 ps at ff | 1000 ps at ff, 1639 ps at tt, 2549 ps at ss | `delay`, ff, tt, ss | schematic |
@@ -176,11 +176,52 @@ add, strobe centring started by the first decision after 32 silent words, the se
 codes, and strobe tracking from the ring count) and `reicoil_regs`. `reicoil_tx_die` and `reicoil_rx_die` are
 the tops of the two dies.
 
-The `logic` bench (`scripts/logic.tcl`) runs the testbench in `tests/logic/` in Icarus around a behavioural
-front end read from a file (`tests/cases/frontend_*.txt`: the model's pulse response, aggressors, strobe delays,
-noise, trim LSB and offsets at a corner). It prints the number of cases and of failed checks, and the reset test
-prints the number of unknown output bits after reset. `tclsh scripts/logic.tcl case NAME` runs one case, and
-`tclsh scripts/logic.tcl train FRONTEND CODES` trains on one front end and writes the codes and `train_us`.
+Centring sweeps 32 coarse codes from 0 to the sweep's top code `SWEEP_TOP` in `reicoil_pkg`, which the logic
+sets to 255, in steps of (SWEEP_TOP + 1) / 32 codes. The top code must be one at which every strobe line passes
+edges at ss, 1.71 V and -40 C, and the step must stay at least 7, so the top code is 223 or more. After the
+coarse sweep the logic scans the coarse results twice. It finds the widest complete window (a run of passing
+codes with a failing code on either side), and then takes, of the windows at least 80 % as wide, the one with
+the most room to both ends of the swept range. Sixteen fine codes then find that window's edges, and the
+strobe is placed at its centre. A later lobe of the pulse that passes the sweep is narrower than the first, so
+the first lobe is kept.
+
+Each bit's strobe code is retimed on that bit's own divided strobe, so that a code step moves every switched
+unit on one edge. The read side of each bit's buffer watches the bit's synchronised write pointer. Four receive
+cycles without a move mark the strobe as stopped, and eight moves mark it as running again. While a strobe is
+stopped, its line takes the code directly instead of the frozen retimed one, its buffer starts again, and the
+codes it sweeps fail, so training goes around a line that passes no edge above some code. A stopped strobe sets
+status bit 13, and outside the sweep it also sends the sequencer back to clock detect.
+
+The second trim runs in the quiet segment of each frame until two results agree. When it has not agreed
+after three frames, it sets the trim time-out and the sequencer starts again. The transmitter's synchroniser
+of the trained sideband resets high, so trained counts as seen low only from a sample taken after the
+transmitter's reset.
+
+| Status bit (register 0x02) | Meaning |
+|---|---|
+| 0 | trained |
+| 1 | mission |
+| 2 | no restored clock found |
+| 3 | restored clock lost |
+| 4 | trim or threshold add out of range |
+| 5 | trim time-out, or a second trim without agreement after three frames |
+| 6 | no quiet segment found |
+| 7 | empty window for some bit |
+| 8 | sweep time-out |
+| 9 | alignment time-out |
+| 10 | no start word |
+| 11 | tracking asked for a retrain |
+| 12 | ring counts unusable |
+| 13 | a strobe line stopped passing edges |
+
+The `logic` bench (`scripts/logic.tcl`) builds the testbench in `tests/logic/` with Verilator and runs its
+cases around a behavioural front end read from a file (`tests/cases/frontend_*.txt`: the model's pulse
+response, aggressors, strobe delays, noise, trim LSB and offsets at a corner). It prints the number of cases and
+of failed checks. The reset test runs in Icarus, because Verilator has no unknown state, and prints the number of
+unknown output bits after reset. The bench's last run took 110 CPU seconds, of which the Verilator build took
+90. `tclsh scripts/logic.tcl case NAME` runs one case in Verilator, and `tclsh scripts/logic.tcl train
+FRONTEND CODES` trains on one front end in Icarus and writes the codes and `train_us`. The training stays in
+Icarus because its noise draws differ from Verilator's, and trims and codes then differ by a step or two.
 
 ## The model
 
