@@ -504,8 +504,11 @@ Centring took a later lobe
    Centring took the complete window with the most room to the ends of the range. A later lobe of 0.8 times the
    peak, 470 ps after the first and narrower, had its window nearer the middle, and every bit sampled it, 160 ps
    off the first lobe's peak (logic case second_lobe). Centring now scans the coarse results twice and takes, of
-   the windows at least 80 % as wide as the widest, the one with the most room. Every bit then samples within 5 ps
-   of the first lobe's peak.
+   the windows at least 80 % as wide as the widest, the one with the most room. Every bit then samples within
+   20 ps of the first lobe's peak. Counted in coarse codes, the two windows of one lobe a UI apart at tt read 2
+   and 3 codes, so the strict rule moved five bits from codes near 100 to codes near 206 with half the room. A
+   window one coarse code short of 80 % therefore still counts, and the codes at tt are those of the earlier
+   rule again.
 
 Verilator carried on past $finish
    In Verilator a $finish inside the front-end reader let the process run on until its next wait, so a garbled

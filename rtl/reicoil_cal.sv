@@ -733,8 +733,10 @@ module reicoil_cal
           if (!evaluating && !judge && sweep_pending == '0 && sweep_index == 6'd32 && !scan_done) begin
             // Scan the coarse results twice, one code a cycle: first for the widest complete window, then
             // for the one with the most room among those at least 80 % as wide. A complete window has a
-            // failing code on either side. The lines are parked at code 0 meanwhile, so that a line
-            // stopped at a high code runs again before the fine sweep.
+            // failing code on either side. A width is known only to a coarse step, so a window one code
+            // short of 80 % still counts, because windows of one lobe a UI apart often differ by one code.
+            // The lines are parked at code 0 meanwhile, so that a line stopped at a high code runs again
+            // before the fine sweep.
             for (int b = 0; b < BITS; b++) code[b] <= '0;
             for (int k = 0; k < 2; k++) begin
               for (int b = 0; b < BITS; b++) begin
@@ -751,7 +753,7 @@ module reicoil_cal
                   if (scan_in_run[k][b] && scan_failed[k][b]) begin
                     if (!scan_second) begin
                       if (width > 8'(widest[k][b])) widest[k][b] <= width[4:0];
-                    end else if (width * 8'd5 >= 8'(widest[k][b]) * 8'd4) begin
+                    end else if ((width + 8'd1) * 8'd5 >= 8'(widest[k][b]) * 8'd4) begin
                       if (k == 0 && (!found[b] || room > window_room[b])) begin
                         found[b] <= 1'b1;
                         window_room[b] <= room;

@@ -181,9 +181,10 @@ sets to 255, in steps of (SWEEP_TOP + 1) / 32 codes. The top code must be one at
 edges at ss, 1.71 V and -40 C, and the step must stay at least 7, so the top code is 223 or more. After the
 coarse sweep the logic scans the coarse results twice. It finds the widest complete window (a run of passing
 codes with a failing code on either side), and then takes, of the windows at least 80 % as wide, the one with
-the most room to both ends of the swept range. Sixteen fine codes then find that window's edges, and the
-strobe is placed at its centre. A later lobe of the pulse that passes the sweep is narrower than the first, so
-the first lobe is kept.
+the most room to both ends of the swept range. A width is known only to one coarse code, so a window one code
+short of 80 % still counts. Sixteen fine codes then find that window's edges, and the
+strobe is placed at its centre. A later lobe of the pulse whose window is less than 80 % as wide as the first
+lobe's is therefore passed over, wherever it lies in the range.
 
 Each bit's strobe code is retimed on that bit's own divided strobe, so that a code step moves every switched
 unit on one edge. The read side of each bit's buffer watches the bit's synchronised write pointer. Four receive
@@ -218,8 +219,8 @@ The `logic` bench (`scripts/logic.tcl`) builds the testbench in `tests/logic/` w
 cases around a behavioural front end read from a file (`tests/cases/frontend_*.txt`: the model's pulse
 response, aggressors, strobe delays, noise, trim LSB and offsets at a corner). It prints the number of cases and
 of failed checks. The reset test runs in Icarus, because Verilator has no unknown state, and prints the number of
-unknown output bits after reset. The bench's last run took 110 CPU seconds, of which the Verilator build took
-90. `tclsh scripts/logic.tcl case NAME` runs one case in Verilator, and `tclsh scripts/logic.tcl train
+unknown output bits after reset. The bench's last run took 112 CPU seconds, of which the Verilator build took
+92. `tclsh scripts/logic.tcl case NAME` runs one case in Verilator, and `tclsh scripts/logic.tcl train
 FRONTEND CODES` trains on one front end in Icarus and writes the codes and `train_us`. The training stays in
 Icarus because its noise draws differ from Verilator's, and trims and codes then differ by a step or two.
 
