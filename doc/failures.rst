@@ -517,17 +517,23 @@ Verilator carried on past $finish
 Training at ff on the lane's model (open)
    On the model of the ff block runs, from two of four starting words, bit 1, beside data neighbours, made 2 and
    4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us (model bench). On the front-end file
-   in tests/cases, which an earlier model bench run at ff wrote, the logic trained from all four starting words
-   with the RTL before and after the changes above, in Icarus and in Verilator, but it put three to six of the
-   eight bits on the second lobe (codes 102 to 109, sampling 1.50 ns after the edge, where the second lobe peaks at
-   78 mV) and the rest on the first (codes 141 to 143, 1.63 ns). A superposition of that file's pulses over 500
+   in tests/cases, which an earlier model bench run at ff wrote, the logic trains from all four starting words
+   with the RTL before and after the changes above, in Icarus and in Verilator, and the bench's 32 mission words
+   are free of errors. Three to six of the eight bits train on the second lobe (codes 102 to 110, sampling
+   1.50 ns after the edge, where the second lobe peaks at 78 mV) and the rest on the first (codes 141 to 145,
+   1.63 ns). With 20 000 mission words instead of 32, in an exploratory run of the same testbench, the first and
+   third starting words gave no error, the second gave 8 word errors on bit 1 at code 144 and the fourth 69 on
+   bit 5 at code 145. The bits on the second lobe gave none. A superposition of the file's pulses over 500
    PRBS7 UIs with both neighbours sending data, outside the benches, gives the first lobe a window of codes 140
    to 143 (10 ps), best at code 141 with 8.6 mV of detect and 6.3 mV of hold margin against 1.0 mV rms of noise,
-   and gives the second lobe no code with both margins positive (at best -0.4 mV of hold margin at code 108). The
-   coarse step is 8 codes, about 29 ps at ff, so the first lobe's window holds at most one coarse code, while the
-   second lobe passes codes 104 and 112 on some bits, because 10 words rarely meet the neighbours' worst
-   alignment. The front end therefore leaves no window that meets 7 sigma at ff, and the first lobe's window is
-   narrower than the coarse step, so the widest-window rule cannot keep it.
+   and a hold margin of -2.0 mV at code 144 and -4.1 mV at 145. It gives the second lobe no code with both
+   margins positive (at best -0.4 mV of hold margin at code 108), for that one alignment of the neighbours. A
+   hold failure needs one pattern of the victim and both neighbours, which 10 words rarely hold, so the fine
+   sweep reads the first lobe's window two or three codes too wide on its late side and can place the strobe
+   on its edge. The coarse step is 8 codes, about 29 ps at ff, so the first lobe's window holds at most one coarse
+   code, and most bits see only the second lobe. The front end therefore leaves no window that meets 7 sigma at
+   ff. A fine sweep with the threshold lowered by a few LSB, so that hold failures show within 10 words, would
+   find the late edge; it is not built.
 
 Crossed corners
 ---------------

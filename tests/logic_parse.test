@@ -98,6 +98,16 @@ test frontend-missing-file {a missing file fails the case} -body {
     dict get [logic::parse_case missing_file $output] verdict
 } -result failed
 
+test build-error {a source that does not compile fails the build} -body {
+    set broken [file join $folder broken.sv]
+    bench::write_text $broken "module broken;\n  logic a\nendmodule\n"
+    set saved $logic::root
+    set logic::root /
+    set status [catch {logic::build $folder broken [list [string range $broken 1 end]] broken} message]
+    set logic::root $saved
+    list $status [string match {verilator failed*} $message]
+} -result {1 1}
+
 # Reset test on a copy whose threshold register lacks its reset value
 test reset-unknown-counted {a register left out of reset is counted} -body {
     set copy [file join $folder copy]
