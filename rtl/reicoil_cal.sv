@@ -731,7 +731,7 @@ module reicoil_cal
 
         GAP: begin
           if (!evaluating && !judge && sweep_pending == '0 && sweep_index == 6'd32 && !scan_done) begin
-            // Scan the coarse results twice, one code a cycle: first for the widest complete window, then
+            // Scan the coarse results twice, one code a cycle, first for the widest complete window and then
             // for the one with the most room among those at least 80 % as wide. A complete window has a
             // failing code on either side. A width is known only to a coarse step, so a window one code
             // short of 80 % still counts, because windows of one lobe a UI apart often differ by one code.
@@ -1043,7 +1043,7 @@ module reicoil_cal
         end
       end
 
-      // Note a stopped strobe line; outside the sweep its bit has no decisions, so start again
+      // Note a stopped strobe line. Outside the sweep its bit has no decisions, so start again.
       if (strobe_running != '1 && state != IDLE && state != FAIL) begin
         sticky[S_STROBE_STOPPED] <= 1'b1;
         if (state != COARSE && state != GAP && state != FINE && state != PLACE) next = FAIL;

@@ -43,7 +43,7 @@ module reicoil_tx
   assign tx_rst_n = reset_sync[1];
 
   // Synchronise the sideband. Reset it high, so that trained counts as seen low only from a sample taken
-  // after reset: a low reset value would let a sideband still high from the last link be accepted.
+  // after reset. A low reset value would let a sideband still high from the last link be accepted.
   always_ff @(posedge clk or negedge tx_rst_n) begin
     if (!tx_rst_n) trained_sync <= 2'b11;
     else trained_sync <= {trained_sync[0], trained};
