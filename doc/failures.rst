@@ -516,7 +516,13 @@ Verilator carried on past $finish
 
 Training at ff on the lane's model (open)
    On the model of the ff block runs, from two of four starting words, bit 1, beside data neighbours, made 2 and
-   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us (model bench). On the front-end file
+   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us (model bench). With the logic after
+   the changes above, a new model bench run at ff trained from words 0, 320 and 640 (after 41.1, 27.6 and
+   24.4 us), and from word 960 bit 1 made 2 word errors in 32 mission words at code 152. Seven of the eight bits
+   trained on the second lobe (codes 117 to 121) in every start. A superposition of that run's front end, as
+   below, gives the first lobe a window of codes 152 to 156 (15 ps), best at code 154 with 9.9 mV of detect and
+   7.2 mV of hold margin, 1.1 mV of detect margin at code 152, and the second lobe -0.6 to -1.0 mV of hold
+   margin at codes 116 to 122. On the front-end file
    in tests/cases, which an earlier model bench run at ff wrote, the logic trains from all four starting words
    with the RTL before and after the changes above, in Icarus and in Verilator, and the bench's 32 mission words
    are free of errors. Three to six of the eight bits train on the second lobe (codes 102 to 110, sampling
