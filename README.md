@@ -254,7 +254,8 @@ covers, the skew between the pairs over the codes, and the edge displacement whe
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
 timing margin, which is zero at every corner on the first-cut transmitter, the logic's training on the model at
-ff, which gives the lane no codes there, the tapped transmitter in the lane,
+ff, which gives the lane no codes there because the first lobe's window at ff is 15 ps wide, narrower than the
+sweep's coarse step, and the second lobe passes the sweep without hold margin, the tapped transmitter in the lane,
 the smallest pulse peak over the lane's PRBS7 run, the hold-side ISI with the taps at every corner, the received
 peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
 
