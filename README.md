@@ -219,8 +219,8 @@ The `logic` bench (`scripts/logic.tcl`) builds the testbench in `tests/logic/` w
 cases around a behavioural front end read from a file (`tests/cases/frontend_*.txt`: the model's pulse
 response, aggressors, strobe delays, noise, trim LSB and offsets at a corner). It prints the number of cases and
 of failed checks. The reset test runs in Icarus, because Verilator has no unknown state, and prints the number of
-unknown output bits after reset. The bench's last run took 112 CPU seconds, of which the Verilator build took
-92. `tclsh scripts/logic.tcl case NAME` runs one case in Verilator, and `tclsh scripts/logic.tcl train
+unknown output bits after reset. The bench's last run took 104 CPU seconds, of which the Verilator build took
+83. `tclsh scripts/logic.tcl case NAME` runs one case in Verilator, and `tclsh scripts/logic.tcl train
 FRONTEND CODES` trains on one front end in Icarus and writes the codes and `train_us`. The training stays in
 Icarus because its noise draws differ from Verilator's, and trims and codes then differ by a step or two.
 
