@@ -476,11 +476,70 @@ Narrow window missed by the coarse sweep
    than 16 errors now marks the window, its 16 fine codes are swept, and the longest run of at least 2 fine codes
    without an error is placed. The logic case narrow_window fails on the earlier RTL and passes.
 
+Stopped strobe line froze its own code
+   Each bit's code was retimed on that bit's own divided strobe, so a line that passes no edge above some code
+   kept the first such code for good. The sweep stopped the line there, the code never came down again, and
+   every retry found the same stuck bit. With bit 3's line stopped above code 160, the earlier RTL ended in the
+   alignment time-out and never reached mission in 80 us (logic case line_stop). Each bit's buffer now watches its
+   synchronised write pointer, the line takes the code directly while its strobe is stopped, the buffer starts
+   again when the strobe returns, and the codes of a stopped strobe fail the sweep. The lines are parked at code 0
+   while the coarse results are scanned, so that they run again before the fine sweep. Bit 3 then trains at code
+   58, and with bit 2 stopped above code 40, below every window, each sweep ends in the empty-window status and
+   the sequencer sweeps again (logic case line_stop_low).
+
+Second trim looped without a status bit
+   The second trim gave up at frame word 184 and started again at word 8 of the next frame, and each state change
+   restarted the watchdog, so a StrongARM that never agreed looped with no status. The second trim now counts its
+   frames and sets the trim time-out after three. With one StrongARM's offset moved by 24 LSB at every search of
+   the second trim, the status came 22.3 us after the second trim began, and the next trim 0.3 us later (logic
+   case second_trim_never). The earlier RTL set no status within 80 us.
+
+Transmitter accepted a stale trained
+   The transmitter's synchroniser of the trained sideband reset low, so its seen-low flag was set from the reset
+   value. With trained held high through the transmitter's reset and for 15 us after it, the earlier RTL left its
+   frames for the start word and mission. The synchroniser now resets high, and the transmitter stays in its
+   frames until the sideband is released (logic case tx_reset_trained_high).
+
+Centring took a later lobe
+   Centring took the complete window with the most room to the ends of the range. A later lobe of 0.8 times the
+   peak, 470 ps after the first and narrower, had its window nearer the middle, and every bit sampled it, 160 ps
+   off the first lobe's peak (logic case second_lobe). Centring now scans the coarse results twice and takes, of
+   the windows at least 80 % as wide as the widest, the one with the most room. Every bit then samples within
+   20 ps of the first lobe's peak. Counted in coarse codes, the two windows of one lobe a UI apart at tt read 2
+   and 3 codes, so the strict rule moved five bits from codes near 100 to codes near 206 with half the room. A
+   window one coarse code short of 80 % therefore still counts, and the codes at tt are those of the earlier
+   rule again.
+
+Verilator carried on past $finish
+   In Verilator a $finish inside the front-end reader let the process run on until its next wait, so a garbled
+   file printed two verdicts. The testbench refuses a run once, prints nothing more, and waits.
+
 Training at ff on the lane's model (open)
    On the model of the ff block runs, from two of four starting words, bit 1, beside data neighbours, made 2 and
-   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us. At ff the window that both pairs
-   pass on the first lobe is about 18 ps, narrower than the coarse step, and the bits beside data neighbours get
-   one or two codes, so the lane at ff has no trained codes to run.
+   4 word errors in 32 mission words, and mission came after 41.1 to 48.1 us (model bench). With the logic after
+   the changes above, a new model bench run at ff trained from words 0, 320 and 640 (after 41.1, 27.6 and
+   24.4 us), and from word 960 bit 1 made 2 word errors in 32 mission words at code 152. Seven of the eight bits
+   trained on the second lobe (codes 117 to 121) in every start. A superposition of that run's front end, as
+   below, gives the first lobe a window of codes 152 to 156 (15 ps), best at code 154 with 9.9 mV of detect and
+   7.2 mV of hold margin, 1.1 mV of detect margin at code 152, and the second lobe -0.6 to -1.0 mV of hold
+   margin at codes 116 to 122. On the front-end file
+   in tests/cases, which an earlier model bench run at ff wrote, the logic trains from all four starting words
+   with the RTL before and after the changes above, in Icarus and in Verilator, and the bench's 32 mission words
+   are free of errors. Three to six of the eight bits train on the second lobe (codes 102 to 110, sampling
+   1.50 ns after the edge, where the second lobe peaks at 78 mV) and the rest on the first (codes 141 to 145,
+   1.63 ns). With 20 000 mission words instead of 32, in an exploratory run of the same testbench, the first and
+   third starting words gave no error, the second gave 8 word errors on bit 1 at code 144 and the fourth 69 on
+   bit 5 at code 145. The bits on the second lobe gave none. A superposition of the file's pulses over 500
+   PRBS7 UIs with both neighbours sending data, outside the benches, gives the first lobe a window of codes 140
+   to 143 (10 ps), best at code 141 with 8.6 mV of detect and 6.3 mV of hold margin against 1.0 mV rms of noise,
+   and a hold margin of -2.0 mV at code 144 and -4.1 mV at 145. It gives the second lobe no code with both
+   margins positive (at best -0.4 mV of hold margin at code 108), for that one alignment of the neighbours. A
+   hold failure needs one pattern of the victim and both neighbours, which 10 words rarely hold, so the fine
+   sweep reads the first lobe's window two or three codes too wide on its late side and can place the strobe
+   on its edge. The coarse step is 8 codes, about 29 ps at ff, so the first lobe's window holds at most one coarse
+   code, and most bits see only the second lobe. The front end therefore leaves no window that meets 7 sigma at
+   ff. A fine sweep with the threshold lowered by a few LSB, so that hold failures show within 10 words, would
+   find the late edge; it is not built.
 
 Crossed corners
 ---------------
