@@ -43,13 +43,16 @@ logic:
 logic-train:
 	tclsh scripts/logic.tcl train $(FRONTEND) $(CODES)
 
-# Shortest benches at the crossings of the specification's ranges, outside CI
+# Shortest benches at the crossings of the specification's ranges, and the strobe line at ss, 1.71 V
+# and -40 C, where its nodes settle last, outside CI
 CROSSED := ss_cold ff_hot_low ss_passives_low ff_passives_high
 crossed: netlists
 	@status=0; for corner in $(CROSSED); do \
 	  signoff sim signoff/crossed/crossed.toml clock offset --corner $$corner --samples 0 \
 	    --out build/crossed/$$corner || status=1; \
-	done; exit $$status
+	done; \
+	signoff sim signoff/crossed/crossed.toml delay --corner ss_cold --out build/crossed/ss_cold_delay || status=1; \
+	exit $$status
 
 # Plots in doc/, the eye from the last make lane
 plots: venv

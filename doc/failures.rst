@@ -396,8 +396,36 @@ Step jump at the major carry (open)
    At tt the settled code 128 is 5.4 ps slower than code 127, but under a running strobe the edges moved by +17 and
    then +55 ps (35.2 ps on the line with mirrored halves) and settle about 20 ps slow for tens of ns, because units turned off while their node is high keep
    their plates at the rail. A switch that shorts each group's plate to its node when off grew the code-0 delay by
-   23 % and left a 194 ps step at ss in an exploratory run, and was not installed. A segmented upper code, with a
-   decoder inside rx_delay, is the next step.
+   23 % and left a 194 ps step at ss in an exploratory run, and was not installed. On the line with finger
+   capacitor units the jump is 31.7 ps at tt, 60.6 ps at ss and 42.1 ps at ff (delay bench, schematic). The upper
+   four code bits decoded into 15 thermometer segments of 16 units, one unit a node, turn off 15 units at the
+   127 to 128 step instead of 127, yet left 26.3 ps at tt and 42.5 ps at ss (the bench's step deck on a netlist of
+   the line with a 38-gate decoder, schematic), so the jump does not scale with the units turned off, and its
+   cause is not found. The decoder was not installed.
+
+Strobe units sized for twice the range
+   The line's units were the kit's smallest MIM capacitor, 1 x 1 um and 2.6 fF at tt. They gave 1000 ps of range
+   at ff where the specification asks for 640 ps, and the eight lines took 14.1 pJ/bit of the lane's energy
+   against the plan's 12. A MIM unit cannot be drawn smaller, so each unit is now two of the kit's 1.8 um finger
+   capacitors in parallel (1.57 fF at tt). With the former drivers these gave 596 ps at ff (a deck of the delay
+   bench's line run), so the line drivers went from 2.9/1.2 um to 2.3/0.95 um. The line now gives 717 ps at ff and
+   7.1 ps steps at ss, and draws 1.368 pJ a UI at code 255 at tt against 1.80 pJ before (delay bench, schematic,
+   the former figure from the same deck). Its code-0 delay grew from 206 to 312 steps to 331 to 447, so at tt
+   tracking from the code near 1.5 UI leaves the range above 1.883 V.
+
+No strobe at ss, 1.71 V and -40 C
+   At that crossing the former line's nodes did not settle within half a period from code 224 up, so no edge left
+   it and the bit's retimed code froze. The smaller units settle there, and every carry code up to 255 passes,
+   with 4042 ps at code 255 and steps of 6.2 to 8.5 ps (delay bench at the crossing, ``make crossed``, schematic).
+
+Pair B loaded alone
+   Pair B's strobe also clocks the divider and the retimer, about 11 um of gate more than pair A's, and the delay
+   bench loaded out_n alone. Gate replicas of those clock inputs now load strobe_a in the lane, out on the delay
+   benches and back in the ring, with the retimer's on the ring's back_n beside its own divider. With the loads
+   equal, the former output path put pair A 12 to 21 ps behind pair B (a deck of the line run). The out driver
+   now has the out_n driver's size, 10.8/4.3 um, and its predriver path a's fanout, 2.7/1.35 um, which leaves
+   3.2 ps at tt, 5.9 ps at ss and 5.2 ps at ff over every carry code (delay bench, schematic). At ss, 1.71 V and
+   -40 C the pairs still differ by 17.9 ps at code 255 (open).
 
 Statistical model
 -----------------

@@ -97,9 +97,13 @@ proc delay::periodic_source {supply} {
     return "pulse(0 $supply 0.1n 50p 50p 575p [format %.6g $period])"
 }
 
-# Measure whole delays at a few codes, from the start with the long pulse
+# Measure whole delays at a few codes, from the start with the long pulse, and the line's supply
+# energy a UI over the last four clock periods
 proc delay::settled_control {tag supply codes} {
+    variable period
     set half [expr {$supply / 2.0}]
+    set from [format %.6g [expr {12.1e-9 + 4 * $period}]]
+    set to [format %.6g [expr {12.1e-9 + 8 * $period}]]
     set lines [list "foreach code $codes"]
     lappend lines {*}[code_lines $supply {$code}]
     lappend lines "  tran 10p 26n"
@@ -109,8 +113,41 @@ proc delay::settled_control {tag supply codes} {
     lappend lines "  let delay_ps = (arrive - launch) * 1e12"
     lappend lines "  let launch_ns = launch * 1e9"
     lappend lines "  echo \"delay $tag \$code \$&launch_ns \$&delay_ps\""
+    lappend lines "  let charge = 1"
+    lappend lines "  meas tran charge integ i(vsupply) from=$from to=$to"
+    lappend lines "  let energy_pj = -charge * $supply / 8 * 1e12"
+    lappend lines "  echo \"energy $tag \$code \$&energy_pj\""
     lappend lines "end"
     return [join $lines \n]
+}
+
+# Read the supply energy a UI in picojoules that a deck echoes for one code under one tag
+proc delay::parse_energy {text tag code} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "energy *" $line]} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "garbled energy line: $line"
+        }
+        lassign $line -> name number value
+        if {$name ne $tag || $number ne $code} {
+            continue
+        }
+        if {$found ne {}} {
+            error "the energy of code $code is reported twice"
+        }
+        set found [number $value "energy of code $code"]
+        if {$found <= 0} {
+            error "the line drew no energy at code $code"
+        }
+    }
+    if {$found eq {}} {
+        error "no energy for code $code under $tag"
+    }
+    return $found
 }
 
 # Set the temperature, the supply and the clock's swing of a line deck
@@ -507,7 +544,7 @@ proc delay::print_figures {figures} {
     foreach name {range_ps step_max_ps step_mean_ps monotonic step_ratio code0_steps ring_steps ring_period0_ns
             ring_period255_ns ring_out_mhz drift_untracked_ps drift_tracked_ps drift_code0_law_ps track_margin_codes
             track_supply_low_v track_supply_high_v track_temp_low_c track_temp_high_c supply_ps_per_mv step_jump_ps
-            pair_skew_ps} {
+            pair_skew_ps line_energy_pj} {
         set value [dict get $figures $name]
         if {$name eq "monotonic"} {
             puts "$name = $value"
@@ -563,6 +600,8 @@ proc delay::main {} {
     set zero [dict get $ends 0]
     set full [dict get $ends 255]
     puts [format "delay: code 0 %.2f ps, code 255 %.2f ps" $zero $full]
+    set energy [parse_energy $output corner 255]
+    puts [format "delay: the line draws %.3f pJ a UI at code 255" $energy]
     set estimates {}
     foreach code [carry_codes] {
         dict set estimates $code [expr {$zero + $code * ($full - $zero) / 255.0}]
@@ -582,6 +621,7 @@ proc delay::main {} {
         }
     }
     set figures [carry_figures $carries]
+    dict set figures line_energy_pj $energy
     dict set figures range_ps $range
     dict set figures step_mean_ps [expr {$range / 255.0}]
     dict set figures code0_steps [offset_steps $zero $full]

@@ -68,6 +68,38 @@ test parse-empty {an empty log fails} -body {
     delay::parse_delays "" corner {0 255}
 } -returnCodes error -result {no delay for code 0 under corner}
 
+
+# Reading the line's energy
+test energy-known {the energy of code 255 is read under its tag, not code 0's or another tag's} -body {
+    delay::parse_energy "energy corner 0 0.84\nenergy corner 255 1.368\nenergy typical 255 1.5" corner 255
+} -result 1.368
+
+test energy-missing {a code without an energy line fails} -body {
+    delay::parse_energy "energy corner 0 0.84" corner 255
+} -returnCodes error -result {no energy for code 255 under corner}
+
+test energy-twice {an energy printed twice fails} -body {
+    delay::parse_energy "energy corner 255 1.3\nenergy corner 255 1.4" corner 255
+} -returnCodes error -result {the energy of code 255 is reported twice}
+
+test energy-garbled {an energy line cut short fails} -body {
+    delay::parse_energy "energy corner 255" corner 255
+} -returnCodes error -match glob -result {garbled energy line*}
+
+test energy-word {an energy that is not a number fails} -body {
+    delay::parse_energy "energy corner 255 nan" corner 255
+} -returnCodes error -match glob -result {energy of code 255*not a number}
+
+test energy-failed-measure {the charge that a failed measure leaves at 1 gives a negative energy, which fails} -body {
+    delay::parse_energy "energy corner 255 -225000000000" corner 255
+} -returnCodes error -result {the line drew no energy at code 255}
+
+test energy-control {the settled run integrates the supply over four periods and divides by eight UIs} -body {
+    set text [delay::settled_control corner 1.8 {0 255}]
+    list [regexp {meas tran charge integ i\(vsupply\) from=1\.71e-08 to=2\.21e-08} $text] \
+        [regexp {let energy_pj = -charge \* 1\.8 / 8 \* 1e12} $text]
+} -result {1 1}
+
 # Steps at every carry level
 test carries-ramp {a ramp of 6 ps steps gives its range, mean and largest step} -body {
     set figures [delay::carry_figures [ramp 1500.0 6.0]]

@@ -86,11 +86,12 @@ model.
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 48 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
-| Strobe delay range | at least 640 ps at ff | 1000 ps at ff, 1639 ps at tt, 2549 ps at ss | `delay`, ff, tt, ss | schematic |
-| Largest strobe delay step, monotonic | at most 20 ps at ss | 10.95 ps at ss, 7.85 ps at tt, 4.66 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
-| Strobe drift over 1.71 to 1.89 V and -40 to 125 C, untracked and tracked | 30 ps tracked | 234 and 18.9 ps at tt, 431 and 14.3 ps at ss, 396 and 20.2 ps at ff | `delay`, tt, ss, ff | schematic |
-| Largest skew between the two strobe pairs over the codes | 10 ps | 2.55 ps at tt, 6.5 ps at ss, 3.22 ps at ff | `delay`, tt, ss, ff | schematic |
-| Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 35.2 ps at tt, 96.8 ps at ss, 57.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
+| Strobe delay range | at least 640 ps at ff | 717 ps at ff, 1134 ps at tt, 1687 ps at ss | `delay`, ff, tt, ss | schematic |
+| Largest strobe delay step, monotonic | at most 20 ps at ss | 7.10 ps at ss, 5.04 ps at tt, 3.35 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
+| Strobe drift over 1.71 to 1.89 V and -40 to 125 C, untracked and tracked | 30 ps tracked | 239 and 11.7 ps at tt, 442 and 16.2 ps at ss, 359 and 13.9 ps at ff | `delay`, tt, ss, ff | schematic |
+| Largest skew between the two strobe pairs over the codes, equal loads | 10 ps | 3.21 ps at tt, 5.89 ps at ss, 5.25 ps at ff | `delay`, tt, ss, ff | schematic |
+| Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 31.7 ps at tt, 60.6 ps at ss, 42.1 ps at ff (open) | `delay`, tt, ss, ff | schematic |
+| Energy of one strobe line at code 255 | plan 1.5 pJ a UI at tt | 1.368 pJ at tt (1.336 at ff) | `delay`, tt, ff | schematic |
 | tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
 | Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 267.3 and 379.0 ps at tt; +8.2 % and +8.1 % at ss, -12.4 % and -2.0 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -6.4, +8.9, -3.2 % and 9.1 % at tt; +9.1, +3.5, -1.3 % and 16.1 % at ss; -27.3, +12.9, -4.5 % and 68.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
@@ -107,7 +108,10 @@ The eye above folds the StrongARM input of the same `lane` run at tt on both pai
 by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are the thresholds of 25 mV.
 
 The energy of the lane at tt splits as follows (`lane`, tt, schematic). The seven strobe lines that the lane does
-not simulate in full are counted at code 255 from the bench's own run of one line.
+not simulate in full are counted at code 255 from the bench's own run of one line. The lane ran on the former
+strobe line with 2.6 fF MIM units. The `delay` bench gives the present line 1.368 pJ a UI at code 255 at tt with its
+strobe loads, against 1.80 pJ for the former line on the same loads (a deck of the bench's line run), so the eight
+lines come to about 10.9 pJ/bit. The lane has not been run on the present line.
 
 | Block | pJ/bit |
 |---|---|
@@ -195,17 +199,22 @@ end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the mod
 
 ## The strobe path
 
-`rx_delay` is a line of 16 stages in two mirrored halves, each node with switched MIM loads to ground, so that
-the rising and the falling edge see the same loads and the two comparator pairs' strobes differ by a few ps at
-every code. `rx_ring` closes one replica `rx_delay`, loaded with gate replicas of the strobe loads, into a ring
+`rx_delay` is a line of 16 stages in two mirrored halves, each node with switched capacitor units to ground, so
+that the rising and the falling edge see the same loads and the two comparator pairs' strobes differ by a few ps
+at every code. Each unit is two of the kit's 1.8 um finger capacitors (1.57 fF at tt), which sizes the line for
+the range row at ff with about 12 % to spare rather than for twice it. Both strobe outputs carry equal loads.
+`strobe_b` clocks the divider and the retimer, so gate replicas of those clock inputs load `strobe_a`, and the
+ring's outputs alike. Every code passes the 800 MHz strobe at ss, 1.71 V and -40 C, where `make crossed` runs the
+delay bench, so the sweep can use all 256 codes. `rx_ring` closes one replica `rx_delay`, loaded with gate
+replicas of the strobe loads, into a ring
 through the enable gate `rx_ring_gate` (a NOR of the inverted enable, so that the line idles low as the strobe
 lines do) and divides it by eight for the logic. The ring alternates windows at codes 255 and 0. The tracking
 law (`model/tracking.py`, the same in `reicoil_cal`) moves each trained code to the code whose ring period now
 equals the one it had at training, with the period taken as linear between the two ring ends. The `delay` bench
 runs the ring at the corner, at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5 and
 1.5 UI of delay and prints the drift with and without tracking, the supply and temperature range that tracking
-covers, the skew between the pairs over the codes, and the edge displacement when the code steps from 127 to
-128 under a running strobe.
+covers, the skew between the pairs over the codes, the edge displacement when the code steps from 127 to
+128 under a running strobe, and the line's supply energy a UI at code 255.
 
 ## Open items
 
