@@ -400,8 +400,12 @@ Step jump at the major carry (open)
    capacitor units the jump is 31.7 ps at tt, 60.6 ps at ss and 42.1 ps at ff (delay bench, schematic). The upper
    four code bits decoded into 15 thermometer segments of 16 units, one unit a node, turn off 15 units at the
    127 to 128 step instead of 127, yet left 26.3 ps at tt and 42.5 ps at ss (the bench's step deck on a netlist of
-   the line with a 38-gate decoder, schematic), so the jump does not scale with the units turned off, and its
-   cause is not found. The decoder was not installed.
+   the line with a 38-gate decoder, schematic), so the jump does not scale with the units turned off. The decoder
+   was not installed. On the bench's step deck at tt, a step from 128 to 129 (one unit on) moved the edges by its
+   own 4.0 ps, and steps from 15 to 0 and from 0 to 16 passed through values between the two codes, but a step
+   from 15 to 16, 15 units off and 16 on, threw one edge 15 ps past the new delay. The overshoot comes from units
+   turning off and on together under an edge in flight, so retiming each node's switches on that node's own
+   edge, so that a unit switches only while its node is low, is the next step.
 
 Strobe units sized for twice the range
    The line's units were the kit's smallest MIM capacitor, 1 x 1 um and 2.6 fF at tt. They gave 1000 ps of range
