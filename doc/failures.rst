@@ -403,9 +403,11 @@ Step jump at the major carry (open)
    the line with a 38-gate decoder, schematic), so the jump does not scale with the units turned off. The decoder
    was not installed. On the bench's step deck at tt, a step from 128 to 129 (one unit on) moved the edges by its
    own 4.0 ps, and steps from 15 to 0 and from 0 to 16 passed through values between the two codes, but a step
-   from 15 to 16, 15 units off and 16 on, threw one edge 15 ps past the new delay. The overshoot comes from units
-   turning off and on together under an edge in flight, so retiming each node's switches on that node's own
-   edge, so that a unit switches only while its node is low, is the next step.
+   from 15 to 16, 15 units off and 16 on, threw one edge 15 ps past the new delay, so the overshoot needs units
+   turning off and on together under an edge in flight. Latching each node's switch controls while that node
+   and the next node of its polarity are both low, so that a unit switches only on a settled low node, left
+   41.8 ps at tt (the step deck on a netlist of the line with 728 more devices, schematic). The cause of the
+   overshoot is not found.
 
 Strobe units sized for twice the range
    The line's units were the kit's smallest MIM capacitor, 1 x 1 um and 2.6 fF at tt. They gave 1000 ps of range
