@@ -416,7 +416,8 @@ Strobe units sized for twice the range
    capacitors in parallel (1.57 fF at tt). With the former drivers these gave 596 ps at ff (a deck of the delay
    bench's line run), so the line drivers went from 2.9/1.2 um to 2.3/0.95 um. The line now gives 717 ps at ff and
    7.1 ps steps at ss, and draws 1.368 pJ a UI at code 255 at tt against 1.80 pJ before (delay bench, schematic,
-   the former figure from the same deck). Its code-0 delay grew from 206 to 312 steps to 331 to 447, so at tt
+   the former figure from the same deck). The lane at tt counts 11.07 pJ/bit for the eight lines against 14.09,
+   and 40.50 pJ/bit in all (lane bench, schematic). Its code-0 delay grew from 206 to 312 steps to 331 to 447, so at tt
    tracking from the code near 1.5 UI leaves the range above 1.883 V.
 
 No strobe at ss, 1.71 V and -40 C

@@ -76,7 +76,7 @@ model.
 |---|---|---|---|---|
 | PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and ss; no trained codes at ff (open) | `lane`, tt, ss, ff | schematic |
 | Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.0 mV at tt, 51.5 mV at ss (open) | `lane`, tt, ss | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 43.56 pJ/bit at tt (45.5 at ss) | `lane`, tt, ss | schematic |
+| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 40.50 pJ/bit at tt (45.5 at ss on the former strobe line) | `lane`, tt, ss | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
 | Model against transistors, sampling margin | at most 20 % | 5.8 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
 | Timing margin at an estimated BER of 1e-12 | at least 0.12 UI at ss | 0 UI at tt, ss and ff (open); noiseless opening 0.10, 0.21 and 0.02 UI | `model`, tt, ss, ff | model |
@@ -107,21 +107,21 @@ model.
 The eye above folds the StrongARM input of the same `lane` run at tt on both pairs' decision instants (generated
 by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are the thresholds of 25 mV.
 
-The energy of the lane at tt splits as follows (`lane`, tt, schematic). The seven strobe lines that the lane does
-not simulate in full are counted at code 255 from the bench's own run of one line. The lane ran on the former
-strobe line with 2.6 fF MIM units. The `delay` bench gives the present line 1.368 pJ a UI at code 255 at tt with its
-strobe loads, against 1.80 pJ for the former line on the same loads (a deck of the bench's line run), so the eight
-lines come to about 10.9 pJ/bit. The lane has not been run on the present line.
+The energy of the lane at tt splits as follows (`lane`, tt, schematic, on the strobe line with finger-capacitor
+units). The seven strobe lines that the lane does not simulate in full are counted at code 255 from the bench's
+own run of one line, which draws 1.410 pJ a UI there. The former line with 2.6 fF MIM units took 14.09 pJ/bit for
+the eight lines and 43.61 pJ/bit in all. The same run gave 0 errors in 127 bits on bit 0's trained code 154, a
+smallest first-lobe peak of 55.1 mV, and the model within 8.6 % on the peak and 10.1 % on the sampling margin.
 
 | Block | pJ/bit |
 |---|---|
 | TX data lane | 8.36 |
 | TX clock lane, bridge at half the data lane's current | 10.74 |
-| RX data lane | 5.39 |
+| RX data lane | 5.30 |
 | RX clock path without the strobe lines | 4.91 |
-| Eight strobe lines | 14.09 |
+| Eight strobe lines | 11.07 |
 | Bias generators | 0.11 |
-| Total | 43.61 |
+| Total | 40.50 |
 
 The lane with its model steps cost about 1550 CPU seconds at tt, 1500 at ss and 1820 at ff, one bench at a time
 on a machine shared with other runs, against a budget of 300 for the lane and 150 for the model. Its PRBS7 run
