@@ -54,8 +54,8 @@ cw_strobe_b strobe_b vss 20f  $ 100 um to two StrongARMs, the divider and the re
 
 * Replicas of the divider's and the retimer's clock gates on strobe_a, so that both strobes see equal loads
 xbalance_foot vss strobe_a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 mult=4 m=4
-xbalance_inverter_n vss strobe_a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=1 m=1
-xbalance_clock_p vdd strobe_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 mult=2 m=2
+xbalance_inverter vss strobe_a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 mult=1 m=1
+xbalance_clock vdd strobe_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 mult=2 m=2
 xbalance_precharge vdd strobe_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 mult=3 m=3
 
 * Divide the falling strobe edge by two and four
