@@ -43,13 +43,13 @@ cshapers vctl 0 3.8p  $ 24 shapers' copy gates, 0.16 pF each
 @START@
 
 * Shapers and bridge, as in tx_taps_drive but with the bridge on its own supply
-xshaper serial vctl p1 p2 p3 p4 n1 n2 n3 n4 vdd_shaper 0 tx_pulse_dll
-xshaper_tap1 late1 vctl a1 a2 a3 a4 b1 b2 b3 b4 vdd_shaper 0 tx_pulse_dll
-xshaper_tap2 late2 vctl c1 c2 c3 c4 e1 e2 e3 e4 vdd_shaper 0 tx_pulse_dll
+xshaper serial vctl p1 p2 p3 p4 n1 n2 n3 n4 vdd_shaper 0 tx_pulse
+xshaper_tap1 late1 vctl a1 a2 a3 a4 b1 b2 b3 b4 vdd_shaper 0 tx_pulse
+xshaper_tap2 late2 vctl c1 c2 c3 c4 e1 e2 e3 e4 vdd_shaper 0 tx_pulse
 xbridge p1 p2 p3 p4 n1 n2 n3 n4
 + a1 a2 a3 a4 b1 b2 b3 b4 tap1_s tap1_3 tap1_2 tap1_1 tap1_0
 + c1 c2 c3 c4 e1 e2 e3 e4 tap2_s tap2_3 tap2_2 tap2_1 tap2_0
-+ ibias_tx coil_p coil_n vdd_bridge 0 tx_bridge_taps
++ ibias_tx coil_p coil_n vdd_bridge 0 tx_bridge
 cw_p1 p1 0 4f  $ 20 um shaper to bridge
 cw_p2 p2 0 4f  $ 20 um shaper to bridge
 cw_p3 p3 0 4f  $ 20 um shaper to bridge

@@ -445,7 +445,7 @@ proc clock::main {} {
     say "corner $corner at $supply V"
 
     # Check the cells and upper levels before simulating
-    set cells [bench::require_cells $netlist {tx_mux2 tx_pulse_dll tx_bridge tx_dll bias_gen rx_bias rx_preamp rx_hyst rx_delay}]
+    set cells [bench::require_cells $netlist {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp rx_hyst rx_delay}]
     if {![regexp -nocase {\n\.subckt rx_delay\s.*?\n\.ends} $cells body]} {
         error "no rx_delay body in $netlist"
     }

@@ -9,7 +9,7 @@ namespace eval pulse {
     variable edge 40e-12
     variable phase800 1e-9
     variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
-    variable cells {tx_mux2 tx_pulse_dll tx_bridge_taps tx_dll bias_gen rx_bias rx_preamp}
+    variable cells {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp}
 
     # Tap codes, {sign size} each, chosen at tt from runs of each tap alone at its largest size
     # Sign 0 pushes the tap the way its edge went, sign 1 the other way. One size step is 1.33 % of
