@@ -144,15 +144,86 @@ proc pulse::tap_weight {tap} {
 }
 
 # Find the first-lobe peak of the received pulse of one edge
-# The peak is the largest local maximum of the signed wave within 4 UI of the launch.
+# The first lobe is the first stretch of the signed wave, within 4 UI of the launch, that stays above
+# half of the largest value there, and its peak is the largest value of that stretch. A later lobe
+# of the package loop's ringing can be higher, and the strobe never samples it.
 proc pulse::received_peak {times values sign launch} {
     variable ui
-    lassign [lindex [measure::first_lobe_peaks $times $values [list [list [expr {$launch + 2 * $ui}] $sign]] \
-        [expr {2 * $ui}]] 0] peak time
-    if {$peak <= 0} {
+    if {$sign ni {1 -1}} {
+        error "received_peak: sign '$sign' is not 1 or -1"
+    }
+    lassign [window $times $values $launch [expr {$launch + 4 * $ui}]] inside_times inside_values
+    set signed [lmap value $inside_values {expr {$sign * $value}}]
+    set largest [tcl::mathfunc::max {*}$signed]
+    if {$largest <= 0} {
         error [format "received_peak: no lobe of sign %+d within 4 UI of %.4f ns" $sign [expr {$launch * 1e9}]]
     }
-    return [list $peak $time]
+    set peak {}
+    foreach time $inside_times value $signed {
+        if {$value >= $largest / 2} {
+            if {$peak eq {} || $value > [lindex $peak 0]} {
+                set peak [list $value $time]
+            }
+        } elseif {$peak ne {}} {
+            break
+        }
+    }
+    return $peak
+}
+
+# Time at which a signed wave first rises through a level within a span
+proc pulse::rising_crossing {times values sign level from to} {
+    lassign [window $times $values $from $to] inside_times inside_values
+    set signed [lmap value $inside_values {expr {$sign * $value}}]
+    set found [measure::crossings $inside_times $signed $level rise]
+    if {![llength $found]} {
+        error [format "rising_crossing: the wave of sign %+d does not rise through %.4g from %.4f to %.4f ns" \
+            $sign $level [expr {$from * 1e9}] [expr {$to * 1e9}]]
+    }
+    return [lindex $found 0]
+}
+
+# Count the kit devices under a subcircuit, through every level of instances
+# Each netlist text may hold several subcircuits. Elements that are not kit devices, such as the
+# estimated wire loads, are not counted. An instance of a subcircuit that no text defines fails.
+proc pulse::device_count {texts top} {
+    set bodies {}
+    foreach text $texts {
+        set name {}
+        foreach line [split [string map [list "\n+" " "] $text] \n] {
+            set line [string trim $line]
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> found]} {
+                set name [string tolower $found]
+                dict set bodies $name {}
+            } elseif {[regexp -nocase {^\.ends} $line]} {
+                set name {}
+            } elseif {$name ne {} && [string match -nocase x* $line]} {
+                regsub -all {'[^']*'} $line {} line
+                dict lappend bodies $name $line
+            }
+        }
+    }
+    return [count_under $bodies [string tolower $top] {}]
+}
+
+proc pulse::count_under {bodies name path} {
+    if {![dict exists $bodies $name]} {
+        error "device_count: no subcircuit $name[expr {[llength $path] ? " under [join $path /]" : ""}]"
+    }
+    if {$name in $path} {
+        error "device_count: $name holds itself"
+    }
+    set count 0
+    foreach line [dict get $bodies $name] {
+        set model [lindex [lmap field [lrange $line 1 end] {expr {[string match *=* $field] ? [continue] : $field}}] end]
+        set model [string tolower $model]
+        if {[string match sky130_fd_pr__* $model]} {
+            incr count
+        } else {
+            incr count [count_under $bodies $model [concat $path $name]]
+        }
+    }
+    return $count
 }
 
 # Cursors of a received pulse at whole UI after its peak, in % of the peak and signed like it
@@ -401,6 +472,96 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     return $tables
 }
 
+# States of the tap run: the main windows open, then each tap's first windows open at every code
+# and at code -15. Each state is {name windows sign code}.
+proc pulse::tap_states {} {
+    set states [list [list main {p1 p2 p3 p4} 0 0]]
+    foreach group {tap1 tap2} {
+        set windows [lmap k {1 2 3 4} {format %s_p%d $group $k}]
+        for {set code 0} {$code <= 15} {incr code} {
+            lappend states [list ${group}_$code $windows 0 $code]
+        }
+        lappend states [list ${group}_-15 $windows 1 15]
+    }
+    return $states
+}
+
+# Deck of the tap run: the bridge alone, its windows held open by static sources, into a 5 ohm coil
+# Each state is an operating point. The current through the coil at the main state is the main
+# pulse's plateau, and each tap state gives that tap's plateau at one code.
+proc pulse::tap_deck {header netlist supply path} {
+    set inputs {p1 p2 p3 p4 n1 n2 n3 n4}
+    foreach group {tap1 tap2} {
+        lappend inputs {*}[lmap k {1 2 3 4} {format %s_p%d $group $k}] {*}[lmap k {1 2 3 4} {format %s_n%d $group $k}] \
+            ${group}_s ${group}_3 ${group}_2 ${group}_1 ${group}_0
+    }
+    set lines [list "pulse tap steps" ".include \"$header\"" ".include \"$netlist\"" \
+        "vsupply vdd 0 $supply" "xbias ibias_tx bias_spare bias_clock_spare vdd 0 bias_gen" \
+        "xbridge [join $inputs { }] ibias_tx coil_p coil_n vdd 0 tx_bridge" \
+        "rcoil coil_p coil_sense 5" "vcoil coil_sense coil_n 0"]
+    foreach input $inputs {
+        lappend lines "v_$input $input 0 0"
+    }
+    lappend lines .control "set num_threads=1" "option numdgt=10"
+    foreach state [tap_states] {
+        lassign $state name windows sign code
+        foreach input $inputs {
+            set level 0
+            if {$input in $windows} {
+                set level $supply
+            } elseif {[regexp {^(tap[12])_([0-3s])$} $input -> group bit] && [string match ${group}_* $name]} {
+                set level [expr {$bit eq "s" ? $sign * $supply : (($code >> $bit) & 1) * $supply}]
+            }
+            lappend lines "alter v_$input = $level"
+        }
+        lappend lines op "let coil = i(vcoil)" "echo tap_state $name \$&coil"
+    }
+    lappend lines "echo pulse_run_complete" .endc .end
+    write_text $path [join $lines \n]
+}
+
+# Read the coil current of each state from the tap run's log
+proc pulse::tap_currents {log} {
+    set currents {}
+    foreach line [split $log \n] {
+        if {[regexp {^tap_state\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
+            dict set currents $name [measure::number [string trimright $value ,] "tap state $name"]
+        }
+    }
+    foreach state [tap_states] {
+        if {![dict exists $currents [lindex $state 0]]} {
+            error "tap_currents: no current for state [lindex $state 0]"
+        }
+    }
+    return $currents
+}
+
+# Steps of one tap against the model's step, which is the code-15 current over 15
+# Gives the step in % of the main current, the largest error of a step in steps, and the error of
+# code -15 against code 15 in % of code 15. A positive code pushes the way the main pulse does.
+proc pulse::tap_steps {currents group} {
+    set main [dict get $currents main]
+    if {$main <= 0} {
+        error "tap_steps: the main current [format %.4g $main] A does not flow from coil_p to coil_n"
+    }
+    set full [dict get $currents ${group}_15]
+    if {$full <= 0} {
+        error "tap_steps: $group at code 15 gives [format %.4g $full] A, not a push the main pulse's way"
+    }
+    set step [expr {$full / 15.0}]
+    set worst 0.0
+    set steps {}
+    for {set code 1} {$code <= 15} {incr code} {
+        set change [expr {([dict get $currents ${group}_$code] - [dict get $currents ${group}_[expr {$code - 1}]]) / $step}]
+        lappend steps $change
+        if {abs($change - 1) > abs($worst)} {
+            set worst [expr {$change - 1}]
+        }
+    }
+    set sign_error [expr {100.0 * ([dict get $currents ${group}_-15] + $full) / $full}]
+    return [dict create lsb_pct [expr {100.0 * $step / $main}] dnl $worst steps $steps sign_error_pct $sign_error]
+}
+
 # Measure the received isolated pulses of a run: peak, peak time and cursors of each sign
 proc pulse::received {name table bits spans} {
     variable ui
@@ -444,8 +605,15 @@ proc pulse::main {} {
     set corner [environment_value SIGNOFF_CORNER]
     say "corner $corner at $supply V"
 
-    # Check the cells before simulating
-    bench::require_cells $netlist $cells
+    # Check the cells before simulating, and count the transmit lanes' devices
+    set cell_text [bench::require_cells $netlist $cells]
+    set texts [list $cell_text [read_text [file join $root netlist tx_lane.spice]] \
+        [read_text [file join $root netlist tx_lane_clock.spice]]]
+    set counts {}
+    foreach top {tx_bridge tx_pulse tx_lane tx_lane_clock} {
+        dict set counts $top [device_count $texts $top]
+    }
+    say "devices: [join [lmap {top count} $counts {format "%s %d" $top $count}] {, }]"
     set channel [file join $root channel channel.spice]
     read_text $channel
     set template [read_text [file join $root benches pulse.sp]]
@@ -509,6 +677,7 @@ proc pulse::main {} {
     # so it is not counted, and neither is a tap's push into the end that the main pulse holds low,
     # which flows through that end's low side by design.
     set figures {}
+    set supplies {}
     foreach name {isolated_rise isolated_fall toggle pairs} {
         set state [expr {[string match isolated_* $name] ? "off" : "on"}]
         set table [set $state]
@@ -553,6 +722,7 @@ proc pulse::main {} {
             [expr {$bridge * 1e12}] [expr {$shaper * 1e12}] [expr {$through * 1e12}] \
             [expr {$crowbar * 1e15}] [expr {$largest * 1e3}]]
         dict set figures $name $crowbar
+        dict set supplies $name [expr {$bridge + $shaper}]
     }
 
     # Measure the received pulses with the taps off and on
@@ -584,6 +754,45 @@ proc pulse::main {} {
         lappend pattern_peaks {*}$peaks
     }
 
+    # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
+    # The time of a pulse is where its signed received wave first rises through half the isolated
+    # peak of its sign, in the taps-on run.
+    set typical {}
+    foreach section {isolated_rise isolated_fall} one $received_on {
+        lassign [dict get $spans $section] first
+        lassign [lindex [edges $bits $first $first] 0] bit sign
+        set from [launch $bit]
+        set level [expr {[dict get $one peak] / 2}]
+        dict set typical $sign [list $level [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from}]]
+    }
+    set delays {}
+    foreach name {single toggle pairs} {
+        lassign [dict get $spans $name] first last
+        set previous {0 0}
+        foreach pair [edges $bits $first $last] {
+            lassign $pair bit sign
+            if {[lindex $previous 0] == $bit - 1 && [lindex $previous 1] == -$sign} {
+                lassign [dict get $typical $sign] level latency
+                set from [launch $bit]
+                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from - $latency}]
+            }
+            set previous $pair
+        }
+    }
+    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps against the isolated pulse"
+
+    # Run the bridge alone at every tap code
+    set tap_path [file join $folder taps.sp]
+    tap_deck $header $netlist $supply $tap_path
+    set currents [tap_currents [bench::run_ngspice $tap_path [file join $folder taps.log] pulse_run_complete]]
+    set steps {}
+    foreach group {tap1 tap2} {
+        dict set steps $group [tap_steps $currents $group]
+        say [format "%s: step %.2f %% of the main %.2f mA, steps from code 1 to 15 of %s model steps, code -15 off by %+.1f %%" \
+            $group [dict get $steps $group lsb_pct] [expr {[dict get $currents main] * 1e3}] \
+            [join [lmap step [dict get $steps $group steps] {format %.2f $step}] { }] [dict get $steps $group sign_error_pct]]
+    }
+
     # Print the worse sign of each figure
     # The received first lobe follows dI/dt, so the smaller slope is the worse.
     set pick {}
@@ -610,6 +819,16 @@ proc pulse::main {} {
     puts [format "isi_hold_pct = %.2f" [tcl::mathfunc::max {*}[lmap one $received_on {hold_isi [dict get $one cursors]}]]]
     puts [format "peak_mv = %.2f" [expr {1e3 * [measure::smallest [lmap one $received_on {dict get $one peak}]]}]]
     puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
+    puts [format "supply_charge_1010_pc = %.3f" [expr {[dict get $supplies toggle] * 1e12}]]
+    puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    foreach group {tap1 tap2} {
+        puts [format "%s_step_pct = %.3f" $group [dict get $steps $group lsb_pct]]
+        puts [format "%s_step_error = %.3f" $group [dict get $steps $group dnl]]
+        puts [format "%s_sign_error_pct = %.2f" $group [dict get $steps $group sign_error_pct]]
+    }
+    foreach top {tx_bridge tx_lane tx_lane_clock} {
+        puts [format "%s_devices = %d" $top [dict get $counts $top]]
+    }
     say [format "done, %.1f CPU seconds" [cpu_seconds]]
 }
 

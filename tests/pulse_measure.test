@@ -381,6 +381,132 @@ test cursor-worse {the cursor farther from zero wins in both orders, keeping its
     list [pulse::farthest {-3.2 2.1} 0] [pulse::farthest {2.1 -3.2} 0]
 } -result {-3.2 -3.2}
 
+test received-first-lobe {a later lobe that rings higher does not take the first lobe's place} -body {
+    received_figures {*}[received_wave 0.06 1 {0 150 0}] 1
+} -result {60.0 1.800 0.00 150.00 0.00}
+
+test received-first-higher {a first lobe higher than a later one is found as well} -body {
+    received_figures {*}[received_wave 0.09 1 {0 66.67 0}] 1
+} -result {90.0 1.800 0.00 66.67 0.00}
+
+test received-bad-sign {a sign that is not 1 or -1 fails} -body {
+    lassign [received_wave 0.08 1 {21.5 -3 1}] times values
+    pulse::received_peak $times $values 2 1e-9
+} -returnCodes error -result {received_peak: sign '2' is not 1 or -1}
+
+# Crossing of a received pulse
+test crossing-known {a triangle of 80 mV crosses 40 mV 50 ps before its apex} -body {
+    lassign [received_wave 0.08 1 {0 0 0}] times values
+    format %.1f [expr {[pulse::rising_crossing $times $values 1 0.04 1e-9 3e-9] * 1e12}]
+} -result 1750.0
+
+test crossing-later {a pulse that comes 20 ps later crosses 20 ps later} -body {
+    lassign [received_wave 0.08 1 {0 0 0}] times values
+    set shifted [lmap time $times {expr {$time + 20e-12}}]
+    format %.1f [expr {[pulse::rising_crossing $shifted $values 1 0.04 1e-9 3e-9] * 1e12}]
+} -result 1770.0
+
+test crossing-negative {a negative pulse crosses as the positive one when measured as negative} -body {
+    lassign [received_wave 0.08 -1 {0 0 0}] times values
+    format %.1f [expr {[pulse::rising_crossing $times $values -1 0.04 1e-9 3e-9] * 1e12}]
+} -result 1750.0
+
+test crossing-none {a pulse that never reaches the level fails} -body {
+    lassign [received_wave 0.03 1 {0 0 0}] times values
+    pulse::rising_crossing $times $values 1 0.04 1e-9 3e-9
+} -returnCodes error -result {rising_crossing: the wave of sign +1 does not rise through 0.04 from 1.0000 to 3.0000 ns}
+
+# Device count
+test count-known {two leaves of three kit devices and a resistor give seven, wire loads aside} -body {
+    list [pulse::device_count [list [pulse::read_text [file join $cases device_count.spice]]] upper] \
+        [pulse::device_count [list [pulse::read_text [file join $cases device_count.spice]]] leaf]
+} -result {7 3}
+
+test count-split {subcircuits spread over two texts are found in either order} -body {
+    set text [pulse::read_text [file join $cases device_count.spice]]
+    set split [string first ".subckt upper" $text]
+    set first [string range $text 0 $split-1]
+    set second [string range $text $split end]
+    list [pulse::device_count [list $first $second] upper] [pulse::device_count [list $second $first] upper]
+} -result {7 7}
+
+test count-unknown {an instance of a subcircuit that no text defines fails} -body {
+    pulse::device_count [list [pulse::read_text [file join $cases device_count.spice]]] broken
+} -returnCodes error -result {device_count: no subcircuit nosuchcell under broken}
+
+test count-missing {a top that no text defines fails} -body {
+    pulse::device_count [list [pulse::read_text [file join $cases device_count.spice]]] tx_lane
+} -returnCodes error -result {device_count: no subcircuit tx_lane}
+
+# Tap steps
+# Currents of a tap whose codes 0 to 15 are given in steps of 0.26 mA, against a main current of 20 mA
+proc tap_currents {group codes {negative -15}} {
+    set currents [dict create main 20e-3]
+    set code 0
+    foreach value $codes {
+        dict set currents ${group}_$code [expr {$value * 0.26e-3}]
+        incr code
+    }
+    dict set currents ${group}_-15 [expr {$negative * 0.26e-3}]
+    return $currents
+}
+
+proc steps_figures {currents group} {
+    set steps [pulse::tap_steps $currents $group]
+    return [list [format %.3f [dict get $steps lsb_pct]] [format %.3f [dict get $steps dnl]] \
+        [format %.2f [dict get $steps sign_error_pct]]]
+}
+
+set linear {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+test steps-known {a linear tap of 0.26 mA a code reads 1.3 % a step and no error} -body {
+    steps_figures [tap_currents tap1 $linear] tap1
+} -result {1.300 0.000 0.00}
+
+test steps-double {steps twice as large read twice the step} -body {
+    steps_figures [tap_currents tap1 [lmap code $linear {expr {2 * $code}}] -30] tap1
+} -result {2.600 0.000 0.00}
+
+test steps-worst-early {the larger step error wins when it comes first} -body {
+    steps_figures [tap_currents tap2 {0 1 2 3 4 5 6 7 8.5 9.2 10 11 12 13 14 15}] tap2
+} -result {1.300 0.500 0.00}
+
+test steps-worst-late {the larger step error wins when it comes last, keeping its sign} -body {
+    steps_figures [tap_currents tap2 {0 1 2 3 4 5 6 7 8.2 9.5 10 11 12 13 14 15}] tap2
+} -result {1.300 -0.500 0.00}
+
+test steps-sign {a negative code that falls 2 % short reads 2 %} -body {
+    steps_figures [tap_currents tap1 $linear -14.7] tap1
+} -result {1.300 0.000 2.00}
+
+test steps-reversed {a tap that pushes against the main pulse at code 15 fails} -body {
+    pulse::tap_steps [tap_currents tap1 [lmap code $linear {expr {-$code}}] 15] tap1
+} -returnCodes error -result {tap_steps: tap1 at code 15 gives -0.0039 A, not a push the main pulse's way}
+
+test steps-main {a main current that flows backwards fails} -body {
+    set currents [tap_currents tap1 $linear]
+    dict set currents main -20e-3
+    pulse::tap_steps $currents tap1
+} -returnCodes error -result {tap_steps: the main current -0.02 A does not flow from coil_p to coil_n}
+
+test tap-log-known {the tap run's log reads back every state} -body {
+    set currents [pulse::tap_currents [pulse::read_text [file join $cases tap_run.log]]]
+    list [dict size $currents] [steps_figures $currents tap1] [steps_figures $currents tap2]
+} -result {35 {1.300 0.000 0.00} {1.300 4.000 2.00}}
+
+test tap-log-missing {a log without one state fails} -body {
+    pulse::tap_currents [pulse::read_text [file join $cases tap_run_missing.log]]
+} -returnCodes error -result {tap_currents: no current for state tap2_7}
+
+test tap-log-garbled {a garbled current fails} -body {
+    pulse::tap_currents [pulse::read_text [file join $cases tap_run_garbled.log]]
+} -returnCodes error -result {tap state tap1_3: '7.8e-04x' is not a number}
+
+test tap-states {the tap run holds the main state and 17 states of each tap} -body {
+    set states [pulse::tap_states]
+    list [llength $states] [lindex $states 0] [lindex $states 17] [lindex $states end]
+} -result {35 {main {p1 p2 p3 p4} 0 0} {tap1_-15 {tap1_p1 tap1_p2 tap1_p3 tap1_p4} 1 15} {tap2_-15 {tap2_p1 tap2_p2 tap2_p3 tap2_p4} 1 15}}
+
 # Reading the waves
 test read-known {a wave file reads back by column} -body {
     set table [pulse::read_waves [file join $cases pulse_waves.txt]]
