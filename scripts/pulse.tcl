@@ -756,7 +756,8 @@ proc pulse::main {} {
 
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
-    # peak of its sign, in the taps-on run.
+    # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
+    # that the lobes of earlier pulses are not taken for it.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first
@@ -773,8 +774,8 @@ proc pulse::main {} {
             lassign $pair bit sign
             if {[lindex $previous 0] == $bit - 1 && [lindex $previous 1] == -$sign} {
                 lassign [dict get $typical $sign] level latency
-                set from [launch $bit]
-                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from - $latency}]
+                set from [expr {[launch $bit] + $latency}]
+                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level [expr {$from - $ui / 2}] [expr {$from + $ui / 2}]] - $from}]
             }
             set previous $pair
         }

@@ -121,7 +121,8 @@ proc mismatch::main {} {
 
     # Send one rising and one falling edge through the shaper and bridge at that control voltage
     lassign $launches rise fall
-    set inputs [concat {p1 p2 p3 p4 n1 n2 n3 n4} [lrepeat 26 0]]
+    set windows {p1 p2 p3 p4 n1 n2 n3 n4}
+    set inputs [concat $windows [lrepeat 26 0]]
     set waves [file join $folder pulse.waves.txt]
     file delete $waves
     set deck [file join $folder pulse.sp]
@@ -136,10 +137,27 @@ proc mismatch::main {} {
         "xbridge [join $inputs { }] ibias_tx coil_p coil_n vdd 0 tx_bridge" \
         "vcoil coil_p tx_p 0" "xlink tx_p coil_n rx_p rx_n channel_link" "xend rx_p rx_n vcm vdd 0 rx_bias" \
         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" "option klu" \
-        "save i(vcoil)" [format "tran 2p %.6g 0 10p" $stop] "let coil = i(vcoil)" "linearize coil" \
-        "wrdata $waves coil" "echo pulse_run_complete" .endc .end] \n]
+        "save i(vcoil) [join [lmap window $windows {format v(%s) $window}] { }]" [format "tran 2p %.6g 0 10p" $stop] \
+        "let coil = i(vcoil)" {*}[lmap window $windows {format "let w%s = v(%s)" $window $window}] \
+        "linearize coil [join [lmap window $windows {format w%s $window}] { }]" \
+        "wrdata $waves coil [join [lmap window $windows {format w%s $window}] { }]" "echo pulse_run_complete" .endc .end] \n]
     bench::run_ngspice $deck [file join $folder pulse.log] pulse_run_complete
-    set table [measure::read_waves $waves {time coil}]
+    set table [measure::read_waves $waves [concat time coil [lmap window $windows {format w%s $window}]]]
+
+    # Report when each window opens and closes after its edge
+    foreach side {p n} launch $launches {
+        set spans {}
+        foreach k {1 2 3 4} {
+            set wave [dict get $table w$side$k]
+            set open [lindex [measure::crossings [dict get $table time] $wave [expr {$supply / 2}] rise] 0]
+            set close [lindex [measure::crossings [dict get $table time] $wave [expr {$supply / 2}] fall] 0]
+            if {$open eq {} || $close eq {}} {
+                error "window $side$k did not open and close"
+            }
+            lappend spans [format "%.1f-%.1f" [expr {($open - $launch) * 1e12}] [expr {($close - $launch) * 1e12}]]
+        }
+        say "windows $side: $spans ps after the edge"
+    }
     set times [dict get $table time]
     set coil [dict get $table coil]
 
