@@ -191,6 +191,53 @@ Neighbour transmitters doubled the lane's cost
    Each neighbour's die coil now carries a copy of the clock lane's coil current, which toggles every UI with the
    victim's clock phases at the corner, so both neighbours switch with the victim and with the same polarity.
 
+Tap current compressed above code 8
+   In the first lean bridge the sign steered each tap's pushed current into a coil end through a PMOS switch. A
+   coil end sits near ground, where a PMOS passes little, so the DC run of the bridge alone gave steps of 1.8 model
+   steps at code 1 and 0.2 at code 15. With NMOS steering switches of 40 um the tap sources at L = 0.2 um still
+   read 1.4 steps at code 1 and 0.87 at code 15, because the replica's drain sat at its gate while the sources'
+   drains sat near the coil. Tap sources, sinks and replicas at L = 0.5 um give 1.13 to 0.91 steps (pulse bench,
+   tt, schematic).
+
+Third pulse of 1010 cut to 9.9 mA
+   After a negative pulse with tap2 pushing into coil_n, the low side of coil_n came back on through one 8 um PMOS
+   and stayed half on for 300 ps into the next positive pulse, so that pulse peaked at 9.9 mA against 14.3 mA
+   alone (pulse bench, tt, schematic). The pull-up that turns the return end's low side on when the other end
+   starts is now 40 um, driven from a larger idle NOR, and the 1010 pattern's smallest peak is 13.1 mA.
+
+Low side released after the header
+   The lean bridge drives each header from its window through one predriver and each low side through one
+   complex gate. On a deck of the shaper at tt's locked vctl, the bridge, the channel and the preamp, the header
+   gate of segment 1 crossed mid-supply 70 ps after its window and the 100 um low side's gate 84 ps after that, so
+   the first segment's current went into the low side: 405 fC of crowbar an isolated positive edge, a rise of
+   261 ps against 210 ps for the negative pulse, and a pulse one UI after an opposite pulse 47 to 99 ps late at
+   the half-peak crossing (pulse bench, tt, schematic). Doubling the complex gate's devices loaded the shaper's
+   window outputs so far that the windows opened 30 ps later and closed 30 ps earlier, and the positive pulse fell
+   to 10.2 mA, so that attempt was not kept. A low side of 40 um, whose gate the same complex gate drives 45 ps
+   sooner, gives rises of 208 and 207 ps, falls of 433 and 429 ps and a first cursor of +15 % in place of +20 % on
+   the same deck, and the reference copy went from 42 to 46 uA to keep the received peak at 73 to 75 mV.
+
+Pulse shape lost at ss
+   At ss the window p1 stays open 165 ps in place of 198 ps at tt and 250 ps by its taps, and the header behind
+   it conducts for 72 ps, so the positive pulse rose in 419 ps and peaked at 35.5 mV at the StrongARM inputs
+   (pulse bench, ss, 100 um low sides, schematic). The window gates, their output stages, the predrivers and the
+   headers are fixed delays that `vctl` does not set, and the window gate's threshold meets slow chain edges, so
+   the window's length follows their sizes: window gate pull-downs of 2.4 um in place of 1.2 um stretched p1 to
+   345 ps at ss, and pull-ups of 1.7 um as well cut it to 150 ps (fixed-vctl deck, ss). Headers of 50 um, for a
+   lighter load on the predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and
+   the peak at 9.7 mA. None of these was kept.
+
+Rise and fall spread under mismatch
+   The pulse_mismatch bench's script, run over five seeds at tt with the kit's mismatch switch on, gave rise
+   spreads of 3.7 % rms for the positive pulse and 4.1 % for the negative, and fall spreads of 2.7 and 1.3 %,
+   against the plan's 1 % (schematic, the bridge before its return low side's pull-up grew). The windows' opening
+   times moved by at most 8 ps from the run without mismatch, while the rise moved by -7 to +4 %, and the two signs
+   of one sample differed by 26 ps where they differ by 5 ps without mismatch, so most of the spread lies
+   downstream of the windows, in the race between the low side's release and the header's turn-on (see above).
+   bias_gen's mismatch also moves the main current by -5 to +10 %. Without mismatch the windows of one pulse open
+   0, 78 and 105 ps apart instead of 62.5 ps, because p2 and p4 come from the complement chain and p1 and p3 from
+   the true chain, whose skew is set by the unlocked split stage.
+
 Clock lane
 ----------
 

@@ -11,16 +11,17 @@ namespace eval pulse {
     variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
     variable cells {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp}
 
-    # Tap codes, {sign size} each, chosen at tt from runs of each tap alone at its largest size
-    # Sign 0 pushes the tap the way its edge went, sign 1 the other way. One size step is 1.33 % of
-    # the main current.
-    variable taps_on {tap1 {0 0} tap2 {1 4}}
+    # Register defaults of the tap codes, {sign size} each
+    # Sign 0 pushes the tap the way its edge went, sign 1 the other way, and one size step is 1.3 % of
+    # the main current. The pair takes the least hold-side sum at tt of a tap pulse that is the main
+    # pulse scaled by its step, from the taps-off cursors of +21 to +24, +2 and -1 %.
+    variable taps_on {tap1 {1 15} tap2 {0 2}}
     variable taps_off {tap1 {0 0} tap2 {0 0}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
-    # pulse bench at tt with the shaper set by tx_dll
-    variable typical_rise {252.8e-12 267.5e-12}
-    variable typical_fall {379.4e-12 382.1e-12}
+    # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
+    variable typical_rise {261.3e-12 209.6e-12}
+    variable typical_fall {350.0e-12 349.7e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
