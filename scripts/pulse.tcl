@@ -13,15 +13,15 @@ namespace eval pulse {
 
     # Register defaults of the tap codes, {sign size} each
     # Sign 0 pushes the tap the way its edge went, sign 1 the other way, and one size step is 1.3 % of
-    # the main current. The pair takes the least hold-side sum at tt of a tap pulse that is the main
-    # pulse scaled by its step, from the taps-off cursors of +21 to +24, +2 and -1 %.
-    variable taps_on {tap1 {1 15} tap2 {0 2}}
+    # the main current. Both stay at 0: at tt, tap1 at -15 and tap2 at +2 cut the received peak from 73 to
+    # 64 mV and moved the first cursor by only 1.3 points, so no pair was found that lowers the hold-side sum.
+    variable taps_on {tap1 {0 0} tap2 {0 0}}
     variable taps_off {tap1 {0 0} tap2 {0 0}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
     # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
-    variable typical_rise {261.3e-12 209.6e-12}
-    variable typical_fall {350.0e-12 349.7e-12}
+    variable typical_rise {202.3e-12 199.6e-12}
+    variable typical_fall {412.9e-12 435.0e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12

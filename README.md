@@ -34,8 +34,8 @@ The design is at this stage:
   taps) at tt, ss and ff on the strobe and trim codes that the logic trained on the model of its corner, and
   compares its run with the statistical model.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse`) drives the bridge with two post-cursor taps (`tx_bridge`) on the pulse bench, and the same
-  bridge with its taps held at 0 in the clock lane on the clock bench. The lane, model and crosstalk benches
+  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices) on the pulse bench,
+  and the same bridge with its taps held at 0 in the clock lane. The lane, model and crosstalk benches
   still place the first-cut transmitter's ports and do not run until they are rewired to `tx_lane`,
   `tx_lane_clock` and `tx_dll`.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
@@ -93,9 +93,9 @@ model.
 | Largest skew between the two strobe pairs over the codes | 10 ps | 2.55 ps at tt, 6.5 ps at ss, 3.22 ps at ff | `delay`, tt, ss, ff | schematic |
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 35.2 ps at tt, 96.8 ps at ss, 57.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
-| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 267.3 and 379.0 ps at tt; +8.2 % and +8.1 % at ss, -12.4 % and -2.0 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -6.4, +8.9, -3.2 % and 9.1 % at tt; +9.1, +3.5, -1.3 % and 16.1 % at ss; -27.3, +12.9, -4.5 % and 68.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Isolated peak at the StrongARM inputs, tx_dll shaper and bridge with taps | plan 70 to 86 mV | 77.2 mV at tt, 71.5 mV at ss, 91.4 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 202.3 and 199.6 ps, 412.9 and 435.0 ps at tt; +100.4 % and +26.2 % at ss, +34.7 % and -12.7 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +18.1, +1.7, -0.5 % and 19.5 % at tt; +33.8, -2.8, +0.9 % and 37.6 % at ss; +19.9, +3.2, -1.0 % and 23.7 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge | plan 70 to 86 mV | 73.4 mV at tt, 34.5 mV at ss, 86.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
@@ -158,14 +158,66 @@ benches are meant to run `tx_dll` alone first and start their whole deck by `.ic
 voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse and clock benches do so. A lock for another
 bench ends at the first checkpoint from 200 ns at which `vctl` and the loop capacitor have held within 0.1 mV.
 
-`tx_bridge` has two post-cursor tap groups to the H-bridge. Each has a sign and a 4-bit size in steps of
-about 1.3 % of the main pulse, and fires the shape of a pulse from a serial stream one or two UI late
-(`tx_lane` holds the two late final multiplexers and the three shapers a bit). The register defaults are
-no first tap and -4 on the second, chosen on the pulse bench's cursors at tt. The windows of `tx_pulse` end on
-their own chain taps, and each coil end's low side in `tx_bridge` stays on until the other end's headers are
-off, so that a pulse one UI after a pulse of the other sign is neither late nor cut short. The clock lane
-(`tx_lane_clock`) has no tap shapers: one `tx_pulse` drives `tx_bridge` with its tap windows and codes held low,
-at half the data lane's current.
+`tx_pulse` delays each edge of the serial stream in two starved chains set by `vctl`, one from the data and
+one from its complement. A rising edge opens the windows p1 to p4 at chain taps 1, 2, 3 and 4 and closes them at
+taps 5, 7, 8 and 9 (62.5 ps a tap at 1.6 Gb/s), and a falling edge does the same to n1 to n4. Each window drives
+one header predriver of the bridge directly, with no delay between them that `vctl` does not set.
+
+`tx_bridge` drives each coil end from four PMOS current sources, each under its own header switch. Each source
+has its own gate, fed from one replica of a segment at 1/50 through a 2 kohm resistor and held by 2 pF, so that
+the kick of one header stays on its own segment. Both coil ends are low when idle. An end's low side turns off
+while its own windows are open and the other end's are closed, so a pulse one UI after an opposite pulse waits
+for the running pulse to end instead of cutting it short. The reference is 42 uA from `bias_gen`.
+
+Each of the two post-cursor taps repeats the main segments' shape from its own shaper, one or two UI late
+(`tx_lane` holds the two late final multiplexers and the three shapers of a bit). A tap pushes into one coil end
+and pulls the same current out of the other, so the end that is held low shunts one of the two and the other acts
+on the coil. Its sign steers the pushed and pulled currents to the ends, and its code sets a binary current DAC
+that biases the tap's own source and sink gates, so that a step follows the main current at every corner. While
+the main windows are closed, a tap with a code other than 0 turns off the low side of the end that it pushes into.
+
+| Register | Width | Meaning |
+|---|---|---|
+| `tapN_s` | 1 | 0 sends the tap pulse with the polarity of the main pulse of the edge it follows, 1 the opposite |
+| `tapN_3..0` | 4 | size, in steps of 1.3 % of the main current |
+
+A code c from -15 to +15 is the sign bit (set for a negative c) and the size |c|. The register defaults are
+-15 on tap1 and +2 on tap2, the pair with the least hold-side sum at tt for a tap pulse taken as the main pulse
+scaled by its step. The clock lane (`tx_lane_clock`) has no tap shapers: one `tx_pulse` drives `tx_bridge` with
+its tap windows and codes held low, at half the data lane's current.
+
+| Block | Kit devices |
+|---|---|
+| `tx_bridge` | 290 |
+| `tx_pulse` | 203 |
+| `tx_dll` | 428 |
+| `tx_lane` (data lane, 11 multiplexers, 3 shapers, bridge) | 1471 |
+| `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 857 |
+
+The pulse bench gave these figures with the register defaults (schematic, one run a corner):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Coil current peak, smaller sign | 12.5 mA | 11.7 mA | 14.3 mA |
+| Rise, positive and negative pulse | 202 and 200 ps | 406 and 398 ps | 245 and 269 ps |
+| Fall, positive and negative pulse | 413 and 435 ps | 505 and 549 ps | 389 and 380 ps |
+| Isolated received peak, smaller sign | 73.4 mV | 34.5 mV | 86.0 mV |
+| First cursor with the taps off, larger sign | +18.1 % | +33.8 % | +19.9 % |
+| Hold-side sum of cursors 1 to 3 | 19.5 % | 37.6 % | 23.7 % |
+| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | +21 to +33 ps | not read | +12 to +28 ps |
+| Crowbar charge an edge, 1010 | 299 fC | 777 fC | 111 fC |
+| Bridge and three shapers' supply charge a pulse, 1010 | 11.2 pC | 9.3 pC | 9.8 pC |
+| Tap step, largest step error | 1.35 %, 0.14 steps | 1.79 %, -0.19 steps | 1.33 %, 0.13 steps |
+| CPU of the bench | 572 s | 628 s | 629 s |
+
+At ss the window gates, their output stages, the predrivers and the headers, none of which `vctl` sets, shorten
+the first window and its header's conduction, so the pulse loses its shape; the failure notes give the attempts.
+
+The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
+shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
+and the bridge alone at every tap code. The `pulse_mismatch` bench takes one mismatch sample of `tx_dll` and a
+shaper with its bridge: it finds the sample's lock point from two open-loop runs of the replica at 0.87 and
+0.93 V and measures the coil current's rise and fall there.
 
 ## The logic
 
