@@ -227,6 +227,14 @@ Pulse shape lost at ss
    lighter load on the predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and
    the peak at 9.7 mA. None of these was kept.
 
+Taps cut the peak instead of the first cursor
+   With the taps off the first cursor is +18 % at tt, and a tap pulse taken as the main pulse scaled by its step
+   chose tap1 at -15 and tap2 at +2 for a hold-side sum near 4 %. The pulse bench at tt gave 20.9 % with the first
+   cursor moved by only 1.3 points, the second by -5.9 points, and the received peak cut from 73.4 to 63.9 mV
+   (schematic). Tap1 at -15 pushes into the end whose low side carries the running pulse's tail, and releases that
+   low side once the main windows close, which disturbs the tail rather than adding the tap's own pulse. The
+   register defaults stay at 0 until the release waits for the tail.
+
 Rise and fall spread under mismatch
    The pulse_mismatch bench's script, run over five seeds at tt with the kit's mismatch switch on, gave rise
    spreads of 3.7 % rms for the positive pulse and 4.1 % for the negative, and fall spreads of 2.7 and 1.3 %,
