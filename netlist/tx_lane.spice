@@ -1,5 +1,8 @@
 * Transmit lane with two post-cursor taps, one data bit
 * vctl comes from the die's tx_dll; ibridge is the bridge's reference current from bias_gen.
+* A tap code c from -15 to +15 is tapN_s high for a negative c and |c| on tapN_3..tapN_0. A positive
+* code sends the tap pulse with the polarity of the main pulse of the edge it follows, one step being
+* 1.3 % of the main current. The register defaults are 0 on both taps.
 
 * Shapers and bridge
 * The three shapers are alike and take the same control voltage from tx_dll, so each tap fires the
