@@ -218,14 +218,17 @@ Low side released after the header
    the same deck, and the reference copy went from 42 to 46 uA to keep the received peak at 73 to 75 mV.
 
 Pulse shape lost at ss
-   At ss the window p1 stays open 165 ps in place of 198 ps at tt and 250 ps by its taps, and the header behind
-   it conducts for 72 ps, so the positive pulse rose in 419 ps and peaked at 35.5 mV at the StrongARM inputs
-   (pulse bench, ss, 100 um low sides, schematic). The window gates, their output stages, the predrivers and the
-   headers are fixed delays that `vctl` does not set, and the window gate's threshold meets slow chain edges, so
-   the window's length follows their sizes: window gate pull-downs of 2.4 um in place of 1.2 um stretched p1 to
-   345 ps at ss, and pull-ups of 1.7 um as well cut it to 150 ps (fixed-vctl deck, ss). Headers of 50 um, for a
-   lighter load on the predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and
-   the peak at 9.7 mA. None of these was kept.
+   At ss the window p1 stayed open 165 ps in place of 198 ps at tt and 250 ps by its taps, and the header behind
+   it conducted for 72 ps, so the positive pulse rose in 406 ps and peaked at 34.5 mV at the StrongARM inputs
+   (pulse bench, ss, schematic). Window gate pull-downs of 2.4 um in place of 1.2 um stretched p1 to 345 ps at
+   ss, and pull-ups of 1.7 um as well cut it to 150 ps, and headers of 50 um, for a lighter load on the
+   predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and the peak at 9.7 mA
+   (fixed-vctl deck, ss); none of these was kept. The cause was the tap restoring inverters' low threshold: a
+   window opens on a falling chain edge, which such an inverter restores late, and closes on a rising one, which
+   it restores early, so every window lost twice that skew, more at ss where the chain edges are slower. The
+   shaper's and the replica's restoring inverters now have a mid threshold at the same input load (1.45 and
+   0.6 um in place of 0.84 and 1.2 um), and on the fixed-vctl deck p1 lasts 287 ps at tt and 297 ps at ss, with
+   received peaks of 74 and 71 mV.
 
 Taps cut the peak instead of the first cursor
    With the taps off the first cursor is +18 % at tt, and a tap pulse taken as the main pulse scaled by its step

@@ -20,8 +20,8 @@ namespace eval pulse {
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
     # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
-    variable typical_rise {202.3e-12 199.6e-12}
-    variable typical_fall {412.9e-12 435.0e-12}
+    variable typical_rise {378.8e-12 397.8e-12}
+    variable typical_fall {506.6e-12 513.3e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
