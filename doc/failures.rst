@@ -239,15 +239,17 @@ Taps cut the peak instead of the first cursor
    register defaults stay at 0 until the release waits for the tail.
 
 Rise and fall spread under mismatch
-   The pulse_mismatch bench's script, run over five seeds at tt with the kit's mismatch switch on, gave rise
+   The pulse_mismatch bench's script, run over seeds 11 to 15 at tt with the kit's mismatch switch on, gave rise
    spreads of 3.7 % rms for the positive pulse and 4.1 % for the negative, and fall spreads of 2.7 and 1.3 %,
-   against the plan's 1 % (schematic, the bridge before its return low side's pull-up grew). The windows' opening
-   times moved by at most 8 ps from the run without mismatch, while the rise moved by -7 to +4 %, and the two signs
-   of one sample differed by 26 ps where they differ by 5 ps without mismatch, so most of the spread lies
-   downstream of the windows, in the race between the low side's release and the header's turn-on (see above).
-   bias_gen's mismatch also moves the main current by -5 to +10 %. Without mismatch the windows of one pulse open
-   0, 78 and 105 ps apart instead of 62.5 ps, because p2 and p4 come from the complement chain and p1 and p3 from
-   the true chain, whose skew is set by the unlocked split stage.
+   against the plan's 1 % (schematic, 100 um low sides). The windows' opening times moved by at most 8 ps from
+   the run without mismatch while the rise moved by -7 to +4 %, and bias_gen's mismatch moved the main current
+   by -5 to +10 %. With 40 um low sides the spreads were 5.0, 4.3, 3.4 and 1.7 %. The cause was the tap restoring
+   inverters' low threshold (see Pulse shape lost at ss): each window's length rested on where a small inverter
+   met a slow chain edge, so its threshold mismatch moved the segments' timing. With a mid threshold the same
+   seeds give 1.4 and 1.5 % on the rise and 2.1 and 1.1 % on the fall. Without mismatch the windows p1 to p4 open
+   -7, 81 and 118 ps apart instead of 62.5 ps (413, 406, 488 and 606 ps after the edge), because p2 and p4 come
+   from the complement chain and p1 and p3 from the true chain, whose skew is set by the unlocked split stage,
+   which is why the rise reads near 380 ps.
 
 Clock lane
 ----------

@@ -93,9 +93,9 @@ model.
 | Largest skew between the two strobe pairs over the codes | 10 ps | 2.55 ps at tt, 6.5 ps at ss, 3.22 ps at ff | `delay`, tt, ss, ff | schematic |
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 35.2 ps at tt, 96.8 ps at ss, 57.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
-| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 202.3 and 199.6 ps, 412.9 and 435.0 ps at tt; +100.4 % and +26.2 % at ss, +34.7 % and -12.7 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +18.1, +1.7, -0.5 % and 19.5 % at tt; +33.8, -2.8, +0.9 % and 37.6 % at ss; +19.9, +3.2, -1.0 % and 23.7 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge | plan 70 to 86 mV | 73.4 mV at tt, 34.5 mV at ss, 86.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 378.8 and 397.8 ps, 506.6 and 513.3 ps at tt; +6.8 % and +44.4 % at ss, -8.5 % and -17.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +13.2, +1.6, -0.2 % and 15.0 % at tt; -16.6, +5.6, -0.5 % and 22.6 % at ss; +35.8, -0.5, +0.3 % and 36.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
@@ -167,7 +167,7 @@ one header predriver of the bridge directly, with no delay between them that `vc
 has its own gate, fed from one replica of a segment at 1/50 through a 2 kohm resistor and held by 2 pF, so that
 the kick of one header stays on its own segment. Both coil ends are low when idle. An end's low side turns off
 while its own windows are open and the other end's are closed, so a pulse one UI after an opposite pulse waits
-for the running pulse to end instead of cutting it short. The reference is 42 uA from `bias_gen`.
+for the running pulse to end instead of cutting it short. Its reference copy from `bias_gen` is 46 uA.
 
 Each of the two post-cursor taps repeats the main segments' shape from its own shaper, one or two UI late
 (`tx_lane` holds the two late final multiplexers and the three shapers of a bit). A tap pushes into one coil end
@@ -198,20 +198,22 @@ The pulse bench gave these figures with the register defaults (schematic, one ru
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Coil current peak, smaller sign | 12.5 mA | 11.7 mA | 14.3 mA |
-| Rise, positive and negative pulse | 202 and 200 ps | 406 and 398 ps | 245 and 269 ps |
-| Fall, positive and negative pulse | 413 and 435 ps | 505 and 549 ps | 389 and 380 ps |
-| Isolated received peak, smaller sign | 73.4 mV | 34.5 mV | 86.0 mV |
-| First cursor with the taps off, larger sign | +18.1 % | +33.8 % | +19.9 % |
-| Hold-side sum of cursors 1 to 3 | 19.5 % | 37.6 % | 23.7 % |
-| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | +21 to +33 ps | not read | +12 to +28 ps |
-| Crowbar charge an edge, 1010 | 299 fC | 777 fC | 111 fC |
-| Bridge and three shapers' supply charge a pulse, 1010 | 11.2 pC | 9.3 pC | 9.8 pC |
+| Coil current peak, smaller sign | 15.5 mA | 15.8 mA | 16.1 mA |
+| Rise, positive and negative pulse | 379 and 398 ps | 405 and 420 ps | 347 and 365 ps |
+| Fall, positive and negative pulse | 507 and 513 ps | 717 and 741 ps | 428 and 425 ps |
+| Coil charge a pulse, smaller sign | 6.29 pC | 7.29 pC | 5.94 pC |
+| Isolated received peak, rising and falling edge | 74.5 and 76.0 mV | 70.7 and 71.6 mV | 84.5 and 87.1 mV |
+| Cursors 1, 2 and 3 with the taps off, larger sign | +13.2, +1.6, -0.2 % | -16.6, +5.6, -0.5 % | +35.8, -0.5, +0.3 % |
+| Hold-side sum of cursors 1 to 3 | 15.0 % | 22.6 % | 36.5 % |
+| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | +29 to +47 ps | -23 to +28 ps | +21 to +45 ps |
+| Smallest received peak of 010, 1010 and 0110 | 51.3 mV | 55.8 mV | 64.1 mV |
+| Crowbar charge an edge, 1010 | 0.75 pC | 1.59 pC | 0.24 pC |
+| Bridge and three shapers' supply charge a pulse, 1010 | 11.1 pC | 12.3 pC | 10.8 pC |
 | Tap step, largest step error | 1.35 %, 0.14 steps | 1.79 %, -0.19 steps | 1.33 %, 0.13 steps |
-| CPU of the bench | 572 s | 628 s | 629 s |
+| CPU of the bench | 489 s | 540 s | 600 s |
 
-At ss the window gates, their output stages, the predrivers and the headers, none of which `vctl` sets, shorten
-the first window and its header's conduction, so the pulse loses its shape; the failure notes give the attempts.
+The first cursor with the taps off spreads over 52 points from ss to ff against the plan's 10. The windows open
+-7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 380 ps against the plan's 250 ps.
 
 The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
 shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
