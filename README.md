@@ -92,7 +92,7 @@ model.
 | Strobe drift over 1.71 to 1.89 V and -40 to 125 C, untracked and tracked | 30 ps tracked | 234 and 18.9 ps at tt, 431 and 14.3 ps at ss, 396 and 20.2 ps at ff | `delay`, tt, ss, ff | schematic |
 | Largest skew between the two strobe pairs over the codes | 10 ps | 2.55 ps at tt, 6.5 ps at ss, 3.22 ps at ff | `delay`, tt, ss, ff | schematic |
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 35.2 ps at tt, 96.8 ps at ss, 57.4 ps at ff (open) | `delay`, tt, ss, ff | schematic |
-| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
+| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 82.0 and 77.0 ns, 0.62 mV at tt; 133.3 and 122.0 ns, 0.40 mV at ss; 82.0 and 79.5 ns, 1.38 mV at ff; one period at all three, delay error +0.38, +0.85 and -0.33 % | `dll`, tt, ss, ff | schematic |
 | Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 378.8 and 397.8 ps, 506.6 and 513.3 ps at tt; +6.8 % and +44.4 % at ss, -8.5 % and -17.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +13.2, +1.6, -0.2 % and 15.0 % at tt; -16.6, +5.6, -0.5 % and 22.6 % at ss; +35.8, -0.5, +0.3 % and 36.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
