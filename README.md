@@ -22,7 +22,7 @@ sets each bit's strobe.
 ```
 
 Every block of the data path and the clock path is a transistor cell: an xschem schematic in `cells/` for each
-leaf and SPICE in `netlist/` for the upper levels (`tx_lane`, `tx_lane_taps`, `tx_lane_clock`, `rx_lane`,
+leaf and SPICE in `netlist/` for the upper levels (`tx_lane`, `tx_lane_clock`, `rx_lane`,
 `rx_clock`, `rx_ring`).
 The channel in `channel/` is the project's own model: lumped coil pairs with their coupling coefficients, 150 fF
 die pads, an RLGC ladder for the 10 mm trace pair with skin-effect and dielectric branches, and two whole
@@ -34,9 +34,10 @@ The design is at this stage:
   taps) at tt, ss and ff on the strobe and trim codes that the logic trained on the model of its corner, and
   compares its run with the statistical model.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse_dll`) drives the bridge with two post-cursor taps (`tx_bridge_taps`) on the pulse bench and the
-  clock lane's first-cut bridge on the clock bench. The lane, model and crosstalk benches do not place them yet,
-  because the tapped bridge more than doubles the lane's CPU time.
+  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices) on the pulse bench,
+  and the same bridge with its taps held at 0 in the clock lane. The lane, model and crosstalk benches
+  still place the first-cut transmitter's ports and do not run until they are rewired to `tx_lane`,
+  `tx_lane_clock` and `tx_dll`.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
   in the model bench.
 - The model in `model/` builds the pulse response at the StrongARM input from block runs at the corner and
@@ -92,10 +93,10 @@ model.
 | Largest skew between the two strobe pairs over the codes, equal loads | 10 ps | 3.21 ps at tt, 5.89 ps at ss, 5.25 ps at ff | `delay`, tt, ss, ff | schematic |
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 31.7 ps at tt, 60.6 ps at ss, 42.1 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | Energy of one strobe line at code 255 | plan 1.5 pJ a UI at tt | 1.368 pJ at tt (1.336 at ff) | `delay`, tt, ff | schematic |
-| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 84.6 and 79.6 ns, 0.54 mV at tt; 144.6 and 132.1 ns, 0.64 mV at ss; 83.3 and 79.6 ns, 0.99 mV at ff; one period at all three | `dll`, tt, ss, ff | schematic |
-| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 267.3 and 379.0 ps at tt; +8.2 % and +8.1 % at ss, -12.4 % and -2.0 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum with the taps on | 5 % | -6.4, +8.9, -3.2 % and 9.1 % at tt; +9.1, +3.5, -1.3 % and 16.1 % at ss; -27.3, +12.9, -4.5 % and 68.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Isolated peak at the StrongARM inputs, tx_dll shaper and bridge with taps | plan 70 to 86 mV | 77.2 mV at tt, 71.5 mV at ss, 91.4 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
+| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 82.0 and 77.0 ns, 0.62 mV at tt; 133.3 and 122.0 ns, 0.40 mV at ss; 82.0 and 79.5 ns, 1.38 mV at ff; one period at all three, delay error +0.38, +0.85 and -0.33 % | `dll`, tt, ss, ff | schematic |
+| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 378.8 and 397.8 ps, 506.6 and 513.3 ps at tt; +6.8 % and +44.4 % at ss, -8.5 % and -17.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +13.2, +1.6, -0.2 % and 15.0 % at tt; -16.6, +5.6, -0.5 % and 22.6 % at ss; +35.8, -0.5, +0.3 % and 36.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
@@ -161,13 +162,68 @@ benches are meant to run `tx_dll` alone first and start their whole deck by `.ic
 voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse and clock benches do so. A lock for another
 bench ends at the first checkpoint from 200 ns at which `vctl` and the loop capacitor have held within 0.1 mV.
 
-`tx_bridge_taps` adds two post-cursor tap groups to the H-bridge. Each has a sign and a 4-bit size in steps of
-about 1.3 % of the main pulse, and fires the shape of a pulse from a serial stream one or two UI late
-(`tx_lane_taps` holds the two late final multiplexers and the three shapers a bit). The register defaults are
-no first tap and -4 on the second, chosen on the pulse bench's cursors at tt. The windows of `tx_pulse_dll` end on
-their own chain taps, and each coil end's low side in `tx_bridge_taps` stays on until the other end's headers are
-off, so that a pulse one UI after a pulse of the other sign is neither late nor cut short. The clock lane
-(`tx_lane_clock`) has no taps: one `tx_pulse_dll` drives the first-cut bridge at half the data lane's current.
+`tx_pulse` delays each edge of the serial stream in two starved chains set by `vctl`, one from the data and
+one from its complement. A rising edge opens the windows p1 to p4 at chain taps 1, 2, 3 and 4 and closes them at
+taps 5, 7, 8 and 9 (62.5 ps a tap at 1.6 Gb/s), and a falling edge does the same to n1 to n4. Each window drives
+one header predriver of the bridge directly, with no delay between them that `vctl` does not set.
+
+`tx_bridge` drives each coil end from four PMOS current sources, each under its own header switch. Each source
+has its own gate, fed from one replica of a segment at 1/50 through a 2 kohm resistor and held by 2 pF, so that
+the kick of one header stays on its own segment. Both coil ends are low when idle. An end's low side turns off
+while its own windows are open and the other end's are closed, so a pulse one UI after an opposite pulse waits
+for the running pulse to end instead of cutting it short. Its reference copy from `bias_gen` is 46 uA.
+
+Each of the two post-cursor taps repeats the main segments' shape from its own shaper, one or two UI late
+(`tx_lane` holds the two late final multiplexers and the three shapers of a bit). A tap pushes into one coil end
+and pulls the same current out of the other, so the end that is held low shunts one of the two and the other acts
+on the coil. Its sign steers the pushed and pulled currents to the ends, and its code sets a binary current DAC
+that biases the tap's own source and sink gates, so that a step follows the main current at every corner. While
+the main windows are closed, a tap with a code other than 0 turns off the low side of the end that it pushes into.
+
+| Register | Width | Meaning |
+|---|---|---|
+| `tapN_s` | 1 | 0 sends the tap pulse with the polarity of the main pulse of the edge it follows, 1 the opposite |
+| `tapN_3..0` | 4 | size, in steps of 1.3 % of the main current |
+
+A code c from -15 to +15 is the sign bit (set for a negative c) and the size |c|. The register defaults are
+-15 on tap1 and +2 on tap2, the pair with the least hold-side sum at tt for a tap pulse taken as the main pulse
+scaled by its step. The clock lane (`tx_lane_clock`) has no tap shapers: one `tx_pulse` drives `tx_bridge` with
+its tap windows and codes held low, at half the data lane's current.
+
+| Block | Kit devices |
+|---|---|
+| `tx_bridge` | 290 |
+| `tx_pulse` | 203 |
+| `tx_dll` | 428 |
+| `tx_lane` (data lane, 11 multiplexers, 3 shapers, bridge) | 1471 |
+| `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 857 |
+
+The pulse bench gave these figures with the register defaults (schematic, one run a corner):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Coil current peak, smaller sign | 15.5 mA | 15.8 mA | 16.1 mA |
+| Rise, positive and negative pulse | 379 and 398 ps | 405 and 420 ps | 347 and 365 ps |
+| Fall, positive and negative pulse | 507 and 513 ps | 717 and 741 ps | 428 and 425 ps |
+| Coil charge a pulse, smaller sign | 6.29 pC | 7.29 pC | 5.94 pC |
+| Isolated received peak, rising and falling edge | 74.5 and 76.0 mV | 70.7 and 71.6 mV | 84.5 and 87.1 mV |
+| Cursors 1, 2 and 3 with the taps off, larger sign | +13.2, +1.6, -0.2 % | -16.6, +5.6, -0.5 % | +35.8, -0.5, +0.3 % |
+| Hold-side sum of cursors 1 to 3 | 15.0 % | 22.6 % | 36.5 % |
+| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | +29 to +47 ps | -23 to +28 ps | +21 to +45 ps |
+| Smallest received peak of 010, 1010 and 0110 | 51.3 mV | 55.8 mV | 64.1 mV |
+| Crowbar charge an edge, 1010 | 0.75 pC | 1.59 pC | 0.24 pC |
+| Bridge and three shapers' supply charge a pulse, 1010 | 11.1 pC | 12.3 pC | 10.8 pC |
+| Tap step, largest step error | 1.35 %, 0.14 steps | 1.79 %, -0.19 steps | 1.33 %, 0.13 steps |
+| CPU of the bench | 489 s | 540 s | 600 s |
+
+The first cursor with the taps off spreads over 52 points from ss to ff against the plan's 10. The windows open
+-7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 380 ps against the plan's 250 ps.
+
+The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
+shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
+and the bridge alone at every tap code. The `pulse_mismatch` bench takes one mismatch sample of `tx_dll` and a
+shaper with its bridge: it finds the sample's lock point from two open-loop runs of the replica at 0.87 and
+0.93 V and measures the coil current's rise and fall there.
 
 ## The logic
 
@@ -273,7 +329,7 @@ peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, each device's size with its reason |
-| `netlist/` | SPICE upper levels: `tx_lane`, `tx_lane_taps`, `tx_lane_clock`, `rx_lane`, `rx_clock`, `rx_ring` |
+| `netlist/` | SPICE upper levels: `tx_lane`, `tx_lane_clock`, `rx_lane`, `rx_clock`, `rx_ring` |
 | `channel/` | channel model, generated by `model/channel.py` |
 | `benches/` | ngspice deck templates of the benches |
 | `scripts/` | Tcl bench drivers and the measurement code |
