@@ -31,9 +31,9 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# Lane at the typical corner
-lane: netlists
-	signoff sim signoff/reicoil.toml lane --corner tt --out build/lane
+# Lane at the typical corner, its progress shown as it runs
+lane: netlists venv
+	@sh scripts/follow.sh lane tt build/lane
 
 # Logic bench and its reset test
 logic:

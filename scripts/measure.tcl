@@ -439,3 +439,38 @@ proc measure::read_waves {path columns} {
     }
     return $table
 }
+
+# Smallest distance of the decisions from the threshold on the side that matters
+# A UI with a transition must pass its own threshold. A UI without one must stay clear of the
+# threshold opposite to the level that the SR latch holds, because a firing of the same sign only
+# sets that level again. values, changes (+1, -1 or 0) and levels (the bit after the UI) are one a
+# UI. Gives the smallest detect and hold distances.
+proc measure::sampling_margins {values changes levels threshold} {
+    number $threshold sampling_margins
+    if {$threshold <= 0} {
+        error "sampling_margins: threshold $threshold is not positive"
+    }
+    if {[llength $values] != [llength $changes] || [llength $values] != [llength $levels]} {
+        error "sampling_margins: [llength $values] values, [llength $changes] changes and [llength $levels] levels"
+    }
+    set detect {}
+    set hold {}
+    foreach value $values change $changes level $levels {
+        number $value sampling_margins
+        if {$level ni {0 1} || $change ni {-1 0 1}} {
+            error "sampling_margins: level '$level' or change '$change' is not a bit or a sign"
+        }
+        if {$change != 0 && $change != 2 * $level - 1} {
+            error "sampling_margins: a change of $change cannot leave the level at $level"
+        }
+        if {$change} {
+            lappend detect [expr {$change * $value - $threshold}]
+        } else {
+            lappend hold [expr {$threshold + (2 * $level - 1) * $value}]
+        }
+    }
+    if {![llength $detect] || ![llength $hold]} {
+        error "sampling_margins: the run needs UIs with and without a transition"
+    }
+    return [list [smallest $detect] [smallest $hold]]
+}

@@ -328,4 +328,44 @@ test pick-code-span {codes that do not span the range fail} -body {
     measure::pick_code {0 128} {100e-12 550e-12} 550e-12 1.25e-9 0 255
 } -returnCodes error -match glob -result {*do not span*}
 
+# Sampling margins with the hold rule
+test margins-known {detect from each pulse's own sign, hold from the threshold opposite the held level} -body {
+    lassign [measure::sampling_margins {0.060 0.010 -0.045 -0.020} {1 0 -1 0} {1 1 0 0} 0.025] detect hold
+    list [format %.3f $detect] [format %.3f $hold]
+} -result {0.020 0.035}
+
+test margins-same-side {an idle UI past the threshold of its own level is no hold error} -body {
+    lindex [measure::sampling_margins {0.060 0.040 -0.060 -0.040} {1 0 -1 0} {1 1 0 0} 0.025] 1
+} -result 0.065
+
+test margins-levels {a rise that leaves the level at 0 fails} -body {
+    measure::sampling_margins {0.060 0.040 -0.060 -0.010} {1 0 -1 0} {0 0 0 0} 0.025
+} -returnCodes error -match glob -result {*cannot leave the level*}
+
+test margins-opposite-level {an idle UI at level 0 reading +40 mV is 15 mV past the threshold} -body {
+    format %.3f [lindex [measure::sampling_margins {-0.060 0.040 0.060 0.010} {-1 0 1 0} {0 0 1 1} 0.025] 1]
+} -result -0.015
+
+test margins-worst-either-order {the smallest detect and hold win in both orders} -body {
+    set first [measure::sampling_margins {0.030 0.080 0.005 0.015} {1 1 0 0} {1 1 1 1} 0.025]
+    set second [measure::sampling_margins {0.080 0.030 0.015 0.005} {1 1 0 0} {1 1 1 1} 0.025]
+    list [lmap value $first {format %.3f $value}] [lmap value $second {format %.3f $value}]
+} -result {{0.005 0.030} {0.005 0.030}}
+
+test margins-ragged {lists of unequal length fail} -body {
+    measure::sampling_margins {0.06 0.01} {1 0 0} {1 1 1} 0.025
+} -returnCodes error -match glob -result {*values*}
+
+test margins-garbled {a value that is not a number fails} -body {
+    measure::sampling_margins {0.06 0.0x1} {1 0} {1 1} 0.025
+} -returnCodes error -match glob -result {*not a number*}
+
+test margins-no-idle {a run without an idle UI fails} -body {
+    measure::sampling_margins {0.06 -0.06} {1 -1} {1 0} 0.025
+} -returnCodes error -match glob -result {*with and without*}
+
+test margins-threshold {a threshold that is not positive fails} -body {
+    measure::sampling_margins {0.06 0.01} {1 0} {1 1} -0.025
+} -returnCodes error -match glob -result {*not positive*}
+
 cleanupTests
