@@ -8,21 +8,6 @@ Reicoil crosstalk testbench
 * Run settings
 @PARAMETERS@
 
-* Shaper and bridge of one transmit lane, with the wire loads of tx_lane
-.subckt tx_drive serial ibias coil_p coil_n vdd vss
-cw_serial serial vss 4f  $ 20 um to the shaper
-xshaper serial ibias p1 p2 p3 p4 n1 n2 n3 n4 vdd vss tx_pulse
-xbridge p1 p2 p3 p4 n1 n2 n3 n4 ibias coil_p coil_n vdd vss tx_bridge
-cw_p1 p1 vss 4f  $ 20 um shaper to bridge
-cw_p2 p2 vss 4f  $ 20 um shaper to bridge
-cw_p3 p3 vss 4f  $ 20 um shaper to bridge
-cw_p4 p4 vss 4f  $ 20 um shaper to bridge
-cw_n1 n1 vss 4f  $ 20 um shaper to bridge
-cw_n2 n2 vss 4f  $ 20 um shaper to bridge
-cw_n3 n3 vss 4f  $ 20 um shaper to bridge
-cw_n4 n4 vss 4f  $ 20 um shaper to bridge
-.ends
-
 * Receive front end of one lane
 .subckt rx_front coil_p coil_n ibias vdd vss
 xtermination coil_p coil_n vcm vdd vss rx_bias
@@ -41,27 +26,36 @@ c_strongarm_n sample_n vss 19f  $ four StrongARM inputs
 vtx vdd_tx 0 {vdd}
 vrx vdd_rx 0 {vdd}
 
-* Transmit clock from the clock generator
+* Transmit clock phases from the clock generator
 vclock800 clock800_source 0 pulse(0 {vdd} {phase800} {edge} {edge} {ui - edge} {2 * ui})
 rclock800 clock800_source clk800 50
+vclock400 clock400_source 0 pulse(0 {vdd} {phase400} {edge} {edge} {2 * ui - edge} {4 * ui})
+rclock400 clock400_source clk400 50
+vclock200 clock200_source 0 pulse(0 {vdd} {phase200} {edge} {edge} {4 * ui - edge} {8 * ui})
+rclock200 clock200_source clk200 50
 
 * TX die bias, ibias_rx left as its own diode
 xtx_bias ibias_tx tx_spare tx_clock_spare vdd_tx 0 bias_gen
 
-* Victim and neighbour a, each from the last serialiser stage of its lane
-* The earlier stages only choose which data input leads, so they are left out to save run time.
-xmux_victim victim_first victim_second clk800 victim_serial vdd_tx 0 tx_mux2
-xtx_victim victim_serial ibias_tx v_tx_p v_tx_n vdd_tx 0 tx_drive
-xmux_a aggressor_first aggressor_second clk800 aggressor_serial vdd_tx 0 tx_mux2
-xtx_a aggressor_serial ibias_tx a_tx_p a_tx_n vdd_tx 0 tx_drive
+* Delay-locked bias of the TX die's shapers, started at the lock of its own run
+* The die's other 18 of its 27 shapers load vctl with their current-copy gates.
+xdll clk800 0 0 ibias_tx vctl dll_lock vdd_tx 0 tx_dll
+cshapers vctl 0 2.88p  $ 18 shapers' copy gates, 0.16 pF each
+@START@
 
-* Start the held latch of each last stage at 0
-* That latch holds while clk800 is low, so at the operating point it can come up at 1 and send a
-* pulse at the first clock edge, which would still ring on the victim when the aggressor is measured.
-.ic v(xmux_victim.late_d1)=0 v(xmux_a.late_d1)=0
+* Victim and neighbour a, their tap codes at the register defaults
+* The inputs that the serialiser sends first in each pair of UI share one source, and the others
+* another, so that neighbour a sends 1010 from its first word.
+xtx_victim victim_first victim_first victim_first victim_first victim_second victim_second victim_second
++ victim_second clk200 clk400 clk800 vctl ibias_tx
++ tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 v_tx_p v_tx_n vdd_tx 0 tx_lane
+xtx_a aggressor_first aggressor_first aggressor_first aggressor_first aggressor_second aggressor_second
++ aggressor_second aggressor_second clk200 clk400 clk800 vctl ibias_tx
++ tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 a_tx_p a_tx_n vdd_tx 0 tx_lane
 
 * Neighbour b, idle
-xtx_b quiet ibias_tx b_tx_p b_tx_n vdd_tx 0 tx_drive
+xtx_b quiet quiet quiet quiet quiet quiet quiet quiet clk200 clk400 clk800 vctl ibias_tx
++ tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 b_tx_p b_tx_n vdd_tx 0 tx_lane
 vquiet quiet_source 0 0
 rquiet quiet_source quiet 200
 
@@ -76,7 +70,7 @@ xrx_victim v_rx_p v_rx_n ibias_rx vdd_rx 0 rx_front
 xrx_a a_rx_p a_rx_n ibias_rx vdd_rx 0 rx_front
 xrx_b b_rx_p b_rx_n ibias_rx vdd_rx 0 rx_front
 
-* Data of the victim and neighbour a
+* Data of the victim and neighbour a, and the tap codes
 @STIMULUS@
 
 @CONTROL@

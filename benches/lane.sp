@@ -10,6 +10,7 @@ Reicoil lane testbench
 
 * Supplies, one for each block whose energy is counted
 vtx_bias vdd_tx_bias 0 {vdd}
+vtx_dll vdd_tx_dll 0 {vdd}
 vtx_data vdd_tx_data 0 {vdd}
 vtx_clock vdd_tx_clock 0 {vdd}
 vrx_bias vdd_rx_bias 0 {vdd}
@@ -39,10 +40,17 @@ rclock200 clock200_source clk200_tx 50
 * TX die bias, ibias_rx left as its own diode
 xtx_bias ibias_tx tx_spare ibias_clock vdd_tx_bias 0 bias_gen
 
-* Victim and forwarded clock
-xtx_data d0 d1 d2 d3 d4 d5 d6 d7 clk200_tx clk400 clk800 ibias_tx ibias_tx v_tx_p v_tx_n vdd_tx_data 0 tx_lane
+* Delay-locked bias of the TX die's shapers, started at the lock of its own run
+* The die's other 23 of its 27 shapers load vctl with their current-copy gates.
+xdll clk800 0 0 ibias_tx vctl dll_lock vdd_tx_dll 0 tx_dll
+cshapers vctl 0 3.68p  $ 23 shapers' copy gates, 0.16 pF each
+@START@
+
+* Victim with its tap codes from the registers, and the forwarded clock
+xtx_data d0 d1 d2 d3 d4 d5 d6 d7 clk200_tx clk400 clk800 vctl ibias_tx
++ tap1_s tap1_3 tap1_2 tap1_1 tap1_0 tap2_s tap2_3 tap2_2 tap2_1 tap2_0 v_tx_p v_tx_n vdd_tx_data 0 tx_lane
 xtx_clock toggle0 toggle1 toggle2 toggle3 toggle4 toggle5 toggle6 toggle7
-+ clk200_tx clk400 clk800 ibias_tx ibias_clock c_tx_drive c_tx_n vdd_tx_clock 0 tx_lane
++ clk200_tx clk400 clk800 vctl ibias_clock c_tx_drive c_tx_n vdd_tx_clock 0 tx_lane_clock
 vclock_sense c_tx_drive c_tx_p 0
 
 * Both neighbours, toggling every UI with the victim's edges

@@ -1,7 +1,7 @@
 # Bench helpers shared by the drivers
 
 namespace eval bench {
-    namespace export environment_value read_text write_text cpu_seconds fill_template require_cells
+    namespace export environment_value read_text write_text cpu_seconds fill_template require_cells default_taps tap_levels
     variable script [file normalize [info script]]
 }
 
@@ -106,4 +106,45 @@ proc bench::require_cells {netlist cells} {
         }
     }
     return $text
+}
+
+# Read the register defaults of the two tap codes, which the model holds
+proc bench::default_taps {python} {
+    if {[catch {exec $python -c "from model.reicoil_model import DEFAULT_TAPS; print(*DEFAULT_TAPS)" 2>@1} output]} {
+        error "the model gave no tap defaults: $output"
+    }
+    set codes [string trim $output]
+    if {[llength $codes] != 2} {
+        error "the model's tap defaults '$codes' are not two codes"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < -15 || $code > 15} {
+            error "the model's tap default '$code' is outside -15 to 15"
+        }
+    }
+    return $codes
+}
+
+# Static register levels of the two tap codes
+# A code of -15 to 15 is a sign and a 4-bit size. The sign line high sends the tap against the
+# polarity of the main pulse of the edge that it follows.
+proc bench::tap_levels {codes supply} {
+    if {[llength $codes] != 2} {
+        error "tap_levels: '$codes' is not two codes"
+    }
+    set lines {}
+    foreach tap {1 2} code $codes {
+        if {![string is integer -strict $code] || $code < -15 || $code > 15} {
+            error "tap_levels: code '$code' is outside -15 to 15"
+        }
+        set levels [list s [expr {$code < 0}]]
+        foreach bit {3 2 1 0} {
+            lappend levels $bit [expr {(abs($code) >> $bit) & 1}]
+        }
+        foreach {bit level} $levels {
+            lappend lines [format "v_tap%d_%s tap%d_%s_source 0 dc %g\nr_tap%d_%s tap%d_%s_source tap%d_%s 1k" \
+                $tap $bit $tap $bit [expr {$level * $supply}] $tap $bit $tap $bit $tap $bit]
+        }
+    }
+    return [join $lines \n]
 }

@@ -1,6 +1,7 @@
 # Crosstalk testbench
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
 
 namespace eval crosstalk {
     namespace import ::bench::*
@@ -375,7 +376,7 @@ proc crosstalk::main {} {
     set vdd [measure::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
     set channel [file normalize channel/channel.spice]
     set template [file normalize benches/crosstalk.sp]
-    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $channel $template] {
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $channel $template netlist/tx_lane.spice] {
         if {![file readable $path]} {
             error "cannot read $path"
         }
@@ -387,26 +388,43 @@ proc crosstalk::main {} {
     close $handle
     say "channel coupling: [join [lmap path $paths {format "%s %s" $path [dict get $coupling $path]}] {, }]"
 
-    # Time the clock, the data and the runs
+    # Take the tap codes from the register defaults, and lock tx_dll alone
+    set python [file normalize build/venv/bin/python]
+    if {![file executable $python]} {
+        error "no Python environment at build/venv (make venv)"
+    }
+    set taps [default_taps $python]
+    say "taps: register defaults [lindex $taps 0] and [lindex $taps 1], from the model"
+    set locked [dll::lock [file join $folder dll] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
+    set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $vdd]
+
+    # Time the clocks, the data and the runs
+    # The first word is sampled at the first clk200 rise and leaves from 3 UI after it, so each lane
+    # flushes the state of its serialiser's latches at the operating point with its first word.
     set ui 625e-12
     set edge 40e-12
-    set phase800 0.4e-9
+    set phase200 0.6e-9
+    set phase400 [expr {$phase200 + 2 * $ui}]
+    set phase800 [expr {$phase200 + $ui}]
+    set word [expr {8 * $ui}]
     set quiet_from 0.2e-9
     set quiet_to 0.35e-9
-    set change [expr {$phase800 - 0.5 * $ui}]
-    set victim_stop 2.9e-9
+    set launch [expr {$phase200 + 11 * $ui}]
+    set change [expr {$launch - 0.5 * $ui}]
+    set victim_stop [expr {$launch + 2.5e-9}]
     set settle_ui 2
     set steady_ui 2
-    set stop 4.8e-9
+    set stop [expr {$phase200 + 3 * $ui + 4.4e-9}]
     set runs [concat victim $paths all]
 
     # Drive the data of each run
-    # The victim steps once in its own run, which sends one pulse at the next clk800 rise, and stays
-    # low in the others. Neighbour a holds its first input high and its second low, so its last
-    # serialiser stage toggles every UI from the first clk800 rise.
+    # The victim's inputs step from its first word to its second, which sends one pulse in UI 8,
+    # and stay low in the other runs. Neighbour a holds the inputs that lead each pair of UI high
+    # and the others low, so it toggles every UI from its first word.
+    set step_at [expr {$phase200 + 0.5 * $word}]
     set low [list 0 0 $stop 0]
     set high [list 0 $vdd $stop $vdd]
-    set step [list 0 0 $change 0 [expr {$change + $edge}] $vdd $stop $vdd]
+    set step [list 0 0 $step_at 0 [expr {$step_at + $edge}] $vdd $victim_stop $vdd]
     foreach run $runs {
         if {$run eq "victim"} {
             dict set data $run [dict create victim_first $step victim_second $step \
@@ -418,9 +436,9 @@ proc crosstalk::main {} {
             dict set ends $run $stop
         }
     }
-    set stimulus [join [dict values [dict map {net points} [dict get $data victim] {
+    set stimulus [join [concat [dict values [dict map {net points} [dict get $data victim] {
         source_lines $net $points
-    }]] \n]
+    }]] [list [tap_levels $taps $vdd]]] \n]
 
     # Simulate every run in one session, so that the kit is read once
     # KLU and going straight to gmin stepping cut the operating point of each run from about 6 s
@@ -446,10 +464,14 @@ proc crosstalk::main {} {
     lappend lines "echo crosstalk_run_complete" .endc
     write_deck $template $folder crosstalk [list \
         @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @UPPER@ [format {.include "%s"} $channel] \
-        @PARAMETERS@ [format ".param ui=%s edge=%s phase800=%s" $ui $edge $phase800] \
+        @UPPER@ [join [lmap path [list [file normalize netlist/tx_lane.spice] $channel] {
+            format {.include "%s"} $path
+        }] \n] \
+        @START@ $start \
+        @PARAMETERS@ [format ".param ui=%s edge=%s phase200=%s phase400=%s phase800=%s" $ui $edge \
+            $phase200 $phase400 $phase800] \
         @STIMULUS@ $stimulus @CONTROL@ [join $lines \n]]
-    say "run 1: victim alone, one rising edge, neighbours quiet"
+    say "run 1: victim alone, one rising edge in UI 8, neighbours quiet"
     say "runs 2 to 5: victim quiet, neighbour a toggling, each path alone"
     say "run 6: victim quiet, neighbour a toggling, all four paths"
     run_deck $folder crosstalk

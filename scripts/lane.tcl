@@ -1,6 +1,7 @@
 # Lane testbench
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] dll_lock.tcl]
 namespace import ::bench::*
 
 # Stop the bench with a message
@@ -29,12 +30,16 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) benches/lane.sp ch
     }
 }
 set upper [lsort [glob -nocomplain netlist/*.spice]]
-foreach cell {tx_lane rx_lane rx_clock} {
+foreach cell {tx_lane tx_lane_clock rx_lane rx_clock} {
     if {[lsearch -glob $upper */$cell.spice] < 0} {
         fail "no netlist/$cell.spice"
     }
 }
 say "corner $env(SIGNOFF_CORNER) at $vdd V"
+set python [file normalize build/venv/bin/python]
+if {![file executable $python]} {
+    fail "no Python environment at build/venv (make venv)"
+}
 
 # Refuse an rx_delay that holds a resistor, because the kit's fixed-width resistors ignore
 # the m=7 that stands for the seven other strobe lines
@@ -108,6 +113,7 @@ proc write_deck {name sections parameters stimulus control} {
         @HEADER@ $env(SIGNOFF_HEADER) \
         @NETLIST@ $env(SIGNOFF_NETLIST) \
         @UPPER@ $includes \
+        @START@ $::dll_start \
         @PARAMETERS@ $parameters \
         @STIMULUS@ $stimulus \
         @CONTROL@ $control] $template]
@@ -182,6 +188,37 @@ proc trim_lines {trims} {
     foreach comparator $comparators code $trims {
         foreach bit [code_bits $code] index {7 6 5 4 3 2 1 0} {
             lappend lines [level_source trim_${comparator}$index [expr {$bit * $vdd}] 1k]
+        }
+    }
+    return [join $lines \n]
+}
+
+# Register levels of the two tap codes, stepped through code pairs at given times
+# A code of -15 to 15 is a sign and a 4-bit size. The sign line high sends the tap against the
+# polarity of the main pulse of the edge that it follows.
+proc tap_lines {pairs changes} {
+    global vdd edge
+    set lines {}
+    foreach tap {1 2} {
+        set levels [lmap pair $pairs {
+            set code [lindex $pair $tap-1]
+            if {![string is integer -strict $code] || $code < -15 || $code > 15} {
+                error "tap code '$code' is outside -15 to 15"
+            }
+            dict create s [expr {$code < 0}] 3 [expr {(abs($code) >> 3) & 1}] 2 [expr {(abs($code) >> 2) & 1}] \
+                1 [expr {(abs($code) >> 1) & 1}] 0 [expr {abs($code) & 1}]
+        }]
+        foreach bit {s 3 2 1 0} {
+            set level [dict get [lindex $levels 0] $bit]
+            set points [list 0 [expr {$level * $vdd}]]
+            foreach next [lrange $levels 1 end] change [lrange $changes 1 end] {
+                set value [dict get $next $bit]
+                if {$value != $level} {
+                    lappend points $change [expr {$level * $vdd}] [expr {$change + $edge}] [expr {$value * $vdd}]
+                    set level $value
+                }
+            }
+            lappend lines [pwl_source tap${tap}_$bit $points 1k]
         }
     }
     return [join $lines \n]
@@ -277,7 +314,7 @@ proc control_tail {} {
 }
 
 # Supplies whose energy is counted, and the sixteen decision streams
-set supplies {vtx_bias vtx_data vtx_clock vrx_bias vrx_data vrx_clock vstrobe}
+set supplies {vtx_bias vtx_dll vtx_data vtx_clock vrx_bias vrx_data vrx_clock vstrobe}
 set outputs {}
 foreach kind {set reset_n} {
     for {set index 0} {$index < 8} {incr index} {
@@ -330,6 +367,7 @@ proc strobe_step {} {
         [data_lines $stream] \
         [clock_lines] \
         [neighbour_lines 0] \
+        [tap_lines [list $::taps] {0}] \
         [trim_lines {0 0 0 0}] \
         [code_lines {0} {0}]] \n]
     set waves {
@@ -580,6 +618,7 @@ proc prbs_step {strobe trim model} {
         [data_lines $stream] \
         [clock_lines] \
         [neighbour_lines 1] \
+        [tap_lines [list $::taps] {0}] \
         [trim_lines $trims] \
         [code_lines [list $strobe_code] {0}]] \n]
     set waves [list \
@@ -630,53 +669,52 @@ proc prbs_step {strobe trim model} {
     say "prbs: [dict get $result errors] errors in [dict get $result compared] bits at received bit\
         [dict get $result lag], [dict get $result next_errors] at the next best alignment"
 
-    # Find the first-lobe peak of every pulse among the compared bits, and the input at the strobe
+    # Find the first-lobe peak of every pulse among the compared bits
     set strobe_edges [lsort -real [concat \
         [measure::crossings $times [measure::column $table strobe_a] $level rise] \
         [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
     set pulses {}
-    set idle {}
     for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
-        set expected [expr {[launch $n] + $latency}]
         set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
         if {$change} {
-            lappend pulses [list $expected $change]
-        } else {
-            lappend idle $expected
+            lappend pulses [list [expr {[launch $n] + $latency}] $change]
         }
     }
     set peaks [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]]
     set pulse_peak [measure::smallest [lmap peak $peaks {lindex $peak 0}]]
-    set peak_times [lmap peak $peaks {lindex $peak 1}]
-    set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
-    set detect [lmap value [measure::at_strobe $times $sample $decision_edges $peak_times] pulse $pulses {
-        expr {[lindex $pulse 1] * $value}
-    }]
-    set hold [lmap value [measure::at_strobe $times $sample $decision_edges $idle] {expr {abs($value)}}]
-    set offsets [lmap decision [measure::nearest $decision_edges $peak_times] peak $peak_times {
-        expr {$decision - $peak}
-    }]
-    say "prbs: [llength $pulses] pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV,\
-        smallest input at the decision [format %.1f [expr {1e3 * [measure::smallest $detect]}]] mV"
-    say "prbs: largest input at the decision in a UI without a pulse [format %.1f [expr {1e3 * [tcl::mathfunc::max {*}$hold]}]] mV,\
-        decisions [format %.0f [expr {1e12 * [tcl::mathop::+ {*}$offsets] / [llength $offsets]}]] ps after the peak on average"
 
-    # Compare the model's prediction of this run with the transistors, at the same decision instants
-    # The transistor transmitter has no taps yet, so the model runs with none.
+    # Take each UI's decision at the strobe edge nearest its launch plus the latency, the instants
+    # that the model is given
+    set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
     set instants {}
+    set changes {}
+    set levels {}
     for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
         lappend instants [expr {[launch $n] + $latency}]
+        lappend changes [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+        lappend levels [lindex $stream $n]
     }
-    set decisions {}
-    set n $first_compared
-    foreach decision [measure::nearest $decision_edges $instants] {
-        lappend decisions [expr {$decision - [launch $n]}]
-        incr n
+    set chosen [measure::nearest $decision_edges $instants]
+    set decisions [lmap decision $chosen instant $instants {expr {$decision - $instant + $latency}}]
+    set offsets [lmap decision $chosen instant $instants {expr {$decision - $instant}}]
+    set values [measure::sample $times $sample [lsort -real $chosen]]
+    if {[lsort -real $chosen] ne $chosen} {
+        fail "prbs: the decisions are out of order"
     }
     set threshold [dict get $model threshold_v]
-    set lane_margin [expr {min([measure::smallest $detect] - $threshold, \
-        $threshold - [tcl::mathfunc::max {*}$hold])}]
-    lassign [model_compare $model $stream $first_compared [llength $prbs] $decisions] model_peak model_margin
+    lassign [measure::sampling_margins $values $changes $levels $threshold] detect hold
+    set lane_margin [expr {min($detect, $hold)}]
+    say "prbs: [llength $pulses] pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV"
+    say "prbs: at each UI's launch plus [format %.0f [expr {1e12 * $latency}]] ps, decisions\
+        [format %.0f [expr {1e12 * [measure::smallest $offsets]}]] to\
+        [format %.0f [expr {1e12 * [tcl::mathfunc::max {*}$offsets]}]] ps from it; detect margin\
+        [format %.1f [expr {1e3 * $detect}]] mV, hold margin [format %.1f [expr {1e3 * $hold}]] mV at the\
+        threshold of [format %.2f [expr {1e3 * $threshold}]] mV"
+
+    # Compare the model's prediction of this run with the transistors, at the same decision instants
+    # and with the same taps and threshold
+    lassign [model_compare $model $stream $first_compared [llength $prbs] $decisions $threshold $::taps] \
+        model_peak model_margin
     set peak_error [expr {100 * abs($model_peak - $pulse_peak) / $pulse_peak}]
     set margin_error [expr {100 * abs($model_margin - $lane_margin) / abs($lane_margin)}]
     say "compare: smallest first-lobe peak [format %.2f [expr {1e3 * $model_peak}]] mV in the model against\
@@ -697,17 +735,18 @@ proc prbs_step {strobe trim model} {
         set per_bit($supply) [expr {1e12 * $energy / $count}]
     }
     set energy_tx_data $per_bit(vtx_data)
+    set energy_tx_dll $per_bit(vtx_dll)
     set energy_tx_clock $per_bit(vtx_clock)
     set energy_rx_data $per_bit(vrx_data)
     set energy_rx_clock $per_bit(vrx_clock)
     set energy_bias [expr {$per_bit(vtx_bias) + $per_bit(vrx_bias)}]
     set energy_strobe [expr {$per_bit(vstrobe) + 7e12 * $line_energy}]
-    set energy_total [expr {$energy_tx_data + $energy_tx_clock + $energy_rx_data + $energy_rx_clock \
-        + $energy_bias + $energy_strobe}]
-    say "energy: TX data [format %.2f $energy_tx_data], TX clock [format %.2f $energy_tx_clock],\
-        RX data [format %.2f $energy_rx_data], RX clock [format %.2f $energy_rx_clock],\
-        bias generators [format %.2f $energy_bias], eight strobe lines [format %.2f $energy_strobe] pJ a bit"
-    say "cpu: [format %.0f [cpu_seconds]] seconds in all"
+    set energy_total [expr {$energy_tx_data + $energy_tx_dll + $energy_tx_clock + $energy_rx_data \
+        + $energy_rx_clock + $energy_bias + $energy_strobe}]
+    say "energy: TX data [format %.2f $energy_tx_data], tx_dll [format %.2f $energy_tx_dll],\
+        TX clock [format %.2f $energy_tx_clock], RX data [format %.2f $energy_rx_data],\
+        RX clock [format %.2f $energy_rx_clock], bias generators [format %.2f $energy_bias],\
+        eight strobe lines [format %.2f $energy_strobe], total [format %.2f $energy_total] pJ a bit"
 
     # Figures
     puts "bit_errors = [dict get $result errors]"
@@ -718,6 +757,7 @@ proc prbs_step {strobe trim model} {
     puts "margin_error_pct = [format %.2f $margin_error]"
     puts "energy_pj_per_bit = [format %.3f $energy_total]"
     puts "energy_tx_data_pj = [format %.3f $energy_tx_data]"
+    puts "energy_tx_dll_pj = [format %.3f $energy_tx_dll]"
     puts "energy_tx_clock_pj = [format %.3f $energy_tx_clock]"
     puts "energy_rx_data_pj = [format %.3f $energy_rx_data]"
     puts "energy_rx_clock_pj = [format %.3f $energy_rx_clock]"
@@ -730,24 +770,32 @@ proc prbs_step {strobe trim model} {
     }
 }
 
-# Model step 1: the victim's pulses and both aggressors' response at the StrongARM input
+# Model step 1: the victim's pulses, its tap pulses and both aggressors' response at the StrongARM input
 # The strobe is parked, so that no kickback lands on the responses, and the clock lane's
 # transmitter sends the aggressors' transition, whose coil current both neighbours copy.
 proc pulse_run {} {
     global ui
-    say "model: victim and aggressor pulses at the StrongARM input"
+    say "model: victim, tap and aggressor pulses at the StrongARM input"
     # Send an isolated rise, a fall and a rise one UI apart, an isolated fall, a rise and a fall one
-    # UI apart, then the aggressors' rise, each 8 UI after the one before. The aggressors then toggle
-    # every UI, and their settled wave is read over two UI from a rise at UI 63.
-    set victim [concat [lrepeat 16 0] [lrepeat 8 1] 0 [lrepeat 7 1] [lrepeat 8 0] 1 [lrepeat 31 0]]
-    set aggressor [concat [lrepeat 48 0] [lrepeat 8 1] {*}[lrepeat 8 {0 1}]]
+    # UI apart, then an isolated rise and fall with tap 1 at 15 and tap 2 at 0, the same with the taps
+    # swapped, and the aggressors' rise, each 8 UI after the one before. The aggressors then toggle
+    # every UI, and their settled wave is read over two UI from a rise at UI 95.
+    set victim [concat [lrepeat 16 0] [lrepeat 8 1] 0 [lrepeat 7 1] [lrepeat 8 0] 1 [lrepeat 7 0] \
+        [lrepeat 8 1] [lrepeat 8 0] [lrepeat 8 1] [lrepeat 32 0]]
+    set aggressor [concat [lrepeat 80 0] [lrepeat 8 1] {*}[lrepeat 8 {0 1}]]
     set events [dict create victim_rise_s [launch 16] victim_fall_rise_s [launch 24] victim_fall_s [launch 32] \
-        victim_rise_fall_s [launch 40] aggressor_rise_s [launch 48] aggressor_toggle_s [launch 63]]
-    set stop [expr {[launch 65] + 0.1e-9}]
+        victim_rise_fall_s [launch 40] tap1_rise_s [launch 48] tap1_fall_s [launch 56] \
+        tap2_rise_s [launch 64] tap2_fall_s [launch 72] aggressor_rise_s [launch 80] aggressor_toggle_s [launch 95]]
+
+    # Set the tap codes as the logic would, in quiet spans at least two UI after the last tap fired
+    set tap_pairs {{0 0} {15 0} {0 15} {0 0}}
+    set tap_changes [list 0 [launch 45] [launch 61] [launch 77]]
+    set stop [expr {[launch 97] + 0.1e-9}]
     set stimulus [join [list \
         [data_lines $victim] \
         [data_lines $aggressor toggle] \
         [neighbour_lines 1] \
+        [tap_lines $tap_pairs $tap_changes] \
         [trim_lines {0 0 0 0}]] \n]
     set waves {sample {v(xrx.sample_p) - v(xrx.sample_n)}}
     set control [join [list [control_head] \
@@ -883,10 +931,7 @@ proc model_step {strobe} {
 
     # Run the model on one thread
     say "model: statistical eye"
-    set python [file normalize build/venv/bin/python]
-    if {![file executable $python]} {
-        fail "model: no Python environment at build/venv (make venv)"
-    }
+    global python
     set env(OMP_NUM_THREADS) 1
     set env(OPENBLAS_NUM_THREADS) 1
     if {[catch {exec $python -m model.reicoil_model $blocks [file join $folder pulses.waves.txt] \
@@ -894,17 +939,18 @@ proc model_step {strobe} {
         fail "model: $output"
     }
     puts $output
+    step_done "step 2's block runs and model"
+    set codes [train $frontend]
     return [dict create blocks $blocks waves [file join $folder pulses.waves.txt] \
-        threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes [train $frontend]]
+        threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes $codes]
 }
 
 # Run the model on a description of a PRBS run and read its peak and margin
-proc model_compare {model stream first count decisions} {
-    global folder
+proc model_compare {model stream first count decisions threshold taps} {
+    global folder python
     set run [file join $folder compare.txt]
     write_text $run [join [list "stream $stream" "first $first" "count $count" "decisions_s $decisions" \
-        "aggressor_first 1"] \n]\n
-    set python [file normalize build/venv/bin/python]
+        "aggressor_first 1" "threshold_v $threshold" "taps $taps"] \n]\n
     if {[catch {exec $python -m model.reicoil_model [dict get $model blocks] [dict get $model waves] \
             --compare $run 2>@1} output]} {
         fail "compare: $output"
@@ -944,17 +990,41 @@ proc train {frontend} {
     return $codes
 }
 
+# Print the CPU time of a step
+set step_cpu 0.0
+proc step_done {name} {
+    global step_cpu
+    set now [cpu_seconds]
+    say "cpu: $name took [format %.0f [expr {$now - $step_cpu}]] CPU seconds, [format %.0f $now] in all"
+    set step_cpu $now
+}
+
 # Run the bench: the model alone, or the model and the transistor lane on bit 0's trained codes
 set mode [expr {$argc ? [lindex $argv 0] : "lane"}]
 if {$argc > 1 || $mode ni {model lane}} {
     fail "usage: tclsh scripts/lane.tcl model|lane"
 }
+if {[catch {default_taps $python} taps]} {
+    fail "taps: $taps"
+}
+say "taps: register defaults [lindex $taps 0] and [lindex $taps 1], from the model"
+
+# Lock tx_dll alone, then start every deck that holds the transmitter from its control voltage
+if {[catch {dll::lock [file join $folder dll] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd} locked]} {
+    fail "tx_dll: $locked"
+}
+set dll_start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $vdd]
+step_done "tx_dll's lock"
+
 set strobe [strobe_step]
+step_done "step 1"
 set model [model_step $strobe]
+step_done "training"
 if {$mode eq "lane"} {
     if {[dict get $model codes] eq {}} {
         fail "lane: the logic gave no trained codes"
     }
     lassign [trained_codes $strobe [dict get $model codes]] strobe trim
     prbs_step $strobe $trim $model
+    step_done "step 3"
 }

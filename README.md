@@ -129,23 +129,38 @@ seconds at tt in a trial run, its PRBS7 run alone 1595.
 ## The lane bench
 
 `scripts/lane.tcl` drives the bench at one corner. It simulates the blocks through the corner header and netlist
-that `signoff` writes, in three steps, which it prints:
+that `signoff` writes. The victim is the tapped data lane `tx_lane`, with its tap codes at the register defaults
+that the model holds (`DEFAULT_TAPS` in `model/reicoil_model.py`), driven on the tap code lines as the logic
+drives them. The forwarded clock is `tx_lane_clock`. `tx_dll` is locked alone first (`scripts/dll_lock.tcl`), and
+every deck that holds the transmitter starts by `.ic` from its settled control voltage and loop capacitor. The
+bench then runs three steps, which it prints with the CPU time of each:
 
 1. An isolated pulse through the whole lane gives the peak time at the StrongARM input and the phase of the
    restored clock. A run of the strobe line at codes 0, 1, 2, 4 to 128 and 255 and a bisection of the
    StrongARM's decision instant give the delay of each code at the decision.
 2. The model's block runs and the model follow, and the logic trains in Icarus on the model's front-end file
-   (`tclsh scripts/logic.tcl train`). The lane takes bit 0's trained strobe code and its four trims, with the
-   threshold code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the
-   -Vth ones.
+   (`tclsh scripts/logic.tcl train`). The block runs' pulse run also sends an isolated rise and fall with tap 1
+   at +15 and tap 2 at 0, and the same with the taps swapped, so that the model takes the taps as the pulses
+   that the bridge sends. The lane takes bit 0's trained strobe code and its four trims, with the threshold
+   code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the -Vth ones.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
    every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries twice the
-   clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
-   rebuilt from the set and reset decisions, and the bits are compared with those sent.
+   clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision
+   streams are sampled at the 200 MHz word clock, the level is rebuilt from the set and reset decisions, and the
+   bits are compared with those sent.
 
-After the PRBS7 run the bench asks the model for the same run's smallest first-lobe peak and sampling margin at
-the same decision instants, and prints their errors against the transistors. `tclsh scripts/lane.tcl model` stops
-after the second step.
+After the PRBS7 run the bench takes each UI's decision at the strobe edge nearest its launch plus the latency,
+and gives the model the same instants, the trained threshold and the tap codes, so that both sides judge the
+same decisions. A UI with a transition must pass its own threshold, and a UI without one must stay clear of the
+threshold opposite to the level that the SR latch holds. The bench prints the model's smallest first-lobe peak
+and sampling margin against the transistors', and the energy block by block. `tclsh scripts/lane.tcl model`
+stops after the second step.
+
+`make lane` runs the bench at tt and prints its progress lines as they come (signoff keeps them in
+`build/lane/spec/lane/tt/command.log`), then the figures and the rows. It takes about LANE_MINUTES minutes on a
+machine shared with other runs. Its exit status is that of `signoff sim`: 0 when every row at tt is met, and 1
+when a row is missed or the bench stopped. The last line says which, and a row that is open stands in
+`signoff/pending`.
 
 ## The transmit side
 
