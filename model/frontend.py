@@ -44,7 +44,7 @@ def offsets(raw_trip):
     return -raw_trip + spread
 
 
-def lines(blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench"):
+def lines(blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench", taps=(0, 0)):
     """The front-end file's lines, every value an integer."""
     ui = blocks["ui_s"]
     delays = delay_table(blocks["delay_codes"], blocks["delay_s"])
@@ -65,7 +65,7 @@ def lines(blocks, rise, fall, aggressor, pairs, toggle, step, source="the model 
         "# strobe0_ps is the decision instant of pair A at code 0 (strobe edge plus the comparator's aperture),",
         "# and pair B decides pair_skew_ps after it, less one UI.",
         "# ring_ps is estimated as twice the strobe line's own delay, since rx_ring is not built yet.",
-        "# pulse_uv and fall_uv have no transmit taps, as the transistor lane has none yet.",
+        f"# pulse_uv and fall_uv carry the transmit taps at {taps[0]:+d} {taps[1]:+d}, and the other terms none.",
         "# pair_rise_uv is what a rise followed one UI later by a fall adds to their two pulses, from the rise,",
         "# and pair_fall_uv the same for a fall followed by a rise.",
         "# xtalk_uv is one rise of both aggressors, and toggle_uv their settled wave when both toggle every UI,",
@@ -95,6 +95,6 @@ def lines(blocks, rise, fall, aggressor, pairs, toggle, step, source="the model 
     ]
 
 
-def write(path, blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench"):
+def write(path, blocks, rise, fall, aggressor, pairs, toggle, step, source="the model bench", taps=(0, 0)):
     with open(path, "w") as handle:
-        handle.write("\n".join(lines(blocks, rise, fall, aggressor, pairs, toggle, step, source)) + "\n")
+        handle.write("\n".join(lines(blocks, rise, fall, aggressor, pairs, toggle, step, source, taps)) + "\n")

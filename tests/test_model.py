@@ -75,7 +75,7 @@ class EyeWidth(unittest.TestCase):
         rise = on_grid(box(1e-9, 300e-12, 0.1))
         width = model.open_width(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, BOUNDED)
         self.assertAlmostEqual(width, 300e-12 / UI, delta=0.01)
-        late = on_grid(box(1e-9, 300e-12, 0.1) + box(1e-9 + UI + 150e-12, 300e-12, 0.03))
+        late = on_grid(box(1e-9, 300e-12, 0.1) - box(1e-9 + UI + 150e-12, 300e-12, 0.03))
         width = model.open_width(late, -late, np.zeros_like(late), UI, THRESHOLD, BOUNDED)
         self.assertAlmostEqual(width, 150e-12 / UI, delta=0.01)
 
@@ -84,6 +84,19 @@ class EyeWidth(unittest.TestCase):
         plain = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
         skewed = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 40e-12)
         self.assertAlmostEqual(plain.timing_margin_ui - skewed.timing_margin_ui, 40e-12 / UI, delta=0.003)
+
+    def test_eye_is_taken_on_the_first_lobe(self):
+        print("model test: a later lobe wider than the first is not the eye")
+        pulse = box(1e-9, 200e-12, 0.1) - box(1.2e-9, 50e-12, 0.05) + box(1.25e-9, 300e-12, 0.1)
+        rise = on_grid(pulse)
+        eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
+        transition_share = np.count_nonzero(model.transitions(model.prbs7(127))) / 127
+        random = math.sqrt(2) * erfcinv(2 * 2 * model.TARGET_BER / transition_share) * model.RANDOM_JITTER
+        expected = (200e-12 - model.DETERMINISTIC_JITTER * UI - 2 * random) / UI
+        self.assertAlmostEqual(eye.timing_margin_ui, expected, delta=0.01)
+        self.assertAlmostEqual(eye.centre_s, 1.1e-9, delta=3e-12)
+        width = model.open_width(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, BOUNDED)
+        self.assertAlmostEqual(width, 200e-12 / UI, delta=0.01)
 
     def test_pulse_under_the_threshold_has_no_eye(self):
         rise = on_grid(box(1e-9, 300e-12, THRESHOLD + BOUNDED))
@@ -103,7 +116,7 @@ class Margins(unittest.TestCase):
         print("model test: detect and hold margins with a known post-cursor")
         detect, hold = self.margins(0.01)
         self.assertAlmostEqual(detect, 0.08 - 0.01 - THRESHOLD, delta=1e-6)
-        self.assertAlmostEqual(hold, THRESHOLD - 0.01, delta=1e-6)
+        self.assertAlmostEqual(hold, THRESHOLD, delta=1e-6)
 
     def test_negative_cursor(self):
         detect, hold = self.margins(-0.01)
@@ -133,47 +146,166 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(hold, THRESHOLD - 0.004, delta=1e-6)
 
 
-class Compare(Written):
-    def test_prediction_of_a_bench_run(self):
-        print("model test: prediction of a bench's PRBS run")
-        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
-        threshold = model.threshold_of(blocks)
-        rise = box(1e-9, 300e-12, 0.08) + box(1e-9 + UI - 50e-12, 400e-12, 0.01)
-        stream = np.concatenate([np.zeros(8), model.prbs7(127), np.zeros(4)])
-        peak, margin = model.compare(blocks, rise, -rise, np.zeros_like(rise), stream, 8, 127,
-                                     np.full(127, 1.15e-9), 1.0)
-        self.assertAlmostEqual(peak, 0.07, delta=1e-6)
-        self.assertAlmostEqual(margin, threshold - 0.01, delta=1e-6)
+class HoldRule(unittest.TestCase):
+    """A 100 mV pulse with a 30 mV post-cursor, past the 24.3 mV threshold, one UI later."""
 
-        # A decision that misses the pulse leaves no margin
+    def rise(self, cursor):
+        return on_grid(box(1e-9, 300e-12, 0.1) + box(1e-9 + UI, 300e-12, cursor))
+
+    def judge(self, cursor, latch):
+        rise = self.rise(cursor)
+        eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0,
+                                    latch=latch)
+        _, hold = model.margins(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, 1.15e-9, latch=latch)
+        return eye.timing_margin_ui, hold
+
+    def test_same_sign_cursor_counts_only_under_the_old_rule(self):
+        print("model test: the SR latch's hold rule against the rule of both thresholds")
+        width, hold = self.judge(0.03, latch=False)
+        self.assertEqual(width, 0.0)
+        self.assertAlmostEqual(hold, THRESHOLD - 0.03, delta=1e-6)
+        width, hold = self.judge(0.03, latch=True)
+        self.assertGreater(width, 0.35)
+        self.assertAlmostEqual(hold, THRESHOLD, delta=1e-6)
+
+    def test_crossing_of_the_opposite_threshold_counts_under_both(self):
+        for latch in (False, True):
+            with self.subTest(latch=latch):
+                width, hold = self.judge(-0.03, latch)
+                self.assertEqual(width, 0.0)
+                self.assertAlmostEqual(hold, THRESHOLD - 0.03, delta=1e-6)
+
+    def test_error_probability_of_one_idle_ui(self):
+        # Bits 0 1 1: the third UI holds 1 and sees +30 mV, then -30 mV
+        bits = np.array([0, 1, 1])
+        for value, latch, expected in ((0.03, True, 0.0), (0.03, False, 1.0), (-0.03, True, 1.0)):
+            waves = np.array([[0.0], [0.1], [value]])
+            rate = model.error_probability(waves, bits, THRESHOLD, SIGMA, BOUNDED, latch)
+            self.assertAlmostEqual(float(rate[2, 0]), expected, delta=1e-6)
+            self.assertAlmostEqual(float(rate[1, 0]), 0.0, delta=1e-6)
+
+
+class Compare(Written):
+    def run_text(self, **changes):
+        values = {"stream": "0 1 0 1", "first": 1, "count": 2, "decisions_s": "1e-9 1e-9", "aggressor_first": 1,
+                  "threshold_v": 0.0243, "taps": "0 0"}
+        values.update(changes)
+        return "\n".join(f"{key} {value}" for key, value in values.items() if value is not None) + "\n"
+
+    def test_prediction_of_a_bench_run(self):
+        print("model test: prediction of a bench's PRBS run at its threshold, with kickback")
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        kick = blocks["kickback_v"]
+        rise = box(1e-9, 300e-12, 0.08) - box(1e-9 + UI - 50e-12, 400e-12, 0.01)
+        stream = np.concatenate([np.zeros(8), model.prbs7(127), np.zeros(4)])
+        for threshold in (0.0243, 0.03):
+            with self.subTest(threshold=threshold):
+                peak, margin = model.compare(blocks, rise, -rise, np.zeros_like(rise), stream, 8, 127,
+                                             np.full(127, 1.15e-9), 1.0, threshold)
+                self.assertAlmostEqual(peak, 0.08, delta=1e-6)
+                self.assertAlmostEqual(margin, threshold - 0.01 - kick, delta=1e-6)
+
+        # A same-sign cursor in an idle UI takes no margin, and a decision that misses the pulse leaves none
+        same = box(1e-9, 300e-12, 0.08) + box(1e-9 + UI - 50e-12, 400e-12, 0.01)
+        peak, margin = model.compare(blocks, same, -same, np.zeros_like(same), stream, 8, 127,
+                                     np.full(127, 1.15e-9), 1.0, 0.0243)
+        self.assertAlmostEqual(peak, 0.07, delta=1e-6)
+        self.assertAlmostEqual(margin, 0.0243, delta=1e-6)
         peak, margin = model.compare(blocks, rise, -rise, np.zeros_like(rise), stream, 8, 127,
-                                     np.full(127, 0.2e-9), 1.0)
-        self.assertAlmostEqual(margin, -threshold, delta=1e-6)
+                                     np.full(127, 0.2e-9), 1.0, 0.0243)
+        self.assertAlmostEqual(margin, -0.0243, delta=1e-6)
+
+    def test_reads_threshold_and_taps(self):
+        run = model.read_run(self.write("run.txt", self.run_text(taps="-3 12")))
+        self.assertEqual(run["taps"], (-3, 12))
+        self.assertAlmostEqual(run["threshold_v"], 0.0243)
 
     def test_refuses_a_garbled_run(self):
-        good = "stream 0 1 0 1\nfirst 1\ncount 2\ndecisions_s 1e-9 1e-9\naggressor_first 1\n"
-        model.read_run(self.write("run.txt", good))
-        for name, text in {"missing": good.replace("first 1\n", ""), "long": good.replace("count 2", "count 4"),
-                           "garbled": good.replace("1e-9 1e-9", "1e-9 x")}.items():
+        cases = {"missing": self.run_text(first=None), "long": self.run_text(count=4),
+                 "garbled": self.run_text(decisions_s="1e-9 x"), "no threshold": self.run_text(threshold_v=None),
+                 "threshold in mV": self.run_text(threshold_v=24.3), "negative threshold": self.run_text(threshold_v=-0.02),
+                 "no taps": self.run_text(taps=None), "one tap": self.run_text(taps="3"),
+                 "tap out of range": self.run_text(taps="0 16"), "fractional tap": self.run_text(taps="0 1.5")}
+        for name, text in cases.items():
             with self.subTest(name), self.assertRaises(ValueError):
                 model.read_run(self.write("run.txt", text))
 
 
-class Taps(unittest.TestCase):
-    def test_taps_cancel_a_known_cursor(self):
-        print("model test: tap choice against known cursors")
-        main = box(1e-9, 300e-12, 0.075)
-        lsb = model.TAP_LSB
-        pulse = main - 4 * lsb * model.delayed(main, UI, model.STEP) + 6 * lsb * model.delayed(main, 2 * UI, model.STEP)
-        self.assertEqual(model.choose_taps(pulse, model.STEP, UI), (4, -6))
+class Taps(Written):
+    """A 75 mV main pulse and tap pulses at code +15 of 15 mV one and two UI later."""
 
-    def test_tap_is_a_delayed_copy(self):
+    def test_tap_pulses_enter_as_given(self):
+        print("model test: tap pulses taken as given shapes, scaled by code")
         main = box(1e-9, 300e-12, 0.075)
-        result = model.tapped(main, model.STEP, UI, (15, 0))
-        index = int(round((1e-9 + UI + 100e-12) / model.STEP))
-        self.assertAlmostEqual(result[index], 0.2 * 0.075, delta=1e-9)
+        narrow = box(1e-9 + UI - 100e-12, 200e-12, 0.015)
+        copy = box(1e-9 + UI, 300e-12, 0.015)
+        second = box(1e-9 + 2 * UI, 300e-12, 0.015)
+        measured = model.hold_isi(model.tapped(main, (narrow, second), (15, 0)), model.STEP, UI, 1.15e-9)
+        copied = model.hold_isi(model.tapped(main, (copy, second), (15, 0)), model.STEP, UI, 1.15e-9)
+        self.assertAlmostEqual(measured, 0.0, delta=1e-9)
+        self.assertAlmostEqual(copied, 0.015, delta=1e-9)
+        at = int(round((1e-9 + 2 * UI + 100e-12) / model.STEP))
+        self.assertAlmostEqual(model.tapped(main, (narrow, second), (0, 5))[at], 0.005, delta=1e-9)
+        self.assertAlmostEqual(model.tapped(main, (narrow, second), (0, -15))[at], -0.015, delta=1e-9)
+
+    def test_refuses_taps_without_tap_pulses(self):
+        main = box(1e-9, 300e-12, 0.075)
+        self.assertTrue(np.array_equal(model.tapped(main, None, (0, 0)), main))
+        for taps, shapes in (((1, 0), None), ((16, 0), (main, main)), ((0, 3), (main, main[:-1]))):
+            with self.subTest(taps=taps), self.assertRaises(ValueError):
+                model.tapped(main, shapes, taps)
+
+    def test_tap_pulse_is_the_run_less_the_own_pulse(self):
+        time = np.arange(0, 70e-9, 2e-12)
+        text = blocks_text() + "tap1_rise_s 46e-9\ntap1_fall_s 50e-9\ntap2_rise_s 54e-9\ntap2_fall_s 58e-9\n"
+        blocks = model.read_blocks(self.write("blocks.txt", text))
+
+        def bump(at, height):
+            return np.interp(time, [at, at + 0.2e-9, at + 0.4e-9], [0, height, 0], left=0, right=0)
+
+        wave = bump(11e-9, 0.07) - bump(17e-9, 0.06) + bump(23e-9, 0.005) \
+            + bump(47e-9, 0.07) + bump(47e-9 + UI, 0.01) - bump(51e-9, 0.06) - bump(51e-9 + UI, 0.008) \
+            + bump(55e-9, 0.07) - bump(55e-9 + 2 * UI, 0.004) - bump(59e-9, 0.06)
+        waves = {"time": time, "sample": wave}
+        rise, fall, _ = model.responses(blocks, waves)
+        (rise1, rise2), (fall1, fall2) = model.tap_pulses(blocks, waves, rise, fall)
+        at = int(round((1.2e-9 + UI) / model.STEP))
+        self.assertAlmostEqual(rise1[at], 0.01, delta=1e-4)
+        self.assertAlmostEqual(fall1[at], -0.008, delta=1e-4)
+        self.assertAlmostEqual(rise2[at + int(round(UI / model.STEP))], -0.004, delta=1e-4)
+        self.assertAlmostEqual(np.abs(fall2).max(), 0.0, delta=1e-9)
+        self.assertIsNone(model.tap_pulses(model.read_blocks(self.write("plain.txt", blocks_text())), waves, rise, fall))
+
+
+class Lobes(Written):
+    """A first lobe at 1.0 to 1.2 ns, an opposite one, and a second lobe at 1.45 to 1.75 ns."""
+
+    def pulse(self):
+        return box(1e-9, 200e-12, 0.1) - box(1.2e-9, 250e-12, 0.08) + box(1.45e-9, 300e-12, 0.09)
+
+    def test_lobe_that_a_decision_samples(self):
+        print("model test: the lobe that a strobe code samples")
+        pulse = self.pulse()
+        for phase, expected in ((1.1e-9, 1), (1.6e-9, 2), (1.6e-9 - 2 * UI, 2), (1.3e-9, 0)):
+            with self.subTest(phase=phase):
+                self.assertEqual(model.lobe_at(pulse, model.STEP, THRESHOLD, phase, UI), expected)
+        self.assertAlmostEqual(model.first_peak_time(pulse - box(1.45e-9, 300e-12, 0.5), model.STEP, THRESHOLD),
+                               1e-9, delta=6e-12)
+
+    def test_strobe_code_from_the_codes_file(self):
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text()))
+        pulse = self.pulse()
+        for code, expected in ((0, 1), (71, 2)):
+            with self.subTest(code=code):
+                _, lobe = model.strobe_lobe(blocks, pulse, -pulse, code)
+                self.assertEqual(lobe, expected)
+        codes = "strobe 0 71\nstrobe 1 70\ntrim 0 0 3\n"
+        self.assertEqual(model.trained_strobe_code(self.write("codes.txt", codes)), 71)
+        for text in ("strobe 1 70\n", "strobe 0 x\n", "strobe 0 300\n", "strobe 0 1\nstrobe 0 2\n"):
+            with self.subTest(text=text), self.assertRaises(ValueError):
+                model.trained_strobe_code(self.write("codes.txt", text))
         with self.assertRaises(ValueError):
-            model.tapped(main, model.STEP, UI, (16, 0))
+            model.strobe_lobe(blocks, pulse, -pulse, 256)
 
 
 class Patterns(unittest.TestCase):
@@ -202,6 +334,8 @@ class Inputs(Written):
             "two values": blocks_text(kickback_v="1 2"),
             "twice": blocks_text() + "ui_s 625e-12\n",
             "ragged delays": blocks_text(delay_codes="0 1 2"),
+            "some tap pulses": blocks_text() + "tap1_rise_s 46e-9\ntap1_fall_s 50e-9\n",
+            "tap pulse garbled": blocks_text() + "tap1_rise_s 46e-9\ntap1_fall_s x\ntap2_rise_s 1\ntap2_fall_s 2\n",
         }
         for name, text in cases.items():
             with self.subTest(name), self.assertRaises(ValueError):
