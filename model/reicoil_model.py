@@ -627,9 +627,11 @@ def main(arguments=None):
     parser.add_argument("--taps", type=int, nargs=2, help="judge the eye at these tap codes, not the defaults")
     parser.add_argument("--compare", type=Path, help="predict a bench's PRBS run described in this file")
     trained = parser.add_mutually_exclusive_group()
-    trained.add_argument("--strobe-code", type=int, help="bit 0's trained strobe code")
-    trained.add_argument("--codes", type=Path, help="the training's codes file, for bit 0's strobe code")
+    trained.add_argument("--strobe-code", type=int, help="name the lobe that bit 0's trained strobe code samples")
+    trained.add_argument("--codes", type=Path, help="the same, with the code from the training's codes file")
     options = parser.parse_args(arguments)
+    if options.compare and (options.strobe_code is not None or options.codes):
+        parser.error("--compare takes no strobe code")
 
     blocks = read_blocks(options.blocks)
     waves = read_waves(options.waves)
@@ -652,8 +654,18 @@ def main(arguments=None):
         print(f"model_sampling_margin_mv = {1e3 * margin:.4f}")
         return 0
 
-    # Judge the eye at the register defaults and with the taps off
+    # Name the lobe that the trained strobe code samples
     taps = tuple(options.taps) if options.taps else DEFAULT_TAPS
+    if options.strobe_code is not None or options.codes:
+        code = options.strobe_code if options.codes is None else trained_strobe_code(options.codes)
+        decision, lobe = strobe_lobe(blocks, tapped(rise, shapes and shapes[0], taps),
+                                     tapped(fall, shapes and shapes[1], taps), code)
+        where = {0: "no lobe over the threshold", 1: "the first lobe"}.get(lobe, f"lobe {lobe}")
+        print(f"model: strobe code {code} decides {1e12 * decision:.0f} ps after the launch, on {where}")
+        print(f"strobe_lobe = {lobe}")
+        return 0
+
+    # Judge the eye at the register defaults and with the taps off
     figures, _ = evaluate(blocks, rise, fall, aggressor, taps, terms, shapes)
     plain, _ = evaluate(blocks, rise, fall, aggressor, (0, 0), terms, shapes)
     print(f"model: threshold {figures['threshold_mv']:.2f} mV, noise {figures['noise_mv']:.3f} mV rms,"
@@ -696,15 +708,6 @@ def main(arguments=None):
     print(f"delay_bit_sum_error_pct = {100 * frontend.bit_sum_error(blocks['delay_codes'], blocks['delay_s']):.2f}")
     print(f"trim_lsb_mv = {1e3 * blocks['trim_lsb_v']:.4f}")
     print(f"trim_range_mv = {1e3 * min(blocks['trim_high_v'] - blocks['raw_trip_v'], blocks['raw_trip_v'] - blocks['trim_low_v']):.3f}")
-
-    # Name the lobe that the trained strobe code samples
-    code = options.strobe_code if options.codes is None else trained_strobe_code(options.codes)
-    if code is not None:
-        decision, lobe = strobe_lobe(blocks, tapped(rise, shapes and shapes[0], taps),
-                                     tapped(fall, shapes and shapes[1], taps), code)
-        where = {0: "no lobe over the threshold", 1: "the first lobe"}.get(lobe, f"lobe {lobe}")
-        print(f"model: strobe code {code} decides {1e12 * decision:.0f} ps after the launch, on {where}")
-        print(f"strobe_lobe = {lobe}")
     return 0
 
 

@@ -1,5 +1,7 @@
 """Statistical model tests"""
 
+import contextlib
+import io
 import math
 import sys
 import tempfile
@@ -306,6 +308,53 @@ class Lobes(Written):
                 model.trained_strobe_code(self.write("codes.txt", text))
         with self.assertRaises(ValueError):
             model.strobe_lobe(blocks, pulse, -pulse, 256)
+
+
+class Command(Written):
+    """The model's command on a constructed bench run with triangle pulses."""
+
+    def setUp(self):
+        super().setUp()
+        time = np.arange(0, 50e-9, 2e-12)
+
+        def bump(at, height):
+            return np.interp(time, [at, at + 0.2e-9, at + 0.4e-9], [0, height, 0], left=0, right=0)
+
+        wave = bump(11e-9, 0.07) - bump(17e-9, 0.07) + bump(23e-9, 0.004) \
+            + bump(29e-9, 0.07) - bump(29e-9 + UI, 0.07) - bump(35e-9, 0.07) + bump(35e-9 + UI, 0.07)
+        rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, wave))
+        self.waves = self.write("waves.txt", "time sample\n" + rows + "\n")
+        self.blocks = self.write("blocks.txt", blocks_text())
+
+    def run_model(self, *options):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            model.main([str(self.blocks), str(self.waves), *options])
+        return dict(line.split(" = ") for line in output.getvalue().splitlines() if " = " in line)
+
+    def test_figures_of_a_run_without_tap_pulses(self):
+        print("model test: the command's figures, lobe and comparison on a constructed run")
+        figures = self.run_model()
+        self.assertAlmostEqual(float(figures["pair_skew_ps"]), 20.0, delta=1e-9)
+        self.assertAlmostEqual(float(figures["peak_mv"]), 70.0, delta=0.1)
+        self.assertGreater(float(figures["timing_margin_ui"]), 0.2)
+        self.assertNotIn("tap1_best_code", figures)
+        self.assertEqual(self.run_model("--strobe-code", "0")["strobe_lobe"], "1")
+        self.assertEqual(self.run_model("--strobe-code", "60")["strobe_lobe"], "0")
+        run = self.write("run.txt", "stream 0 0 1 0 1 1 0\nfirst 1\ncount 5\ndecisions_s" + " 1.2e-9" * 5
+                         + "\naggressor_first 1\nthreshold_v 0.03\ntaps 0 0\n")
+        compared = self.run_model("--compare", str(run))
+        self.assertAlmostEqual(float(compared["model_pulse_peak_mv"]), 70.0, delta=0.5)
+        self.assertAlmostEqual(float(compared["model_sampling_margin_mv"]), 30.0 - 0.5, delta=0.2)
+
+    def test_refuses_taps_that_the_run_cannot_give(self):
+        for options in (["--taps", "3", "0"], ["--strobe-code", "256"]):
+            with self.subTest(options=options), self.assertRaises(ValueError):
+                self.run_model(*options)
+        run = self.write("run.txt", "stream 0 1 0\nfirst 1\ncount 2\ndecisions_s 1.2e-9 1.2e-9\n"
+                         "aggressor_first 1\nthreshold_v 0.03\ntaps 2 0\n")
+        with self.assertRaises(ValueError):
+            self.run_model("--compare", str(run))
 
 
 class Patterns(unittest.TestCase):
