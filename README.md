@@ -187,10 +187,38 @@ prints the number of unknown output bits after reset. `tclsh scripts/logic.tcl c
 `model/reicoil_model.py` takes the block runs that the bench has just made at its corner: the victim's isolated
 rise and fall and both aggressors at the StrongARM input, the terms of a pulse cut short by the next edge, the
 preamp's noise and the StrongARM's integration, the kickback, the trim trips at codes -128, 0 and 127, and the
-strobe delay at each code. It forms the PRBS7 statistical eye on both sides of the threshold with Gaussian noise,
-the offset residual and kickback as bounded terms, 2 ps rms random and 0.05 UI dual-Dirac deterministic strobe
-jitter, and prints the timing margin at an estimated BER of 1e-12, the detect and hold margins and the cursors.
-`scripts/lane.tcl model` runs these block simulations, the model and the logic's training on the model's front
+strobe delay at each code. It forms the PRBS7 statistical eye with Gaussian noise, the offset residual and
+kickback as bounded terms, 2 ps rms random and 0.05 UI dual-Dirac deterministic strobe jitter, and prints the
+timing margin at an estimated BER of 1e-12, the detect and hold margins and the cursors.
+
+A UI with a transition must pass the threshold of its own sign. A UI without one fails only when it crosses the
+threshold opposite to the level that the SR latch holds, because a firing of the same sign sets that level
+again. The timing margin is the width of the eye around the first lobe of the pulse, where the strobe is
+trained, and a later lobe that also clears the threshold is never taken. The model prints the skew between the
+strobe pairs at the StrongARM clocks, which the timing budget holds to 10 ps.
+
+Each transmit tap enters as its own tap pulse from the bench's pulse run: the response of an isolated pulse sent
+with that tap at +15 and the other at 0, less the pulse with the taps at 0, scaled by code/15 and negated for a
+negative code. The register defaults (`DEFAULT_TAPS`) are the one pair that serves every corner best, and taps
+off until a pair beats them at every corner. They are off now, because the model bench's transmitter sends no
+tap pulses yet. On a run with tap pulses, the model prints that corner's best pair and its timing margin beside
+the defaults' margin, so the defaults are chosen from the runs at tt, ss and ff together.
+
+| Command | Prints |
+|---|---|
+| `python -m model.reicoil_model BLOCKS WAVES` | the eye at the default taps and with the taps off, margins, cursors, pair skew |
+| `... --taps T1 T2` | the same at these tap codes, which need the run's tap pulses unless both are 0 |
+| `... --frontend FILE` | also the logic bench's front-end file, at the taps of the eye |
+| `... --codes FILE` or `--strobe-code N` | the lobe that bit 0's trained strobe code samples (`strobe_lobe`, 1 for the first) |
+| `... --compare RUN` | the smallest first-lobe peak and sampling margin of a lane run |
+
+The run file of `--compare` holds the stream, the first compared UI and their count, the decision instant of
+each UI after its launch (`decisions_s`, its launch plus the latency, as the lane takes them), the aggressors'
+first sign, the trained threshold at the lane's comparators (`threshold_v`) and the run's two tap codes
+(`taps`). The model carries the kickback where the lane does: after a UI whose input lay outside both
+thresholds, every comparator of its pair decided alike, and the next UI loses the whole kick.
+
+`scripts/lane.tcl model` runs the block simulations, the model and the logic's training on the model's front
 end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the model with it.
 
 ## The strobe path
