@@ -245,7 +245,7 @@ def on_grid(pulse, step):
     return np.interp(np.arange(0, length, GRID), step * np.arange(len(pulse)), pulse)
 
 
-def pattern_waves(rise, fall, edges, ui, aggressor=None, signs=None, pairs=None, toggle=None):
+def pattern_waves(rise, fall, edges, ui, aggressor=None, signs=None, pairs=None, toggle=None, columns=None):
     """StrongARM input in each UI n, against time from that UI's boundary on the eye's grid.
 
     edges[n] is the transition at the start of UI n. UI n sees the pulse of UI n - k at its own time
@@ -256,14 +256,16 @@ def pattern_waves(rise, fall, edges, ui, aggressor=None, signs=None, pairs=None,
     pairs, when given, are what a rise followed one UI later by a fall, and a fall followed by a
     rise, add to their two pulses, because the transmitter cuts the first pulse short. toggle, when
     given, is the aggressors' settled wave over two UI from one of their rises, which then stands
-    for the sum of their single transitions."""
+    for the sum of their single transitions. columns, when given, is the (start, stop) range of grid
+    points to build."""
     count = len(rise)
     reach = int(math.ceil(count * GRID / ui))
     shifts = range(-reach, reach)
     time = np.arange(count) * GRID
+    points = np.arange(*(columns or (0, count)))
 
     def stack(pulse):
-        return np.array([np.interp(time + k * ui, time, pulse, left=0.0, right=0.0) for k in shifts])
+        return np.array([np.interp(points * GRID + k * ui, time, pulse, left=0.0, right=0.0) for k in shifts])
 
     past = np.array([np.roll(edges, k) for k in shifts]).T
     waves = (past == 1) @ stack(rise) + (past == -1) @ stack(fall)
@@ -274,7 +276,7 @@ def pattern_waves(rise, fall, edges, ui, aggressor=None, signs=None, pairs=None,
     if toggle is not None:
         period = len(toggle)
         offset = np.where(np.asarray(signs) > 0, 0, period // 2)
-        index = (np.arange(count)[None, :] + offset[:, None]) % period
+        index = (points[None, :] + offset[:, None]) % period
         waves = waves + toggle[index]
     elif aggressor is not None:
         waves = waves + np.array([np.roll(signs, k) for k in shifts]).T @ stack(aggressor)
@@ -356,13 +358,20 @@ def statistical_eye(rise, fall, aggressor, ui, threshold, sigma, bounded, skew, 
     later lobe, since the strobe is trained on the first."""
     bits = prbs7(127)
     edges = transitions(bits)
-    rate = np.zeros(len(rise))
-    for first in (1.0, -1.0):
-        waves = pattern_waves(rise, fall, edges, ui, aggressor, toggling(len(edges), first), **terms)
-        rate += 0.5 * error_probability(waves, bits, threshold, sigma, bounded, latch).mean(axis=0)
-    rate = with_jitter(rate, ui)
     main = 0.5 * (rise - fall)
-    window = passing_window(rate, skew, first_lobe(main, threshold))
+    span = first_lobe(main, threshold)
+
+    # Rate only where the jitter reaches the first lobe, and failing elsewhere
+    reach = int(math.ceil((DETERMINISTIC_JITTER * ui / 2 + JITTER_SPAN * RANDOM_JITTER + abs(skew)) / GRID)) + 2
+    low, high = max(span[0] - reach, 0), min(span[1] + reach, len(rise))
+    part = np.zeros(high - low)
+    for first in (1.0, -1.0):
+        waves = pattern_waves(rise, fall, edges, ui, aggressor, toggling(len(edges), first),
+                              columns=(low, high), **terms)
+        part += 0.5 * error_probability(waves, bits, threshold, sigma, bounded, latch).mean(axis=0)
+    rate = np.ones(len(rise))
+    rate[low:high] = with_jitter(part, ui)
+    window = passing_window(rate, skew, span)
     if window is None:
         return Eye(0.0, first_peak_time(main, GRID, threshold), rate)
     start, stop = window
@@ -415,15 +424,17 @@ def best_strobe(rise, fall, ui, threshold, skew, pairs=None):
     bits = prbs7(127)
     edges = transitions(bits)
     level = np.where(bits == 1, 1.0, -1.0)[:, None]
-    waves = pattern_waves(rise, fall, edges, ui, pairs=pairs)
-    margin = np.where(edges[:, None] != 0, level * waves - threshold, level * waves + threshold).min(axis=0)
-    index = np.arange(len(margin))
-    other = np.interp(index + int(round(skew / GRID)), index, margin, left=-np.inf, right=-np.inf)
-    both = np.minimum(margin, other)
     start, stop = first_lobe(0.5 * (rise - fall), threshold)
+    shift = int(round(skew / GRID))
+    low, high = max(start - abs(shift), 0), min(stop + abs(shift), len(rise))
+    waves = pattern_waves(rise, fall, edges, ui, pairs=pairs, columns=(low, high))
+    margin = np.where(edges[:, None] != 0, level * waves - threshold, level * waves + threshold).min(axis=0)
+    index = np.arange(low, high)
+    other = np.interp(index + shift, index, margin, left=-np.inf, right=-np.inf)
+    both = np.minimum(margin, other)
     both[(index < start) | (index >= stop)] = -np.inf
     best = int(np.argmax(both))
-    return best * GRID, float(both[best])
+    return index[best] * GRID, float(both[best])
 
 
 def first_lobe_peak(signed, centre_index):
@@ -533,24 +544,30 @@ def evaluate(blocks, rise, fall, aggressor, taps, terms, shapes=None):
     return figures, eye
 
 
-def best_taps(blocks, rise, fall, aggressor, shapes, terms):
-    """This corner's best tap pair: the largest timing margin, then the largest margin at the best
-    strobe instant without noise or jitter. Gives the pair, its timing margin and that margin."""
+def best_taps(blocks, rise, fall, aggressor, shapes, terms, codes=range(-TAP_LIMIT, TAP_LIMIT + 1)):
+    """This corner's best tap pair: of the pairs within 0.005 UI of the largest timing margin, the one
+    with the largest margin at the best strobe instant without noise or jitter (to 0.1 mV), then the
+    smallest summed ISI at the first lobe's peak. The eye's grid and jitter tails move the timing
+    margin by a few grid points, and an idle UI with no ISI caps the margin at the threshold, hence
+    the tolerances. Gives the pair, its timing margin and that margin."""
     ui = blocks["ui_s"]
     threshold = threshold_of(blocks)
     aggressor_grid = on_grid(aggressor, STEP)
-    best = None
-    for first in range(-TAP_LIMIT, TAP_LIMIT + 1):
-        for second in range(-TAP_LIMIT, TAP_LIMIT + 1):
+    judged = []
+    for first in codes:
+        for second in codes:
             rise_grid = on_grid(tapped(rise, shapes[0], (first, second)), STEP)
             fall_grid = on_grid(tapped(fall, shapes[1], (first, second)), STEP)
             eye = statistical_eye(rise_grid, fall_grid, aggressor_grid, ui, threshold, noise_of(blocks),
                                   bounded_of(blocks), blocks["pair_skew_s"], **terms)
             _, margin = best_strobe(rise_grid, fall_grid, ui, threshold, blocks["pair_skew_s"], terms["pairs"])
-            score = (round(eye.timing_margin_ui, 6), margin)
-            if best is None or score > best[0]:
-                best = (score, (first, second))
-    return best[1], best[0][0], best[0][1]
+            main = 0.5 * (rise_grid - fall_grid)
+            isi = hold_isi(main, GRID, ui, first_peak_time(main, GRID, threshold))
+            judged.append(((first, second), eye.timing_margin_ui, margin, isi))
+    widest = max(entry[1] for entry in judged)
+    best = max((entry for entry in judged if entry[1] >= widest - 0.005),
+               key=lambda entry: (round(entry[2], 4), -entry[3], -abs(entry[0][0]) - abs(entry[0][1])))
+    return best[:3]
 
 
 def responses(blocks, waves, name="sample"):

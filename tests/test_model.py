@@ -250,6 +250,24 @@ class Taps(Written):
         self.assertAlmostEqual(model.tapped(main, (narrow, second), (0, 5))[at], 0.005, delta=1e-9)
         self.assertAlmostEqual(model.tapped(main, (narrow, second), (0, -15))[at], -0.015, delta=1e-9)
 
+    def test_best_pair_cancels_a_known_cursor(self):
+        print("model test: this corner's best tap pair against a known cursor")
+        blocks = model.read_blocks(self.write("blocks.txt", blocks_text(pair_skew_s=0)))
+        main = box(1e-9, 300e-12, 0.1, length=500) - box(1e-9 + UI, 300e-12, 0.03, length=500)
+        shapes = (box(1e-9 + UI, 300e-12, 0.03, length=500), box(1e-9 + 2 * UI, 300e-12, 0.03, length=500))
+        grid = len(model.on_grid(main, model.STEP))
+        terms = {"pairs": (np.zeros(grid), np.zeros(grid)), "toggle": np.zeros(int(round(2 * UI / model.GRID)))}
+        plain = model.statistical_eye(model.on_grid(main, model.STEP), model.on_grid(-main, model.STEP),
+                                      np.zeros(grid), UI, model.threshold_of(blocks), model.noise_of(blocks),
+                                      model.bounded_of(blocks), 0.0, **terms)
+        self.assertEqual(plain.timing_margin_ui, 0.0)
+        negated = tuple(-shape for shape in shapes)
+        taps, margin, strobe = model.best_taps(blocks, main, -main, np.zeros_like(main), (shapes, negated), terms,
+                                               codes=range(-15, 16, 5))
+        self.assertEqual(taps, (15, 0))
+        self.assertGreater(margin, 0.35)
+        self.assertAlmostEqual(strobe, model.threshold_of(blocks), delta=1e-6)
+
     def test_refuses_taps_without_tap_pulses(self):
         main = box(1e-9, 300e-12, 0.075)
         self.assertTrue(np.array_equal(model.tapped(main, None, (0, 0)), main))
