@@ -941,6 +941,15 @@ proc model_step {strobe} {
     puts $output
     step_done "step 2's block runs and model"
     set codes [train $frontend]
+
+    # Name the lobe that bit 0's trained strobe code samples
+    if {$codes ne {}} {
+        if {[catch {exec $python -m model.reicoil_model $blocks [file join $folder pulses.waves.txt] \
+                --codes $codes 2>@1} output]} {
+            fail "model: $output"
+        }
+        puts $output
+    }
     return [dict create blocks $blocks waves [file join $folder pulses.waves.txt] \
         threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes $codes]
 }
