@@ -318,6 +318,26 @@ proc crosstalk::share_pct {deviation peak} {
     return [expr {100.0 * abs($deviation) / $peak}]
 }
 
+# Start the held latch of every serialiser stage of each lane at 0
+# That latch holds while its clock is low, so at the operating point it can come up at 1 and send a
+# pulse at the first word, which would still ring on the victim when the aggressor is measured.
+proc crosstalk::latch_starts {text lanes} {
+    if {![regexp -nocase {\n\.subckt tx_lane\s.*?\n\.ends} $text body]} {
+        error "latch_starts: no tx_lane subcircuit"
+    }
+    set stages [regexp -all -inline -line -nocase {^x\S+(?=\s.*\stx_mux2\s*$)} $body]
+    if {[llength $stages] < 7} {
+        error "latch_starts: only [llength $stages] serialiser stages in tx_lane"
+    }
+    set nodes {}
+    foreach lane $lanes {
+        foreach stage $stages {
+            lappend nodes "v($lane.[string tolower $stage].late_d1)=0"
+        }
+    }
+    return ".ic [join $nodes { }]"
+}
+
 # Write a deck
 proc crosstalk::write_deck {template folder name fields} {
     set handle [open $template]
@@ -397,6 +417,7 @@ proc crosstalk::main {} {
     say "taps: register defaults [lindex $taps 0] and [lindex $taps 1], from the model"
     set locked [dll::lock [file join $folder dll] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
     set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $vdd]
+    append start \n [latch_starts [read_text netlist/tx_lane.spice] {xtx_victim xtx_a xtx_b}]
 
     # Time the clocks, the data and the runs
     # The first word is sampled at the first clk200 rise and leaves from 3 UI after it, so each lane
