@@ -245,6 +245,13 @@ Bench cost 337 CPU seconds at tt
    the aggressor window is 2 UI after 2.5 UI of settling, and KLU with noopiter cuts each operating point to about
    1.5 s. A run now costs 100 to 135 CPU seconds.
 
+Every lane's first word on the tapped transmitter
+   With the tapped transmitter the bench places three whole tx_lane instances, because the tap stages take the
+   serialiser's held streams. In the first run at tt each lane's coil carried a 14.6 mA pulse in its first word,
+   although all its inputs were low, and the victim's input still rang at 103 mV when its own edge came 8 UI
+   later. Every serialiser stage's held latch had come up at 1 at the operating point. The bench now starts the
+   held latch of every tx_mux2 in tx_lane at 0 with .ic, and finds the stages from tx_lane's netlist.
+
 Strobe on the flat top of the lobe
    With the strobe at the victim's peak sample, a 5 ps step in place of 10 ps moved the peak time by 6 ps and the
    package-to-package share by 10 %, because the crosstalk changes by about 0.04 mV a ps there. The strobe now
