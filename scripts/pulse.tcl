@@ -11,16 +11,17 @@ namespace eval pulse {
     variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
     variable cells {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp}
 
-    # Tap codes, {sign size} each, chosen at tt from runs of each tap alone at its largest size
-    # Sign 0 pushes the tap the way its edge went, sign 1 the other way. One size step is 1.33 % of
-    # the main current.
-    variable taps_on {tap1 {0 0} tap2 {1 4}}
+    # Register defaults of the tap codes, {sign size} each
+    # Sign 0 pushes the tap the way its edge went, sign 1 the other way, and one size step is 1.3 % of
+    # the main current. Both stay at 0: at tt, tap1 at -15 and tap2 at +2 cut the received peak from 73 to
+    # 64 mV and moved the first cursor by only 1.3 points, so no pair was found that lowers the hold-side sum.
+    variable taps_on {tap1 {0 0} tap2 {0 0}}
     variable taps_off {tap1 {0 0} tap2 {0 0}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
-    # pulse bench at tt with the shaper set by tx_dll
-    variable typical_rise {252.8e-12 267.5e-12}
-    variable typical_fall {379.4e-12 382.1e-12}
+    # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
+    variable typical_rise {202.3e-12 199.6e-12}
+    variable typical_fall {412.9e-12 435.0e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
@@ -756,7 +757,8 @@ proc pulse::main {} {
 
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
-    # peak of its sign, in the taps-on run.
+    # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
+    # that the lobes of earlier pulses are not taken for it.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first
@@ -773,8 +775,8 @@ proc pulse::main {} {
             lassign $pair bit sign
             if {[lindex $previous 0] == $bit - 1 && [lindex $previous 1] == -$sign} {
                 lassign [dict get $typical $sign] level latency
-                set from [launch $bit]
-                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from - $latency}]
+                set from [expr {[launch $bit] + $latency}]
+                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level [expr {$from - $ui / 2}] [expr {$from + $ui / 2}]] - $from}]
             }
             set previous $pair
         }
