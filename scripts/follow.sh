@@ -29,7 +29,7 @@ trap - INT TERM
 cat "$verdict"
 if [ $status -eq 0 ]; then
     echo "follow: $bench at $corner finished and every row was met"
-elif grep -q "command of bench $bench exited\|^SIGNOFF ERROR" "$verdict"; then
+elif grep -q "command of bench $bench \(exited\|had not finished\)\|^SIGNOFF ERROR" "$verdict"; then
     echo "follow: $bench at $corner stopped before its figures (exit $status); the lines above say why"
 else
     echo "follow: $bench at $corner finished, and signoff exited $status because a row above was missed;" \
