@@ -246,6 +246,28 @@ Rise and fall spread under mismatch
    0, 78 and 105 ps apart instead of 62.5 ps, because p2 and p4 come from the complement chain and p1 and p3 from
    the true chain, whose skew is set by the unlocked split stage.
 
+Lane on the tapped transmitter ran out of time
+   The first lane at tt with tx_dll, the lean tapped tx_lane and tx_lane_clock was stopped by signoff at 60
+   minutes, in its PRBS7 run. Its steps had cost 324 CPU seconds for tx_dll's lock alone (the lock ended at its
+   250 ns checkpoint), 501 for the isolated pulse, strobe and aperture runs, 862 for the model's block runs and
+   the model, and 235 for the training, on a machine running about ten simulations on eight cores. The bench now
+   has 150 minutes, and its CPU stays open against the plan's 1550 seconds.
+
+No training at ss on the lean transmitter
+   At ss the lane's isolated pulse peaked at 40.5 mV at the StrongARM input (43.5 mV in the model), against
+   76.9 mV at tt, with a first cursor of +36 % and the taps off. The logic reached no mission within 80 us from
+   any of its four starting words on that front end, so the lane had no codes to run its PRBS7 at ss. The
+   pulse bench gives the same peak on the lean bridge, whose windows and headers are not set by vctl.
+
+Taps that did not act one and two UI late
+   In the model's pulse run, an isolated edge sent with one tap at +15 differed from the edge with the taps at 0
+   mostly on the main pulse itself: at ss by up to 8.5 mV a quarter of a UI after the peak, and by -1.6 mV one
+   UI after the peak for tap 1 and -0.1 mV two UI after it for tap 2, where 15 steps of 1.3 % of the main
+   current would give about 8.6 mV. At tt the largest difference was 3.7 to 6.8 mV, also on the main pulse,
+   against about 15 mV. The pulse bench
+   drives the tap shapers from its own serialiser stages, so the held late streams inside tx_lane are judged
+   only here. Still open on the transmit side.
+
 Clock lane
 ----------
 
