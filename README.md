@@ -30,14 +30,12 @@ neighbour channels coupled to the victim through four paths at each end.
 
 The design is at this stage:
 
-- The lane bench carries PRBS7 on the first-cut transmitter (shaper biased from `bias_gen`, bridge without
-  taps) at tt, ss and ff on the strobe and trim codes that the logic trained on the model of its corner, and
-  compares its run with the statistical model.
+- The lane bench carries PRBS7 at 1.6 Gb/s through the tapped data lane `tx_lane`, the clock lane
+  `tx_lane_clock` and `tx_dll`, on the strobe and trim codes that the logic trained on the model of its corner,
+  and compares its run with the statistical model. The model and crosstalk benches place the same transmitter.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices) on the pulse bench,
-  and the same bridge with its taps held at 0 in the clock lane. The lane, model and crosstalk benches
-  still place the first-cut transmitter's ports and do not run until they are rewired to `tx_lane`,
-  `tx_lane_clock` and `tx_dll`.
+  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices), and the same
+  bridge with its taps held at 0 in the clock lane.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
   in the model bench.
 - The model in `model/` builds the pulse response at the StrongARM input from block runs at the corner and
