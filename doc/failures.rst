@@ -218,14 +218,17 @@ Low side released after the header
    the same deck, and the reference copy went from 42 to 46 uA to keep the received peak at 73 to 75 mV.
 
 Pulse shape lost at ss
-   At ss the window p1 stays open 165 ps in place of 198 ps at tt and 250 ps by its taps, and the header behind
-   it conducts for 72 ps, so the positive pulse rose in 419 ps and peaked at 35.5 mV at the StrongARM inputs
-   (pulse bench, ss, 100 um low sides, schematic). The window gates, their output stages, the predrivers and the
-   headers are fixed delays that `vctl` does not set, and the window gate's threshold meets slow chain edges, so
-   the window's length follows their sizes: window gate pull-downs of 2.4 um in place of 1.2 um stretched p1 to
-   345 ps at ss, and pull-ups of 1.7 um as well cut it to 150 ps (fixed-vctl deck, ss). Headers of 50 um, for a
-   lighter load on the predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and
-   the peak at 9.7 mA. None of these was kept.
+   At ss the window p1 stayed open 165 ps in place of 198 ps at tt and 250 ps by its taps, and the header behind
+   it conducted for 72 ps, so the positive pulse rose in 406 ps and peaked at 34.5 mV at the StrongARM inputs
+   (pulse bench, ss, schematic). Window gate pull-downs of 2.4 um in place of 1.2 um stretched p1 to 345 ps at
+   ss, and pull-ups of 1.7 um as well cut it to 150 ps, and headers of 50 um, for a lighter load on the
+   predrivers, left the segment replica without headroom at ss, with its gate at 0.08 V and the peak at 9.7 mA
+   (fixed-vctl deck, ss); none of these was kept. The cause was the tap restoring inverters' low threshold: a
+   window opens on a falling chain edge, which such an inverter restores late, and closes on a rising one, which
+   it restores early, so every window lost twice that skew, more at ss where the chain edges are slower. The
+   shaper's and the replica's restoring inverters now have a mid threshold at the same input load (1.45 and
+   0.6 um in place of 0.84 and 1.2 um), and on the fixed-vctl deck p1 lasts 287 ps at tt and 297 ps at ss, with
+   received peaks of 74 and 71 mV.
 
 Taps cut the peak instead of the first cursor
    With the taps off the first cursor is +18 % at tt, and a tap pulse taken as the main pulse scaled by its step
@@ -236,15 +239,17 @@ Taps cut the peak instead of the first cursor
    register defaults stay at 0 until the release waits for the tail.
 
 Rise and fall spread under mismatch
-   The pulse_mismatch bench's script, run over five seeds at tt with the kit's mismatch switch on, gave rise
+   The pulse_mismatch bench's script, run over seeds 11 to 15 at tt with the kit's mismatch switch on, gave rise
    spreads of 3.7 % rms for the positive pulse and 4.1 % for the negative, and fall spreads of 2.7 and 1.3 %,
-   against the plan's 1 % (schematic, the bridge before its return low side's pull-up grew). The windows' opening
-   times moved by at most 8 ps from the run without mismatch, while the rise moved by -7 to +4 %, and the two signs
-   of one sample differed by 26 ps where they differ by 5 ps without mismatch, so most of the spread lies
-   downstream of the windows, in the race between the low side's release and the header's turn-on (see above).
-   bias_gen's mismatch also moves the main current by -5 to +10 %. Without mismatch the windows of one pulse open
-   0, 78 and 105 ps apart instead of 62.5 ps, because p2 and p4 come from the complement chain and p1 and p3 from
-   the true chain, whose skew is set by the unlocked split stage.
+   against the plan's 1 % (schematic, 100 um low sides). The windows' opening times moved by at most 8 ps from
+   the run without mismatch while the rise moved by -7 to +4 %, and bias_gen's mismatch moved the main current
+   by -5 to +10 %. With 40 um low sides the spreads were 5.0, 4.3, 3.4 and 1.7 %. The cause was the tap restoring
+   inverters' low threshold (see Pulse shape lost at ss): each window's length rested on where a small inverter
+   met a slow chain edge, so its threshold mismatch moved the segments' timing. With a mid threshold the same
+   seeds give 1.4 and 1.5 % on the rise and 2.1 and 1.1 % on the fall. Without mismatch the windows p1 to p4 open
+   -7, 81 and 118 ps apart instead of 62.5 ps (413, 406, 488 and 606 ps after the edge), because p2 and p4 come
+   from the complement chain and p1 and p3 from the true chain, whose skew is set by the unlocked split stage,
+   which is why the rise reads near 380 ps.
 
 Lane on the tapped transmitter ran out of time
    The first lane at tt with tx_dll, the lean tapped tx_lane and tx_lane_clock was stopped by signoff at 60
