@@ -402,8 +402,8 @@ Step jump at the major carry (open)
 Statistical model
 -----------------
 
-Timing margin of zero (open)
-   The model gives 0.000 UI of timing margin at tt, ss and ff on the first-cut transmitter. Its eye arithmetic
+Timing margin under 0.12 UI (open)
+   The model gave 0.000 UI of timing margin at tt, ss and ff on the first-cut transmitter. Its eye arithmetic
    was checked against a triangle pulse with known answers (open width, jitter, noise, skew and one post-cursor,
    each within 0.4 ps). The first lobe stays above the threshold for 210 to 242 ps, but the second lobe is larger
    than the first (-115 mV against 83 mV at tt), and added term by term on the model's inputs of each corner, the
@@ -413,9 +413,32 @@ Timing margin of zero (open)
    pairs at ss: 0 UI with the strobe pairs 42 ps apart, 0.067 UI with none, under the rule that a UI without a
    pulse must stay inside both thresholds. Third, the delay of the following pulse taken out of the model's
    inputs, which the transmitter's hold on each low side now removes on the pulse bench: 0.047 UI at 42 ps of
-   skew and 0.115 UI at none, at taps 0 and -2. The pairs are now 14 ps apart at tt and 23 ps at ss in the lane's
-   model runs, after the mirrored strobe line and rx_hyst's level stage. The margin asks for the tapped
-   transmitter in the lane with less hold-side ringing, which the lane does not place yet.
+   skew and 0.115 UI at none, at taps 0 and -2. Fourth, the SR latch's hold rule and the eye on the first lobe
+   (see the two notes below), taps off: TIMING_FIGURES
+
+Idle UIs judged against both thresholds
+   The eye counted an error whenever a UI without a pulse crossed either threshold. The SR latch flips only on
+   the threshold opposite to the level it holds, and a firing of the same sign sets that level again, so the
+   model counted errors that the receiver never makes, most of them from the positive cursor after each pulse
+   (+14.7 mV one UI after the first lobe's peak at tt). An idle UI now fails only on the opposite threshold, and
+   a pulse must still pass its own. On the same block runs at tt the timing margin went from 0.000 to 0.027 UI.
+
+Eye taken on a later lobe
+   The passing window was the longest anywhere in the response, so a later lobe of the ringing pulse that also
+   cleared the threshold could be reported, while the strobe is trained on the first. The window is now taken
+   around the first lobe over the threshold, from the zero crossing before it to the one after it.
+
+Taps modelled as copies of the main pulse
+   Each tap was a copy of the main pulse scaled by code and delayed by one or two UI, which chose -13 and +1 at tt
+   where the pulse bench chose 0 and -4, since the tap groups' own pulses differ from the main pulse. The model
+   now takes each tap pulse from the bench's pulse run, sent with that tap at +15, less the pulse with the taps at
+   0. Until the model bench's transmitter sends them, the model judges the taps off only.
+
+Agreement compared unlike things
+   The model took the nominal threshold and no kickback, while the lane carries both on its transistors. The
+   comparison now takes the lane's trained threshold, the taps of the run and its decision instants (each UI's
+   launch plus the latency), and takes the kickback off the UI after every decision in which the input lay
+   outside both thresholds.
 
 StrongARM noise from .noise read 5 to 9 mV
    With the strobe high the operating point is latched with the input pair in triode, so a .noise run reads the

@@ -171,10 +171,6 @@ def tapped(pulse, shapes, taps):
     return result
 
 
-def peak_time(pulse, step):
-    return step * int(np.argmax(pulse))
-
-
 def lobes(pulse, threshold):
     """Index spans (start, stop) of the pulse's excursions above the threshold, earliest first, each
     widened to the zero crossings around it."""

@@ -435,7 +435,7 @@ class Inputs(Written):
         rise, fall, aggressor = model.responses(blocks, {"time": time, "sample": wave})
         self.assertAlmostEqual(rise.max(), 0.07, delta=1e-6)
         self.assertAlmostEqual(fall.min(), -0.06, delta=1e-6)
-        self.assertAlmostEqual(model.peak_time(rise, model.STEP), 1.2e-9, delta=1e-12)
+        self.assertAlmostEqual(model.first_peak_time(rise, model.STEP, THRESHOLD), 1.2e-9, delta=1e-12)
         self.assertAlmostEqual(aggressor.max(), 0.005, delta=1e-6)
 
 
