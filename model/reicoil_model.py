@@ -21,8 +21,8 @@ TARGET_BER = 1e-12
 TAP_LIMIT = 15
 
 # Register default of the taps, one pair for every corner
-# Taps off: no model bench run has carried the lean transmitter's tap pulses yet, so no pair has
-# been judged against taps off at tt, ss and ff.
+# Taps off. The model bench runs at tt, ss and ff (first-cut transmitter, schematic) carry no tap
+# pulses, so no pair has been judged against taps off at every corner yet.
 DEFAULT_TAPS = (0, 0)
 
 STEP = 5e-12                     # s, sampling step of the block responses
@@ -357,7 +357,7 @@ def statistical_eye(rise, fall, aggressor, ui, threshold, sigma, bounded, skew, 
     main = 0.5 * (rise - fall)
     span = first_lobe(main, threshold)
 
-    # Rate only where the jitter reaches the first lobe, and failing elsewhere
+    # Build the rate only where the jitter reaches the first lobe, and fail it elsewhere
     reach = int(math.ceil((DETERMINISTIC_JITTER * ui / 2 + JITTER_SPAN * RANDOM_JITTER + abs(skew)) / GRID)) + 2
     low, high = max(span[0] - reach, 0), min(span[1] + reach, len(rise))
     part = np.zeros(high - low)
