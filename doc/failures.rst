@@ -414,7 +414,13 @@ Timing margin under 0.12 UI (open)
    pulse must stay inside both thresholds. Third, the delay of the following pulse taken out of the model's
    inputs, which the transmitter's hold on each low side now removes on the pulse bench: 0.047 UI at 42 ps of
    skew and 0.115 UI at none, at taps 0 and -2. Fourth, the SR latch's hold rule and the eye on the first lobe
-   (see the two notes below), taps off: TIMING_FIGURES
+   (see the two notes below), taps off: 0.027 UI at tt, 0.045 UI at ss and 0.000 UI at ff (model bench,
+   first-cut transmitter, schematic block runs). Taken out one at a time at ss, the pulse cut short by the next
+   opposite edge costs 0.107 UI, the 23 ps skew between the strobe pairs at the StrongARM clocks 0.037 UI and the
+   toggling aggressors 0.008 UI, and without all three the margin is 0.208 UI. At ff the pulse peaks at 97 mV
+   with a cursor of 7.3 % two UI on, and after a 1010 run an idle UI crosses the opposite threshold by 5.9 mV at
+   the eye centre, so the eye stays shut even without the three terms (0.017 UI). The margin asks for the lean
+   transmitter's low-side hold in the lane, pairs within 10 ps and a shorter pulse at ff.
 
 Idle UIs judged against both thresholds
    The eye counted an error whenever a UI without a pulse crossed either threshold. The SR latch flips only on

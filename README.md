@@ -79,8 +79,10 @@ model.
 | Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 43.56 pJ/bit at tt (45.5 at ss) | `lane`, tt, ss | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
 | Model against transistors, sampling margin | at most 20 % | 5.8 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
-| Timing margin at an estimated BER of 1e-12 | at least 0.12 UI at ss | 0 UI at tt, ss and ff (open); noiseless opening 0.10, 0.21 and 0.02 UI | `model`, tt, ss, ff | model |
-| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 34.8 and 14.7 at tt; 25.5 and 7.7 at ss; 41.8 and -14.7 at ff (open) | `model`, tt, ss, ff | model |
+| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.027 UI at tt, 0.045 at ss, 0 at ff (open); noiseless opening 0.20, 0.18 and 0.06 UI | `model`, tt, ss, ff | model |
+| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 27.3 and 15.7 at tt; 20.8 and 10.4 at ss; 42.9 and -7.6 at ff (open) | `model`, tt, ss, ff | model |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 14.2 ps at tt, 23.0 at ss, 26.6 at ff (open) | `model`, tt, ss, ff | schematic |
+| Lobe that bit 0's trained strobe code samples | the first | the first at tt and ss, from the model run afterwards on each bench run's trained code; no trained code at ff | `model`, tt, ss | model on block runs |
 | Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ss; no training at ff (open) | `model`, tt, ss, ff | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 48 cases, 0 failures, 0 unknowns | `logic` | RTL |
@@ -239,7 +241,8 @@ covers, the skew between the pairs over the codes, and the edge displacement whe
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
-timing margin, which is zero at every corner on the first-cut transmitter, the logic's training on the model at
+timing margin, 0.027 to 0.045 UI at tt and ss and zero at ff on the first-cut transmitter, the skew between the
+strobe pairs at the StrongARM clocks, the logic's training on the model at
 ff, which gives the lane no codes there, the tapped transmitter in the lane,
 the smallest pulse peak over the lane's PRBS7 run, the hold-side ISI with the taps at every corner, the received
 peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
