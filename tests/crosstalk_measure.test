@@ -366,4 +366,20 @@ test share-garbled {a garbled deviation fails} -body {
     crosstalk::share_pct 3.25x-3 65e-3
 } -returnCodes error -match glob -result {*is not a number*}
 
+# Serialiser latch starts
+test latch-starts-lane {every tx_mux2 stage of tx_lane is started at 0 in each lane} -body {
+    set text [bench::read_text [file join $here .. netlist tx_lane.spice]]
+    set line [crosstalk::latch_starts $text {xtx_victim xtx_a}]
+    list [regexp -all {=0} $line] [string match {.ic v(xtx_victim.xmux01.late_d1)=0 *} $line] \
+        [string match {*v(xtx_a.xmux_late2.late_d1)=0} $line]
+} -result {22 1 1}
+
+test latch-starts-missing {a netlist without tx_lane fails} -body {
+    crosstalk::latch_starts ".subckt tx_lane_clock a b\n.ends\n" {xtx_victim}
+} -returnCodes error -match glob -result {*no tx_lane subcircuit*}
+
+test latch-starts-few {a tx_lane with too few serialiser stages fails} -body {
+    crosstalk::latch_starts "\n.subckt tx_lane a b\nxmux01 a b c q vdd vss tx_mux2\n.ends\n" {xtx_victim}
+} -returnCodes error -match glob -result {*only 1 serialiser stages*}
+
 cleanupTests
