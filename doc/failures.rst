@@ -251,6 +251,28 @@ Rise and fall spread under mismatch
    from the complement chain and p1 and p3 from the true chain, whose skew is set by the unlocked split stage,
    which is why the rise reads near 380 ps.
 
+Lane on the tapped transmitter ran out of time
+   The first lane at tt with tx_dll, the lean tapped tx_lane and tx_lane_clock was stopped by signoff at 60
+   minutes, in its PRBS7 run. Its steps had cost 324 CPU seconds for tx_dll's lock alone (the lock ended at its
+   250 ns checkpoint), 501 for the isolated pulse, strobe and aperture runs, 862 for the model's block runs and
+   the model, and 235 for the training, on a machine running about ten simulations on eight cores. The bench now
+   has 150 minutes, and its CPU stays open against the plan's 1550 seconds.
+
+No training at ss on the lean transmitter
+   At ss the lane's isolated pulse peaked at 40.5 mV at the StrongARM input (43.5 mV in the model), against
+   76.9 mV at tt, with a first cursor of +36 % and the taps off. The logic reached no mission within 80 us from
+   any of its four starting words on that front end, so the lane had no codes to run its PRBS7 at ss. The
+   pulse bench gives the same peak on the lean bridge, whose windows and headers are not set by vctl.
+
+Taps that did not act one and two UI late
+   In the model's pulse run, an isolated edge sent with one tap at +15 differed from the edge with the taps at 0
+   mostly on the main pulse itself: at ss by up to 8.5 mV a quarter of a UI after the peak, and by -1.6 mV one
+   UI after the peak for tap 1 and -0.1 mV two UI after it for tap 2, where 15 steps of 1.3 % of the main
+   current would give about 8.6 mV. At tt the largest difference was 3.7 to 6.8 mV, also on the main pulse,
+   against about 15 mV. The pulse bench
+   drives the tap shapers from its own serialiser stages, so the held late streams inside tx_lane are judged
+   only here. Still open on the transmit side.
+
 Clock lane
 ----------
 
@@ -304,6 +326,13 @@ Bench cost 337 CPU seconds at tt
    attempt never converged, cost 337 CPU seconds. Each shaper is now driven by the last serialiser stage alone,
    the aggressor window is 2 UI after 2.5 UI of settling, and KLU with noopiter cuts each operating point to about
    1.5 s. A run now costs 100 to 135 CPU seconds.
+
+Every lane's first word on the tapped transmitter
+   With the tapped transmitter the bench places three whole tx_lane instances, because the tap stages take the
+   serialiser's held streams. In the first run at tt each lane's coil carried a 14.6 mA pulse in its first word,
+   although all its inputs were low, and the victim's input still rang at 103 mV when its own edge came 8 UI
+   later. Every serialiser stage's held latch had come up at 1 at the operating point. The bench now starts the
+   held latch of every tx_mux2 in tx_lane at 0 with .ic, and finds the stages from tx_lane's netlist.
 
 Strobe on the flat top of the lobe
    With the strobe at the victim's peak sample, a 5 ps step in place of 10 ps moved the peak time by 6 ps and the
@@ -497,8 +526,8 @@ Pair B loaded alone
 Statistical model
 -----------------
 
-Timing margin of zero (open)
-   The model gives 0.000 UI of timing margin at tt, ss and ff on the first-cut transmitter. Its eye arithmetic
+Timing margin under 0.12 UI (open)
+   The model gave 0.000 UI of timing margin at tt, ss and ff on the first-cut transmitter. Its eye arithmetic
    was checked against a triangle pulse with known answers (open width, jitter, noise, skew and one post-cursor,
    each within 0.4 ps). The first lobe stays above the threshold for 210 to 242 ps, but the second lobe is larger
    than the first (-115 mV against 83 mV at tt), and added term by term on the model's inputs of each corner, the
@@ -508,9 +537,38 @@ Timing margin of zero (open)
    pairs at ss: 0 UI with the strobe pairs 42 ps apart, 0.067 UI with none, under the rule that a UI without a
    pulse must stay inside both thresholds. Third, the delay of the following pulse taken out of the model's
    inputs, which the transmitter's hold on each low side now removes on the pulse bench: 0.047 UI at 42 ps of
-   skew and 0.115 UI at none, at taps 0 and -2. The pairs are now 14 ps apart at tt and 23 ps at ss in the lane's
-   model runs, after the mirrored strobe line and rx_hyst's level stage. The margin asks for the tapped
-   transmitter in the lane with less hold-side ringing, which the lane does not place yet.
+   skew and 0.115 UI at none, at taps 0 and -2. Fourth, the SR latch's hold rule and the eye on the first lobe
+   (see the two notes below), taps off: 0.027 UI at tt, 0.045 UI at ss and 0.000 UI at ff (model bench,
+   first-cut transmitter, schematic block runs). Taken out one at a time at ss, the pulse cut short by the next
+   opposite edge costs 0.107 UI, the 23 ps skew between the strobe pairs at the StrongARM clocks 0.037 UI and the
+   toggling aggressors 0.008 UI, and without all three the margin is 0.208 UI. At ff the pulse peaks at 97 mV
+   with a cursor of 7.3 % two UI on, and after a 1010 run an idle UI crosses the opposite threshold by 5.9 mV at
+   the eye centre, so the eye stays shut even without the three terms (0.017 UI). The margin asks for the lean
+   transmitter's low-side hold in the lane, pairs within 10 ps and a shorter pulse at ff.
+
+Idle UIs judged against both thresholds
+   The eye counted an error whenever a UI without a pulse crossed either threshold. The SR latch flips only on
+   the threshold opposite to the level it holds, and a firing of the same sign sets that level again, so the
+   model counted errors that the receiver never makes, most of them from the positive cursor after each pulse
+   (+14.7 mV one UI after the first lobe's peak at tt). An idle UI now fails only on the opposite threshold, and
+   a pulse must still pass its own. On the same block runs at tt the timing margin went from 0.000 to 0.027 UI.
+
+Eye taken on a later lobe
+   The passing window was the longest anywhere in the response, so a later lobe of the ringing pulse that also
+   cleared the threshold could be reported, while the strobe is trained on the first. The window is now taken
+   around the first lobe over the threshold, from the zero crossing before it to the one after it.
+
+Taps modelled as copies of the main pulse
+   Each tap was a copy of the main pulse scaled by code and delayed by one or two UI, which chose -13 and +1 at tt
+   where the pulse bench chose 0 and -4, since the tap groups' own pulses differ from the main pulse. The model
+   now takes each tap pulse from the bench's pulse run, sent with that tap at +15, less the pulse with the taps at
+   0. Until the model bench's transmitter sends them, the model judges the taps off only.
+
+Agreement compared unlike things
+   The model took the nominal threshold and no kickback, while the lane carries both on its transistors. The
+   comparison now takes the lane's trained threshold, the taps of the run and its decision instants (each UI's
+   launch plus the latency), and takes the kickback off the UI after every decision in which the input lay
+   outside both thresholds.
 
 StrongARM noise from .noise read 5 to 9 mV
    With the strobe high the operating point is latched with the input pair in triode, so a .noise run reads the

@@ -30,14 +30,12 @@ neighbour channels coupled to the victim through four paths at each end.
 
 The design is at this stage:
 
-- The lane bench carries PRBS7 on the first-cut transmitter (shaper biased from `bias_gen`, bridge without
-  taps) at tt, ss and ff on the strobe and trim codes that the logic trained on the model of its corner, and
-  compares its run with the statistical model.
+- The lane bench carries PRBS7 at 1.6 Gb/s through the tapped data lane `tx_lane`, the clock lane
+  `tx_lane_clock` and `tx_dll`, on the strobe and trim codes that the logic trained on the model of its corner,
+  and compares its run with the statistical model. The model and crosstalk benches place the same transmitter.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices) on the pulse bench,
-  and the same bridge with its taps held at 0 in the clock lane. The lane, model and crosstalk benches
-  still place the first-cut transmitter's ports and do not run until they are rewired to `tx_lane`,
-  `tx_lane_clock` and `tx_dll`.
+  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices), and the same
+  bridge with its taps held at 0 in the clock lane.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
   in the model bench.
 - The model in `model/` builds the pulse response at the StrongARM input from block runs at the corner and
@@ -80,8 +78,10 @@ model.
 | Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 40.50 pJ/bit at tt (45.5 at ss on the former strobe line) | `lane`, tt, ss | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
 | Model against transistors, sampling margin | at most 20 % | 5.8 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
-| Timing margin at an estimated BER of 1e-12 | at least 0.12 UI at ss | 0 UI at tt, ss and ff (open); noiseless opening 0.10, 0.21 and 0.02 UI | `model`, tt, ss, ff | model |
-| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 34.8 and 14.7 at tt; 25.5 and 7.7 at ss; 41.8 and -14.7 at ff (open) | `model`, tt, ss, ff | model |
+| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.027 UI at tt, 0.045 at ss, 0 at ff (open); noiseless opening 0.20, 0.18 and 0.06 UI | `model`, tt, ss, ff | model |
+| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 27.3 and 15.7 at tt; 20.8 and 10.4 at ss; 42.9 and -7.6 at ff (open) | `model`, tt, ss, ff | model |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 14.2 ps at tt, 23.0 at ss, 26.6 at ff (open) | `model`, tt, ss, ff | schematic |
+| Lobe that bit 0's trained strobe code samples | the first | the first at tt and ss, from the model run afterwards on each bench run's trained code; no trained code at ff | `model`, tt, ss | model on block runs |
 | Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ss; no training at ff (open) | `model`, tt, ss, ff | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
@@ -133,23 +133,38 @@ seconds at tt in a trial run, its PRBS7 run alone 1595.
 ## The lane bench
 
 `scripts/lane.tcl` drives the bench at one corner. It simulates the blocks through the corner header and netlist
-that `signoff` writes, in three steps, which it prints:
+that `signoff` writes. The victim is the tapped data lane `tx_lane`, with its tap codes at the register defaults
+that the model holds (`DEFAULT_TAPS` in `model/reicoil_model.py`), driven on the tap code lines as the logic
+drives them. The forwarded clock is `tx_lane_clock`. `tx_dll` is locked alone first (`scripts/dll_lock.tcl`), and
+every deck that holds the transmitter starts by `.ic` from its settled control voltage and loop capacitor. The
+bench then runs three steps, which it prints with the CPU time of each:
 
 1. An isolated pulse through the whole lane gives the peak time at the StrongARM input and the phase of the
    restored clock. A run of the strobe line at codes 0, 1, 2, 4 to 128 and 255 and a bisection of the
    StrongARM's decision instant give the delay of each code at the decision.
 2. The model's block runs and the model follow, and the logic trains in Icarus on the model's front-end file
-   (`tclsh scripts/logic.tcl train`). The lane takes bit 0's trained strobe code and its four trims, with the
-   threshold code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the
-   -Vth ones.
+   (`tclsh scripts/logic.tcl train`). The block runs' pulse run also sends an isolated rise and fall with tap 1
+   at +15 and tap 2 at 0, and the same with the taps swapped, so that the model takes the taps as the pulses
+   that the bridge sends. The lane takes bit 0's trained strobe code and its four trims, with the threshold
+   code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the -Vth ones.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
    every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries twice the
-   clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision streams are sampled at the 200 MHz word clock, the level is
-   rebuilt from the set and reset decisions, and the bits are compared with those sent.
+   clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision
+   streams are sampled at the 200 MHz word clock, the level is rebuilt from the set and reset decisions, and the
+   bits are compared with those sent.
 
-After the PRBS7 run the bench asks the model for the same run's smallest first-lobe peak and sampling margin at
-the same decision instants, and prints their errors against the transistors. `tclsh scripts/lane.tcl model` stops
-after the second step.
+After the PRBS7 run the bench takes each UI's decision at the strobe edge nearest its launch plus the latency,
+and gives the model the same instants, the trained threshold and the tap codes, so that both sides judge the
+same decisions. A UI with a transition must pass its own threshold, and a UI without one must stay clear of the
+threshold opposite to the level that the SR latch holds. The bench prints the model's smallest first-lobe peak
+and sampling margin against the transistors', and the energy block by block. `tclsh scripts/lane.tcl model`
+stops after the second step.
+
+`make lane` runs the bench at tt and prints its progress lines as they come (signoff keeps them in
+`build/lane/spec/lane/tt/command.log`), then the figures and the rows. It takes about LANE_MINUTES minutes on a
+machine shared with other runs. Its exit status is that of `signoff sim`: 0 when every row at tt is met, and 1
+when a row is missed or the bench stopped. The last line says which, and a row that is open stands in
+`signoff/pending`.
 
 ## The transmit side
 
@@ -289,10 +304,38 @@ Icarus because its noise draws differ from Verilator's, and trims and codes then
 `model/reicoil_model.py` takes the block runs that the bench has just made at its corner: the victim's isolated
 rise and fall and both aggressors at the StrongARM input, the terms of a pulse cut short by the next edge, the
 preamp's noise and the StrongARM's integration, the kickback, the trim trips at codes -128, 0 and 127, and the
-strobe delay at each code. It forms the PRBS7 statistical eye on both sides of the threshold with Gaussian noise,
-the offset residual and kickback as bounded terms, 2 ps rms random and 0.05 UI dual-Dirac deterministic strobe
-jitter, and prints the timing margin at an estimated BER of 1e-12, the detect and hold margins and the cursors.
-`scripts/lane.tcl model` runs these block simulations, the model and the logic's training on the model's front
+strobe delay at each code. It forms the PRBS7 statistical eye with Gaussian noise, the offset residual and
+kickback as bounded terms, 2 ps rms random and 0.05 UI dual-Dirac deterministic strobe jitter, and prints the
+timing margin at an estimated BER of 1e-12, the detect and hold margins and the cursors.
+
+A UI with a transition must pass the threshold of its own sign. A UI without one fails only when it crosses the
+threshold opposite to the level that the SR latch holds, because a firing of the same sign sets that level
+again. The timing margin is the width of the eye around the first lobe of the pulse, where the strobe is
+trained, and a later lobe that also clears the threshold is never taken. The model prints the skew between the
+strobe pairs at the StrongARM clocks, which the timing budget holds to 10 ps.
+
+Each transmit tap enters as its own tap pulse from the bench's pulse run: the response of an isolated pulse sent
+with that tap at +15 and the other at 0, less the pulse with the taps at 0, scaled by code/15 and negated for a
+negative code. The register defaults (`DEFAULT_TAPS`) are the one pair that serves every corner best, and taps
+off until a pair beats them at every corner. They are off now, because the model bench's transmitter sends no
+tap pulses yet. On a run with tap pulses, the model prints that corner's best pair and its timing margin beside
+the defaults' margin, so the defaults are chosen from the runs at tt, ss and ff together.
+
+| Command | Prints |
+|---|---|
+| `python -m model.reicoil_model BLOCKS WAVES` | the eye at the default taps and with the taps off, margins, cursors, pair skew |
+| `... --taps T1 T2` | the same at these tap codes, which need the run's tap pulses unless both are 0 |
+| `... --frontend FILE` | also the logic bench's front-end file, at the taps of the eye |
+| `... --codes FILE` or `--strobe-code N` | the lobe that bit 0's trained strobe code samples (`strobe_lobe`, 1 for the first) |
+| `... --compare RUN` | the smallest first-lobe peak and sampling margin of a lane run |
+
+The run file of `--compare` holds the stream, the first compared UI and their count, the decision instant of
+each UI after its launch (`decisions_s`, its launch plus the latency, as the lane takes them), the aggressors'
+first sign, the trained threshold at the lane's comparators (`threshold_v`) and the run's two tap codes
+(`taps`). The model carries the kickback where the lane does: after a UI whose input lay outside both
+thresholds, every comparator of its pair decided alike, and the next UI loses the whole kick.
+
+`scripts/lane.tcl model` runs the block simulations, the model and the logic's training on the model's front
 end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the model with it.
 
 ## The strobe path
@@ -318,9 +361,9 @@ covers, the skew between the pairs over the codes, the edge displacement when th
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
-timing margin, which is zero at every corner on the first-cut transmitter, the logic's training on the model at
-ff, which gives the lane no codes there because the first lobe's window at ff is 15 ps wide, narrower than the
-sweep's coarse step, and the second lobe passes the sweep without hold margin, the tapped transmitter in the lane,
+timing margin, 0.027 to 0.045 UI at tt and ss and zero at ff on the first-cut transmitter, the skew between the
+strobe pairs at the StrongARM clocks, the logic's training on the model at
+ff, which gives the lane no codes there, the tapped transmitter in the lane,
 the smallest pulse peak over the lane's PRBS7 run, the hold-side ISI with the taps at every corner, the received
 peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
 
