@@ -302,3 +302,178 @@ preamp at the measured bandwidths, and findings 23 to 26 from a reading of the p
        transitions and reports how far the dips stay from the trip points.
      - ``clock`` bench (rx_hyst output transitions per period, which must be 2, and the gap from the input's
        dips to the trip points as ``dip_margin_mv``).
+
+Findings on the landed corners
+------------------------------
+
+The fourth review read the landed transmit cells, receive front end, model, strobe path and logic. It ran the
+model's own pulse responses through an independent statistical eye, synthesised both dies to sky130hd, and ran
+short decks of the transmit cells and the strobe line at the corners and at the crossings of the specification's
+ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - The model asked a UI without a pulse to stay inside both thresholds, while the SR latch flips only on the
+       threshold opposite to the level that it holds. On the same inputs the model gave 0.093 UI at tt and 0.192
+       at ss where an eye with the latch's rule gave 0.167 and 0.245. The eye was also searched on every lobe
+       and reported 0.122 UI on a lobe 860 ps after the peak.
+     - high
+     - A UI without a pulse fails only when it crosses the opposite threshold, and the eye is taken around the
+       first lobe.
+     - Model tests with known answers (``tests/test_model.py``, class HoldRule and the first-lobe test): a same-sign
+       post-cursor closes the eye only under the rule of both thresholds, a crossing of the opposite threshold closes
+       it under both, and a pulse whose later lobe is wider is judged at its first lobe. The ``model`` bench at tt,
+       ss and ff uses the latch's rule.
+   * - 29
+     - The first-cut bridge cuts a running pulse at the next opposite edge. At ss the second pulse of 010 is
+       14 % lower and 40 to 60 ps late, which costs 0.126 UI of margin and sets the lane's smallest peak of
+       51.5 mV.
+     - high
+     - The low-side hold of the tapped bridge goes into every bench that places a transmitter, for the data lane
+       and the clock lane.
+     - The ``lane``, ``model`` and ``crosstalk`` benches place tx_dll, the lean tapped ``tx_lane`` and
+       ``tx_lane_clock`` at tt, ss and ff. The ``pulse`` bench prints the delay of a pulse one UI after an opposite
+       pulse (``pulse_history_delay``), 29 to 47 ps late at tt and 21 to 45 ps late at ff on the lean bridge, so the
+       delay stays open in ``signoff/pending`` (tx_pulse_history).
+   * - 30
+     - The first tapped bridge had 977 devices, 768 of them in the taps, and more than doubled the lane's CPU
+       time. Its inverter chains and header drivers are delays that vctl does not set (rise and fall +8 % at ss
+       and -12 % at ff), and a shared source gate kicked by 108 mV made one tap step about 6 % of the main pulse.
+     - high
+     - One lean tx_bridge: the shaper's windows drive the predrivers directly, each main segment has its own
+       decoupled source gate, and each tap is a sign that swaps the tap leg's coil ends plus a 4-bit binary
+       current source.
+     - ``pulse`` bench at tt, ss and ff: rise and fall against tt (open: +6.8 and +44.4 % at ss, -8.5 and -17.3 % at
+       ff), the tap step at each code against the model's step (1.35 % at tt, 1.79 % at ss, 1.33 % at ff, each code
+       within 0.2 step), and the device counts (tx_bridge 290, tx_lane 1471, tx_lane_clock 857), printed in the
+       README.
+   * - 31
+     - The preamp's bandwidth moves the first cursor from +14.5 % at ss to -27 % at ff with the taps off, so
+       register defaults chosen at tt cannot hold the 5 % hold-side row at every corner.
+     - high
+     - The defaults are the one tap pair that serves every corner best, and the model prints each corner's best
+       pair beside them. A per-part choice from an in-situ scan is a later mode.
+     - The ``model`` bench prints the margin at the register defaults and each corner's best tap pair with its
+       margin, from the tap pulses of its own pulse run. The defaults are taps off. The hold-side row
+       ``pulse_isi_hold`` is open at every corner (``signoff/pending``).
+   * - 32
+     - At ss, 1.71 V and -40 C the strobe line passes no edge at codes 224 and above. Each bit's code is retimed
+       on its own divided strobe, so a stopped line freezes its own code and training deadlocks until a die
+       reset.
+     - high
+     - A code is retimed on its strobe only while that strobe toggles, the clock monitor watches every bit's
+       divided strobe, and every swept code passes at that crossing.
+     - Logic cases ``line_stop`` and ``line_stop_low`` (a line that passes no edge above a code trains around it or
+       ends in a status bit and sweeps again). The ``delay`` bench at ss, 1.71 V and -40 C (``make crossed``) passes
+       every code to 255 with steps up to 8.5 ps.
+   * - 33
+     - The receiving die's logic is 32.7k sky130hd cells with a 12.1 ns carry at ss against a 5 ns cycle.
+     - high
+     - About 15 000 cells with one handshaked register view, overrides into the code registers, one shared
+       tracking unit and a serial law.
+     - Not built yet: the logic cut to about 15 000 cells and its flow come with the logic's flow. Listed in
+       ``signoff/pending``.
+   * - 34
+     - A second trim that never agrees is entered again from the next frame, and the watchdog restarts at every
+       state change, so it loops forever with no status bit.
+     - high
+     - A state entered again from the next frame counts its frames and ends in its status bit.
+     - Logic case ``second_trim_never``: the trim time-out comes 22.3 us after the second trim began.
+   * - 35
+     - 1569 flip-flops take the raw reset, a 4-bit binary state crosses bit by bit, overrides reach the word
+       clock unsynchronised, and the ring clock reaches 375 MHz at ff into a 16-bit counter.
+     - medium
+     - Reset release through a synchroniser in every domain, handshake or Gray-coded crossings, and the ring
+       divided before it is counted.
+     - Not built yet: the synchronised resets, the Gray or handshake crossings and the divided ring come with the
+       logic's flow. Listed in ``signoff/pending``.
+   * - 36
+     - The transmitter can accept trained without seeing it low on the wire, because its seen-low flag comes from
+       its synchroniser's reset value.
+     - medium
+     - Seen low only from a sample taken after the transmitter's reset is released.
+     - Logic case ``tx_reset_trained_high``: the transmitter stays in its training frames and retrains.
+   * - 37
+     - The agreement rows compare unlike things: different decision instants (-86.3 mV against 5.4 mV at ss on a
+       run with no error), the nominal threshold on the transistor side, kickback on one side only, and no ff.
+     - medium
+     - Both sides at each UI's launch plus the latency, with the trained thresholds and kickback on both.
+     - Both agreement rows at tt, ss and ff: the ``lane`` bench takes each UI's launch plus the latency and passes
+       the trained threshold and the taps to the model, which adds kickback. Figures and open corners are in
+       ``signoff/pending``.
+   * - 38
+     - A trial lane with the first tapped bridge and tx_dll took 50.2 pJ/bit against 45, 3.1 of it in tx_dll.
+     - high
+     - The lean bridge, a tx_dll replica of about 1 pJ/bit and strobe lines of at most about 12 pJ/bit.
+     - The ``lane`` bench's energy rows block by block at tt with the tapped transmitter and tx_dll. The eight strobe
+       lines take 11.07 pJ/bit on the line with the smaller units.
+   * - 39
+     - The strobe line is open loop, its 127 to 128 step moves an edge by up to 84 ps at ss, and pair B drives
+       the dividers and the retimer alone, so the pairs differ by up to 193 ps at ss, -40 C and code 216.
+     - medium
+     - Equal loads on both strobe outputs now. A line locked to the clock by a master DLL after the whole
+       specification is built.
+     - ``delay`` bench: equal loads on both strobe outputs, pair skew 3.2, 5.9 and 5.3 ps at tt, ss and ff. At ss,
+       1.71 V and -40 C the skew is 17.9 ps (``make crossed``), and the 127 to 128 step is 32 to 61 ps at the
+       corners; both are open in ``signoff/pending``. The master DLL comes after the whole specification is built.
+   * - 40
+     - The clock input's third harmonic leads its fundamental, the dips reach 68 % of the peak at ff, and rx_hyst
+       gives two transitions a period only because its first stage is slower than the dips.
+     - medium
+     - After the whole specification is built: a clock pulse shaped by tx_dll with a null near 2.4 GHz, or a
+       low-pass ahead of a limiting stage.
+     - Not built yet: comes after the whole specification is built. The ``clock`` bench prints transitions, duty
+       error and the dip distance at every corner and crossing. Listed in ``signoff/pending``.
+   * - 41
+     - No bench has a supply impedance, while each bridge's supply slews 100 to 155 mA/ns and all nine lanes
+       switch on the same edges.
+     - medium
+     - One pulse-bench case with a package supply model and nine bridges' current on it.
+     - Not built yet: the supply case of the ``pulse`` bench comes with the training sequence and the datasheet.
+       Listed in ``signoff/pending``.
+   * - 42
+     - No one tap pair serves ss and ff: with the taps off the first cursor is +14.5 % at ss and -27 % at ff,
+       and every non-zero pair makes one corner worse than taps off.
+     - high
+     - The first cursor's spread over the corners with the taps off is printed against 10 points. Where the
+       locked edges leave more, the preamp's load gets a capacitor bank set at power-up.
+     - ``pulse`` bench: the first cursor with the taps off is +13.2 % at tt, -16.6 % at ss and +35.8 % at ff, a
+       spread of 52.4 points against 10, open in ``signoff/pending`` (tx_first_cursor_spread).
+   * - 43
+     - The timing budget had no skew between the strobe pairs, which the lane's model runs measured at 23 ps
+       at ss, leaving 0.109 UI against 0.12.
+     - high
+     - The budget's 10 ps covers the pair skew at the StrongARM clocks from every source, and the model bench
+       prints it.
+     - ``model`` bench row ``model_pair_skew`` (10 ps): 14.2, 23.0 and 26.6 ps at tt, ss and ff on the first-cut
+       runs, open in ``signoff/pending``.
+   * - 44
+     - On the ff front end the sweep passes the first lobe and a later lobe of the same polarity, and "most room
+       to both ends" picks the later one, which the model does not judge.
+     - medium
+     - Of the windows at least 80 % as wide as the widest, the one with the most room to both ends, and the
+       model prints which lobe the trained code samples.
+     - Logic case ``second_lobe`` (every bit within 20 ps of the first lobe), and the ``model`` bench's
+       ``strobe_lobe`` figure for bit 0's trained code.
+   * - 45
+     - The CPU table did not add up: the first-cut lane alone measured 1550 to 1820 CPU seconds against 450, and
+       CI takes 45 to 60 minutes on 8 cores, not 30.
+     - medium
+     - The table is recounted from measured runs, and the CI time is stated as it is.
+     - The CPU table is recounted from the runs in the README, and each landing's note gives CI's run time.
+   * - 46
+     - A fixed-seed run of tx_dll and the shaper gave 6.2 % rms local spread on one edge against 1 %, more than
+       the whole hold-side ISI budget once it reaches the first cursor.
+     - high
+     - The cause is found and the shaper's starved devices are sized for 1 % rms.
+     - ``pulse_mismatch`` bench, 30 samples at tt: the restoring inverters of the shaper and the replica had a low
+       threshold, which made each window's length depend on small devices. With a mid threshold a run of seeds 11 to
+       15 gave 1.1 to 2.1 % rms against 1 %, open in ``signoff/pending``.
