@@ -268,10 +268,27 @@ Taps that did not act one and two UI late
    In the model's pulse run, an isolated edge sent with one tap at +15 differed from the edge with the taps at 0
    mostly on the main pulse itself: at ss by up to 8.5 mV a quarter of a UI after the peak, and by -1.6 mV one
    UI after the peak for tap 1 and -0.1 mV two UI after it for tap 2, where 15 steps of 1.3 % of the main
-   current would give about 8.6 mV. At tt the largest difference was 3.7 to 6.8 mV, also on the main pulse,
-   against about 15 mV. The pulse bench
+   current would give about 8.6 mV. At tt the largest difference was 3.1 to 5.2 mV, also on the main pulse or
+   after it, against about 15 mV. The pulse bench
    drives the tap shapers from its own serialiser stages, so the held late streams inside tx_lane are judged
    only here. Still open on the transmit side.
+
+Agreement rows on unlike decisions
+   The lane took each pulse's decision at the strobe edge nearest the peak that it found, and each idle UI's
+   nearest its launch plus the latency, against the nominal threshold and both thresholds of an idle UI, while
+   the model took every UI at its launch plus the latency. At ss a peak found late took the next UI's decision,
+   and the margins read -86.3 mV on the lane against 5.4 mV in the model on a run with no error. Both sides now
+   take every UI's decision at the strobe edge nearest its launch plus the latency, with the trained threshold,
+   the run's taps and the hold rule of the held level, and the model adds the kickback that the lane carries. At
+   tt on the tapped transmitter they read 16.10 mV on the lane and 18.80 mV in the model (16.8 %), and the
+   smallest peaks 43.43 and 44.00 mV.
+
+Restored clock stopped in the PRBS7 run at ff
+   At ff the lane's isolated-pulse run had a running restored clock, and the logic trained in 31.5 us, but in the
+   PRBS7 run rx_clock drew a steady 4.18 mA for the whole 110 ns, the strobe lines drew nothing and both strobe
+   pairs stayed at their levels, so the receive lane made no word clock and the bench stopped. The clock lane's
+   transmitter was sending. The two decks differ in the receive lane that the clock path drives and in the
+   neighbours' toggling. Still open.
 
 Clock lane
 ----------
