@@ -262,7 +262,9 @@ No training at ss on the lean transmitter
    At ss the lane's isolated pulse peaked at 40.5 mV at the StrongARM input (43.5 mV in the model), against
    76.9 mV at tt, with a first cursor of +36 % and the taps off. The logic reached no mission within 80 us from
    any of its four starting words on that front end, so the lane had no codes to run its PRBS7 at ss. The
-   pulse bench gives the same peak on the lean bridge, whose windows and headers are not set by vctl.
+   pulse bench gives the same peak on the lean bridge, whose windows and headers are not set by vctl. That run
+   had an earlier lean bridge, before its low sides were cut to 40 um and its restoring inverters balanced, and
+   the lane has not run at ss since.
 
 Taps that did not act one and two UI late
    In the model's pulse run, an isolated edge sent with one tap at +15 differed from the edge with the taps at 0
