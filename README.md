@@ -54,7 +54,7 @@ the sign-off command `signoff`, which judges the project's figures against its l
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its figures |
+| `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its progress as it runs and then its figures and rows (about an hour) |
 | `make check` | builds the Python environment and the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make logic` | runs the logic bench and the reset test in Icarus |
 | `make crossed` | runs the clock and offset benches at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
