@@ -54,7 +54,7 @@ Python 3 and the sign-off command `signoff`, which judges the project's figures 
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its figures |
+| `make lane` | netlists the cells and runs the lane bench at the typical corner, printing its progress as it runs and then its figures and rows (about an hour) |
 | `make check` | builds the Python environment and the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make logic` | runs the logic bench's cases in Verilator and the reset test in Icarus |
 | `make crossed` | runs the shortest bench of each block (dll, pulse, offset, delay, clock) at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI |
@@ -68,16 +68,16 @@ Every figure below comes from a transistor-level run of the schematics (with jun
 loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout.
 Figures marked model come from the statistical model on that bench's own block runs at the corner. Each was
 printed by `signoff sim signoff/reicoil.toml BENCH --corner CORNER` or by the whole `signoff run` on the bench
-named in the run column; the lane ran on the first-cut transmitter with the codes that the logic trained on the
-model.
+named in the run column; the lane ran on the tapped transmitter with tx_dll, the taps at their register defaults
+of 0, and the codes that the logic trained on the model.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and ss; no trained codes at ff (open) | `lane`, tt, ss, ff | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 55.0 mV at tt, 51.5 mV at ss (open) | `lane`, tt, ss | schematic |
-| Energy, data lane and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 40.50 pJ/bit at tt (45.5 at ss on the former strobe line) | `lane`, tt, ss | schematic |
-| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 8.9 % at tt, 4.0 % at ss | `lane`, tt, ss | model and schematic |
-| Model against transistors, sampling margin | at most 20 % | 5.8 % at tt; 106 % at ss (open, the lane's measure) | `lane`, tt, ss | model and schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt; no trained codes at ss, no restored clock in the PRBS7 run at ff (open) | `lane`, tt, ss, ff | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 43.4 mV at tt (open) | `lane`, tt | schematic |
+| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 50.17 pJ/bit at tt (open) | `lane`, tt | schematic |
+| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 1.3 % at tt | `lane`, tt | model and schematic |
+| Model against transistors, sampling margin at the same decisions | at most 20 % | 16.8 % at tt (18.80 against 16.10 mV) | `lane`, tt | model and schematic |
 | Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.027 UI at tt, 0.045 at ss, 0 at ff (open); noiseless opening 0.20, 0.18 and 0.06 UI | `model`, tt, ss, ff | model |
 | Detect and hold margins at the eye centre, in noise sigma | plan 7 | 27.3 and 15.7 at tt; 20.8 and 10.4 at ss; 42.9 and -7.6 at ff (open) | `model`, tt, ss, ff | model |
 | Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 14.2 ps at tt, 23.0 at ss, 26.6 at ff (open) | `model`, tt, ss, ff | schematic |
@@ -99,36 +99,45 @@ model.
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe | plan 6.5 % | 1.2 %, 6.2 % at tt; 0.2 %, 6.1 % at ss; 2.6 %, 8.4 % at ff | `crosstalk`, tt, ss, ff | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 0.35 %, 5.64 % at tt | `crosstalk`, tt | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
 
 ![Lane eye at tt](doc/lane_eye.png)
 
-The eye above folds the StrongARM input of the same `lane` run at tt on both pairs' decision instants (generated
-by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are the thresholds of 25 mV.
+The eye above folds the StrongARM input of a `lane` run at tt on the first-cut transmitter on both pairs'
+decision instants (generated by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are
+the thresholds of 25 mV.
 
-The energy of the lane at tt splits as follows (`lane`, tt, schematic, on the strobe line with finger-capacitor
-units). The seven strobe lines that the lane does not simulate in full are counted at code 255 from the bench's
-own run of one line, which draws 1.410 pJ a UI there. The former line with 2.6 fF MIM units took 14.09 pJ/bit for
-the eight lines and 43.61 pJ/bit in all. The same run gave 0 errors in 127 bits on bit 0's trained code 154, a
-smallest first-lobe peak of 55.1 mV, and the model within 8.6 % on the peak and 10.1 % on the sampling margin.
+The energy of the lane at tt splits as follows (`lane`, tt, tapped transmitter with the taps at 0, schematic).
+`tx_dll` is counted in full on the one bit. The seven strobe lines that the lane does not simulate in full are
+counted at code 255 from the bench's own run of one line.
 
-| Block | pJ/bit |
+| Block | pJ/bit | Plan |
+|---|---|---|
+| TX data lane, three shapers, taps and bridge | 11.51 | 10 |
+| tx_dll | 3.06 | 1 |
+| TX clock lane, bridge at half the data lane's current | 11.19 | 10.7 |
+| RX data lane | 5.30 | 5.4 |
+| RX clock path without the strobe lines | 4.93 | 4.9 |
+| Eight strobe lines | 14.06 | 12 |
+| Bias generators | 0.11 | |
+| Total | 50.17 | 44 |
+
+The lane with its model steps cost 3494 CPU seconds at tt, against about 1550 in the plan, on a machine running
+about ten simulations on eight cores. Each step prints its own:
+
+| Step | CPU seconds at tt |
 |---|---|
-| TX data lane | 8.36 |
-| TX clock lane, bridge at half the data lane's current | 10.74 |
-| RX data lane | 5.30 |
-| RX clock path without the strobe lines | 4.91 |
-| Eight strobe lines | 11.07 |
-| Bias generators | 0.11 |
-| Total | 40.50 |
+| tx_dll's lock alone | 271 |
+| Isolated pulse, strobe line and aperture runs | 455 |
+| The model's block runs and the model | 764 |
+| Training in Icarus | 239 |
+| PRBS7 run | 1764 |
 
-The lane with its model steps cost about 1550 CPU seconds at tt, 1500 at ss and 1820 at ff, one bench at a time
-on a machine shared with other runs, against a budget of 300 for the lane and 150 for the model. Its PRBS7 run
-alone is a transistor deck of about 2600 MOSFETs over 110 ns at a 10 ps largest step, and larger steps moved the
-strobe line's delay. With the tapped transmitter and `tx_dll` in place of the first cut, the lane cost 3737 CPU
-seconds at tt in a trial run, its PRBS7 run alone 1595.
+At ff the bench reached 3776 CPU seconds by the end of its PRBS7 run. The PRBS7 run is a transistor deck of
+about 3900 MOSFETs over 110 ns at a 10 ps largest step (1449 in tx_lane, 841 in tx_lane_clock and 418 in tx_dll), and larger steps moved the strobe line's delay. The
+crosstalk bench, with three whole tapped lanes and tx_dll, cost 1543 CPU seconds at tt.
 
 ## The lane bench
 
@@ -161,8 +170,8 @@ and sampling margin against the transistors', and the energy block by block. `tc
 stops after the second step.
 
 `make lane` runs the bench at tt and prints its progress lines as they come (signoff keeps them in
-`build/lane/spec/lane/tt/command.log`), then the figures and the rows. It takes about LANE_MINUTES minutes on a
-machine shared with other runs. Its exit status is that of `signoff sim`: 0 when every row at tt is met, and 1
+`build/lane/spec/lane/tt/command.log`), then the figures and the rows. It takes about an hour on a machine
+shared with other runs. Its exit status is that of `signoff sim`: 0 when every row at tt is met, and 1
 when a row is missed or the bench stopped. The last line says which, and a row that is open stands in
 `signoff/pending`.
 
