@@ -66,7 +66,7 @@ Python 3 and the sign-off command `signoff`, which judges the project's figures 
 
 Every figure below comes from a transistor-level run of the schematics (with junction areas and estimated wire
 loads) through the channel model, unless the source column says otherwise. None comes from an extracted layout.
-Figures marked model come from the statistical model on that bench's own block runs at the corner. Each was
+Figures marked model come from the statistical model on that bench's own block runs at the corner; the rows run as `lane` model step come from the lane bench's second step (the same script as the `model` bench) in one run of the lane at tt, ss and ff. Each was
 printed by `signoff sim signoff/reicoil.toml BENCH --corner CORNER` or by the whole `signoff run` on the bench
 named in the run column; the lane ran on the tapped transmitter with tx_dll, the taps at their register defaults
 of 0, and the codes that the logic trained on the model.
@@ -78,12 +78,12 @@ of 0, and the codes that the logic trained on the model.
 | Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 50.17 pJ/bit at tt (open) | `lane`, tt | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 1.3 % at tt | `lane`, tt | model and schematic |
 | Model against transistors, sampling margin at the same decisions | at most 20 % | 16.8 % at tt (18.80 against 16.10 mV) | `lane`, tt | model and schematic |
-| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.027 UI at tt, 0.045 at ss, 0 at ff (open); noiseless opening 0.20, 0.18 and 0.06 UI | `model`, tt, ss, ff | model |
-| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 27.3 and 15.7 at tt; 20.8 and 10.4 at ss; 42.9 and -7.6 at ff (open) | `model`, tt, ss, ff | model |
-| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 14.2 ps at tt, 23.0 at ss, 26.6 at ff (open) | `model`, tt, ss, ff | schematic |
-| Lobe that bit 0's trained strobe code samples | the first | the first at tt and ss, from the model run afterwards on each bench run's trained code; no trained code at ff | `model`, tt, ss | model on block runs |
-| Isolated first-lobe peak through the lane's transmitter | plan 70 to 86 mV | 82.1 mV at tt, 74.1 mV at ss, 96.7 to 97.9 mV at ff (open) | `model`, tt, ss, ff | model on block runs |
-| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ss; no training at ff (open) | `model`, tt, ss, ff | RTL on the model |
+| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.030 UI at tt, 0 at ss and ff (open); each corner's best tap pair gives 0.039 UI at tt and 0 at ss | `lane` model step, tt, ss, ff | model |
+| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 15.8 and 14.8 at tt; 16.8 and 4.0 at ss (open); 17.5 and 20.9 at ff | `lane` model step, tt, ss, ff | model |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 2.6 ps at tt, 32.1 at ss, 17.6 at ff (open) | `lane` model step, tt, ss, ff | schematic |
+| Lobe that bit 0's trained strobe code samples | the first | the first at tt and ff; no trained code at ss | `lane` model step, tt, ss, ff | model on block runs |
+| Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 74.8 and 76.3 mV at tt, 71.0 and 72.0 mV at ss, 84.2 and 87.0 mV at ff (open) | `lane` model step, tt, ss, ff | model on block runs |
+| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; at ss mission from every start but with word errors (open) | `lane` model step, tt, ss, ff | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
