@@ -727,3 +727,15 @@ Restored clock stuck at ss and -40 C
    low, and both level inverters pull up against equally strong keepers, so gmin stepping follows the balanced
    path until the pair's loop gain passes one. Keeper b 5 % wider than keeper a gives one operating point with a
    trip-point offset of 0.16 mV or less, and the clock bench completes at tt, ss, ff and the four crossings.
+
+Crossings on the lean transmitter
+   ``make crossed`` ran the dll, pulse, offset, delay and clock benches at the four crossings of the
+   specification's ranges on the lean bridge, its shaper and tx_dll (schematic). Every code of the strobe line
+   passes at ss, 1.71 V and -40 C, and the restored clock toggles twice a period at the three crossings where the
+   clock bench finished. What failed: at ff, 1.71 V and 125 C tx_dll's lock for the pulse and clock benches never
+   held its delay for 40 periods, so both stopped there; at ss, 1.71 V and -40 C tx_dll held one period with a
+   2.74 % delay error and 4.57 mV of ripple, the received peak fell to 47 mV and the restored clock's duty error
+   rose to 21.0 ps; with the passives against the transistors the received peak was 93.0 mV at ss and 57.4 mV
+   at ff, and the fall moved +52.9 % and -15.3 % against tt. None of these is mended yet, and each stands in
+   ``signoff/pending`` under a ``crossed_`` key with its figure. The dll bench's own runs at the three other
+   crossings had not finished when the list was written.
