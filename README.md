@@ -369,12 +369,14 @@ covers, the skew between the pairs over the codes, the edge displacement when th
 ## Open items
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
-each with its reason. CI prints it after the sign-off run. The main open items are the statistical model's
-timing margin, 0.027 to 0.045 UI at tt and ss and zero at ff on the first-cut transmitter, the skew between the
-strobe pairs at the StrongARM clocks, the logic's training on the model at
-ff, which gives the lane no codes there, the tapped transmitter in the lane,
-the smallest pulse peak over the lane's PRBS7 run, the hold-side ISI with the taps at every corner, the received
-peak at ff, the step at the 127 to 128 carry, and the clock input's dips.
+each with its reason. CI prints it after the sign-off run. On the lean tapped transmitter the lane carries PRBS7
+at tt only. At ss the logic trains on the model with word errors in mission, because the hold margin is 4.0
+sigma, and at ff the lane's restored clock did not start in its PRBS7 run. The energy at tt is over 45 pJ/bit,
+mostly in tx_dll and the transmit lanes, and the lane costs about 3500 CPU seconds at tt. The model's timing
+margin is 0.030 UI at tt and zero at ss and ff. On the pulse bench the fall against tt, the hold-side ISI and
+the first cursor's spread over the corners are open, the taps do not yet act one and two UI late in the lane,
+and tx_dll does not lock at ff, 1.71 V and 125 C. The strobe path's 127 to 128 step and the clock input's dips
+are open as before.
 
 ## Layout of the repository
 
