@@ -74,8 +74,8 @@ of 0, and the codes that the logic trained on the model.
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
 | PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt; no trained codes at ss, no restored clock in the PRBS7 run at ff (open) | `lane`, tt, ss, ff | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 43.4 mV at tt (open) | `lane`, tt | schematic |
-| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 50.17 pJ/bit at tt (open) | `lane`, tt | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 42.8 mV at tt (open) | `lane`, tt, CI run of bcae5cd | schematic |
+| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 47.18 pJ/bit at tt (open; 50.17 on the former strobe line) | `lane`, tt, CI run of bcae5cd | schematic |
 | Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 1.3 % at tt | `lane`, tt | model and schematic |
 | Model against transistors, sampling margin at the same decisions | at most 20 % | 16.8 % at tt (18.80 against 16.10 mV) | `lane`, tt | model and schematic |
 | Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.030 UI at tt, 0 at ss and ff (open); each corner's best tap pair gives 0.039 UI at tt and 0 at ss | `lane` model step, tt, ss, ff | model |
