@@ -57,6 +57,16 @@ class Written(unittest.TestCase):
         return path
 
 
+def flat_eye_width(width):
+    """Eye of a flat pulse of this width in UI, after jitter.
+
+    The BER at an edge is the share of UIs with a transition (64 of 127) times the dual-Dirac side that lands
+    outside the pulse, so each edge loses half the DJ and this much RJ."""
+    transition_share = np.count_nonzero(model.transitions(model.prbs7(127))) / 127
+    random = math.sqrt(2) * erfcinv(2 * 2 * model.TARGET_BER / transition_share) * model.RANDOM_JITTER
+    return (width - model.DETERMINISTIC_JITTER * UI - 2 * random) / UI
+
+
 class EyeWidth(unittest.TestCase):
     """A flat 100 mV pulse 300 ps wide with no ISI: its eye is the pulse less the jitter."""
 
@@ -65,11 +75,7 @@ class EyeWidth(unittest.TestCase):
         rise = on_grid(box(1e-9, 300e-12, 0.1))
         eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
 
-        # The BER at an edge is the share of UIs with a transition (64 of 127) times the dual-Dirac
-        # side that lands outside the pulse, so each edge loses half the DJ and this much RJ
-        transition_share = np.count_nonzero(model.transitions(model.prbs7(127))) / 127
-        random = math.sqrt(2) * erfcinv(2 * 2 * model.TARGET_BER / transition_share) * model.RANDOM_JITTER
-        expected = (300e-12 - model.DETERMINISTIC_JITTER * UI - 2 * random) / UI
+        expected = flat_eye_width(300e-12)
         self.assertAlmostEqual(eye.timing_margin_ui, expected, delta=0.006)
         self.assertAlmostEqual(eye.centre_s, 1.15e-9, delta=3e-12)
 
@@ -92,9 +98,7 @@ class EyeWidth(unittest.TestCase):
         pulse = box(1e-9, 200e-12, 0.1) - box(1.2e-9, 50e-12, 0.05) + box(1.25e-9, 300e-12, 0.1)
         rise = on_grid(pulse)
         eye = model.statistical_eye(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, SIGMA, BOUNDED, 0.0)
-        transition_share = np.count_nonzero(model.transitions(model.prbs7(127))) / 127
-        random = math.sqrt(2) * erfcinv(2 * 2 * model.TARGET_BER / transition_share) * model.RANDOM_JITTER
-        expected = (200e-12 - model.DETERMINISTIC_JITTER * UI - 2 * random) / UI
+        expected = flat_eye_width(200e-12)
         self.assertAlmostEqual(eye.timing_margin_ui, expected, delta=0.01)
         self.assertAlmostEqual(eye.centre_s, 1.1e-9, delta=3e-12)
         width = model.open_width(rise, -rise, np.zeros_like(rise), UI, THRESHOLD, BOUNDED)
