@@ -737,5 +737,7 @@ Crossings on the lean transmitter
    2.74 % delay error and 4.57 mV of ripple, the received peak fell to 47 mV and the restored clock's duty error
    rose to 21.0 ps; with the passives against the transistors the received peak was 93.0 mV at ss and 57.4 mV
    at ff, and the fall moved +52.9 % and -15.3 % against tt. None of these is mended yet, and each stands in
-   ``signoff/pending`` under a ``crossed_`` key with its figure. The dll bench's own runs at the three other
-   crossings had not finished when the list was written.
+   ``signoff/pending`` under a ``crossed_`` key with its figure. The dll bench's own run at ff, 1.71 V and
+   125 C then showed why the lock failed there: from either end vctl keeps swinging between about 0.62 and
+   1.08 V for the whole 300 ns, so the loop circles instead of settling, with the replica last at 1070.6 ps.
+   The dll bench has not been run at the two crossings of the passives against the transistors.
