@@ -148,3 +148,197 @@ proc bench::tap_levels {codes supply} {
     }
     return [join $lines \n]
 }
+
+# Report progress of the shared results
+proc bench::say {message} {
+    puts "bench: $message"
+    flush stdout
+}
+
+# Subcircuits of a netlist that the named tops reach, in the order found, each as its text
+proc bench::subcircuits {text tops} {
+    set bodies {}
+    set name {}
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
+            set name [string tolower $found]
+            set lines [list $line]
+        } elseif {$name ne {}} {
+            lappend lines $line
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                dict set bodies $name [join $lines \n]
+                set name {}
+            }
+        }
+    }
+    set kept {}
+    set queue [lmap top $tops {string tolower $top}]
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        if {[dict exists $kept $cell]} {
+            continue
+        }
+        if {![dict exists $bodies $cell]} {
+            error "subcircuits: no subcircuit $cell in the netlist"
+        }
+        dict set kept $cell [dict get $bodies $cell]
+
+        # Follow each instance to its subcircuit, the last word that is not a parameter
+        foreach line [split [dict get $bodies $cell] \n] {
+            if {![regexp -nocase {^\s*x} $line]} {
+                continue
+            }
+            set words [lmap word [regexp -all -inline {\S+} $line] {
+                expr {[string first = $word] < 0 ? $word : [continue]}
+            }]
+            set child [string tolower [lindex $words end]]
+            if {[dict exists $bodies $child]} {
+                lappend queue $child
+            }
+        }
+    }
+    return [join [dict values $kept] \n]
+}
+
+# Digest of files' contents and values, as a hex string
+proc bench::digest {files values} {
+    set text {}
+    foreach path $files {
+        set content [read_text $path]
+        append text "file [string length $path] $path [string length $content]\n" $content \n
+    }
+    foreach value $values {
+        append text "value [string length $value]\n" $value \n
+    }
+    if {[catch {exec sha256sum << $text} output] || ![regexp {^([0-9a-f]{64})\s} $output -> hash]} {
+        error "digest: sha256sum failed: $output"
+    }
+    return $hash
+}
+
+# Identity of a live process: its pid and start time, or nothing for a process that is gone
+proc bench::process_identity {process} {
+    if {[catch {open /proc/$process/stat} handle]} {
+        return {}
+    }
+    set text [read $handle]
+    close $handle
+    set fields [regexp -all -inline {\S+} [string range $text [string last ) $text]+1 end]]
+    return [list $process [lindex $fields 19]]
+}
+
+# Folder of the shared results of a run
+# It lies two levels above the bench's run folder, which signoff empties at the start of every
+# run. A mismatch sample that names no seed keeps its results in its own run folder, so that it
+# never shares them with another sample.
+proc bench::share_root {} {
+    set own [environment_value SIGNOFF_DIR]
+    set header [read_text [environment_value SIGNOFF_HEADER]]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    if {$seed eq "" && [regexp -nocase {mc_mm_switch\s*=\s*1} $header]} {
+        return [file join $own shared]
+    }
+    return [file join [file dirname [file dirname [file normalize $own]]] shared]
+}
+
+# Make a result once for every bench of the run that needs it, or take it from the bench that made it
+# The result is a dict with at least the given keys, and depends on the header, the seed, the
+# corner, the files and the values, whose digest names its folder. The first bench to create the
+# claim runs the command with the folder appended and writes the result and then its done marker.
+# Another bench waits while the claimant lives, and claims the next generation when the claimant
+# stopped without a result. A result that is missing or does not match its marker is refused.
+proc bench::share {name files values keys command} {
+    set header [environment_value SIGNOFF_HEADER]
+    set corner [environment_value SIGNOFF_CORNER]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
+    set digest [digest [concat [list $header] $files] [concat [list "corner $corner" "seed $seed"] $values]]
+    set folder [file join [share_root] ${name}_${corner}_[string range $digest 0 15]]
+    file mkdir $folder
+    set done [file join $folder done]
+    set waited {}
+    set generation 0
+    while {1} {
+        if {[file exists $done]} {
+            return [take_shared $name $folder $keys]
+        }
+
+        # Claim the result, or find who holds the claim
+        set claim [file join $folder claim$generation]
+        if {![catch {open $claim {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [process_identity [pid]]
+            close $handle
+            return [make_shared $name $folder $claim $keys $command]
+        }
+        if {![file exists $claim]} {
+            error "share: cannot create $claim: $handle"
+        }
+        set owner [claim_owner $claim]
+        if {[llength $owner] && [process_identity [lindex $owner 0]] eq $owner && ![file exists $claim.released]} {
+            if {$waited ne $owner} {
+                say "waiting for $name from process [lindex $owner 0] in $folder"
+                set waited $owner
+            }
+            after 2000
+            continue
+        }
+        if {![file exists $done]} {
+            say "the claim $generation on $name was left without a result, so this bench claims it again"
+            incr generation
+        }
+    }
+}
+
+# Owner written in a claim, read again a limited number of times while the claimant writes it
+proc bench::claim_owner {claim} {
+    for {set attempt 0} {$attempt < 100} {incr attempt} {
+        set owner [string trim [read_text $claim]]
+        if {[llength $owner] == 2 && [string is integer -strict [lindex $owner 0]]} {
+            return $owner
+        }
+        after 50
+    }
+    return {}
+}
+
+# Run the command for a claimed result and write the result, then its marker
+proc bench::make_shared {name folder claim keys command} {
+    say "making $name in $folder"
+    if {[catch {uplevel #0 [linsert $command end $folder]} result options]} {
+        write_text $claim.released ""
+        return -options $options $result
+    }
+    check_shared $name $result $keys
+    write_text [file join $folder result.txt] $result
+    write_text [file join $folder done.part] [digest {} [list $result]]
+    file rename [file join $folder done.part] [file join $folder done]
+    say "made $name in $folder"
+    return $result
+}
+
+# Read a result that another bench made, and refuse one that is missing or garbled
+proc bench::take_shared {name folder keys} {
+    set path [file join $folder result.txt]
+    if {![file readable $path]} {
+        error "share: the result of $name in $folder is missing"
+    }
+    set result [read_text $path]
+    if {[string trim [read_text [file join $folder done]]] ne [digest {} [list $result]]} {
+        error "share: the result of $name in $folder is garbled, its digest differs from its marker"
+    }
+    check_shared $name $result $keys
+    say "took $name from $folder"
+    return $result
+}
+
+# Refuse a result that is no dict or lacks a key
+proc bench::check_shared {name result keys} {
+    if {[catch {dict size $result}]} {
+        error "share: the result of $name is not a dict"
+    }
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            error "share: the result of $name has no $key"
+        }
+    }
+}

@@ -275,8 +275,30 @@ proc dll::checkpoint_lines {rate} {
 }
 
 # Lock tx_dll alone at a corner and give its control and loop-capacitor voltages
-# Benches that place tx_dll start their decks with .ic on vctl and xdll.vloop at these values.
+# Benches that place tx_dll start their decks with .ic on vctl and xdll.vloop at these values. The
+# lock is made once for all the benches of a signoff run at one corner, from the same tx_dll and
+# bias_gen, and lies in the run's shared folder. A run outside signoff locks in the given folder.
 proc dll::lock {folder header netlist supply {rate 0}} {
+    variable root
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        set result [lock_alone $header $netlist $supply $rate $folder]
+    } else {
+        set cells [bench::subcircuits [read_text $netlist] {tx_dll bias_gen}]
+        set files [lmap path {benches/dll.sp scripts/dll_lock.tcl scripts/bench.tcl scripts/measure.tcl} {
+            file join $root $path
+        }]
+        set result [bench::share [expr {$rate ? "dll_lock_2g" : "dll_lock"}] [concat [list $header] $files] \
+            [list $cells "supply $supply" "rate $rate"] {vctl vloop} [list dll::lock_alone $header $netlist $supply $rate]]
+    }
+    foreach key {vctl vloop} {
+        measure::number [dict get $result $key] lock
+    }
+    say [format "start at lock: vctl %.4f V, loop capacitor %.4f V" [dict get $result vctl] [dict get $result vloop]]
+    return [dict create vctl [dict get $result vctl] vloop [dict get $result vloop]]
+}
+
+# Lock tx_dll in a folder
+proc dll::lock_alone {header netlist supply rate folder} {
     variable release
     variable checkpoints
     file mkdir $folder

@@ -12,8 +12,16 @@ proc fail {message} {
 
 # Report progress
 proc say {message} {
-    puts "lane: $message"
+    report "lane: $message"
+}
+
+# Print lines and keep them, so that a bench that takes this bench's steps can print them too
+set transcript {}
+proc report {text} {
+    global transcript
+    puts $text
     flush stdout
+    append transcript $text \n
 }
 
 # Read the corner
@@ -938,7 +946,7 @@ proc model_step {strobe} {
             --frontend $frontend 2>@1} output]} {
         fail "model: $output"
     }
-    puts $output
+    report $output
     step_done "step 2's block runs and model"
     set codes [train $frontend]
 
@@ -948,7 +956,7 @@ proc model_step {strobe} {
                 --codes $codes 2>@1} output]} {
             fail "model: $output"
         }
-        puts $output
+        report $output
     }
     return [dict create blocks $blocks waves [file join $folder pulses.waves.txt] \
         threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes $codes]
@@ -986,16 +994,16 @@ proc train {frontend} {
     }
     say "training: tclsh scripts/logic.tcl train [file tail $frontend] [file tail $codes]"
     if {[catch {exec tclsh scripts/logic.tcl train $frontend $codes 2>@1} output]} {
-        puts $output
+        report $output
         say "training: the logic did not train on this front end, so no train_us"
         return {}
     }
-    puts $output
+    report $output
     if {![file readable $codes] || ![regexp -line {^train_us\s+(\S+)$} [read_text $codes] -> train_us] \
         || ![string is double -strict $train_us] || $train_us <= 0} {
         fail "training: $codes holds no train_us"
     }
-    puts "train_us = $train_us"
+    report "train_us = $train_us"
     return $codes
 }
 
@@ -1025,10 +1033,37 @@ if {[catch {dll::lock [file join $folder dll] $env(SIGNOFF_HEADER) $env(SIGNOFF_
 set dll_start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $vdd]
 step_done "tx_dll's lock"
 
-set strobe [strobe_step]
-step_done "step 1"
-set model [model_step $strobe]
-step_done "training"
+# Steps 1 and 2 in a folder, with the lines that they printed
+proc lane_blocks {work} {
+    global folder transcript made_blocks
+    set own $folder
+    set folder $work
+    set transcript {}
+    set made_blocks 1
+    set strobe [strobe_step]
+    step_done "step 1"
+    set model [model_step $strobe]
+    step_done "training"
+    set folder $own
+    return [dict create strobe $strobe model $model transcript $transcript]
+}
+
+# Make steps 1 and 2 once for the lane and model benches of a run, from everything that they read
+set inputs [concat [list $env(SIGNOFF_NETLIST) channel/channel.spice] $upper \
+    {benches/lane.sp benches/offset.sp benches/dll.sp scripts/bench.tcl scripts/measure.tcl scripts/dll_lock.tcl
+        scripts/lane.tcl scripts/offset.tcl scripts/logic.tcl} \
+    [lsort [glob model/*.py rtl/*.sv tests/logic/*.sv]]]
+set settings [list "vdd $vdd" "temperature $env(SIGNOFF_TEMP)" "taps $taps" "start $dll_start"]
+set made_blocks 0
+if {[catch {bench::share lane_blocks $inputs $settings {strobe model transcript} lane_blocks} blocks]} {
+    fail "steps 1 and 2: $blocks"
+}
+if {!$made_blocks} {
+    puts -nonewline [dict get $blocks transcript]
+    flush stdout
+}
+set strobe [dict get $blocks strobe]
+set model [dict get $blocks model]
 if {$mode eq "lane"} {
     if {[dict get $model codes] eq {}} {
         fail "lane: the logic gave no trained codes"

@@ -169,6 +169,16 @@ threshold opposite to the level that the SR latch holds. The bench prints the mo
 and sampling margin against the transistors', and the energy block by block. `tclsh scripts/lane.tcl model`
 stops after the second step.
 
+Within one signoff run at one corner, the lock of `tx_dll` is made once for the lane, model, pulse, crosstalk
+and clock benches, and the first two steps are made once for the lane and model benches. Such a result lies in
+`spec/shared/` beside the bench folders, in a folder named by the corner and a digest of everything that it
+depends on: the corner header, the cells that it simulates, the seed, the upper netlists, the decks, the
+scripts, the model and the RTL. The first bench to claim it makes it, and a bench that needs it later waits
+for it while the claimant runs, or makes it again if the claimant stopped without it. Each bench prints
+whether it made or took each result (`bench: made` or `bench: took`), and a bench that took the first two steps
+prints their lines again. A mismatch sample never shares a result with another sample, and a bench run alone
+with `signoff sim` makes every result itself.
+
 `make lane` runs the bench at tt and prints its progress lines as they come (signoff keeps them in
 `build/lane/spec/lane/tt/command.log`), then the figures and the rows. It takes about an hour on a machine
 shared with other runs. Its exit status is that of `signoff sim`: 0 when every row at tt is met, and 1
