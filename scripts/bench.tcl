@@ -342,3 +342,48 @@ proc bench::check_shared {name result keys} {
         }
     }
 }
+
+# Run commands side by side, at most a given number at once, each started in the order given
+# Each job is a {name command} pair. Returns each name's exit status (0 or 1) and output.
+proc bench::run_pool {jobs limit} {
+    variable pool
+    if {$limit < 1} {
+        error "run_pool: limit $limit is below one"
+    }
+    array unset pool
+    set pool(running) 0
+    set queue $jobs
+    set results {}
+    while {[llength $queue] || $pool(running)} {
+        while {[llength $queue] && $pool(running) < $limit} {
+            set queue [lassign $queue job]
+            if {[llength $job] != 2} {
+                error "run_pool: job '$job' is not a {name command} pair"
+            }
+            lassign $job name command
+            set channel [open |[concat $command [list 2>@1]] r]
+            fconfigure $channel -blocking 0
+            set pool(output,$name) {}
+            fileevent $channel readable [list bench::pool_read $channel $name]
+            incr pool(running)
+        }
+        vwait bench::pool(running)
+    }
+    foreach job $jobs {
+        set name [lindex $job 0]
+        dict set results $name [list $pool(status,$name) $pool(output,$name)]
+    }
+    return $results
+}
+
+# Read a pool job's output, and close it at its end
+proc bench::pool_read {channel name} {
+    variable pool
+    append pool(output,$name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set pool(status,$name) [catch {close $channel}]
+    incr pool(running) -1
+}

@@ -134,11 +134,36 @@ proc write_deck {name sections parameters stimulus control} {
 
 # Run a deck and refuse a failed simulation
 proc run_deck {name} {
-    global folder max_step
+    global folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     say "$name: ngspice -b $name.sp"
     set status [catch {exec ngspice -b -o $log $deck 2>@1} output]
+    return [check_deck $name $status $output]
+}
+
+# Run decks side by side, at most four at once, started in the order given, and refuse any failed lane deck
+# Returns each run's exit status and output, for the decks of another script, which checks them itself.
+proc run_decks {names {others {}}} {
+    global folder
+    set jobs {}
+    foreach name $names {
+        lappend jobs [list $name [list ngspice -b -o [file join $folder $name.log] [file join $folder $name.sp]]]
+    }
+    say "[join $names {, }]: ngspice -b side by side, at most four at once"
+    set results [bench::run_pool $jobs 4]
+    foreach name $names {
+        if {$name ni $others} {
+            check_deck $name {*}[dict get $results $name]
+        }
+    }
+    return $results
+}
+
+# Refuse a run that failed, and give its log
+proc check_deck {name status output} {
+    global folder
+    set log [file join $folder $name.log]
     if {![file readable $log]} {
         fail "$name: ngspice left no log\n$output"
     }
@@ -358,19 +383,14 @@ proc within {crossings window} {
     return [lmap crossing $crossings {expr {$crossing >= $from && $crossing <= $to ? $crossing : [continue]}}]
 }
 
-# Step 1: find the isolated pulse and the strobe code
-proc strobe_step {} {
-    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
-    set level [expr {$vdd / 2}]
+# UI of the isolated pulse in step 1
+set isolated_ui 16
 
-    say "step 1: isolated pulse and strobe code"
-    set isolated_ui 16
+# Step 1's run of an isolated pulse through the whole lane
+proc isolated_deck {} {
+    global isolated_ui
     set stream [concat [lrepeat $isolated_ui 0] [lrepeat 16 1]]
     set isolated_stop 20e-9
-
-    # Read the restored clock late in the run, because its phase still settles for tens of ns
-    # after the clock lane starts, while the AC-coupled clock preamp finds its baseline
-    set settled {14e-9 20e-9}
     set stimulus [join [list \
         [data_lines $stream] \
         [clock_lines] \
@@ -389,7 +409,83 @@ proc strobe_step {} {
         [simulate_lines isolated $isolated_stop $saves $waves {i(vstrobe)}] \
         [control_tail]] \n]
     write_deck isolated {transmit clock_receiver front} [parameters 0.5e-9] $stimulus $control
-    run_deck isolated
+}
+
+# Delay codes of step 1's strobe line run, the times at which each is set and the window in which it is read
+# Each power of two gives one code bit's weight, and 255 checks their sum
+# A window opens only after the edges that entered the line before the code changed have left
+# it, allowing 3.6 ns and 13 ps a code, more than the slow corner's delay. At ss the line's first
+# edge leaves about 3.5 ns after its input's, so the code-0 window opens at 5 ns.
+proc code_schedule {} {
+    set code_steps {0 1 2 4 8 16 32 64 128 255}
+    set code_changes {0}
+    set code_windows {{5.0e-9 8.0e-9}}
+    foreach code [lrange $code_steps 1 end] {
+        set change [lindex $code_windows end 1]
+        set start [expr {$change + 3.6e-9 + $code * 13e-12}]
+        lappend code_changes $change
+        lappend code_windows [list $start [expr {$start + 2.6e-9}]]
+    }
+    return [list $code_steps $code_changes $code_windows]
+}
+
+# Step 1's run of the strobe line through the codes, driven by a bench clock
+proc delay_deck {} {
+    lassign [code_schedule] code_steps code_changes code_windows
+    set delay_stop [expr {[lindex $code_windows end 1] + 0.1e-9}]
+    set stimulus [join [list \
+        "vinput input_p input_n dc 0" \
+        [trim_lines {0 0 0 0}] \
+        [code_lines $code_steps $code_changes]] \n]
+    set waves {
+        strobe {v(strobe)}
+        strobe_a {v(xrx.strobe_a)}
+        strobe_b {v(xrx.strobe_b)}
+    }
+    set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
+    set control [join [list [control_head] \
+        [simulate_lines delay $delay_stop $saves $waves {i(vstrobe)}] \
+        [control_tail]] \n]
+    write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
+}
+
+# Step 1's search for the instant at which the comparator decides: the instant, after the 50 % point
+# of its strobe edge, at which a step through zero on its input flips the decision, searched by
+# bisection on the sense path
+proc aperture_deck {} {
+    global vdd edge strobe_phase max_step
+    set aperture_input 10e-3
+    set aperture_stop [expr {$strobe_phase + 0.9e-9}]
+    set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
+        "let vdd_level = $vdd" \
+        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.6e-9}]" \
+        "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
+    for {set step 0} {$step < 9} {incr step} {
+        lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
+            "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
+            \$&turned $aperture_input \]" \
+            "tran 2p $aperture_stop 0 $max_step" "let last = length(time) - 1" \
+            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
+            "meas tran zero_time when sample=0 rise=1 td=\$&turn" \
+            "meas tran edge_time when v(strobe_a)=[expr {$vdd / 2}] rise=1" \
+            "let strobe_time = edge_time" "let decision = v(a_set)\[last\]" \
+            "if decision > vdd_level / 2" "let early = turn" "let zero_early = zero_time" \
+            "else" "let late = turn" "let zero_late = zero_time" "end"
+    }
+    lappend lines "echo lane_aperture \$&strobe_time \$&zero_early \$&zero_late" [control_tail]
+    set stimulus [join [list "vinput input_p input_n pwl(0 0 10p 0)" [trim_lines {0 0 0 0}]] \n]
+    write_deck aperture {sense bench_input} [parameters 1] $stimulus [join $lines \n]
+}
+
+# Step 1: find the isolated pulse and the strobe code from the runs of its three decks
+proc strobe_step {} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step isolated_ui folder
+    set level [expr {$vdd / 2}]
+    say "step 1: isolated pulse and strobe code"
+
+    # Read the restored clock late in the run, because its phase still settles for tens of ns
+    # after the clock lane starts, while the AC-coupled clock preamp finds its baseline
+    set settled {14e-9 20e-9}
     lassign [read_run isolated] table supply_table
     set times [measure::column $table time]
     set sample [measure::column $table sample]
@@ -416,36 +512,8 @@ proc strobe_step {} {
     say "isolated pulse: strobe delay at code 0 in the lane [format %.0f [expr {1e12 * $lane_delay_a}]] ps (pair A),\
         [format %.0f [expr {1e12 * $lane_delay_b}]] ps (pair B)"
 
-    # Step the delay code on the front end, driven by a bench clock
-    # Each power of two gives one code bit's weight, and 255 checks their sum
-    # A window opens only after the edges that entered the line before the code changed have left
-    # it, allowing 3.6 ns and 13 ps a code, more than the slow corner's delay. At ss the line's first
-    # edge leaves about 3.5 ns after its input's, so the code-0 window opens at 5 ns.
-    set code_steps {0 1 2 4 8 16 32 64 128 255}
-    set code_changes {0}
-    set code_windows {{5.0e-9 8.0e-9}}
-    foreach code [lrange $code_steps 1 end] {
-        set change [lindex $code_windows end 1]
-        set start [expr {$change + 3.6e-9 + $code * 13e-12}]
-        lappend code_changes $change
-        lappend code_windows [list $start [expr {$start + 2.6e-9}]]
-    }
-    set delay_stop [expr {[lindex $code_windows end 1] + 0.1e-9}]
-    set stimulus [join [list \
-        "vinput input_p input_n dc 0" \
-        [trim_lines {0 0 0 0}] \
-        [code_lines $code_steps $code_changes]] \n]
-    set waves {
-        strobe {v(strobe)}
-        strobe_a {v(xrx.strobe_a)}
-        strobe_b {v(xrx.strobe_b)}
-    }
-    set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
-    set control [join [list [control_head] \
-        [simulate_lines delay $delay_stop $saves $waves {i(vstrobe)}] \
-        [control_tail]] \n]
-    write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
-    run_deck delay
+    # Read the delay of each code on the front end, driven by a bench clock
+    lassign [code_schedule] code_steps code_changes code_windows
     lassign [read_run delay] table supply_table
     set times [measure::column $table time]
     set input_rise [measure::crossings $times [measure::column $table strobe] $level rise]
@@ -500,30 +568,8 @@ proc strobe_step {} {
     say "strobe: the line delays the restored clock by [format %.0f [expr {1e12 * $line_delay}]] ps at code 0"
     set delays_b [lmap delay $delays_b {expr {$delay + $shift_b}}]
 
-    # Find when the comparator decides: the instant, after the 50 % point of its strobe edge, at
-    # which a step through zero on its input flips the decision, searched by bisection on the sense path
-    set aperture_input 10e-3
-    set aperture_stop [expr {$strobe_phase + 0.9e-9}]
-    set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
-        "let vdd_level = $vdd" \
-        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.6e-9}]" \
-        "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
-    for {set step 0} {$step < 9} {incr step} {
-        lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
-            "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
-            \$&turned $aperture_input \]" \
-            "tran 2p $aperture_stop 0 $max_step" "let last = length(time) - 1" \
-            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
-            "meas tran zero_time when sample=0 rise=1 td=\$&turn" \
-            "meas tran edge_time when v(strobe_a)=[expr {$vdd / 2}] rise=1" \
-            "let strobe_time = edge_time" "let decision = v(a_set)\[last\]" \
-            "if decision > vdd_level / 2" "let early = turn" "let zero_early = zero_time" \
-            "else" "let late = turn" "let zero_late = zero_time" "end"
-    }
-    lappend lines "echo lane_aperture \$&strobe_time \$&zero_early \$&zero_late" [control_tail]
-    set stimulus [join [list "vinput input_p input_n pwl(0 0 10p 0)" [trim_lines {0 0 0 0}]] \n]
-    write_deck aperture {sense bench_input} [parameters 1] $stimulus [join $lines \n]
-    set log [run_deck aperture]
+    # Read when the comparator decides
+    set log [read_text [file join $folder aperture.log]]
     if {![regexp -line {^lane_aperture (\S+) (\S+) (\S+)} $log -> strobe_time zero_early zero_late]} {
         fail "aperture: the search printed no result"
     }
@@ -781,9 +827,8 @@ proc prbs_step {strobe trim model} {
 # Model step 1: the victim's pulses, its tap pulses and both aggressors' response at the StrongARM input
 # The strobe is parked, so that no kickback lands on the responses, and the clock lane's
 # transmitter sends the aggressors' transition, whose coil current both neighbours copy.
-proc pulse_run {} {
+proc pulse_deck {} {
     global ui
-    say "model: victim, tap and aggressor pulses at the StrongARM input"
     # Send an isolated rise, a fall and a rise one UI apart, an isolated fall, a rise and a fall one
     # UI apart, then an isolated rise and fall with tap 1 at 15 and tap 2 at 0, the same with the taps
     # swapped, and the aggressors' rise, each 8 UI after the one before. The aggressors then toggle
@@ -810,7 +855,6 @@ proc pulse_run {} {
         [simulate_lines pulses $stop {v(xrx.sample_p) v(xrx.sample_n)} $waves {i(vtx_data)}] \
         [control_tail]] \n]
     write_deck pulses {transmit clock_end sense} [parameters 0.5e-9 1] $stimulus $control
-    run_deck pulses
     return $events
 }
 
@@ -820,9 +864,8 @@ proc pulse_run {} {
 # operating point with the strobe high is latched, with the input pair in triode, so .noise reads
 # 5 to 9 mV there. The input pair's thermal noise is integrated over the boxcar bandwidth of the
 # integration phase instead, from the pair's gm during that phase, with gamma taken as 1.
-proc noise_run {} {
-    global vdd ui strobe_phase strobe_edge comparators max_step env
-    say "model: noise, kickback and the StrongARM's integration phase"
+proc noise_deck {} {
+    global vdd ui strobe_phase strobe_edge comparators max_step
     set fixture {
         vsa_supply vdd_sa 0 {vdd}
         vsa_common sa_common 0 dc 1.0
@@ -857,7 +900,13 @@ proc noise_run {} {
     lappend lines [control_tail]
     set stimulus [join [list "vinput input_p input_n dc 0 ac 1" [trim_lines {0 0 0 0}] $fixture] \n]
     write_deck noise {sense bench_input} [parameters 1] $stimulus [join $lines \n]
-    set log [run_deck noise]
+}
+
+# Read the noise run
+proc noise_read {} {
+    global folder env
+    say "model: noise, kickback and the StrongARM's integration phase"
+    set log [read_text [file join $folder noise.log]]
 
     # Read the preamp's noise and each run's kick, integration time and input pair gm
     if {![regexp -line {^model_preamp_noise (\S+)$} $log -> preamp] || ![string is double -strict $preamp] \
@@ -893,14 +942,31 @@ proc noise_run {} {
 }
 
 # Model step 3: the StrongARM's trip points at codes 0, -128 and 127 from the offset bench's search
-proc trip_run {} {
+proc trip_deck {} {
     global folder env
+    write_text [file join $folder trips.sp] [fill_template [read_text benches/offset.sp] \
+        [dict create HEADER $env(SIGNOFF_HEADER) NETLIST $env(SIGNOFF_NETLIST) SUPPLY $env(SIGNOFF_VDD)]]
+}
+
+# Read the trip points from the search's run, refusing a run that failed or reported an error
+proc trip_read {status output} {
+    global folder
     say "model: trip points of the StrongARM at codes 0, -128 and 127"
     source [file join [file dirname [file normalize [info script]]] offset.tcl]
-    set deck [file join $folder trips.sp]
-    write_text $deck [fill_template [read_text benches/offset.sp] \
-        [dict create HEADER $env(SIGNOFF_HEADER) NETLIST $env(SIGNOFF_NETLIST) SUPPLY $env(SIGNOFF_VDD)]]
-    set search [parse_search [run_ngspice $deck [file join $folder trips.log]]]
+    set log [file join $folder trips.log]
+    if {![file readable $log]} {
+        fail "trips: ngspice left no log\n$output"
+    }
+    set text "[read_text $log]\n$output"
+    if {$status} {
+        fail "trips: ngspice failed (see $log)\n$output"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:} $line]} {
+            fail "trips: ngspice reported \"[string trim $line]\" (see $log)"
+        }
+    }
+    set search [parse_search $text]
     set figures [offset_figures $search]
     set raw [expr {1e-3 * [dict get $search raw_trip_mv]}]
     set low [expr {1e-3 * [dict get $search low_trip_mv]}]
@@ -912,11 +978,10 @@ proc trip_run {} {
 }
 
 # Model step 4: write the block figures, run the model and the logic's training on it
-proc model_step {strobe} {
+proc model_step {strobe events trip_result} {
     global folder ui threshold_code env
-    set events [pulse_run]
-    set noise [noise_run]
-    set trips [trip_run]
+    set noise [noise_read]
+    set trips [trip_read {*}$trip_result]
 
     # Place pair A's decision at code 0 within a UI of the pulse's peak
     set latency [dict get $strobe latency]
@@ -947,7 +1012,7 @@ proc model_step {strobe} {
         fail "model: $output"
     }
     report $output
-    step_done "step 2's block runs and model"
+    step_done "the model"
     set codes [train $frontend]
 
     # Name the lobe that bit 0's trained strobe code samples
@@ -1040,9 +1105,19 @@ proc lane_blocks {work} {
     set folder $work
     set transcript {}
     set made_blocks 1
+
+    # Write the decks of step 1 and of the model's block runs, and run them side by side, the longest first
+    isolated_deck
+    delay_deck
+    aperture_deck
+    set events [pulse_deck]
+    noise_deck
+    trip_deck
+    set results [run_decks {pulses isolated delay trips aperture noise} trips]
+    step_done "step 1's runs and the model's block runs"
+
     set strobe [strobe_step]
-    step_done "step 1"
-    set model [model_step $strobe]
+    set model [model_step $strobe $events [dict get $results trips]]
     step_done "training"
     set folder $own
     return [dict create strobe $strobe model $model transcript $transcript]

@@ -173,4 +173,45 @@ test result_without_key {a result that lacks a key fails} -setup {
     bench::share probe {} {x} {value folder other} {make_result 5}
 } -returnCodes error -match glob -result {*has no other*}
 
+# Pool jobs that report how many jobs, themselves included, were running at their middle
+proc counting_jobs {folder count {pause 0.3}} {
+    file mkdir $folder
+    set jobs {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend jobs [list job$index [list sh -c "touch $folder/job$index; sleep $pause; ls $folder | wc -l; sleep $pause; rm $folder/job$index"]]
+    }
+    return $jobs
+}
+
+test pool_limit {no more jobs than the limit run at once, and every job runs} -setup {
+    fresh
+} -body {
+    set results [bench::run_pool [counting_jobs [file join $scratch running] 5] 2]
+    set others [lmap {name result} $results {string trim [lindex $result 1]}]
+    list [dict keys $results] [tcl::mathfunc::max {*}$others] [lsort -unique [lmap {name result} $results {lindex $result 0}]]
+} -result {{job0 job1 job2 job3 job4} 2 0}
+
+test pool_side_by_side {jobs within the limit run side by side} -setup {
+    fresh
+} -body {
+    set results [bench::run_pool [counting_jobs [file join $scratch running] 4] 4]
+    tcl::mathfunc::max {*}[lmap {name result} $results {string trim [lindex $result 1]}]
+} -result 4
+
+test pool_failure {a job that fails gives status 1 and its output, the others 0} -body {
+    set results [bench::run_pool {{good {sh -c "echo fine"}} {bad {sh -c "echo broken; exit 3"}}} 2]
+    lmap name {good bad} {
+        lassign [dict get $results $name] status output
+        list $status [string trim $output]
+    }
+} -result {{0 fine} {1 broken}}
+
+test pool_bad_job {a job that is not a name and a command fails} -body {
+    bench::run_pool {{lonely}} 2
+} -returnCodes error -match glob -result {*not a {name command} pair*}
+
+test pool_bad_limit {a limit below one fails} -body {
+    bench::run_pool {{a {true}}} 0
+} -returnCodes error -match glob -result {*below one*}
+
 cleanupTests

@@ -156,6 +156,8 @@ bench then runs three steps, which it prints with the CPU time of each:
    at +15 and tap 2 at 0, and the same with the taps swapped, so that the model takes the taps as the pulses
    that the bridge sends. The lane takes bit 0's trained strobe code and its four trims, with the threshold
    code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the -Vth ones.
+   The three runs of step 1 and the model's three block runs (pulses, noise and trip points) depend on none
+   of each other's results, so they run side by side, at most four at once and the longest first.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
    every UI, aligned with the victim and with the same polarity. Each neighbour's die coil carries twice the
    clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision
