@@ -201,12 +201,20 @@ proc bench::subcircuits {text tops} {
     return [join [dict values $kept] \n]
 }
 
+# Text of a netlist without its comment lines, which name the bench that it was written for
+proc bench::netlist_lines {path} {
+    return [join [lmap line [split [read_text $path] \n] {
+        expr {[regexp {^\s*\*} $line] ? [continue] : $line}
+    }] \n]
+}
+
 # Digest of files' contents and values, as a hex string
+# The paths are left out, because each bench has its own copy of the header and the cells.
 proc bench::digest {files values} {
     set text {}
     foreach path $files {
         set content [read_text $path]
-        append text "file [string length $path] $path [string length $content]\n" $content \n
+        append text "file [string length $content]\n" $content \n
     }
     foreach value $values {
         append text "value [string length $value]\n" $value \n

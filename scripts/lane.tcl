@@ -1124,11 +1124,12 @@ proc lane_blocks {work} {
 }
 
 # Make steps 1 and 2 once for the lane and model benches of a run, from everything that they read
-set inputs [concat [list $env(SIGNOFF_NETLIST) channel/channel.spice] $upper \
+set inputs [concat [list channel/channel.spice] $upper \
     {benches/lane.sp benches/offset.sp benches/dll.sp scripts/bench.tcl scripts/measure.tcl scripts/dll_lock.tcl
         scripts/lane.tcl scripts/offset.tcl scripts/logic.tcl} \
     [lsort [glob model/*.py rtl/*.sv tests/logic/*.sv]]]
-set settings [list "vdd $vdd" "temperature $env(SIGNOFF_TEMP)" "taps $taps" "start $dll_start"]
+set settings [list [bench::netlist_lines $env(SIGNOFF_NETLIST)] "vdd $vdd" "temperature $env(SIGNOFF_TEMP)" "taps $taps" \
+    "start $dll_start"]
 set made_blocks 0
 if {[catch {bench::share lane_blocks $inputs $settings {strobe model transcript} lane_blocks} blocks]} {
     fail "steps 1 and 2: $blocks"

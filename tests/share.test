@@ -58,6 +58,11 @@ test subcircuits_missing {a top that the netlist lacks fails} -body {
     bench::subcircuits [read_text [file join $cases share_cells.spice]] {top nocell}
 } -returnCodes error -match glob -result {*no subcircuit nocell*}
 
+test netlist_lines {a netlist's comment lines are left out, its other lines kept} -body {
+    set lines [split [bench::netlist_lines [file join $cases share_cells.spice]] \n]
+    list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^\s*\*}]] [llength [lsearch -all $lines .ends*]]
+} -result {{.subckt top in out vdd vss} 0 4}
+
 test digest_content {the digest follows a file's content and every value} -setup {
     fresh
     set path [file join $scratch input.txt]
@@ -86,6 +91,18 @@ test claim_then_take {the first call makes the result, a second takes it without
         [expr {[file dirname [dict get $first folder]] eq [file join $scratch spec shared]}] \
         [file exists [file join [dict get $first folder] done]]
 } -result {1 42 42 1 1}
+
+test other_bench_copies {benches with their own copies of the header and a file of the same contents share} -setup {
+    fresh
+    file copy [file join $cases share_header.spice] [file join $scratch header.spice]
+    write_text [file join $scratch one.txt] "cells"
+    write_text [file join $scratch two.txt] "cells"
+} -body {
+    bench::share probe [list [file join $scratch one.txt]] {x} {value folder} {make_result 1}
+    set ::env(SIGNOFF_HEADER) [file join $scratch header.spice]
+    set result [bench::share probe [list [file join $scratch two.txt]] {x} {value folder} {make_result 2}]
+    list $::made [dict get $result value]
+} -result {1 1}
 
 test key_changes {another value, seed or corner makes its own result} -setup {
     fresh
