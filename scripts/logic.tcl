@@ -143,15 +143,18 @@ proc logic::parse_case {name text} {
 
 # Run the cases, a few at a time, each in its own process, with more plusargs for some of them. The
 # program is a command list: the Verilator program, or vvp with its compiled file.
-proc logic::run_cases {folder program cases {extra {}}} {
+proc logic::run_cases {folder program cases {extra {}} {limit {}}} {
     variable root
     variable jobs
+    if {$limit eq {}} {
+        set limit $jobs
+    }
     set queue $cases
     set running {}
     set outputs {}
     set results {}
     while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
+        while {[llength $queue] && [dict size $running] < $limit} {
             set queue [lassign $queue name frontend bench_case seed]
             set log [file join $folder $name.log]
             set more [expr {[dict exists $extra $name] ? [dict get $extra $name] : {}}]
@@ -297,7 +300,8 @@ proc logic::train {frontend codes} {
         lappend runs start_$start $frontend start_$start 1
         dict set extra start_$start [list +codes=$output_file +neighbours_toggling]
     }
-    set results [run_cases $folder [list vvp -n [file join $folder tb.vvp]] $runs $extra]
+    # Run all four at once, because the lane bench waits for the codes with nothing else running
+    set results [run_cases $folder [list vvp -n [file join $folder tb.vvp]] $runs $extra 4]
     set worst 0.0
     dict for {name result} $results {
         set start [string range $name 6 end]
