@@ -620,6 +620,16 @@ Trained codes failed on the transistors
    mirrored strobe line and the window of each code opened after the line's delay at ss, the lane at tt on
    trained codes gave 0 errors in 127 bits (lane bench, schematic).
 
+PRBS7 segments moved the lane's figures
+   To shorten the lane bench, its 127 compared bits of PRBS7 were run as four segments of 32, 32, 32 and 31
+   bits side by side, each from the lock with the 16 PRBS7 bits before it and trailing bits to a whole word. At
+   tt the segments gave 0 errors in 127 bits, but a smallest peak of 42.06 mV against 42.82 mV in one run, a
+   sampling margin of 15.04 mV against 16.35 mV, model agreement on the margin of 26.22 % against 13.78 % and
+   46.83 pJ/bit against 47.18 pJ/bit (lane bench, schematic, same trained codes). In every segment each decision
+   falls 29 to 30 ps after its UI's launch plus the latency, while in one run it moves from 29 ps over the first
+   32 bits to 19 ps over the last 16, so the restored clock's phase against the data still moves 80 ns after the
+   lock and the segments saw only its start. The PRBS7 run is kept whole.
+
 Logic
 -----
 

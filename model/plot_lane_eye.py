@@ -39,8 +39,11 @@ def main():
     parser.add_argument("--skip", type=float, default=20e-9, help="settling time left out, s")
     arguments = parser.parse_args()
 
-    # Read the run and the comparator's aperture from its log
-    waves = read_waves(arguments.run / "prbs.waves.txt")
+    # Read the PRBS7 segments' runs and the comparator's aperture from the log
+    paths = sorted(arguments.run.glob("prbs[0-9]*.waves.txt"))
+    if not paths:
+        raise SystemExit(f"eye: no PRBS7 run in {arguments.run}")
+    runs = [read_waves(path) for path in paths]
     log = (arguments.run / "command.log").read_text()
     found = re.search(r"the comparator decides (-?\d+) ps after its strobe edge", log)
     if not found:
@@ -51,19 +54,22 @@ def main():
     if not errors or not compared:
         raise SystemExit("eye: the lane log holds no bit count")
 
-    # Fold the input on the decisions of both pairs
-    times = waves["time"]
-    sample = waves["sample"] * 1e3
-    supply = max(waves["strobe_a"].max(), waves["strobe_b"].max())
+    # Fold the input on the decisions of both pairs in every segment
     figure, axes = plt.subplots(figsize=(6.0, 4.0))
+    offsets = np.linspace(-UI, UI, 201)
     for pair, colour in (("a", "tab:blue"), ("b", "tab:orange")):
-        decisions = rising(times, waves[f"strobe_{pair}"], supply / 2) + aperture
-        decisions = decisions[(decisions > arguments.skip) & (decisions < times[-1] - UI)]
-        offsets = np.linspace(-UI, UI, 201)
-        for decision in decisions:
-            axes.plot(offsets * 1e12, np.interp(decision + offsets, times, sample), color=colour,
-                      linewidth=0.4, alpha=0.35)
-        axes.plot([], [], color=colour, label=f"pair {pair.upper()}, {len(decisions)} decisions")
+        count = 0
+        for waves in runs:
+            times = waves["time"]
+            sample = waves["sample"] * 1e3
+            supply = max(waves["strobe_a"].max(), waves["strobe_b"].max())
+            decisions = rising(times, waves[f"strobe_{pair}"], supply / 2) + aperture
+            decisions = decisions[(decisions > arguments.skip) & (decisions < times[-1] - UI)]
+            for decision in decisions:
+                axes.plot(offsets * 1e12, np.interp(decision + offsets, times, sample), color=colour,
+                          linewidth=0.4, alpha=0.35)
+            count += len(decisions)
+        axes.plot([], [], color=colour, label=f"pair {pair.upper()}, {count} decisions")
 
     # Mark the thresholds and the decision instant
     for level in (THRESHOLD, -THRESHOLD):

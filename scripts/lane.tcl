@@ -652,22 +652,14 @@ proc trained_codes {strobe codes} {
     return [list $strobe [dict create trims $trims]]
 }
 
-# Step 3: run PRBS7 with both neighbours toggling and print the figures
-proc prbs_step {strobe trim model} {
-    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
-    set level [expr {$vdd / 2}]
-    dict with strobe {}
-    set trims [dict get $trim trims]
+# Compared bits of each segment of step 3's PRBS7 run, whole words in all but the last
+# The run is kept whole, because the restored clock's phase against the data still moves by about
+# 10 ps over its 127 bits, and segments of 32 bits, each from the lock, saw only its first 20 ns.
+set prbs_segments {127}
 
-    say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
-    set prbs [measure::prbs7 127]
-    set lead 8
-    set settling 16
-    set trailing 17
-    set stream [concat [lrepeat $lead 0] [lrange $prbs end-[expr {$settling - 1}] end] $prbs \
-        [lrange $prbs 0 [expr {$trailing - 1}]]]
-    set first_compared [expr {$lead + $settling}]
-    set prbs_stop [expr {[launch [llength $stream]] + $latency + 2e-9}]
+# Deck of one segment of step 3
+proc prbs_deck {name stream stop strobe_code trims} {
+    global supplies outputs
     set stimulus [join [list \
         [data_lines $stream] \
         [clock_lines] \
@@ -687,87 +679,158 @@ proc prbs_step {strobe trim model} {
         lappend saves "v($output)"
     }
     set control [join [list [control_head] \
-        [simulate_lines prbs $prbs_stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
+        [simulate_lines $name $stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
         [control_tail]] \n]
-    write_deck prbs {transmit clock_receiver lane} [parameters 0.5e-9] $stimulus $control
-    run_deck prbs
-    lassign [read_run prbs] table supply_table
-    set times [measure::column $table time]
-    set sample [measure::column $table sample]
+    write_deck $name {transmit clock_receiver lane} [parameters 0.5e-9] $stimulus $control
+}
 
-    # Sample the sixteen decision streams at each rising edge of the word clock
-    set word_edges [measure::crossings $times [measure::column $table clk200] $level rise]
-    if {[llength $word_edges] < 20} {
-        fail "prbs: only [llength $word_edges] word clock edges"
+# Step 3: run PRBS7 with both neighbours toggling and print the figures
+# The 127 compared bits are sent as segments on word boundaries, each its own run from the lock,
+# so that the segments run side by side. Every figure is taken over the compared bits of all the
+# segments together, as over one run.
+proc prbs_step {strobe trim model} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step prbs_segments
+    set level [expr {$vdd / 2}]
+    dict with strobe {}
+    set trims [dict get $trim trims]
+
+    if {[llength $prbs_segments] > 1} {
+        say "step 3: PRBS7 at 1.6 Gb/s as [llength $prbs_segments] segments side by side, both neighbours toggling"
+    } else {
+        say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
     }
-    for {set index 0} {$index < 8} {incr index} {
-        set set_bits($index) [measure::logic [measure::sample $times [measure::column $table set$index] $word_edges] $vdd]
-        set reset_n_bits($index) [measure::logic [measure::sample $times [measure::column $table reset_n$index] $word_edges] $vdd]
+    set prbs [measure::prbs7 127]
+    set names {}
+    set first 0
+    foreach count $prbs_segments {
+        set name prbs[expr {[llength $names] + 1}]
+        lassign [measure::prbs_segment $prbs $first $count 8 16 17] stream first_compared
+        prbs_deck $name $stream [expr {[launch [llength $stream]] + $latency + 2e-9}] $strobe_code $trims
+        dict set segments $name [dict create first $first count $count stream $stream first_compared $first_compared]
+        lappend names $name
+        incr first $count
     }
-    set set_stream {}
-    set reset_n_stream {}
-    for {set w 0} {$w < [llength $word_edges]} {incr w} {
+    if {$first != [llength $prbs]} {
+        fail "prbs: the segments hold $first bits, not [llength $prbs]"
+    }
+    run_decks $names
+
+    set aligned {}
+    set longest 0
+    set pulse_count 0
+    set all_peaks {}
+    set all_offsets {}
+    set all_decisions {}
+    set all_values {}
+    set all_changes {}
+    set all_levels {}
+    foreach supply $supplies {
+        set supply_energy($supply) 0.0
+        set supply_bits($supply) 0
+    }
+    foreach name $names {
+        dict with segments $name {}
+        lassign [read_run $name] table supply_table
+        set times [measure::column $table time]
+        set sample [measure::column $table sample]
+
+        # Sample the sixteen decision streams at each rising edge of the word clock
+        set word_edges [measure::crossings $times [measure::column $table clk200] $level rise]
+        if {[llength $word_edges] < [llength $stream] / 8 - 1} {
+            fail "prbs: only [llength $word_edges] word clock edges in $name"
+        }
         for {set index 0} {$index < 8} {incr index} {
-            lappend set_stream [lindex $set_bits($index) $w]
-            lappend reset_n_stream [lindex $reset_n_bits($index) $w]
+            set set_bits($index) [measure::logic [measure::sample $times [measure::column $table set$index] $word_edges] $vdd]
+            set reset_n_bits($index) [measure::logic [measure::sample $times [measure::column $table reset_n$index] $word_edges] $vdd]
+        }
+        set set_stream {}
+        set reset_n_stream {}
+        for {set w 0} {$w < [llength $word_edges]} {incr w} {
+            for {set index 0} {$index < 8} {incr index} {
+                lappend set_stream [lindex $set_bits($index) $w]
+                lappend reset_n_stream [lindex $reset_n_bits($index) $w]
+            }
+        }
+
+        # Rebuild the level and keep it with the bits sent for the alignment of all segments
+        set received [measure::rebuild $set_stream $reset_n_stream 0]
+        lappend aligned [list [lrange $prbs $first [expr {$first + $count - 1}]] $received]
+        set longest [expr {max($longest, [llength $received])}]
+
+        # Find the first-lobe peak of every pulse among the compared bits
+        set strobe_edges [lsort -real [concat \
+            [measure::crossings $times [measure::column $table strobe_a] $level rise] \
+            [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
+        set pulses {}
+        for {set n $first_compared} {$n < $first_compared + $count} {incr n} {
+            set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+            if {$change} {
+                lappend pulses [list [expr {[launch $n] + $latency}] $change]
+            }
+        }
+        incr pulse_count [llength $pulses]
+        lappend all_peaks {*}[lmap peak [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]] {
+            lindex $peak 0
+        }]
+
+        # Take each UI's decision at the strobe edge nearest its launch plus the latency, the instants
+        # that the model is given
+        set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
+        set instants {}
+        for {set n $first_compared} {$n < $first_compared + $count} {incr n} {
+            lappend instants [expr {[launch $n] + $latency}]
+            lappend all_changes [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+            lappend all_levels [lindex $stream $n]
+        }
+        set chosen [measure::nearest $decision_edges $instants]
+        lappend all_decisions {*}[lmap decision $chosen instant $instants {expr {$decision - $instant + $latency}}]
+        lappend all_offsets {*}[lmap decision $chosen instant $instants {expr {$decision - $instant}}]
+        if {[lsort -real $chosen] ne $chosen} {
+            fail "prbs: the decisions in $name are out of order"
+        }
+        lappend all_values {*}[measure::sample $times $sample $chosen]
+
+        # Energy over the compared bits for the data supplies and whole clock periods for the others
+        set supply_times [measure::column $supply_table time]
+        set transmit_start [expr {[launch $first_compared] - $ui / 2}]
+        foreach supply $supplies {
+            set bits [expr {$supply in {vtx_data vrx_data} ? $count : 2 * (($count + 1) / 2)}]
+            set from [expr {[string match vtx* $supply] ? $transmit_start : $transmit_start + $latency}]
+            set energy [measure::supply_energy $supply_times [measure::column $supply_table i($supply)] $vdd \
+                $from [expr {$from + $bits * $ui}]]
+            if {$energy <= 0} {
+                fail "energy: $supply drew no energy in $name"
+            }
+            set supply_energy($supply) [expr {$supply_energy($supply) + $energy}]
+            incr supply_bits($supply) $bits
         }
     }
 
-    # Rebuild the level, align it with the bits sent and count errors
-    set received [measure::rebuild $set_stream $reset_n_stream 0]
+    # Align all segments at one lag and count errors
     set lags {}
-    for {set lag 0} {$lag + [llength $prbs] <= [llength $received]} {incr lag} {
+    for {set lag 0} {$lag < $longest} {incr lag} {
         lappend lags $lag
     }
-    set result [measure::align $prbs $received $lags]
+    set result [measure::align_segments $aligned $lags]
     say "prbs: [dict get $result errors] errors in [dict get $result compared] bits at received bit\
-        [dict get $result lag], [dict get $result next_errors] at the next best alignment"
+        [dict get $result lag][expr {[llength $names] > 1 ? " of each segment" : ""}],\
+        [dict get $result next_errors] at the next best alignment"
 
-    # Find the first-lobe peak of every pulse among the compared bits
-    set strobe_edges [lsort -real [concat \
-        [measure::crossings $times [measure::column $table strobe_a] $level rise] \
-        [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
-    set pulses {}
-    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
-        set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
-        if {$change} {
-            lappend pulses [list [expr {[launch $n] + $latency}] $change]
-        }
-    }
-    set peaks [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]]
-    set pulse_peak [measure::smallest [lmap peak $peaks {lindex $peak 0}]]
-
-    # Take each UI's decision at the strobe edge nearest its launch plus the latency, the instants
-    # that the model is given
-    set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
-    set instants {}
-    set changes {}
-    set levels {}
-    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
-        lappend instants [expr {[launch $n] + $latency}]
-        lappend changes [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
-        lappend levels [lindex $stream $n]
-    }
-    set chosen [measure::nearest $decision_edges $instants]
-    set decisions [lmap decision $chosen instant $instants {expr {$decision - $instant + $latency}}]
-    set offsets [lmap decision $chosen instant $instants {expr {$decision - $instant}}]
-    set values [measure::sample $times $sample [lsort -real $chosen]]
-    if {[lsort -real $chosen] ne $chosen} {
-        fail "prbs: the decisions are out of order"
-    }
+    set pulse_peak [measure::smallest $all_peaks]
     set threshold [dict get $model threshold_v]
-    lassign [measure::sampling_margins $values $changes $levels $threshold] detect hold
+    lassign [measure::sampling_margins $all_values $all_changes $all_levels $threshold] detect hold
     set lane_margin [expr {min($detect, $hold)}]
-    say "prbs: [llength $pulses] pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV"
+    say "prbs: $pulse_count pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV"
     say "prbs: at each UI's launch plus [format %.0f [expr {1e12 * $latency}]] ps, decisions\
-        [format %.0f [expr {1e12 * [measure::smallest $offsets]}]] to\
-        [format %.0f [expr {1e12 * [tcl::mathfunc::max {*}$offsets]}]] ps from it; detect margin\
+        [format %.0f [expr {1e12 * [measure::smallest $all_offsets]}]] to\
+        [format %.0f [expr {1e12 * [tcl::mathfunc::max {*}$all_offsets]}]] ps from it; detect margin\
         [format %.1f [expr {1e3 * $detect}]] mV, hold margin [format %.1f [expr {1e3 * $hold}]] mV at the\
         threshold of [format %.2f [expr {1e3 * $threshold}]] mV"
 
-    # Compare the model's prediction of this run with the transistors, at the same decision instants
-    # and with the same taps and threshold
-    lassign [model_compare $model $stream $first_compared [llength $prbs] $decisions $threshold $::taps] \
+    # Compare the model's prediction of the whole PRBS7 stream with the transistors, at the same
+    # decision instants and with the same taps and threshold
+    set stream [concat [lrepeat 8 0] [lrange $prbs end-15 end] $prbs [lrange $prbs 0 16]]
+    lassign [model_compare $model $stream 24 [llength $prbs] $all_decisions $threshold $::taps] \
         model_peak model_margin
     set peak_error [expr {100 * abs($model_peak - $pulse_peak) / $pulse_peak}]
     set margin_error [expr {100 * abs($model_margin - $lane_margin) / abs($lane_margin)}]
@@ -775,18 +838,9 @@ proc prbs_step {strobe trim model} {
         [format %.2f [expr {1e3 * $pulse_peak}]] mV; sampling margin [format %.2f [expr {1e3 * $model_margin}]] mV\
         against [format %.2f [expr {1e3 * $lane_margin}]] mV, at [format %.2f [expr {1e3 * $threshold}]] mV"
 
-    # Energy over one PRBS7 period for the data supplies and 64 clock periods for the others
-    set supply_times [measure::column $supply_table time]
-    set transmit_start [expr {[launch $first_compared] - $ui / 2}]
+    # Energy a bit of each supply over the compared bits of all segments
     foreach supply $supplies {
-        set count [expr {$supply in {vtx_data vrx_data} ? 127 : 128}]
-        set from [expr {[string match vtx* $supply] ? $transmit_start : $transmit_start + $latency}]
-        set energy [measure::supply_energy $supply_times [measure::column $supply_table i($supply)] $vdd \
-            $from [expr {$from + $count * $ui}]]
-        if {$energy <= 0} {
-            fail "energy: $supply drew no energy"
-        }
-        set per_bit($supply) [expr {1e12 * $energy / $count}]
+        set per_bit($supply) [expr {1e12 * $supply_energy($supply) / $supply_bits($supply)}]
     }
     set energy_tx_data $per_bit(vtx_data)
     set energy_tx_dll $per_bit(vtx_dll)

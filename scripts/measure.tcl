@@ -260,6 +260,79 @@ proc measure::align {sent received lags} {
     return [dict create lag $lag errors $errors compared [llength $sent] next_errors $next_errors]
 }
 
+# Stream of one segment of a PRBS run and the index in it of the first compared bit
+# A quiet lead comes first, then the settling bits sent before the compared bits, the compared bits,
+# and at least the trailing bits, up to a whole word of 8 bits. The bits run on cyclically through
+# the PRBS period.
+proc measure::prbs_segment {prbs first count lead settling trailing} {
+    set length [llength $prbs]
+    foreach {name value} [list first $first count $count lead $lead settling $settling trailing $trailing] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "prbs_segment: $name '$value' is not a count"
+        }
+    }
+    if {!$length || $count < 1 || $first + $count > $length} {
+        error "prbs_segment: bits $first to [expr {$first + $count - 1}] are not within the $length bits"
+    }
+    if {($lead + $settling) % 8} {
+        error "prbs_segment: the compared bits start at bit [expr {$lead + $settling}], not at a word"
+    }
+    set trailing [expr {$trailing + (8 - ($lead + $settling + $count + $trailing) % 8) % 8}]
+    set stream [lrepeat $lead 0]
+    for {set n [expr {$first - $settling}]} {$n < $first + $count + $trailing} {incr n} {
+        lappend stream [lindex $prbs [expr {$n % $length}]]
+    }
+    return [list $stream [expr {$lead + $settling}]]
+}
+
+# Align segments of a run at one common lag and count their errors together
+# Each segment is a {sent received} pair from its own run, whose compared bits start at the same
+# place in its stream, so every segment's received bits lag by the same count. The lag with the
+# fewest errors over all segments wins, as in align.
+proc measure::align_segments {segments lags} {
+    if {![llength $segments]} {
+        error "align_segments: no segments"
+    }
+    set compared 0
+    foreach segment $segments {
+        if {[llength $segment] != 2} {
+            error "align_segments: segment is not a {sent received} pair"
+        }
+        if {![llength [lindex $segment 0]]} {
+            error "align_segments: a segment sent nothing"
+        }
+        incr compared [llength [lindex $segment 0]]
+    }
+    set best {}
+    set next {}
+    foreach lag $lags {
+        set errors 0
+        foreach segment $segments {
+            lassign $segment sent received
+            if {$lag < 0 || $lag + [llength $sent] > [llength $received]} {
+                set errors {}
+                break
+            }
+            incr errors [errors_at $sent $received $lag]
+        }
+        if {$errors eq {}} {
+            continue
+        }
+        if {$best eq {} || $errors < [lindex $best 1]} {
+            set next $best
+            set best [list $lag $errors]
+        } elseif {$next eq {} || $errors < [lindex $next 1]} {
+            set next [list $lag $errors]
+        }
+    }
+    if {$best eq {}} {
+        error "align_segments: no lag among {$lags} fits every segment"
+    }
+    lassign $best lag errors
+    set next_errors [expr {$next eq {} ? -1 : [lindex $next 1]}]
+    return [dict create lag $lag errors $errors compared $compared next_errors $next_errors]
+}
+
 # Find the first-lobe peak of each pulse, signed so that a pulse of the right sign is positive
 # Each pulse is {time sign}, and the peak is the largest local maximum within half_window of its
 # time. A pulse whose window holds no local maximum, because it merges into a lobe of the pulse

@@ -273,6 +273,87 @@ test align-empty {nothing sent fails} -body {
     measure::align {} $received {0}
 } -returnCodes error -result {align: nothing was sent}
 
+# Segments of a PRBS7 stream
+test prbs-segment-first {the first segment settles on the period's last bits and trails to a whole word} -body {
+    lassign [measure::prbs_segment $sent 0 32 8 16 17] stream start
+    list [llength $stream] $start [lrange $stream 0 7] [expr {[lrange $stream 8 23] eq [lrange $sent 111 126]}] \
+        [expr {[lrange $stream 24 55] eq [lrange $sent 0 31]}] [expr {[lrange $stream 56 end] eq [lrange $sent 32 55]}]
+} -result {80 24 {0 0 0 0 0 0 0 0} 1 1 1}
+
+test prbs-segment-last {the last segment trails into the next period} -body {
+    lassign [measure::prbs_segment $sent 96 31 8 16 17] stream start
+    list [llength $stream] [expr {[lrange $stream 8 23] eq [lrange $sent 80 95]}] \
+        [expr {[lrange $stream 24 54] eq [lrange $sent 96 126]}] [expr {[lrange $stream 55 end] eq [lrange $sent 0 16]}]
+} -result {72 1 1 1}
+
+test prbs-segment-whole {one segment of all 127 bits is the stream of one run} -body {
+    lassign [measure::prbs_segment $sent 0 127 8 16 17] stream start
+    expr {$stream eq [concat [lrepeat 8 0] [lrange $sent end-15 end] $sent [lrange $sent 0 16]]}
+} -result 1
+
+test prbs-segment-outside {bits beyond the period fail} -body {
+    measure::prbs_segment $sent 100 32 8 16 17
+} -returnCodes error -match glob -result {*not within the 127 bits*}
+
+test prbs-segment-word {compared bits that start off a word fail} -body {
+    measure::prbs_segment $sent 0 32 8 15 17
+} -returnCodes error -match glob -result {*not at a word*}
+
+test prbs-segment-garbled {a count that is not a count fails} -body {
+    measure::prbs_segment $sent 0 thirty 8 16 17
+} -returnCodes error -match glob -result {*count 'thirty' is not a count*}
+
+# Segments of a PRBS7 run, each received with the same five bits ahead
+set segment_sent [list [lrange $sent 0 31] [lrange $sent 32 63] [lrange $sent 64 95] [lrange $sent 96 126]]
+set segment_received [lmap bits $segment_sent {concat {1 0 1 0 1} $bits {0 0 1 1 0 1 1}}]
+
+# Pair each segment's bits sent with its bits received
+proc segments {sent received} {
+    lmap bits $sent got $received {list $bits $got}
+}
+
+test align-segments-clean {clean segments align at their common lag with all bits compared} -body {
+    set result [measure::align_segments [segments $segment_sent $segment_received] {0 1 2 3 4 5 6 7 8 9 10}]
+    list [dict get $result lag] [dict get $result errors] [dict get $result compared] [expr {[dict get $result next_errors] > 20}]
+} -result {5 0 127 1}
+
+test align-segments-counts {errors in every segment add up at the common lag} -body {
+    set damaged $segment_received
+    lset damaged 0 9 [expr {1 - [lindex $damaged 0 9]}]
+    lset damaged 3 30 [expr {1 - [lindex $damaged 3 30]}]
+    lset damaged 3 12 x
+    set result [measure::align_segments [segments $segment_sent $damaged] {0 1 2 3 4 5 6 7 8 9 10}]
+    list [dict get $result lag] [dict get $result errors]
+} -result {5 3}
+
+test align-segments-common {a segment that fits best at another lag does not move the common lag} -body {
+    set shifted $segment_received
+    lset shifted 1 [concat {0} [lindex $segment_received 1]]
+    set result [measure::align_segments [segments $segment_sent $shifted] {0 1 2 3 4 5 6 7 8 9 10}]
+    list [dict get $result lag] [expr {[dict get $result errors] > 5}]
+} -result {5 1}
+
+test align-segments-order {the fewest errors win whichever lag comes first} -body {
+    set one [list [list {1 0 1 1} {1 0 1 1 0 1 1 1}]]
+    list [dict get [measure::align_segments $one {0 4}] lag] [dict get [measure::align_segments $one {4 0}] lag] \
+        [dict get [measure::align_segments [list [list {0 1 1 1} {1 0 1 1 0 1 1 1}]] {0 4}] lag]
+} -result {0 0 4}
+
+test align-segments-short {a lag that leaves any segment is skipped, and no lag that fits every segment fails} -body {
+    set short $segment_received
+    lset short 2 [lrange [lindex $segment_received 2] 0 35]
+    measure::align_segments [segments $segment_sent $short] {5 6 7}
+} -returnCodes error -match glob -result {align_segments: no lag*}
+
+test align-segments-empty {no segments or a segment that sent nothing fails} -body {
+    list [catch {measure::align_segments {} {0}} first] $first \
+        [catch {measure::align_segments [list [list {} {1 0}]] {0}} second] $second
+} -result {1 {align_segments: no segments} 1 {align_segments: a segment sent nothing}}
+
+test align-segments-garbled {a segment that is not a pair fails} -body {
+    measure::align_segments [list {1 0 1}] {0}
+} -returnCodes error -match glob -result {*not a {sent received} pair*}
+
 test align-garbled {a sent bit that is not a bit fails} -body {
     measure::align {0 1 y} $received {0}
 } -returnCodes error -match glob -result {*sent bit 'y'*}

@@ -124,16 +124,19 @@ counted at code 255 from the bench's own run of one line.
 | Bias generators | 0.11 | |
 | Total | 50.17 | 44 |
 
-The lane with its model steps cost 3494 CPU seconds at tt, against about 1550 in the plan, on a machine running
-about ten simulations on eight cores. Each step prints its own:
+The lane with its model steps cost 4004 CPU seconds at tt and took 59 minutes, run alone with `signoff sim` on a
+machine whose load stood near eight on eight cores (`lane`, tt, schematic). Each step prints its own CPU time,
+and the minutes are those of that run:
 
-| Step | CPU seconds at tt |
-|---|---|
-| tx_dll's lock alone | 271 |
-| Isolated pulse, strobe line and aperture runs | 455 |
-| The model's block runs and the model | 764 |
-| Training in Icarus | 239 |
-| PRBS7 run | 1764 |
+| Step | CPU seconds at tt | Minutes |
+|---|---|---|
+| tx_dll's lock alone | 315 | 5.3 |
+| Isolated pulse, strobe line and aperture runs, and the model's block runs, side by side | 1419 | 14.8 |
+| The model and the training in Icarus | 334 | 3.8 |
+| PRBS7 run | 1936 | 34.7 |
+
+The model's pulse run is the longest of the six runs side by side and sets the time of that step. The
+training took 2.7 minutes in a later lane run at tt, with its four starting words at once.
 
 At ff the bench reached 3776 CPU seconds by the end of its PRBS7 run. The PRBS7 run is a transistor deck of
 about 3900 MOSFETs over 110 ns at a 10 ps largest step (1449 in tx_lane, 841 in tx_lane_clock and 418 in tx_dll), and larger steps moved the strobe line's delay. The
@@ -163,6 +166,16 @@ bench then runs three steps, which it prints with the CPU time of each:
    clock lane's coil current, which is the data lane's current toggling every UI. The sixteen decision
    streams are sampled at the 200 MHz word clock, the level is rebuilt from the set and reset decisions, and the
    bits are compared with those sent.
+
+The bench can make the PRBS7 run as segments on word boundaries (`prbs_segments` in `scripts/lane.tcl`), each
+its own transient from the lock, run side by side. Each segment sends, after a quiet word, the 16 PRBS7 bits
+that come before its compared bits, then its compared bits and at least 17 trailing bits up to a whole word.
+The figures are then taken over the compared bits of all segments together: the errors at the one alignment
+that fits every segment best, the smallest peak, the sampling margin, the model's comparison on the whole
+stream at the same decision instants, and each supply's energy summed over the compared windows and divided by
+the bits. The run is kept as one segment of 127 bits, because the restored clock's phase against the data is
+still moving when the first segment ends, and four segments of 32 bits moved the margin agreement from 13.78 %
+to 26.22 % at tt (Design failures, under Statistical model).
 
 After the PRBS7 run the bench takes each UI's decision at the strobe edge nearest its launch plus the latency,
 and gives the model the same instants, the trained threshold and the tap codes, so that both sides judge the
