@@ -12,8 +12,16 @@ proc fail {message} {
 
 # Report progress
 proc say {message} {
-    puts "lane: $message"
+    report "lane: $message"
+}
+
+# Print lines and keep them, so that a bench that takes this bench's steps can print them too
+set transcript {}
+proc report {text} {
+    global transcript
+    puts $text
     flush stdout
+    append transcript $text \n
 }
 
 # Read the corner
@@ -126,11 +134,36 @@ proc write_deck {name sections parameters stimulus control} {
 
 # Run a deck and refuse a failed simulation
 proc run_deck {name} {
-    global folder max_step
+    global folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     say "$name: ngspice -b $name.sp"
     set status [catch {exec ngspice -b -o $log $deck 2>@1} output]
+    return [check_deck $name $status $output]
+}
+
+# Run decks side by side, at most four at once, started in the order given, and refuse any failed lane deck
+# Returns each run's exit status and output, for the decks of another script, which checks them itself.
+proc run_decks {names {others {}}} {
+    global folder
+    set jobs {}
+    foreach name $names {
+        lappend jobs [list $name [list ngspice -b -o [file join $folder $name.log] [file join $folder $name.sp]]]
+    }
+    say "[join $names {, }]: ngspice -b side by side, at most four at once"
+    set results [bench::run_pool $jobs 4]
+    foreach name $names {
+        if {$name ni $others} {
+            check_deck $name {*}[dict get $results $name]
+        }
+    }
+    return $results
+}
+
+# Refuse a run that failed, and give its log
+proc check_deck {name status output} {
+    global folder
+    set log [file join $folder $name.log]
     if {![file readable $log]} {
         fail "$name: ngspice left no log\n$output"
     }
@@ -350,19 +383,14 @@ proc within {crossings window} {
     return [lmap crossing $crossings {expr {$crossing >= $from && $crossing <= $to ? $crossing : [continue]}}]
 }
 
-# Step 1: find the isolated pulse and the strobe code
-proc strobe_step {} {
-    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
-    set level [expr {$vdd / 2}]
+# UI of the isolated pulse in step 1
+set isolated_ui 16
 
-    say "step 1: isolated pulse and strobe code"
-    set isolated_ui 16
+# Step 1's run of an isolated pulse through the whole lane
+proc isolated_deck {} {
+    global isolated_ui
     set stream [concat [lrepeat $isolated_ui 0] [lrepeat 16 1]]
     set isolated_stop 20e-9
-
-    # Read the restored clock late in the run, because its phase still settles for tens of ns
-    # after the clock lane starts, while the AC-coupled clock preamp finds its baseline
-    set settled {14e-9 20e-9}
     set stimulus [join [list \
         [data_lines $stream] \
         [clock_lines] \
@@ -381,7 +409,83 @@ proc strobe_step {} {
         [simulate_lines isolated $isolated_stop $saves $waves {i(vstrobe)}] \
         [control_tail]] \n]
     write_deck isolated {transmit clock_receiver front} [parameters 0.5e-9] $stimulus $control
-    run_deck isolated
+}
+
+# Delay codes of step 1's strobe line run, the times at which each is set and the window in which it is read
+# Each power of two gives one code bit's weight, and 255 checks their sum
+# A window opens only after the edges that entered the line before the code changed have left
+# it, allowing 3.6 ns and 13 ps a code, more than the slow corner's delay. At ss the line's first
+# edge leaves about 3.5 ns after its input's, so the code-0 window opens at 5 ns.
+proc code_schedule {} {
+    set code_steps {0 1 2 4 8 16 32 64 128 255}
+    set code_changes {0}
+    set code_windows {{5.0e-9 8.0e-9}}
+    foreach code [lrange $code_steps 1 end] {
+        set change [lindex $code_windows end 1]
+        set start [expr {$change + 3.6e-9 + $code * 13e-12}]
+        lappend code_changes $change
+        lappend code_windows [list $start [expr {$start + 2.6e-9}]]
+    }
+    return [list $code_steps $code_changes $code_windows]
+}
+
+# Step 1's run of the strobe line through the codes, driven by a bench clock
+proc delay_deck {} {
+    lassign [code_schedule] code_steps code_changes code_windows
+    set delay_stop [expr {[lindex $code_windows end 1] + 0.1e-9}]
+    set stimulus [join [list \
+        "vinput input_p input_n dc 0" \
+        [trim_lines {0 0 0 0}] \
+        [code_lines $code_steps $code_changes]] \n]
+    set waves {
+        strobe {v(strobe)}
+        strobe_a {v(xrx.strobe_a)}
+        strobe_b {v(xrx.strobe_b)}
+    }
+    set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
+    set control [join [list [control_head] \
+        [simulate_lines delay $delay_stop $saves $waves {i(vstrobe)}] \
+        [control_tail]] \n]
+    write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
+}
+
+# Step 1's search for the instant at which the comparator decides: the instant, after the 50 % point
+# of its strobe edge, at which a step through zero on its input flips the decision, searched by
+# bisection on the sense path
+proc aperture_deck {} {
+    global vdd edge strobe_phase max_step
+    set aperture_input 10e-3
+    set aperture_stop [expr {$strobe_phase + 0.9e-9}]
+    set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
+        "let vdd_level = $vdd" \
+        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.6e-9}]" \
+        "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
+    for {set step 0} {$step < 9} {incr step} {
+        lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
+            "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
+            \$&turned $aperture_input \]" \
+            "tran 2p $aperture_stop 0 $max_step" "let last = length(time) - 1" \
+            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
+            "meas tran zero_time when sample=0 rise=1 td=\$&turn" \
+            "meas tran edge_time when v(strobe_a)=[expr {$vdd / 2}] rise=1" \
+            "let strobe_time = edge_time" "let decision = v(a_set)\[last\]" \
+            "if decision > vdd_level / 2" "let early = turn" "let zero_early = zero_time" \
+            "else" "let late = turn" "let zero_late = zero_time" "end"
+    }
+    lappend lines "echo lane_aperture \$&strobe_time \$&zero_early \$&zero_late" [control_tail]
+    set stimulus [join [list "vinput input_p input_n pwl(0 0 10p 0)" [trim_lines {0 0 0 0}]] \n]
+    write_deck aperture {sense bench_input} [parameters 1] $stimulus [join $lines \n]
+}
+
+# Step 1: find the isolated pulse and the strobe code from the runs of its three decks
+proc strobe_step {} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step isolated_ui folder
+    set level [expr {$vdd / 2}]
+    say "step 1: isolated pulse and strobe code"
+
+    # Read the restored clock late in the run, because its phase still settles for tens of ns
+    # after the clock lane starts, while the AC-coupled clock preamp finds its baseline
+    set settled {14e-9 20e-9}
     lassign [read_run isolated] table supply_table
     set times [measure::column $table time]
     set sample [measure::column $table sample]
@@ -408,36 +512,8 @@ proc strobe_step {} {
     say "isolated pulse: strobe delay at code 0 in the lane [format %.0f [expr {1e12 * $lane_delay_a}]] ps (pair A),\
         [format %.0f [expr {1e12 * $lane_delay_b}]] ps (pair B)"
 
-    # Step the delay code on the front end, driven by a bench clock
-    # Each power of two gives one code bit's weight, and 255 checks their sum
-    # A window opens only after the edges that entered the line before the code changed have left
-    # it, allowing 3.6 ns and 13 ps a code, more than the slow corner's delay. At ss the line's first
-    # edge leaves about 3.5 ns after its input's, so the code-0 window opens at 5 ns.
-    set code_steps {0 1 2 4 8 16 32 64 128 255}
-    set code_changes {0}
-    set code_windows {{5.0e-9 8.0e-9}}
-    foreach code [lrange $code_steps 1 end] {
-        set change [lindex $code_windows end 1]
-        set start [expr {$change + 3.6e-9 + $code * 13e-12}]
-        lappend code_changes $change
-        lappend code_windows [list $start [expr {$start + 2.6e-9}]]
-    }
-    set delay_stop [expr {[lindex $code_windows end 1] + 0.1e-9}]
-    set stimulus [join [list \
-        "vinput input_p input_n dc 0" \
-        [trim_lines {0 0 0 0}] \
-        [code_lines $code_steps $code_changes]] \n]
-    set waves {
-        strobe {v(strobe)}
-        strobe_a {v(xrx.strobe_a)}
-        strobe_b {v(xrx.strobe_b)}
-    }
-    set saves {v(strobe) v(xrx.strobe_a) v(xrx.strobe_b)}
-    set control [join [list [control_head] \
-        [simulate_lines delay $delay_stop $saves $waves {i(vstrobe)}] \
-        [control_tail]] \n]
-    write_deck delay {front bench_input bench_clock} [parameters 0.2e-9] $stimulus $control
-    run_deck delay
+    # Read the delay of each code on the front end, driven by a bench clock
+    lassign [code_schedule] code_steps code_changes code_windows
     lassign [read_run delay] table supply_table
     set times [measure::column $table time]
     set input_rise [measure::crossings $times [measure::column $table strobe] $level rise]
@@ -492,30 +568,8 @@ proc strobe_step {} {
     say "strobe: the line delays the restored clock by [format %.0f [expr {1e12 * $line_delay}]] ps at code 0"
     set delays_b [lmap delay $delays_b {expr {$delay + $shift_b}}]
 
-    # Find when the comparator decides: the instant, after the 50 % point of its strobe edge, at
-    # which a step through zero on its input flips the decision, searched by bisection on the sense path
-    set aperture_input 10e-3
-    set aperture_stop [expr {$strobe_phase + 0.9e-9}]
-    set lines [list [control_head] "save v(xrx.sample_p) v(xrx.sample_n) v(strobe_a) a_set" \
-        "let vdd_level = $vdd" \
-        "let early = [expr {$strobe_phase - 0.35e-9}]" "let late = [expr {$strobe_phase + 0.6e-9}]" \
-        "let zero_early = 0" "let zero_late = 0" "let strobe_time = 0"]
-    for {set step 0} {$step < 9} {incr step} {
-        lappend lines "let turn = (early + late) / 2" "let turned = turn + $edge" \
-            "alter @vinput\[pwl\] = \[ 0 0 10p [expr {-$aperture_input}] \$&turn [expr {-$aperture_input}]\
-            \$&turned $aperture_input \]" \
-            "tran 2p $aperture_stop 0 $max_step" "let last = length(time) - 1" \
-            "let sample = v(xrx.sample_p) - v(xrx.sample_n)" \
-            "meas tran zero_time when sample=0 rise=1 td=\$&turn" \
-            "meas tran edge_time when v(strobe_a)=[expr {$vdd / 2}] rise=1" \
-            "let strobe_time = edge_time" "let decision = v(a_set)\[last\]" \
-            "if decision > vdd_level / 2" "let early = turn" "let zero_early = zero_time" \
-            "else" "let late = turn" "let zero_late = zero_time" "end"
-    }
-    lappend lines "echo lane_aperture \$&strobe_time \$&zero_early \$&zero_late" [control_tail]
-    set stimulus [join [list "vinput input_p input_n pwl(0 0 10p 0)" [trim_lines {0 0 0 0}]] \n]
-    write_deck aperture {sense bench_input} [parameters 1] $stimulus [join $lines \n]
-    set log [run_deck aperture]
+    # Read when the comparator decides
+    set log [read_text [file join $folder aperture.log]]
     if {![regexp -line {^lane_aperture (\S+) (\S+) (\S+)} $log -> strobe_time zero_early zero_late]} {
         fail "aperture: the search printed no result"
     }
@@ -598,22 +652,14 @@ proc trained_codes {strobe codes} {
     return [list $strobe [dict create trims $trims]]
 }
 
-# Step 3: run PRBS7 with both neighbours toggling and print the figures
-proc prbs_step {strobe trim model} {
-    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step
-    set level [expr {$vdd / 2}]
-    dict with strobe {}
-    set trims [dict get $trim trims]
+# Compared bits of each segment of step 3's PRBS7 run, whole words in all but the last
+# The run is kept whole, because the restored clock's phase against the data still moves by about
+# 10 ps over its 127 bits, and segments of 32 bits, each from the lock, saw only its first 20 ns.
+set prbs_segments {127}
 
-    say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
-    set prbs [measure::prbs7 127]
-    set lead 8
-    set settling 16
-    set trailing 17
-    set stream [concat [lrepeat $lead 0] [lrange $prbs end-[expr {$settling - 1}] end] $prbs \
-        [lrange $prbs 0 [expr {$trailing - 1}]]]
-    set first_compared [expr {$lead + $settling}]
-    set prbs_stop [expr {[launch [llength $stream]] + $latency + 2e-9}]
+# Deck of one segment of step 3
+proc prbs_deck {name stream stop strobe_code trims} {
+    global supplies outputs
     set stimulus [join [list \
         [data_lines $stream] \
         [clock_lines] \
@@ -633,87 +679,158 @@ proc prbs_step {strobe trim model} {
         lappend saves "v($output)"
     }
     set control [join [list [control_head] \
-        [simulate_lines prbs $prbs_stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
+        [simulate_lines $name $stop $saves $waves [lmap supply $supplies {format i(%s) $supply}]] \
         [control_tail]] \n]
-    write_deck prbs {transmit clock_receiver lane} [parameters 0.5e-9] $stimulus $control
-    run_deck prbs
-    lassign [read_run prbs] table supply_table
-    set times [measure::column $table time]
-    set sample [measure::column $table sample]
+    write_deck $name {transmit clock_receiver lane} [parameters 0.5e-9] $stimulus $control
+}
 
-    # Sample the sixteen decision streams at each rising edge of the word clock
-    set word_edges [measure::crossings $times [measure::column $table clk200] $level rise]
-    if {[llength $word_edges] < 20} {
-        fail "prbs: only [llength $word_edges] word clock edges"
+# Step 3: run PRBS7 with both neighbours toggling and print the figures
+# The 127 compared bits are sent as segments on word boundaries, each its own run from the lock,
+# so that the segments run side by side. Every figure is taken over the compared bits of all the
+# segments together, as over one run.
+proc prbs_step {strobe trim model} {
+    global vdd ui period word edge strobe_phase comparators supplies outputs threshold_code max_step prbs_segments
+    set level [expr {$vdd / 2}]
+    dict with strobe {}
+    set trims [dict get $trim trims]
+
+    if {[llength $prbs_segments] > 1} {
+        say "step 3: PRBS7 at 1.6 Gb/s as [llength $prbs_segments] segments side by side, both neighbours toggling"
+    } else {
+        say "step 3: PRBS7 at 1.6 Gb/s, both neighbours toggling"
     }
-    for {set index 0} {$index < 8} {incr index} {
-        set set_bits($index) [measure::logic [measure::sample $times [measure::column $table set$index] $word_edges] $vdd]
-        set reset_n_bits($index) [measure::logic [measure::sample $times [measure::column $table reset_n$index] $word_edges] $vdd]
+    set prbs [measure::prbs7 127]
+    set names {}
+    set first 0
+    foreach count $prbs_segments {
+        set name prbs[expr {[llength $names] + 1}]
+        lassign [measure::prbs_segment $prbs $first $count 8 16 17] stream first_compared
+        prbs_deck $name $stream [expr {[launch [llength $stream]] + $latency + 2e-9}] $strobe_code $trims
+        dict set segments $name [dict create first $first count $count stream $stream first_compared $first_compared]
+        lappend names $name
+        incr first $count
     }
-    set set_stream {}
-    set reset_n_stream {}
-    for {set w 0} {$w < [llength $word_edges]} {incr w} {
+    if {$first != [llength $prbs]} {
+        fail "prbs: the segments hold $first bits, not [llength $prbs]"
+    }
+    run_decks $names
+
+    set aligned {}
+    set longest 0
+    set pulse_count 0
+    set all_peaks {}
+    set all_offsets {}
+    set all_decisions {}
+    set all_values {}
+    set all_changes {}
+    set all_levels {}
+    foreach supply $supplies {
+        set supply_energy($supply) 0.0
+        set supply_bits($supply) 0
+    }
+    foreach name $names {
+        dict with segments $name {}
+        lassign [read_run $name] table supply_table
+        set times [measure::column $table time]
+        set sample [measure::column $table sample]
+
+        # Sample the sixteen decision streams at each rising edge of the word clock
+        set word_edges [measure::crossings $times [measure::column $table clk200] $level rise]
+        if {[llength $word_edges] < [llength $stream] / 8 - 1} {
+            fail "prbs: only [llength $word_edges] word clock edges in $name"
+        }
         for {set index 0} {$index < 8} {incr index} {
-            lappend set_stream [lindex $set_bits($index) $w]
-            lappend reset_n_stream [lindex $reset_n_bits($index) $w]
+            set set_bits($index) [measure::logic [measure::sample $times [measure::column $table set$index] $word_edges] $vdd]
+            set reset_n_bits($index) [measure::logic [measure::sample $times [measure::column $table reset_n$index] $word_edges] $vdd]
+        }
+        set set_stream {}
+        set reset_n_stream {}
+        for {set w 0} {$w < [llength $word_edges]} {incr w} {
+            for {set index 0} {$index < 8} {incr index} {
+                lappend set_stream [lindex $set_bits($index) $w]
+                lappend reset_n_stream [lindex $reset_n_bits($index) $w]
+            }
+        }
+
+        # Rebuild the level and keep it with the bits sent for the alignment of all segments
+        set received [measure::rebuild $set_stream $reset_n_stream 0]
+        lappend aligned [list [lrange $prbs $first [expr {$first + $count - 1}]] $received]
+        set longest [expr {max($longest, [llength $received])}]
+
+        # Find the first-lobe peak of every pulse among the compared bits
+        set strobe_edges [lsort -real [concat \
+            [measure::crossings $times [measure::column $table strobe_a] $level rise] \
+            [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
+        set pulses {}
+        for {set n $first_compared} {$n < $first_compared + $count} {incr n} {
+            set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+            if {$change} {
+                lappend pulses [list [expr {[launch $n] + $latency}] $change]
+            }
+        }
+        incr pulse_count [llength $pulses]
+        lappend all_peaks {*}[lmap peak [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]] {
+            lindex $peak 0
+        }]
+
+        # Take each UI's decision at the strobe edge nearest its launch plus the latency, the instants
+        # that the model is given
+        set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
+        set instants {}
+        for {set n $first_compared} {$n < $first_compared + $count} {incr n} {
+            lappend instants [expr {[launch $n] + $latency}]
+            lappend all_changes [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
+            lappend all_levels [lindex $stream $n]
+        }
+        set chosen [measure::nearest $decision_edges $instants]
+        lappend all_decisions {*}[lmap decision $chosen instant $instants {expr {$decision - $instant + $latency}}]
+        lappend all_offsets {*}[lmap decision $chosen instant $instants {expr {$decision - $instant}}]
+        if {[lsort -real $chosen] ne $chosen} {
+            fail "prbs: the decisions in $name are out of order"
+        }
+        lappend all_values {*}[measure::sample $times $sample $chosen]
+
+        # Energy over the compared bits for the data supplies and whole clock periods for the others
+        set supply_times [measure::column $supply_table time]
+        set transmit_start [expr {[launch $first_compared] - $ui / 2}]
+        foreach supply $supplies {
+            set bits [expr {$supply in {vtx_data vrx_data} ? $count : 2 * (($count + 1) / 2)}]
+            set from [expr {[string match vtx* $supply] ? $transmit_start : $transmit_start + $latency}]
+            set energy [measure::supply_energy $supply_times [measure::column $supply_table i($supply)] $vdd \
+                $from [expr {$from + $bits * $ui}]]
+            if {$energy <= 0} {
+                fail "energy: $supply drew no energy in $name"
+            }
+            set supply_energy($supply) [expr {$supply_energy($supply) + $energy}]
+            incr supply_bits($supply) $bits
         }
     }
 
-    # Rebuild the level, align it with the bits sent and count errors
-    set received [measure::rebuild $set_stream $reset_n_stream 0]
+    # Align all segments at one lag and count errors
     set lags {}
-    for {set lag 0} {$lag + [llength $prbs] <= [llength $received]} {incr lag} {
+    for {set lag 0} {$lag < $longest} {incr lag} {
         lappend lags $lag
     }
-    set result [measure::align $prbs $received $lags]
+    set result [measure::align_segments $aligned $lags]
     say "prbs: [dict get $result errors] errors in [dict get $result compared] bits at received bit\
-        [dict get $result lag], [dict get $result next_errors] at the next best alignment"
+        [dict get $result lag][expr {[llength $names] > 1 ? " of each segment" : ""}],\
+        [dict get $result next_errors] at the next best alignment"
 
-    # Find the first-lobe peak of every pulse among the compared bits
-    set strobe_edges [lsort -real [concat \
-        [measure::crossings $times [measure::column $table strobe_a] $level rise] \
-        [measure::crossings $times [measure::column $table strobe_b] $level rise]]]
-    set pulses {}
-    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
-        set change [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
-        if {$change} {
-            lappend pulses [list [expr {[launch $n] + $latency}] $change]
-        }
-    }
-    set peaks [measure::first_lobe_peaks $times $sample $pulses [expr {$ui / 2}]]
-    set pulse_peak [measure::smallest [lmap peak $peaks {lindex $peak 0}]]
-
-    # Take each UI's decision at the strobe edge nearest its launch plus the latency, the instants
-    # that the model is given
-    set decision_edges [lmap strobe_time $strobe_edges {expr {$strobe_time + $aperture}}]
-    set instants {}
-    set changes {}
-    set levels {}
-    for {set n $first_compared} {$n < $first_compared + [llength $prbs]} {incr n} {
-        lappend instants [expr {[launch $n] + $latency}]
-        lappend changes [expr {[lindex $stream $n] - [lindex $stream $n-1]}]
-        lappend levels [lindex $stream $n]
-    }
-    set chosen [measure::nearest $decision_edges $instants]
-    set decisions [lmap decision $chosen instant $instants {expr {$decision - $instant + $latency}}]
-    set offsets [lmap decision $chosen instant $instants {expr {$decision - $instant}}]
-    set values [measure::sample $times $sample [lsort -real $chosen]]
-    if {[lsort -real $chosen] ne $chosen} {
-        fail "prbs: the decisions are out of order"
-    }
+    set pulse_peak [measure::smallest $all_peaks]
     set threshold [dict get $model threshold_v]
-    lassign [measure::sampling_margins $values $changes $levels $threshold] detect hold
+    lassign [measure::sampling_margins $all_values $all_changes $all_levels $threshold] detect hold
     set lane_margin [expr {min($detect, $hold)}]
-    say "prbs: [llength $pulses] pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV"
+    say "prbs: $pulse_count pulses, smallest first-lobe peak [format %.1f [expr {1e3 * $pulse_peak}]] mV"
     say "prbs: at each UI's launch plus [format %.0f [expr {1e12 * $latency}]] ps, decisions\
-        [format %.0f [expr {1e12 * [measure::smallest $offsets]}]] to\
-        [format %.0f [expr {1e12 * [tcl::mathfunc::max {*}$offsets]}]] ps from it; detect margin\
+        [format %.0f [expr {1e12 * [measure::smallest $all_offsets]}]] to\
+        [format %.0f [expr {1e12 * [tcl::mathfunc::max {*}$all_offsets]}]] ps from it; detect margin\
         [format %.1f [expr {1e3 * $detect}]] mV, hold margin [format %.1f [expr {1e3 * $hold}]] mV at the\
         threshold of [format %.2f [expr {1e3 * $threshold}]] mV"
 
-    # Compare the model's prediction of this run with the transistors, at the same decision instants
-    # and with the same taps and threshold
-    lassign [model_compare $model $stream $first_compared [llength $prbs] $decisions $threshold $::taps] \
+    # Compare the model's prediction of the whole PRBS7 stream with the transistors, at the same
+    # decision instants and with the same taps and threshold
+    set stream [concat [lrepeat 8 0] [lrange $prbs end-15 end] $prbs [lrange $prbs 0 16]]
+    lassign [model_compare $model $stream 24 [llength $prbs] $all_decisions $threshold $::taps] \
         model_peak model_margin
     set peak_error [expr {100 * abs($model_peak - $pulse_peak) / $pulse_peak}]
     set margin_error [expr {100 * abs($model_margin - $lane_margin) / abs($lane_margin)}]
@@ -721,18 +838,9 @@ proc prbs_step {strobe trim model} {
         [format %.2f [expr {1e3 * $pulse_peak}]] mV; sampling margin [format %.2f [expr {1e3 * $model_margin}]] mV\
         against [format %.2f [expr {1e3 * $lane_margin}]] mV, at [format %.2f [expr {1e3 * $threshold}]] mV"
 
-    # Energy over one PRBS7 period for the data supplies and 64 clock periods for the others
-    set supply_times [measure::column $supply_table time]
-    set transmit_start [expr {[launch $first_compared] - $ui / 2}]
+    # Energy a bit of each supply over the compared bits of all segments
     foreach supply $supplies {
-        set count [expr {$supply in {vtx_data vrx_data} ? 127 : 128}]
-        set from [expr {[string match vtx* $supply] ? $transmit_start : $transmit_start + $latency}]
-        set energy [measure::supply_energy $supply_times [measure::column $supply_table i($supply)] $vdd \
-            $from [expr {$from + $count * $ui}]]
-        if {$energy <= 0} {
-            fail "energy: $supply drew no energy"
-        }
-        set per_bit($supply) [expr {1e12 * $energy / $count}]
+        set per_bit($supply) [expr {1e12 * $supply_energy($supply) / $supply_bits($supply)}]
     }
     set energy_tx_data $per_bit(vtx_data)
     set energy_tx_dll $per_bit(vtx_dll)
@@ -773,9 +881,8 @@ proc prbs_step {strobe trim model} {
 # Model step 1: the victim's pulses, its tap pulses and both aggressors' response at the StrongARM input
 # The strobe is parked, so that no kickback lands on the responses, and the clock lane's
 # transmitter sends the aggressors' transition, whose coil current both neighbours copy.
-proc pulse_run {} {
+proc pulse_deck {} {
     global ui
-    say "model: victim, tap and aggressor pulses at the StrongARM input"
     # Send an isolated rise, a fall and a rise one UI apart, an isolated fall, a rise and a fall one
     # UI apart, then an isolated rise and fall with tap 1 at 15 and tap 2 at 0, the same with the taps
     # swapped, and the aggressors' rise, each 8 UI after the one before. The aggressors then toggle
@@ -802,7 +909,6 @@ proc pulse_run {} {
         [simulate_lines pulses $stop {v(xrx.sample_p) v(xrx.sample_n)} $waves {i(vtx_data)}] \
         [control_tail]] \n]
     write_deck pulses {transmit clock_end sense} [parameters 0.5e-9 1] $stimulus $control
-    run_deck pulses
     return $events
 }
 
@@ -812,9 +918,8 @@ proc pulse_run {} {
 # operating point with the strobe high is latched, with the input pair in triode, so .noise reads
 # 5 to 9 mV there. The input pair's thermal noise is integrated over the boxcar bandwidth of the
 # integration phase instead, from the pair's gm during that phase, with gamma taken as 1.
-proc noise_run {} {
-    global vdd ui strobe_phase strobe_edge comparators max_step env
-    say "model: noise, kickback and the StrongARM's integration phase"
+proc noise_deck {} {
+    global vdd ui strobe_phase strobe_edge comparators max_step
     set fixture {
         vsa_supply vdd_sa 0 {vdd}
         vsa_common sa_common 0 dc 1.0
@@ -849,7 +954,13 @@ proc noise_run {} {
     lappend lines [control_tail]
     set stimulus [join [list "vinput input_p input_n dc 0 ac 1" [trim_lines {0 0 0 0}] $fixture] \n]
     write_deck noise {sense bench_input} [parameters 1] $stimulus [join $lines \n]
-    set log [run_deck noise]
+}
+
+# Read the noise run
+proc noise_read {} {
+    global folder env
+    say "model: noise, kickback and the StrongARM's integration phase"
+    set log [read_text [file join $folder noise.log]]
 
     # Read the preamp's noise and each run's kick, integration time and input pair gm
     if {![regexp -line {^model_preamp_noise (\S+)$} $log -> preamp] || ![string is double -strict $preamp] \
@@ -885,14 +996,31 @@ proc noise_run {} {
 }
 
 # Model step 3: the StrongARM's trip points at codes 0, -128 and 127 from the offset bench's search
-proc trip_run {} {
+proc trip_deck {} {
     global folder env
+    write_text [file join $folder trips.sp] [fill_template [read_text benches/offset.sp] \
+        [dict create HEADER $env(SIGNOFF_HEADER) NETLIST $env(SIGNOFF_NETLIST) SUPPLY $env(SIGNOFF_VDD)]]
+}
+
+# Read the trip points from the search's run, refusing a run that failed or reported an error
+proc trip_read {status output} {
+    global folder
     say "model: trip points of the StrongARM at codes 0, -128 and 127"
     source [file join [file dirname [file normalize [info script]]] offset.tcl]
-    set deck [file join $folder trips.sp]
-    write_text $deck [fill_template [read_text benches/offset.sp] \
-        [dict create HEADER $env(SIGNOFF_HEADER) NETLIST $env(SIGNOFF_NETLIST) SUPPLY $env(SIGNOFF_VDD)]]
-    set search [parse_search [run_ngspice $deck [file join $folder trips.log]]]
+    set log [file join $folder trips.log]
+    if {![file readable $log]} {
+        fail "trips: ngspice left no log\n$output"
+    }
+    set text "[read_text $log]\n$output"
+    if {$status} {
+        fail "trips: ngspice failed (see $log)\n$output"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|\merror:} $line]} {
+            fail "trips: ngspice reported \"[string trim $line]\" (see $log)"
+        }
+    }
+    set search [parse_search $text]
     set figures [offset_figures $search]
     set raw [expr {1e-3 * [dict get $search raw_trip_mv]}]
     set low [expr {1e-3 * [dict get $search low_trip_mv]}]
@@ -904,11 +1032,10 @@ proc trip_run {} {
 }
 
 # Model step 4: write the block figures, run the model and the logic's training on it
-proc model_step {strobe} {
+proc model_step {strobe events trip_result} {
     global folder ui threshold_code env
-    set events [pulse_run]
-    set noise [noise_run]
-    set trips [trip_run]
+    set noise [noise_read]
+    set trips [trip_read {*}$trip_result]
 
     # Place pair A's decision at code 0 within a UI of the pulse's peak
     set latency [dict get $strobe latency]
@@ -938,8 +1065,8 @@ proc model_step {strobe} {
             --frontend $frontend 2>@1} output]} {
         fail "model: $output"
     }
-    puts $output
-    step_done "step 2's block runs and model"
+    report $output
+    step_done "the model"
     set codes [train $frontend]
 
     # Name the lobe that bit 0's trained strobe code samples
@@ -948,7 +1075,7 @@ proc model_step {strobe} {
                 --codes $codes 2>@1} output]} {
             fail "model: $output"
         }
-        puts $output
+        report $output
     }
     return [dict create blocks $blocks waves [file join $folder pulses.waves.txt] \
         threshold_v [expr {$threshold_code * [dict get $trips trim_lsb_v]}] codes $codes]
@@ -986,16 +1113,16 @@ proc train {frontend} {
     }
     say "training: tclsh scripts/logic.tcl train [file tail $frontend] [file tail $codes]"
     if {[catch {exec tclsh scripts/logic.tcl train $frontend $codes 2>@1} output]} {
-        puts $output
+        report $output
         say "training: the logic did not train on this front end, so no train_us"
         return {}
     }
-    puts $output
+    report $output
     if {![file readable $codes] || ![regexp -line {^train_us\s+(\S+)$} [read_text $codes] -> train_us] \
         || ![string is double -strict $train_us] || $train_us <= 0} {
         fail "training: $codes holds no train_us"
     }
-    puts "train_us = $train_us"
+    report "train_us = $train_us"
     return $codes
 }
 
@@ -1025,10 +1152,48 @@ if {[catch {dll::lock [file join $folder dll] $env(SIGNOFF_HEADER) $env(SIGNOFF_
 set dll_start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $vdd]
 step_done "tx_dll's lock"
 
-set strobe [strobe_step]
-step_done "step 1"
-set model [model_step $strobe]
-step_done "training"
+# Steps 1 and 2 in a folder, with the lines that they printed
+proc lane_blocks {work} {
+    global folder transcript made_blocks
+    set own $folder
+    set folder $work
+    set transcript {}
+    set made_blocks 1
+
+    # Write the decks of step 1 and of the model's block runs, and run them side by side, the longest first
+    isolated_deck
+    delay_deck
+    aperture_deck
+    set events [pulse_deck]
+    noise_deck
+    trip_deck
+    set results [run_decks {pulses isolated delay trips aperture noise} trips]
+    step_done "step 1's runs and the model's block runs"
+
+    set strobe [strobe_step]
+    set model [model_step $strobe $events [dict get $results trips]]
+    step_done "training"
+    set folder $own
+    return [dict create strobe $strobe model $model transcript $transcript]
+}
+
+# Make steps 1 and 2 once for the lane and model benches of a run, from everything that they read
+set inputs [concat [list channel/channel.spice] $upper \
+    {benches/lane.sp benches/offset.sp benches/dll.sp scripts/bench.tcl scripts/measure.tcl scripts/dll_lock.tcl
+        scripts/lane.tcl scripts/offset.tcl scripts/logic.tcl} \
+    [lsort [glob model/*.py rtl/*.sv tests/logic/*.sv]]]
+set settings [list [bench::netlist_lines $env(SIGNOFF_NETLIST)] "vdd $vdd" "temperature $env(SIGNOFF_TEMP)" "taps $taps" \
+    "start $dll_start"]
+set made_blocks 0
+if {[catch {bench::share lane_blocks $inputs $settings {strobe model transcript} lane_blocks} blocks]} {
+    fail "steps 1 and 2: $blocks"
+}
+if {!$made_blocks} {
+    puts -nonewline [dict get $blocks transcript]
+    flush stdout
+}
+set strobe [dict get $blocks strobe]
+set model [dict get $blocks model]
 if {$mode eq "lane"} {
     if {[dict get $model codes] eq {}} {
         fail "lane: the logic gave no trained codes"
