@@ -354,7 +354,16 @@ proc delay::ring_control {tag supply temperature code estimate divided} {
         "alter @venable\[pwl\] = \[ 0 0 0.2n 0 0.25n $supply \]"]
     lappend lines {*}[code_lines $supply $code]
     set periods [expr {$divided ? 20 : 9}]
-    lappend lines "tran 10p [format %.6g [expr {0.3e-9 + $periods * 1.3 * $estimate * 1e-12}]]"
+    set length [format %.6g [expr {0.3e-9 + $periods * 1.3 * $estimate * 1e-12}]]
+
+    # Stop at the last crossing measured, the eighth fall of the ring or the second rise of the divided
+    # output, which comes later. The length above only bounds a ring that does not run.
+    if {$divided} {
+        set waits [concat {*}[lrepeat 2 [list "v(out) < $half" "v(out) > $half"]]]
+    } else {
+        set waits [concat {*}[lrepeat 8 [list "v(xring.ring) > $half" "v(xring.ring) < $half"]]]
+    }
+    lappend lines {*}[stop_lines $waits "tran 10p $length"]
     lappend lines "let first = -1" "let last = -1"
     lappend lines "meas tran first when v(xring.ring)=$half fall=6"
     lappend lines "meas tran last when v(xring.ring)=$half fall=8"
@@ -369,6 +378,20 @@ proc delay::ring_control {tag supply temperature code estimate divided} {
     }
     lappend lines "destroy all"
     return [join $lines \n]
+}
+
+# Run a transient that pauses at each condition in turn and ends at the last one
+# A wave counted by crossings is waited for on alternate sides of its level, so that each pair of
+# waits passes one crossing as a measure counts it, whichever side the wave starts on.
+proc delay::stop_lines {waits run} {
+    if {![llength $waits]} {
+        error "stop_lines: no condition to wait for"
+    }
+    set lines {}
+    foreach wait $waits {
+        lappend lines "stop when $wait" [expr {[llength $lines] ? "resume" : $run}] "delete all"
+    }
+    return $lines
 }
 
 # Read the ring lines that a deck echoes: tag, code, kind and period in picoseconds

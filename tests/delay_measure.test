@@ -463,4 +463,25 @@ test window-single {without pairs only pair A's strobe is measured} -body {
     list [regexp {out_n} $text] [regexp {fall=} $text]
 } -result {0 0}
 
+# Stopping the ring runs at their last crossing
+test stop-known {two waits start the run, pause it once and end it at the second} -body {
+    delay::stop_lines {{v(a) > 0.9} {v(a) < 0.9}} "tran 10p 5n"
+} -result {{stop when v(a) > 0.9} {tran 10p 5n} {delete all} {stop when v(a) < 0.9} resume {delete all}}
+
+test stop-empty {a run with nothing to wait for fails} -body {
+    delay::stop_lines {} "tran 10p 5n"
+} -returnCodes error -result {stop_lines: no condition to wait for}
+
+test stop-ring {the ring run ends at the eighth fall of the ring, not the seventh or ninth} -body {
+    set text [delay::ring_control hot 1.8 125 255 5000.0 0]
+    list [regexp -all {stop when v\(xring\.ring\) < 0\.9} $text] [regexp -all {stop when v\(xring\.ring\) > 0\.9} $text] \
+        [regexp {stop when v\(xring\.ring\) < 0\.9\nresume\ndelete all\n(?!stop)} $text]
+} -result {8 8 1}
+
+test stop-divided {the divided run ends at the second rise of the output, after the ring's eighth fall} -body {
+    set text [delay::ring_control nominal 1.8 27 0 3500.0 1]
+    list [regexp -all {stop when v\(out\) > 0\.9} $text] [regexp -all {stop when v\(out\) < 0\.9} $text] \
+        [regexp {stop when v\(out\) > 0\.9\nresume\ndelete all\n(?!stop)} $text] [regexp {rise=2} $text]
+} -result {2 2 1 1}
+
 cleanupTests
