@@ -364,7 +364,8 @@ equals the one it had at training, with the period taken as linear between the t
 runs the ring at the corner, at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5 and
 1.5 UI of delay and prints the drift with and without tracking, the supply and temperature range that tracking
 covers, the skew between the pairs over the codes, the edge displacement when the code steps from 127 to
-128 under a running strobe, and the line's supply energy a UI at code 255.
+128 under a running strobe, and the line's supply energy a UI at code 255. Each ring run stops at the last
+crossing that it measures, the eighth fall of the ring or the second rise of the divided output.
 
 ## Open items
 
