@@ -185,6 +185,8 @@ the periods that the replica holds, the ripple on `vctl` and the replica's delay
 benches are meant to run `tx_dll` alone first and start their whole deck by `.ic` from its settled control
 voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse and clock benches do so. A lock for another
 bench ends at the first checkpoint from 200 ns at which `vctl` and the loop capacitor have held within 0.1 mV.
+The `dll` bench's runs from either end stop in the same way, where `vctl`'s ripple has also held within 0.02 mV,
+and run 300 ns at most.
 
 `tx_pulse` delays each edge of the serial stream in two starved chains set by `vctl`, one from the data and
 one from its complement. A rising edge opens the windows p1 to p4 at chain taps 1, 2, 3 and 4 and closes them at
