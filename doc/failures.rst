@@ -258,6 +258,14 @@ Rise and fall spread under mismatch
    from the complement chain and p1 and p3 from the true chain, whose skew is set by the unlocked split stage,
    which is why the rise reads near 380 ps.
 
+Mismatch rows moved by the replica's time step
+   To cut the pulse_mismatch bench's CPU, its replica run went from a 5 ps to a 10 ps largest step, as every lock
+   uses. Each figure of the run at tt and of samples 1 and 2 moved by 0.5 % or less (rise of the positive pulse
+   382.81, 378.96 and 386.45 ps against 382.31, 378.20 and 384.62 ps), and the lock by 1.0 to 1.1 mV, at about
+   66 in place of about 117 CPU seconds a sample. The rise of sample 2 moved 1.8 ps for 1.1 mV of lock, against
+   0.8 ps for sample 1, so the positive rise's sigma over mean on the two samples fell from 0.0138 to 0.0119. The
+   bench keeps the 5 ps step. Its samples' rise and fall move by up to 1.8 ps with the replica's step alone.
+
 Lane on the tapped transmitter ran out of time
    The first lane at tt with tx_dll, the lean tapped tx_lane and tx_lane_clock was stopped by signoff at 60
    minutes, in its PRBS7 run. Its steps had cost 324 CPU seconds for tx_dll's lock alone (the lock ended at its

@@ -12,10 +12,6 @@ namespace eval mismatch {
     # Each control voltage is held for 16 periods, and the replica's delay is the mean of the last eight
     variable hold 20e-9
 
-    # Largest time step of the replica run, as in the dll bench and every lock
-    # Against 5 ps it lengthens the replica by 1.6 ps and moves the lock by about 1 mV, at half the time.
-    variable replica_step 10e-12
-
     # Launch of the shaper's rising and falling edge
     variable launches {2e-9 6e-9}
     variable stop 10e-9
@@ -80,7 +76,6 @@ proc mismatch::main {} {
     variable edge
     variable controls
     variable hold
-    variable replica_step
     variable launches
     variable stop
 
@@ -114,7 +109,7 @@ proc mismatch::main {} {
         "vcontrol vctl 0 pwl([join $steps { }])" \
         .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" "option klu" \
         "save v(xdll.tap1) v(xdll.tap5) v(xdll.tap9) v(xdll.tap13) v(xdll.tap17) v(xdll.tap21)" \
-        [format "tran %.6g %.6g" $replica_step [expr {[llength $controls] * $hold}]] \
+        [format "tran 5p %.6g" [expr {[llength $controls] * $hold}]] \
         {*}[lmap tap {tap1 tap5 tap9 tap13 tap17 tap21} {format "let %s = v(xdll.%s)" $tap $tap}] \
         "wrdata $waves tap1 tap5 tap9 tap13 tap17 tap21" "echo pulse_run_complete" .endc .end] \n]
     bench::run_ngspice $deck [file join $folder replica.log] pulse_run_complete
