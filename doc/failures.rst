@@ -141,13 +141,6 @@ Delay measure noise
    start failed when a pulse was lost. The bench uses a 10 ps step and finds each edge near the previous code's
    delay.
 
-Clock input moved by the linear solver
-   To cut the clock bench's CPU, its 63.75 ns run at tt was repeated with KLU in place of the default solver. It
-   took 377 in place of about 730 CPU seconds, but the largest dip of rx_hyst's input past zero fell from 6.49 to
-   5.54 mV, the input peak from 66.3 to 65.0 mV, and the duty error rose from 9.93 to 9.98 ps, all in the same
-   window from 40.7 ns. Every dip moved by about 0.9 mV, so the dip margin of -2.0 mV is known to about 1 mV.
-   The bench keeps the default solver.
-
 Transmitter and lane
 --------------------
 
@@ -345,6 +338,13 @@ Clock half periods lost at ff
 Clock window before the transmitter settled
    From 7.5 to 27.5 ns the coil current peak still grew by about 10 % and the dips by 12 mV. The window now
    starts at 40 ns, and the run fails if the dips move by more than 2 mV across it.
+
+Clock input moved by the linear solver
+   To cut the clock bench's CPU, its 63.75 ns run at tt was repeated with KLU in place of the default solver. It
+   took 377 in place of about 730 CPU seconds, but the largest dip of rx_hyst's input past zero fell from 6.49 to
+   5.54 mV, the input peak from 66.3 to 65.0 mV, and the duty error rose from 9.93 to 9.98 ps, all in the same
+   window from 40.7 ns. Every dip moved by about 0.9 mV, so the dip margin of -2.0 mV is known to about 1 mV.
+   The bench keeps the default solver.
 
 Crosstalk bench
 ---------------
