@@ -403,7 +403,8 @@ proc pulse::overlap {times first second from to} {
 # Write a deck for each tap state, run both side by side and read their waves
 # Each state runs in its own ngspice session from its own operating point. In one session the second
 # operating point started from the first run's end and once settled the preamplifier into another
-# state, which cut the received pulse to a quarter.
+# state, which cut the received pulse to a quarter. Taps on at the same codes as taps off make the
+# same deck, so then the longer run alone is simulated and serves as both.
 proc pulse::simulate {taps template header netlist channel bits supply stop_off stop folder} {
     variable ui
     variable edge
@@ -431,8 +432,14 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     set parameters ".param ui=$ui edge=$edge phase800=$phase800"
     set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
         [data_lines [late $bits 2] $supply late2_]] \n]
+    set states {off on}
+    if {[tap_lines $taps $supply] eq [tap_lines $taps_off $supply]} {
+        set states on
+    }
     set runs {}
-    foreach state {off on} code [list $taps_off $taps] end [list $stop_off $stop] {
+    foreach state $states {
+        set code [expr {$state eq "off" ? $taps_off : $taps}]
+        set end [expr {$state eq "off" ? $stop_off : $stop}]
         set path [file join $folder pulse_$state.waves.txt]
         file delete $path
         set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
@@ -461,14 +468,18 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
 
     # Run both states side by side
     bench::run_side_by_side $runs
-    say [format "both states simulated, %.1f CPU seconds so far" [cpu_seconds]]
+    say [format "%s simulated, %.1f CPU seconds so far" [expr {[llength $states] > 1 ? "both states" : "taps on and off as one run"}] [cpu_seconds]]
     set tables {}
-    foreach state {off on} end [list $stop_off $stop] {
+    foreach state $states {
+        set end [expr {$state eq "off" ? $stop_off : $stop}]
         set table [read_waves [file join $folder pulse_$state.waves.txt]]
         if {[lindex [dict get $table time] end] < $end * 0.999} {
             error "the $state waves end at [lindex [dict get $table time] end] s, before $end s"
         }
         dict set tables $state $table
+    }
+    if {![dict exists $tables off]} {
+        dict set tables off [dict get $tables on]
     }
     return $tables
 }

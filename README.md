@@ -247,9 +247,9 @@ The first cursor with the taps off spreads over 52 points from ss to ff against 
 
 The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
 shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
-and the bridge alone at every tap code. The `pulse_mismatch` bench takes one mismatch sample of `tx_dll` and a
-shaper with its bridge: it finds the sample's lock point from two open-loop runs of the replica at 0.87 and
-0.93 V and measures the coil current's rise and fall there.
+which is one run while both hold the same codes, and the bridge alone at every tap code. The `pulse_mismatch`
+bench takes one mismatch sample of `tx_dll` and a shaper with its bridge: it finds the sample's lock point from
+two open-loop runs of the replica at 0.87 and 0.93 V and measures the coil current's rise and fall there.
 
 ## The logic
 
