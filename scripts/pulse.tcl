@@ -400,6 +400,15 @@ proc pulse::overlap {times first second from to} {
     return [measure::integral $times $common $from $to]
 }
 
+# Tap states that need a run of their own: taps on at the same codes as taps off make the same deck
+proc pulse::states_to_run {taps supply} {
+    variable taps_off
+    if {[tap_lines $taps $supply] eq [tap_lines $taps_off $supply]} {
+        return on
+    }
+    return {off on}
+}
+
 # Write a deck for each tap state, run both side by side and read their waves
 # Each state runs in its own ngspice session from its own operating point. In one session the second
 # operating point started from the first run's end and once settled the preamplifier into another
@@ -432,10 +441,7 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     set parameters ".param ui=$ui edge=$edge phase800=$phase800"
     set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
         [data_lines [late $bits 2] $supply late2_]] \n]
-    set states {off on}
-    if {[tap_lines $taps $supply] eq [tap_lines $taps_off $supply]} {
-        set states on
-    }
+    set states [states_to_run $taps $supply]
     set runs {}
     foreach state $states {
         set code [expr {$state eq "off" ? $taps_off : $taps}]
@@ -468,7 +474,8 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
 
     # Run both states side by side
     bench::run_side_by_side $runs
-    say [format "%s simulated, %.1f CPU seconds so far" [expr {[llength $states] > 1 ? "both states" : "taps on and off as one run"}] [cpu_seconds]]
+    set simulated [expr {[llength $states] > 1 ? "both states" : "taps on and off as one run"}]
+    say [format "%s simulated, %.1f CPU seconds so far" $simulated [cpu_seconds]]
     set tables {}
     foreach state $states {
         set end [expr {$state eq "off" ? $stop_off : $stop}]

@@ -595,4 +595,21 @@ test run-complete {two runs that reach their end markers pass and each writes it
 } -result {1 1 0}
 
 file delete -force $scratch
+# Tap states that need a run of their own
+test states-same {taps on at the codes of taps off need one run} -body {
+    pulse::states_to_run {tap1 {0 0} tap2 {0 0}} 1.8
+} -result on
+
+test states-tap1 {tap1 at code 15 needs both runs} -body {
+    pulse::states_to_run {tap1 {0 15} tap2 {0 0}} 1.8
+} -result {off on}
+
+test states-tap2-sign {tap2's sign alone at size 0 still changes the deck, so both runs} -body {
+    pulse::states_to_run {tap1 {0 0} tap2 {1 0}} 1.8
+} -result {off on}
+
+test states-garbled {a tap code out of range fails} -body {
+    pulse::states_to_run {tap1 {0 16} tap2 {0 0}} 1.8
+} -returnCodes error -match glob -result {tap_lines: tap1 size '16'*}
+
 cleanupTests
