@@ -210,6 +210,8 @@ the periods that the replica holds, the ripple on `vctl` and the replica's delay
 benches are meant to run `tx_dll` alone first and start their whole deck by `.ic` from its settled control
 voltage and loop capacitor (`scripts/dll_lock.tcl`); the pulse and clock benches do so. A lock for another
 bench ends at the first checkpoint from 200 ns at which `vctl` and the loop capacitor have held within 0.1 mV.
+The `dll` bench's runs from either end stop in the same way, where `vctl`'s ripple has also held within 0.02 mV,
+and run 300 ns at most.
 
 `tx_pulse` delays each edge of the serial stream in two starved chains set by `vctl`, one from the data and
 one from its complement. A rising edge opens the windows p1 to p4 at chain taps 1, 2, 3 and 4 and closes them at
@@ -270,9 +272,9 @@ The first cursor with the taps off spreads over 52 points from ss to ff against 
 
 The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
 shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
-and the bridge alone at every tap code. The `pulse_mismatch` bench takes one mismatch sample of `tx_dll` and a
-shaper with its bridge: it finds the sample's lock point from two open-loop runs of the replica at 0.87 and
-0.93 V and measures the coil current's rise and fall there.
+which is one run while both hold the same codes, and the bridge alone at every tap code. The `pulse_mismatch`
+bench takes one mismatch sample of `tx_dll` and a shaper with its bridge: it finds the sample's lock point from
+two open-loop runs of the replica at 0.87 and 0.93 V and measures the coil current's rise and fall there.
 
 ## The logic
 
@@ -389,7 +391,8 @@ equals the one it had at training, with the period taken as linear between the t
 runs the ring at the corner, at 1.71 and 1.89 V and at -40 and 125 C, applies the law to codes near 0.5 and
 1.5 UI of delay and prints the drift with and without tracking, the supply and temperature range that tracking
 covers, the skew between the pairs over the codes, the edge displacement when the code steps from 127 to
-128 under a running strobe, and the line's supply energy a UI at code 255.
+128 under a running strobe, and the line's supply energy a UI at code 255. Each ring run stops at the last
+crossing that it measures, the eighth fall of the ring or the second rise of the divided output.
 
 ## Open items
 
