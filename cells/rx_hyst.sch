@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2220 440 2 1 {name=l42 lab=vss}
 T {* mirror, 0.3 um for a steadier ratio} 2260 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 440 0 0 {name=Msink_a
 L=0.3
-W=2.9
+W=2.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1920 410 2 1 {name=l43 lab=convert_a}
 C {devices/lab_pin.sym} 1880 440 0 0 {name=l44 lab=sink_a}
 C {devices/lab_pin.sym} 1920 470 2 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1920 440 2 1 {name=l46 lab=vss}
-T {* 1.45 of the diode, so both converters rest low near balance and the pair holds its state} 1960 480 0 0 0.2 0.2 {}
+T {* 1.3 of the diode, so both converters rest low near balance, and lower than 1.45 to shift the duty up at ss} 1960 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=Msource_b
 L=0.15
 W=4
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 3120 440 2 1 {name=l58 lab=vss}
 T {* matches diode a} 3160 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=Msink_b
 L=0.3
-W=2.9
+W=2.6
 nf=1
 mult=1
 model=nfet_01v8
@@ -294,75 +294,99 @@ C {devices/lab_pin.sym} 4880 220 0 0 {name=l100 lab=level_a}
 C {devices/lab_pin.sym} 4920 250 2 1 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 4920 220 2 1 {name=l102 lab=vss}
 T {* pull-down of the same stage} 4960 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=Mbuffer_p
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=Mfirst_p
 L=0.15
-W=2.7
+W=3.6
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5220 -30 2 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 5180 0 0 0 {name=l104 lab=level_b}
-C {devices/lab_pin.sym} 5220 30 2 1 {name=l105 lab=buffered}
-C {devices/lab_pin.sym} 5220 0 2 1 {name=l106 lab=vdd}
-T {* 2.7 to 1.0, sets the duty with the driver's ratio} 5260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 220 0 0 {name=Mbuffer_n
+C {devices/lab_pin.sym} 5220 -30 2 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 5180 0 0 0 {name=l128 lab=level_a}
+C {devices/lab_pin.sym} 5220 30 2 1 {name=l129 lab=first}
+C {devices/lab_pin.sym} 5220 0 2 1 {name=l130 lab=vdd}
+T {* fanout of 4 from the level pair} 5260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 220 0 0 {name=Mfirst_n
 L=0.15
-W=1.0
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5220 190 2 1 {name=l107 lab=buffered}
-C {devices/lab_pin.sym} 5180 220 0 0 {name=l108 lab=level_b}
-C {devices/lab_pin.sym} 5220 250 2 1 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 5220 220 2 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 5220 190 2 1 {name=l131 lab=first}
+C {devices/lab_pin.sym} 5180 220 0 0 {name=l132 lab=level_a}
+C {devices/lab_pin.sym} 5220 250 2 1 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 5220 220 2 1 {name=l134 lab=vss}
 T {* pull-down of the same stage} 5260 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 0 0 0 {name=Mdummy_p
 L=0.15
-W=2.7
+W=3.6
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5520 -30 2 1 {name=l111 lab=vdd}
-C {devices/lab_pin.sym} 5480 0 0 0 {name=l112 lab=level_a}
-C {devices/lab_pin.sym} 5520 30 2 1 {name=l113 lab=dummy}
-C {devices/lab_pin.sym} 5520 0 2 1 {name=l114 lab=vdd}
-T {* same gate load on level_a} 5560 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5520 -30 2 1 {name=l135 lab=vdd}
+C {devices/lab_pin.sym} 5480 0 0 0 {name=l136 lab=level_b}
+C {devices/lab_pin.sym} 5520 30 2 1 {name=l137 lab=dummy}
+C {devices/lab_pin.sym} 5520 0 2 1 {name=l138 lab=vdd}
+T {* same gate load on level_b} 5560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 220 0 0 {name=Mdummy_n
 L=0.15
-W=1.0
+W=1.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5520 190 2 1 {name=l115 lab=dummy}
-C {devices/lab_pin.sym} 5480 220 0 0 {name=l116 lab=level_a}
-C {devices/lab_pin.sym} 5520 250 2 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 5520 220 2 1 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 5520 190 2 1 {name=l139 lab=dummy}
+C {devices/lab_pin.sym} 5480 220 0 0 {name=l140 lab=level_b}
+C {devices/lab_pin.sym} 5520 250 2 1 {name=l141 lab=vss}
+C {devices/lab_pin.sym} 5520 220 2 1 {name=l142 lab=vss}
 T {* pull-down of the same stage} 5560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=Mdrive_p
+C {sky130_fd_pr/pfet_01v8.sym} 5800 0 0 0 {name=Msecond_p
 L=0.15
-W=21
+W=9.3
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5820 -30 2 1 {name=l119 lab=vdd}
-C {devices/lab_pin.sym} 5780 0 0 0 {name=l120 lab=buffered}
-C {devices/lab_pin.sym} 5820 30 2 1 {name=l121 lab=out}
-C {devices/lab_pin.sym} 5820 0 2 1 {name=l122 lab=vdd}
-T {* 224 fF of strobe wire and eight delay lines in 60 ps} 5860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5800 220 0 0 {name=Mdrive_n
+C {devices/lab_pin.sym} 5820 -30 2 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 5780 0 0 0 {name=l144 lab=first}
+C {devices/lab_pin.sym} 5820 30 2 1 {name=l145 lab=second}
+C {devices/lab_pin.sym} 5820 0 2 1 {name=l146 lab=vdd}
+T {* pull-up weaker than the ratio of the others, so the strobe falls late enough to centre the lane's pair skew over corners} 5860 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5800 220 0 0 {name=Msecond_n
 L=0.15
-W=8.8
+W=5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 5820 190 2 1 {name=l123 lab=out}
-C {devices/lab_pin.sym} 5780 220 0 0 {name=l124 lab=buffered}
-C {devices/lab_pin.sym} 5820 250 2 1 {name=l125 lab=vss}
-C {devices/lab_pin.sym} 5820 220 2 1 {name=l126 lab=vss}
-T {* pull-down set with the buffer's ratio to centre the duty error over corners} 5860 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5820 190 2 1 {name=l147 lab=second}
+C {devices/lab_pin.sym} 5780 220 0 0 {name=l148 lab=first}
+C {devices/lab_pin.sym} 5820 250 2 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 5820 220 2 1 {name=l150 lab=vss}
+T {* pull-down of the same stage} 5860 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6100 0 0 0 {name=Mdrive_p
+L=0.15
+W=42
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6120 -30 2 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 6080 0 0 0 {name=l152 lab=second}
+C {devices/lab_pin.sym} 6120 30 2 1 {name=l153 lab=out}
+C {devices/lab_pin.sym} 6120 0 2 1 {name=l154 lab=vdd}
+T {* 224 fF of strobe wire and eight delay lines in 55 ps, so the lines see no slow tail} 6160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6100 220 0 0 {name=Mdrive_n
+L=0.15
+W=17.6
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 6120 190 2 1 {name=l155 lab=out}
+C {devices/lab_pin.sym} 6080 220 0 0 {name=l156 lab=second}
+C {devices/lab_pin.sym} 6120 250 2 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 6120 220 2 1 {name=l158 lab=vss}
+T {* pull-down of the same stage} 6160 260 0 0 0.2 0.2 {}
