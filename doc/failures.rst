@@ -318,6 +318,31 @@ Restored clock duty error at ss and ff
    alone with each corner's recorded input, left 9.8 to 20.3 ps at ff or at ff, 1.71 V and 125 C, and 50 fF
    stopped the clock. Still open at ff.
 
+Strobe pairs apart in the lane at ss and ff
+   The lane read pair B 32.1 ps early at ss and 17.6 ps at ff at code 0 (2.6 ps at tt), while the clock bench gave
+   the restored clock a duty error of 6.4 and 8.6 ps. In the lane's isolated deck the restored clock's duty error
+   was -7.9 ps at ss and -10.2 ps at ff, near the clock bench's, so the rest lay in the victim line: pair B's delay
+   from the falling edge less pair A's from the rising edge was -24.3 ps at ss against -6 ps on the lane's own
+   bench clock. The lane's recorded strobe wave, replayed into the line alone, gave -23.2 ps, so the line's input
+   carried it. Two causes were found. rx_hyst's 21/8.8 um driver left the strobe a slow rising tail (20 to 80 % in
+   130 ps at ss, and 88 % of the swing 100 ps after the half point), which slows the line's first pull-down. A
+   215/186 ps ramp gave -11.6 ps at ss against -4.2 ps for a 40 ps one. The off units' floating plates also start
+   from the operating point, and those on nodes that idle high there start about 0.4 V below the level that they
+   reach when clocked, which they regain over microseconds at tt (see Floating plates in the strobe path). The
+   strobe idles high at time 0 in the lane and low on the delay benches. On a clean 40 ps clock at code 0 the line
+   gives -8.8, -14.2 and -4.8 ps at tt, ss and ff from a high start, +2.6, -4.2 and +3.9 ps from a low one, and
+   -3.8, -9.5 and -1.1 ps with every plate started at its clocked level (line alone with the delay bench's loads,
+   schematic).
+
+   rx_hyst now drives the strobe from the level pair through three stages of 3.6/1.5, 9.3/5 and 42/17.6 um, for
+   edges of 55 to 65 ps, and the middle stage's weak pull-up and converter mirrors of 1.3 of the diode centre the
+   duty error. Replays of each corner's clock bench input into rx_hyst with the lane's loads gave these duty errors
+   at tt, ss and ff: a balanced middle stage of 12/5 um, -14.2, -22.7 and -19.9 ps; a pull-up of 6 um, +45.8,
+   +47.5 and +27.1 ps; 9 um, +7.4, +2.3 and -2.5 ps; 9 um with mirrors of 2.6 um, +11.9, +8.2 and +0.3 ps. The
+   installed 9.3 um with 2.6 um mirrors gives a lane pair skew of -10.95 ps at ss and -8.66 ps at ff (copies of
+   the lane's isolated deck, schematic). The spread left over the corners is the line's own, so ss stays about
+   1 ps over 10 ps on the lane's measure, and within it with the plates at their clocked level.
+
 Input crossings counted on a sound clock
    Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now
    counts rx_hyst's output transitions and prints the input's crossings as progress only.
@@ -532,6 +557,24 @@ No strobe at ss, 1.71 V and -40 C
    At that crossing the former line's nodes did not settle within half a period from code 224 up, so no edge left
    it and the bit's retimed code froze. The smaller units settle there, and every carry code up to 255 passes,
    with 4042 ps at code 255 and steps of 6.2 to 8.5 ps (delay bench at the crossing, ``make crossed``, schematic).
+
+Floating plates in the strobe path
+   At every code an off unit's plate has no path to a rail but its off switch. The operating point leaves each
+   plate at 0 V, which is the level that a clocked plate returns to when its node is low. On a node that idles high
+   at time 0 the plate swings 0.4 V lower than it would when clocked (-0.44 to 1.13 V against -0.04 to 1.57 V at
+   tt, 10 ns into the run), and only subthreshold current on the plate's low swing pulls it back, over
+   microseconds at tt. Every run of the line therefore starts half of its off plates away from the state that the
+   line holds in use, and which half depends on the strobe's level at time 0. At code 0 the delay and the pair
+   skew differ by about 10 ps between a high and a low start, and neither holds the clocked state (Strobe pairs
+   apart in the lane at ss and ff). Plates set by ``.ic`` to their clocked level gave a pair skew that did not
+   move over 20 ns at any corner. The delay and lane benches start from the operating point. Still open.
+
+An rx_delay instance with a multiplier sped up the others
+   In exploratory decks of this ngspice build, a top-level rx_delay instance with m=7 made a separate rx_delay
+   instance about 20 % faster (2198 to 1771 ps at code 0 at ss) with no node shared between them. In the lane's
+   isolated deck at ss the victim line's code-0 delay read 994 ps modulo the strobe period in the CI run and
+   523 ps after a change to rx_hyst alone, the second matching the decks where the multiplier acts. On a clean
+   clock the pair skew moved by about 1 ps between the two states, but the line's delay did not. Still open.
 
 Pair B loaded alone
    Pair B's strobe also clocks the divider and the retimer, about 11 um of gate more than pair A's, and the delay

@@ -80,7 +80,7 @@ of 0, and the codes that the logic trained on the model.
 | Model against transistors, sampling margin at the same decisions | at most 20 % | 16.8 % at tt (18.80 against 16.10 mV) | `lane`, tt | model and schematic |
 | Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.030 UI at tt, 0 at ss and ff (open); each corner's best tap pair gives 0.039 UI at tt and 0 at ss | `lane` model step, tt, ss, ff | model |
 | Detect and hold margins at the eye centre, in noise sigma | plan 7 | 15.8 and 14.8 at tt; 16.8 and 4.0 at ss (open); 17.5 and 20.9 at ff | `lane` model step, tt, ss, ff | model |
-| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 2.6 ps at tt, 32.1 at ss, 17.6 at ff (open) | `lane` model step, tt, ss, ff | schematic |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 1.9 ps at tt, 10.95 at ss (open), 8.7 at ff on the three-stage rx_hyst driver; 2.6, 32.1 and 17.6 ps in the last `lane` run on the former driver | the `lane` bench's isolated-pulse deck run alone, tt, ss, ff | schematic |
 | Lobe that bit 0's trained strobe code samples | the first | the first at tt and ff; no trained code at ss | `lane` model step, tt, ss, ff | model on block runs |
 | Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 74.8 and 76.3 mV at tt, 71.0 and 72.0 mV at ss, 84.2 and 87.0 mV at ff (open) | `lane` model step, tt, ss, ff | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; at ss mission from every start but with word errors (open) | `lane` model step, tt, ss, ff | RTL on the model |
@@ -346,6 +346,27 @@ thresholds, every comparator of its pair decided alike, and the next UI loses th
 
 `scripts/lane.tcl model` runs the block simulations, the model and the logic's training on the model's front
 end; `scripts/lane.tcl lane` goes on to the transistor lane and compares the model with it.
+
+## The clock path
+
+The forwarded clock arrives as 1010 at 1.6 Gb/s. `rx_preamp` amplifies it, and `rx_hyst` restores it to full
+swing on the strobe wire that runs past the eight delay lines. The first stage of `rx_hyst` is a differential pair
+with diode and cross-coupled loads, whose ratio sets a hysteresis of a few mV. Two converters turn the stage's
+output into full-swing levels, and a pair of cross-coupled inverters merges them. The strobe is driven from that
+pair through three inverters of 3.6/1.5, 9.3/5 and 42/17.6 um, so that its edges take 55 to 65 ps from 20 to 80 %
+at every corner. A slower edge, and above all a slow tail on the rising edge, is turned into skew between the
+strobe pairs by the delay lines' first stage.
+
+Pair A decides on the line's rising output and pair B on its falling one, so their skew is the restored clock's
+duty error plus the line's own. The middle inverter's pull-up is weaker than the ratio of the other two stages,
+which sets the duty error against the line's. In the lane bench's isolated-pulse deck, run alone at code 0, the
+restored clock's duty error is +9.1, +3.3 and -5.0 ps at tt, ss and ff, and the line's own skew is -7.3, -14.2
+and -3.6 ps (schematic).
+
+Note that the lines' off capacitor plates start every run from the operating point. On a node that idles high at
+time 0 a plate starts about 0.4 V below the level that it holds when clocked, and regains it only over
+microseconds at tt. At code 0 this moves the pair skew by about 10 ps between a run whose strobe starts high (the
+lane bench) and one whose strobe starts low (the delay bench), and neither run holds the clocked state.
 
 ## The strobe path
 
