@@ -11,12 +11,13 @@ namespace eval pulse {
     variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
     variable cells {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp}
 
-    # Register defaults of the tap codes, {sign size} each
+    # Tap codes of the runs, {sign size} each
     # Sign 0 pushes the tap the way its edge went, sign 1 the other way, and one size step is 1.3 % of
-    # the main current. Both stay at 0: at tt, tap1 at -15 and tap2 at +2 cut the received peak from 73 to
-    # 64 mV and moved the first cursor by only 1.3 points, so no pair was found that lowers the hold-side sum.
-    variable taps_on {tap1 {0 0} tap2 {0 0}}
+    # the main current. The taps-on run takes the register defaults from the model, and each tap run
+    # sends one tap at +15 with the other at 0.
     variable taps_off {tap1 {0 0} tap2 {0 0}}
+    variable taps_tap1 {tap1 {0 15} tap2 {0 0}}
+    variable taps_tap2 {tap1 {0 0} tap2 {0 15}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
     # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
@@ -136,6 +137,21 @@ proc pulse::tap_lines {taps supply} {
         }
     }
     return [join $lines \n]
+}
+
+# Tap codes {sign size} of a pair of signed codes from -15 to 15
+proc pulse::tap_codes {codes} {
+    if {[llength $codes] != 2} {
+        error "tap_codes: '$codes' is not two codes"
+    }
+    set taps {}
+    foreach group {tap1 tap2} code $codes {
+        if {![string is integer -strict $code] || $code < -15 || $code > 15} {
+            error "tap_codes: $group code '$code' is not -15 to 15"
+        }
+        dict set taps $group [list [expr {$code < 0}] [expr {abs($code)}]]
+    }
+    return $taps
 }
 
 # Signed tap weight in size steps, positive where the tap goes the way of its edge
@@ -400,16 +416,15 @@ proc pulse::overlap {times first second from to} {
     return [measure::integral $times $common $from $to]
 }
 
-# Write a deck for each tap state, run both side by side and read their waves
-# Each state runs in its own ngspice session from its own operating point. In one session the second
-# operating point started from the first run's end and once settled the preamplifier into another
-# state, which cut the received pulse to a quarter.
-proc pulse::simulate {taps template header netlist channel bits supply stop_off stop folder} {
+# Write a deck for each tap state, run them two at a time and read their waves
+# Each state is {name taps end}. Each runs in its own ngspice session from its own operating point. In
+# one session the second operating point started from the first run's end and once settled the
+# preamplifier into another state, which cut the received pulse to a quarter.
+proc pulse::simulate {states template header netlist channel bits supply folder} {
     variable ui
     variable edge
     variable phase800
     variable columns
-    variable taps_off
 
     # Probe the output devices of the main bridge
     # The kit's [id] counts every unit of m and is positive out of a pfet's drain and into an
@@ -432,8 +447,9 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
         [data_lines [late $bits 2] $supply late2_]] \n]
     set runs {}
-    foreach state {off on} code [list $taps_off $taps] end [list $stop_off $stop] {
-        set path [file join $folder pulse_$state.waves.txt]
+    foreach state $states {
+        lassign $state name code end
+        set path [file join $folder pulse_$name.waves.txt]
         file delete $path
         set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
             "option numdgt=10" "option klu" \
@@ -450,25 +466,28 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
             "linearize [join [lrange $columns 1 end] { }]" \
             "wrdata $path [join [lrange $columns 1 end] { }]" \
             "echo pulse_run_complete" .endc] \n]
-        set deck [file join $folder pulse_$state.sp]
+        set deck [file join $folder pulse_$name.sp]
         write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
             UPPER ".include \"$channel\"" PARAMETERS $parameters TAPS [tap_lines $code $supply] \
             STIMULUS $stimulus CONTROL $control]]
-        lappend runs [list $deck [file join $folder pulse_$state.log] pulse_run_complete]
-        say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $state \
+        lappend runs [list $deck [file join $folder pulse_$name.log] pulse_run_complete]
+        say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $name \
             [tap_weight [dict get $code tap1]] [tap_weight [dict get $code tap2]] [expr {$end * 1e9}]]
     }
 
-    # Run both states side by side
-    bench::run_side_by_side $runs
-    say [format "both states simulated, %.1f CPU seconds so far" [cpu_seconds]]
+    # Run the states two at a time
+    for {set first 0} {$first < [llength $runs]} {incr first 2} {
+        bench::run_side_by_side [lrange $runs $first [expr {$first + 1}]]
+    }
+    say [format "all states simulated, %.1f CPU seconds so far" [cpu_seconds]]
     set tables {}
-    foreach state {off on} end [list $stop_off $stop] {
-        set table [read_waves [file join $folder pulse_$state.waves.txt]]
+    foreach state $states {
+        lassign $state name code end
+        set table [read_waves [file join $folder pulse_$name.waves.txt]]
         if {[lindex [dict get $table time] end] < $end * 0.999} {
-            error "the $state waves end at [lindex [dict get $table time] end] s, before $end s"
+            error "the $name waves end at [lindex [dict get $table time] end] s, before $end s"
         }
-        dict set tables $state $table
+        dict set tables $name $table
     }
     return $tables
 }
@@ -563,6 +582,25 @@ proc pulse::tap_steps {currents group} {
     return [dict create lsb_pct [expr {100.0 * $step / $main}] dnl $worst steps $steps sign_error_pct $sign_error]
 }
 
+# Change that a tap run makes to a received pulse at its peak and 1 to 3 UI after it
+# Both waves are sampled at the same instants, and each change is in % of the peak and signed like
+# the pulse, so a tap that pushes the way of its edge gives a positive change at its own UI.
+proc pulse::tap_effect {base_times base_values tap_times tap_values sign peak peak_time} {
+    variable ui
+    measure::number $peak tap_effect
+    if {$peak <= 0} {
+        error "tap_effect: peak '$peak' is not positive"
+    }
+    if {$sign ni {1 -1}} {
+        error "tap_effect: sign '$sign' is not 1 or -1"
+    }
+    set instants [lmap k {0 1 2 3} {expr {$peak_time + $k * $ui}}]
+    return [lmap before [measure::sample $base_times $base_values $instants] \
+        after [measure::sample $tap_times $tap_values $instants] {
+        expr {100.0 * $sign * ($after - $before) / $peak}
+    }]
+}
+
 # Measure the received isolated pulses of a run: peak, peak time and cursors of each sign
 proc pulse::received {name table bits spans} {
     variable ui
@@ -593,8 +631,9 @@ proc pulse::main {} {
     variable plan_fall
     variable plan_peak
     variable plan_charge
-    variable taps_on
     variable taps_off
+    variable taps_tap1
+    variable taps_tap2
     variable typical_rise
     variable typical_fall
 
@@ -620,14 +659,25 @@ proc pulse::main {} {
     set template [read_text [file join $root benches pulse.sp]]
     file mkdir $folder
 
+    # Take the taps-on codes from the register defaults, which the model holds
+    set python [file join $root build venv bin python]
+    if {![file executable $python]} {
+        error "no Python environment at build/venv (make venv)"
+    }
+    set defaults [bench::default_taps $python]
+    set taps_on [tap_codes $defaults]
+    say "taps: register defaults [lindex $defaults 0] and [lindex $defaults 1], from the model"
+
     # Lock tx_dll alone, then start the whole deck from its control voltage
     set locked [dll::lock [file join $folder dll] $header $netlist $supply]
     set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $supply]
     set template [string map [list @START@ $start] $template]
 
-    # Lay out the stream: an isolated edge of each sign, then 010, 1010 and 0110
+    # Lay out the stream: an isolated edge of each sign, then 010, 1010, 0110 and the histories
     # The lead flushes the level that the serialiser's latches take at the operating point. Each
-    # isolated edge has 6 UI to itself, so its third cursor lies before the next edge's pulse.
+    # isolated edge has 6 UI to itself, so its third cursor lies before the next edge's pulse. The
+    # histories hold the four-bit histories 11101, 01101 and 10010, whose edges one UI after an
+    # opposite edge gave the smallest peaks of a PRBS7 run on this bench's deck.
     lassign [stream [list \
         lead [lrepeat 4 0] \
         isolated_rise [lrepeat 6 1] \
@@ -636,12 +686,16 @@ proc pulse::main {} {
         toggle [concat {*}[lrepeat 3 {1 0}]] \
         gap [lrepeat 6 0] \
         pairs [concat {*}[lrepeat 3 {0 1 1 0}]] \
+        settle [lrepeat 6 0] \
+        histories {1 1 1 0 1 1 0 1 1 0 0 1 0} \
         tail [lrepeat 6 0]]] bits spans
     set stop [launch [llength $bits]]
     set stop_off [launch [lindex [dict get $spans single] 0]]
 
-    # Run the taps off and on
-    set tables [simulate $taps_on $template $header $netlist $channel $bits $supply $stop_off $stop $folder]
+    # Run the taps off and on, then each tap alone at +15 over the isolated edges
+    set tables [simulate [list [list off $taps_off $stop_off] [list on $taps_on $stop] \
+        [list tap1 $taps_tap1 $stop_off] [list tap2 $taps_tap2 $stop_off]] \
+        $template $header $netlist $channel $bits $supply $folder]
     set off [dict get $tables off]
     set on [dict get $tables on]
     set times [dict get $off time]
@@ -738,12 +792,29 @@ proc pulse::main {} {
         }
     }
 
+    # Measure each tap's pulse against the taps-off run, at the isolated peaks and 1 to 3 UI later
+    set effects {}
+    foreach group {tap1 tap2} {
+        set table [dict get $tables $group]
+        foreach one $received_off section {isolated_rise isolated_fall} {
+            lassign [dict get $spans $section] first
+            lassign [lindex [edges $bits $first $first] 0] bit sign
+            set launch [launch $bit]
+            set change [tap_effect $times [dict get $off sample] [dict get $table time] [dict get $table sample] \
+                $sign [dict get $one peak] [expr {$launch + [dict get $one latency]}]]
+            dict lappend effects $group $change
+            say [format "%s at +15, %s edge: received change %s %% of the peak at the peak and 1 to 3 UI after it" \
+                $group [expr {$sign > 0 ? "rising" : "falling"}] [join [lmap value $change {format %+.1f $value}] { }]]
+        }
+    }
+
     # Find the smallest received peak of 010, 1010 and 0110 with the taps on
     # Each edge's peak is searched within half a UI of where the isolated pulse of its sign peaked.
     set on_times [dict get $on time]
     set on_sample [dict get $on sample]
     set pattern_peaks {}
-    foreach name {single toggle pairs} {
+    set history_peaks {}
+    foreach name {single toggle pairs histories} {
         lassign [dict get $spans $name] first last
         set expected [lmap pair [edges $bits $first $last] {
             lassign $pair bit sign
@@ -752,7 +823,11 @@ proc pulse::main {} {
         }]
         set peaks [lmap peak [measure::first_lobe_peaks $on_times $on_sample $expected [expr {$ui / 2}]] {lindex $peak 0}]
         say [format "taps on, %s: received peaks %s mV" $name [join [lmap peak $peaks {format %.1f [expr {$peak * 1e3}]}] { }]]
-        lappend pattern_peaks {*}$peaks
+        if {$name eq "histories"} {
+            lappend history_peaks {*}$peaks
+        } else {
+            lappend pattern_peaks {*}$peaks
+        }
     }
 
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
@@ -821,8 +896,15 @@ proc pulse::main {} {
     puts [format "isi_hold_pct = %.2f" [tcl::mathfunc::max {*}[lmap one $received_on {hold_isi [dict get $one cursors]}]]]
     puts [format "peak_mv = %.2f" [expr {1e3 * [measure::smallest [lmap one $received_on {dict get $one peak}]]}]]
     puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
+    puts [format "history_min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $history_peaks]}]]
     puts [format "supply_charge_1010_pc = %.3f" [expr {[dict get $supplies toggle] * 1e12}]]
     puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    foreach group {tap1 tap2} late {1 2} {
+        set changes [dict get $effects $group]
+        puts [format "%s_main_change_pct = %.2f" $group [farthest [lmap change $changes {lindex $change 0}] 0]]
+        puts [format "%s_late_step_pct = %.3f" $group \
+            [measure::smallest [lmap change $changes {expr {[lindex $change $late] / 15.0}}]]]
+    }
     foreach group {tap1 tap2} {
         puts [format "%s_step_pct = %.3f" $group [dict get $steps $group lsb_pct]]
         puts [format "%s_step_error = %.3f" $group [dict get $steps $group dnl]]

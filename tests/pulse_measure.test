@@ -594,5 +594,77 @@ test run-complete {two runs that reach their end markers pass and each writes it
         [regexp {Initial Transient Solution} [pulse::read_text [file join $scratch off.log]]]
 } -result {1 1 0}
 
+# Tap codes from signed register codes
+test codes-signed {a negative code sets the sign and a positive one clears it, each with its size} -body {
+    pulse::tap_codes {-4 9}
+} -result {tap1 {1 4} tap2 {0 9}}
+
+test codes-swapped {the two codes keep their own taps in the other order} -body {
+    pulse::tap_codes {9 -4}
+} -result {tap1 {0 9} tap2 {1 4}}
+
+test codes-range {a code beyond 15 fails} -body {
+    pulse::tap_codes {16 0}
+} -returnCodes error -result {tap_codes: tap1 code '16' is not -15 to 15}
+
+test codes-count {one code alone fails} -body {
+    pulse::tap_codes {3}
+} -returnCodes error -result {tap_codes: '3' is not two codes}
+
+test codes-garbled {a code that is not a number fails} -body {
+    pulse::tap_codes {0 x}
+} -returnCodes error -result {tap_codes: tap2 code 'x' is not -15 to 15}
+
+# Tap effect
+# The tap run adds a second raised-cosine pulse of 20 mV, 250 and 450 ps edges, one UI after the
+# first, whose peak is 80 mV at 0.75 ns: the change is 25 % of the peak one UI after it and nothing
+# at the peak, on a grid that the tap run does not share.
+proc with_tap {sign tap} {
+    lassign [raised 250e-12 450e-12 80e-3 $sign] times base
+    lassign [raised 250e-12 450e-12 20e-3 [expr {$sign * $tap}]] -> late
+    set shifted [measure::sample $times $late [lmap t $times {expr {max($t - 625e-12, 0.0)}}]]
+    set tap_times [lmap t $times {expr {min($t + 1e-12, 3e-9)}}]
+    set tap_values [measure::sample $times [lmap a $base b $shifted {expr {$a + $b}}] $tap_times]
+    return [list $times $base $tap_times $tap_values]
+}
+
+test effect-late {a tap one UI late changes the pulse one UI after its peak, not at it} -body {
+    lassign [with_tap 1 1] times base tap_times tap_values
+    lmap value [pulse::tap_effect $times $base $tap_times $tap_values 1 80e-3 0.75e-9] {
+        format %.1f [expr {round($value * 10) / 10.0}]
+    }
+} -result {0.0 25.0 0.0 0.0}
+
+test effect-against {a tap against the edge reads negative} -body {
+    lassign [with_tap 1 -1] times base tap_times tap_values
+    format %.1f [lindex [pulse::tap_effect $times $base $tap_times $tap_values 1 80e-3 0.75e-9] 1]
+} -result -25.0
+
+test effect-falling {on a falling edge a tap with the edge reads positive} -body {
+    lassign [with_tap -1 1] times base tap_times tap_values
+    format %.1f [lindex [pulse::tap_effect $times $base $tap_times $tap_values -1 80e-3 0.75e-9] 1]
+} -result 25.0
+
+test effect-peak {a change at twice the peak reads half} -body {
+    lassign [with_tap 1 1] times base tap_times tap_values
+    format %.1f [lindex [pulse::tap_effect $times $base $tap_times $tap_values 1 160e-3 0.75e-9] 1]
+} -result 12.5
+
+test effect-sign {a sign that is not 1 or -1 fails} -body {
+    lassign [with_tap 1 1] times base tap_times tap_values
+    pulse::tap_effect $times $base $tap_times $tap_values 0 80e-3 0.75e-9
+} -returnCodes error -result {tap_effect: sign '0' is not 1 or -1}
+
+test effect-peak-zero {a peak that is not positive fails} -body {
+    lassign [with_tap 1 1] times base tap_times tap_values
+    pulse::tap_effect $times $base $tap_times $tap_values 1 0 0.75e-9
+} -returnCodes error -result {tap_effect: peak '0' is not positive}
+
+test effect-garbled {a garbled peak fails} -body {
+    lassign [with_tap 1 1] times base tap_times tap_values
+    pulse::tap_effect $times $base $tap_times $tap_values 1 x 0.75e-9
+} -returnCodes error -result {tap_effect: 'x' is not a number}
+
+
 file delete -force $scratch
 cleanupTests
