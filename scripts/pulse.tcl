@@ -200,6 +200,25 @@ proc pulse::rising_crossing {times values sign level from to} {
     return [lindex $found 0]
 }
 
+# Delay of a pulse's half-level crossing against its expected time, searched within half a UI of it
+# Gives "merged" where the signed wave already stands at or above the level half a UI early, so that
+# the lobe before it runs into this pulse's lobe with no crossing between them.
+proc pulse::history_delay {times values sign level expected} {
+    variable ui
+    if {$sign ni {1 -1}} {
+        error "history_delay: sign '$sign' is not 1 or -1"
+    }
+    measure::number $level history_delay
+    if {$level <= 0} {
+        error "history_delay: level '$level' is not positive"
+    }
+    set start [expr {$expected - $ui / 2}]
+    if {$sign * [lindex [measure::sample $times $values [list $start]] 0] >= $level} {
+        return merged
+    }
+    return [expr {[rising_crossing $times $values $sign $level $start [expr {$expected + $ui / 2}]] - $expected}]
+}
+
 # Count the kit devices under a subcircuit, through every level of instances
 # Each netlist text may hold several subcircuits. Elements that are not kit devices, such as the
 # estimated wire loads, are not counted. An instance of a subcircuit that no text defines fails.
@@ -833,7 +852,9 @@ proc pulse::main {} {
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
     # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
-    # that the lobes of earlier pulses are not taken for it.
+    # that the lobes of earlier pulses are not taken for it. Where the wave already stands above that
+    # level half a UI early, the earlier pulse's lobe of the same sign runs into this pulse's lobe with
+    # no crossing between them, and the pulse is counted as merged rather than timed.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first
@@ -843,6 +864,7 @@ proc pulse::main {} {
         dict set typical $sign [list $level [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from}]]
     }
     set delays {}
+    set merged 0
     foreach name {single toggle pairs} {
         lassign [dict get $spans $name] first last
         set previous {0 0}
@@ -851,12 +873,21 @@ proc pulse::main {} {
             if {[lindex $previous 0] == $bit - 1 && [lindex $previous 1] == -$sign} {
                 lassign [dict get $typical $sign] level latency
                 set from [expr {[launch $bit] + $latency}]
-                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level [expr {$from - $ui / 2}] [expr {$from + $ui / 2}]] - $from}]
+                set delay [history_delay $on_times $on_sample $sign $level $from]
+                if {$delay eq "merged"} {
+                    incr merged
+                } else {
+                    lappend delays $delay
+                }
             }
             set previous $pair
         }
     }
-    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps against the isolated pulse"
+    if {![llength $delays]} {
+        error "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed"
+    }
+    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
+        against the isolated pulse, $merged merged with the lobe before it"
 
     # Run the bridge alone at every tap code
     set tap_path [file join $folder taps.sp]

@@ -666,5 +666,42 @@ test effect-garbled {a garbled peak fails} -body {
 } -returnCodes error -result {tap_effect: 'x' is not a number}
 
 
+# History delay
+# The raised-cosine pulse of 250 ps rise crosses half its 80 mV peak at 0.625 ns.
+test history-late {a pulse that crosses half its peak 25 ps after the expected time reads +25 ps} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    format %.1f [expr {1e12 * [pulse::history_delay $times $values 1 40e-3 0.6e-9]}]
+} -result 25.0
+
+test history-early {the same crossing 25 ps before the expected time reads -25 ps} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    format %.1f [expr {1e12 * [pulse::history_delay $times $values 1 40e-3 0.65e-9]}]
+} -result -25.0
+
+test history-falling {a negative pulse timed with its own sign reads the same} -body {
+    lassign [raised 250e-12 450e-12 80e-3 -1] times values
+    format %.1f [expr {1e12 * [pulse::history_delay $times $values -1 40e-3 0.6e-9]}]
+} -result 25.0
+
+test history-merged {a wave already above the level half a UI early reads merged} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    pulse::history_delay $times $values 1 40e-3 1.0e-9
+} -result merged
+
+test history-none {a wave that never reaches the level fails} -body {
+    lassign [raised 250e-12 450e-12 30e-3] times values
+    pulse::history_delay $times $values 1 40e-3 0.6e-9
+} -returnCodes error -match glob -result {rising_crossing: the wave of sign +1 does not rise through*}
+
+test history-sign {a sign that is not 1 or -1 fails} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    pulse::history_delay $times $values 2 40e-3 0.6e-9
+} -returnCodes error -result {history_delay: sign '2' is not 1 or -1}
+
+test history-garbled {a garbled level fails} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    pulse::history_delay $times $values 1 x 0.6e-9
+} -returnCodes error -result {history_delay: 'x' is not a number}
+
 file delete -force $scratch
 cleanupTests
