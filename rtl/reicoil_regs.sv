@@ -31,8 +31,8 @@ module reicoil_regs
   input  logic [BITS-1:0][7:0]   strobe_view
 );
 
-  // Tap defaults, chosen on the pulse bench's cursors at tt: none one UI after the edge, -4 two UI after it
-  localparam logic [9:0] TAP_DEFAULT = {5'b1_0100, 5'b0_0000};
+  // Tap defaults, {tap2, tap1} as sign and size, the same pair as the model's: both off
+  localparam logic [9:0] TAP_DEFAULT = {5'b0_0000, 5'b0_0000};
 
   logic [1:0] reset_sync;
   logic regs_rst_n;
