@@ -20,9 +20,9 @@ namespace eval pulse {
     variable taps_tap2 {tap1 {0 0} tap2 {0 15}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
-    # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
-    variable typical_rise {378.8e-12 397.8e-12}
-    variable typical_fall {506.6e-12 513.3e-12}
+    # pulse bench at tt with the shaper set by tx_dll and the 310-device bridge
+    variable typical_rise {388.4e-12 398.8e-12}
+    variable typical_fall {472.7e-12 477.8e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
@@ -201,8 +201,8 @@ proc pulse::rising_crossing {times values sign level from to} {
 }
 
 # Delay of a pulse's half-level crossing against its expected time, searched within half a UI of it
-# Gives "merged" where the signed wave already stands at or above the level half a UI early, so that
-# the lobe before it runs into this pulse's lobe with no crossing between them.
+# Gives "merged" where the signed wave stands at or above the level from half a UI early and never
+# rises through it in the window, so that the lobe before it runs into this pulse's lobe.
 proc pulse::history_delay {times values sign level expected} {
     variable ui
     if {$sign ni {1 -1}} {
@@ -213,10 +213,13 @@ proc pulse::history_delay {times values sign level expected} {
         error "history_delay: level '$level' is not positive"
     }
     set start [expr {$expected - $ui / 2}]
-    if {$sign * [lindex [measure::sample $times $values [list $start]] 0] >= $level} {
-        return merged
+    if {[catch {rising_crossing $times $values $sign $level $start [expr {$expected + $ui / 2}]} crossing]} {
+        if {$sign * [lindex [measure::sample $times $values [list $start]] 0] >= $level} {
+            return merged
+        }
+        error $crossing
     }
-    return [expr {[rising_crossing $times $values $sign $level $start [expr {$expected + $ui / 2}]] - $expected}]
+    return [expr {$crossing - $expected}]
 }
 
 # Count the kit devices under a subcircuit, through every level of instances

@@ -688,6 +688,12 @@ test history-merged {a wave already above the level half a UI early reads merged
     pulse::history_delay $times $values 1 40e-3 1.0e-9
 } -result merged
 
+test history-dip {a wave above the level early that dips and rises again is timed at its rise} -body {
+    lassign [raised 250e-12 450e-12 80e-3] times values
+    set early [lmap t $times value $values {expr {$t < 0.45e-9 ? 60e-3 : $value}}]
+    format %.1f [expr {1e12 * [pulse::history_delay $times $early 1 40e-3 0.6e-9]}]
+} -result 25.0
+
 test history-none {a wave that never reaches the level fails} -body {
     lassign [raised 250e-12 450e-12 30e-3] times values
     pulse::history_delay $times $values 1 40e-3 0.6e-9
