@@ -236,7 +236,18 @@ Taps cut the peak instead of the first cursor
    cursor moved by only 1.3 points, the second by -5.9 points, and the received peak cut from 73.4 to 63.9 mV
    (schematic). Tap1 at -15 pushes into the end whose low side carries the running pulse's tail, and releases that
    low side once the main windows close, which disturbs the tail rather than adding the tap's own pulse. The
-   register defaults stay at 0 until the release waits for the tail.
+   register defaults stay at 0 until the release waits for the tail. The cut itself came from the tap's code, not
+   its pulse (see Tap codes loaded the coil ends).
+
+Tap codes loaded the coil ends
+   On a deck of the pulse bench at tt, tap1 at -15 and at +15 each cut the isolated received peak from 73.3 to
+   66.0 and 66.4 mV, and the coil current 200 ps into the main pulse from 11.9 to 10.6 mA, before any tap window
+   opened (schematic). A code other than 0 biases the tap's 600 um of source and 200 um of sink channel on, and
+   the static steering switches tie them to the coil ends, so each end carried the tap's floating internal nodes,
+   about 0.7 pF by the charge that the main pulse lost. Each tap side now reaches its steering switches through
+   a series switch that its own windows turn on. The first try left the idle push node floating, and its stored
+   charge sent 1.4 mA into the coil at every tap window at code 0, so the push node is now held at ground while
+   its side is idle. Tap1 at +15 and -15 then moves the isolated peak by 0.0 and -1.1 %.
 
 Rise and fall spread under mismatch
    The pulse_mismatch bench's script, run over seeds 11 to 15 at tt with the kit's mismatch switch on, gave rise
@@ -271,9 +282,53 @@ Taps that did not act one and two UI late
    mostly on the main pulse itself: at ss by up to 8.5 mV a quarter of a UI after the peak, and by -1.6 mV one
    UI after the peak for tap 1 and -0.1 mV two UI after it for tap 2, where 15 steps of 1.3 % of the main
    current would give about 8.6 mV. At tt the largest difference was 3.1 to 5.2 mV, also on the main pulse or
-   after it, against about 15 mV. The pulse bench
-   drives the tap shapers from its own serialiser stages, so the held late streams inside tx_lane are judged
-   only here. Still open on the transmit side.
+   after it, against about 15 mV. The held late streams are right: a deck of tx_lane's serialiser alone puts
+   late1 and late2 625 and 1250 ps after the serial stream, within 10 ps, at tt, ss and ff (schematic). Three
+   things were wrong in the bridge and the run. The tap DAC's gates hold several pF of source and sink gate and
+   slew at the DAC's own current, so after a code change from 0 to 15 the push gate took about 30 ns and the
+   pull gate about 60 ns to settle at tt (bridge alone, schematic), while the pulse run changes the codes 3 UI
+   before the edge. A code other than 0 loaded the coil ends (see Tap codes loaded the coil ends). And the tap
+   released the low side of the end that it pushes into about 400 ps after its windows opened, through idle
+   NORs with 0.5 um pull-downs and a flag NOR behind a pass gate, so its current started 1.2 UI after the main
+   pulse's. With those gates sized like the main idle NORs the release comes about 250 ps after the windows,
+   and the pulse bench at tt gives tap1 at +15 a change of +1.7 to +2.5 % of the peak one UI after it and +7.4
+   to +7.6 % two UI after it, and tap2 +7.3 to +8.2 % three UI after it, with nothing at the main peak
+   (schematic). At ss tap1 gives +1.4 to +2.0 % one UI after the peak and -2.6 to -4.9 % two UI after it, and
+   at ff +3.7 to +4.9 % and +10.7 to +12.1 %. The taps act about one UI later than their names, because the
+   release path is three gates deep against one for the main windows; still open on the transmit side.
+
+Pulse one UI after an opposite pulse held by the idle flag
+   On the pulse bench at tt the second pulse of 010 peaked at 51.9 mV against 74.5 mV alone and crossed half its
+   peak 29 to 47 ps late (schematic). Superposing the isolated rise and fall of the same run gives 63 to 64 mV,
+   so the first cursor of +13.2 % explains about 10 mV and the bridge the other 12. The new pulse's low side
+   waited for the other end's idle NOR, whose 6 um stack crossed mid-supply about 200 ps after the earlier pulse's
+   last window closed, so its low side turned off 137 ps later than alone and took up to 8.4 mA of the new
+   pulse's source current meanwhile. A PRBS7 run of 127 bits on the same deck (no neighbours, no StrongARM kickback) gave its smallest
+   peaks, 47.8 to 50.1 mV, on edges one UI after an opposite edge with the histories 11101, 01101, 10010 and
+   00010, and no edge two or more UI after the previous one came under 70.7 mV. An end's first window now turns
+   its low side off by itself and turns the other end's low side on, and the later windows and the taps still
+   wait for the idle flag. The pulse bench at tt then gives 61.6 mV for the smallest peak of 010, 1010 and 0110
+   and 63.8 mV for the PRBS7 histories, with an isolated peak of 80.5 mV, a first cursor of +16.1 %, a fall of
+   478 ps and a crowbar of 0.16 pC an edge in 1010 (schematic); the new pulse now crosses half its peak 14 to 53
+   ps early, because it no longer waits for the earlier pulse's tail. At ss the same figures are 66.6 and
+   65.6 mV, with a crowbar of 0.25 pC in place of 1.59 pC. At ff they fell to 34.5 and 50.5 mV (see Long 1010 at
+   ff), and the bench stopped at ss and ff on the timing of a pulse that runs into the lobe before it, which it
+   now counts as merged.
+
+Long 1010 at ff
+   The pulse bench's 1010 holds six edges, and on the earlier bridge its smallest peak at ff was 64.1 mV. A
+   16-edge 1010 on the bench's deck at ff settles near 41 mV for the rising edges on that bridge and near 33 mV
+   with the first-window release, at the isolated pulse's peak time (schematic). With a first cursor of +31 %
+   and the package loop's ringing, each pulse's lobe in a long 1010 sits about half a UI ahead of that time.
+   A first-window NMOS of 4 um in place of 12 um, which lets the low side go more slowly, settled near 40 mV
+   with an isolated peak of 87.1 mV. Still open.
+
+Isolated peak over the window at ff
+   Keeping the idle taps off the coil ends lightened each end and raised the isolated received peak from 74.5 to
+   80.5 mV at tt, 70.7 to 74.6 mV at ss and 84.5 to 91.0 mV at ff (pulse bench, schematic), over the plan's 86 mV
+   at ff. The earlier low-side logic with the same taps gave 88.8 mV at ff on the bench's deck. A main current
+   6 % lower would meet the window at ff and, scaling the bench's figures, leave about 58 mV for the smallest
+   pattern peak at tt, so the reference copy stays at 46 uA. Still open.
 
 Agreement rows on unlike decisions
    The lane took each pulse's decision at the strobe edge nearest the peak that it found, and each idle UI's

@@ -34,7 +34,7 @@ The design is at this stage:
   `tx_lane_clock` and `tx_dll`, on the strobe and trim codes that the logic trained on the model of its corner,
   and compares its run with the statistical model. The model and crosstalk benches place the same transmitter.
 - `tx_dll` locks a replica of the shaper's stages to the 800 MHz clock, and the shaper that it sets
-  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 290 devices), and the same
+  (`tx_pulse`) drives the lean bridge with two post-cursor taps (`tx_bridge`, 310 devices), and the same
   bridge with its taps held at 0 in the clock lane.
 - The logic in `rtl/` trains itself around a behavioural front end in Icarus, and around the model of each corner
   in the model bench.
@@ -94,9 +94,10 @@ of 0, and the codes that the logic trained on the model.
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 31.7 ps at tt, 60.6 ps at ss, 42.1 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | Energy of one strobe line at code 255 | plan 1.5 pJ a UI at tt | 1.368 pJ at tt (1.336 at ff) | `delay`, tt, ff | schematic |
 | tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 82.0 and 77.0 ns, 0.62 mV at tt; 133.3 and 122.0 ns, 0.40 mV at ss; 82.0 and 79.5 ns, 1.38 mV at ff; one period at all three, delay error +0.38, +0.85 and -0.33 % | `dll`, tt, ss, ff | schematic |
-| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 378.8 and 397.8 ps, 506.6 and 513.3 ps at tt; +6.8 % and +44.4 % at ss, -8.5 % and -17.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +13.2, +1.6, -0.2 % and 15.0 % at tt; -16.6, +5.6, -0.5 % and 22.6 % at ss; +35.8, -0.5, +0.3 % and 36.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
+| Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 388.4 and 398.8 ps, 472.7 and 477.8 ps at tt; +6.0 % and +40.6 % at ss, -9.2 % and -13.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +16.1, +1.0, -0.1 % and 17.2 % at tt; -24.2, +8.6, -1.6 % and 34.1 % at ss; +31.2, +0.4, -0.2 % and 31.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Smallest received peak of 010, 1010 and 0110, and of the PRBS7 histories 11101, 01101 and 10010 | 60 mV in the lane | 61.6 and 63.8 mV at tt, 66.6 and 65.6 mV at ss, 34.5 and 50.5 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
+| Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 80.5 mV at tt, 74.6 mV at ss, 91.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 0.35 %, 5.64 % at tt | `crosstalk`, tt | schematic |
@@ -193,9 +194,11 @@ one header predriver of the bridge directly, with no delay between them that `vc
 
 `tx_bridge` drives each coil end from four PMOS current sources, each under its own header switch. Each source
 has its own gate, fed from one replica of a segment at 1/50 through a 2 kohm resistor and held by 2 pF, so that
-the kick of one header stays on its own segment. Both coil ends are low when idle. An end's low side turns off
-while its own windows are open and the other end's are closed, so a pulse one UI after an opposite pulse waits
-for the running pulse to end instead of cutting it short. Its reference copy from `bias_gen` is 46 uA.
+the kick of one header stays on its own segment. Both coil ends are low when idle. An end's low side turns off as
+soon as its own first window opens, and stays off through its later windows while the other end's windows are
+closed. The other end's low side comes back on as that first window opens, so a pulse one UI after an opposite
+pulse takes the coil at once and the tail of the earlier pulse flows into its own low side. Its reference copy
+from `bias_gen` is 46 uA.
 
 Each of the two post-cursor taps repeats the main segments' shape from its own shaper, one or two UI late
 (`tx_lane` holds the two late final multiplexers and the three shapers of a bit). A tap pushes into one coil end
@@ -203,45 +206,59 @@ and pulls the same current out of the other, so the end that is held low shunts 
 on the coil. Its sign steers the pushed and pulled currents to the ends, and its code sets a binary current DAC
 that biases the tap's own source and sink gates, so that a step follows the main current at every corner. While
 the main windows are closed, a tap with a code other than 0 turns off the low side of the end that it pushes into.
+A tap side reaches the steering switches only while its own windows are open, and its push node is held at
+ground otherwise, so a code adds no capacitance to the coil ends. After a code change the DAC's gates take about
+30 ns (push) and 60 ns (pull) to settle at tt, so a code is written well ahead of the data that it shapes.
 
 | Register | Width | Meaning |
 |---|---|---|
 | `tapN_s` | 1 | 0 sends the tap pulse with the polarity of the main pulse of the edge it follows, 1 the opposite |
 | `tapN_3..0` | 4 | size, in steps of 1.3 % of the main current |
 
-A code c from -15 to +15 is the sign bit (set for a negative c) and the size |c|. The register defaults are
--15 on tap1 and +2 on tap2, the pair with the least hold-side sum at tt for a tap pulse taken as the main pulse
-scaled by its step. The clock lane (`tx_lane_clock`) has no tap shapers: one `tx_pulse` drives `tx_bridge` with
+A code c from -15 to +15 is the sign bit (set for a negative c) and the size |c|. The register defaults are 0
+on both taps, in the model (`DEFAULT_TAPS`) and in the registers' reset values. A tap's low-side release runs
+through three gates against one for the main windows, so on the pulse bench tap1 at +15 moves the received
+pulse by only 1.7 to 2.5 % of the peak one UI after it and by about 8 % two UI after it, and no pair reaches
+the first cursor. The clock lane (`tx_lane_clock`) has no tap shapers: one `tx_pulse` drives `tx_bridge` with
 its tap windows and codes held low, at half the data lane's current.
 
 | Block | Kit devices |
 |---|---|
-| `tx_bridge` | 290 |
+| `tx_bridge` | 310 |
 | `tx_pulse` | 203 |
 | `tx_dll` | 428 |
-| `tx_lane` (data lane, 11 multiplexers, 3 shapers, bridge) | 1471 |
-| `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 857 |
+| `tx_lane` (data lane, 11 multiplexers, 3 shapers, bridge) | 1491 |
+| `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 877 |
 
-The pulse bench gave these figures with the register defaults (schematic, one run a corner):
+The pulse bench gave these figures with the register defaults (schematic, one run a corner). At ss and ff
+the runs stopped before the timing of a pulse after an opposite pulse and the tap steps, which the bench now
+measures; those cells give the earlier bridge's figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Coil current peak, smaller sign | 15.5 mA | 15.8 mA | 16.1 mA |
-| Rise, positive and negative pulse | 379 and 398 ps | 405 and 420 ps | 347 and 365 ps |
-| Fall, positive and negative pulse | 507 and 513 ps | 717 and 741 ps | 428 and 425 ps |
-| Coil charge a pulse, smaller sign | 6.29 pC | 7.29 pC | 5.94 pC |
-| Isolated received peak, rising and falling edge | 74.5 and 76.0 mV | 70.7 and 71.6 mV | 84.5 and 87.1 mV |
-| Cursors 1, 2 and 3 with the taps off, larger sign | +13.2, +1.6, -0.2 % | -16.6, +5.6, -0.5 % | +35.8, -0.5, +0.3 % |
-| Hold-side sum of cursors 1 to 3 | 15.0 % | 22.6 % | 36.5 % |
-| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | +29 to +47 ps | -23 to +28 ps | +21 to +45 ps |
-| Smallest received peak of 010, 1010 and 0110 | 51.3 mV | 55.8 mV | 64.1 mV |
-| Crowbar charge an edge, 1010 | 0.75 pC | 1.59 pC | 0.24 pC |
-| Bridge and three shapers' supply charge a pulse, 1010 | 11.1 pC | 12.3 pC | 10.8 pC |
-| Tap step, largest step error | 1.35 %, 0.14 steps | 1.79 %, -0.19 steps | 1.33 %, 0.13 steps |
-| CPU of the bench | 489 s | 540 s | 600 s |
+| Coil current peak, smaller sign | 16.0 mA | 16.3 mA | 16.4 mA |
+| Rise, positive and negative pulse | 388 and 399 ps | 412 and 416 ps | 353 and 371 ps |
+| Fall, positive and negative pulse | 473 and 478 ps | 637 and 672 ps | 418 and 414 ps |
+| Coil charge a pulse, smaller sign | 6.25 pC | 7.16 pC | 5.90 pC |
+| Isolated received peak, rising and falling edge | 80.5 and 82.8 mV | 74.6 and 76.5 mV | 91.0 and 94.8 mV |
+| Cursors 1, 2 and 3 with the taps off, larger sign | +16.1, +1.0, -0.1 % | -24.2, +8.6, -1.6 % | +31.2, +0.4, -0.2 % |
+| Hold-side sum of cursors 1 to 3 | 17.2 % | 34.1 % | 31.3 % |
+| Pulse one UI after an opposite pulse, half-peak crossing against the isolated pulse | -14 to -53 ps | (-23 to +28 ps) | (+21 to +45 ps) |
+| Smallest received peak of 010, 1010 and 0110 | 61.6 mV | 66.6 mV | 34.5 mV |
+| Smallest received peak of the PRBS7 histories 11101, 01101 and 10010 | 63.8 mV | 65.6 mV | 50.5 mV |
+| Change from tap1 at +15, one and two UI after the peak | +1.7 to +2.5 %, +7.4 to +7.6 % | +1.4 to +2.0 %, -2.6 to -4.9 % | +3.7 to +4.9 %, +10.7 to +12.1 % |
+| Change from tap2 at +15, two and three UI after the peak | -1.7 to -1.9 %, +7.3 to +8.2 % | -1.1 %, -0.6 to +0.6 % | -0.7 to -1.1 %, +13.2 to +15.1 % |
+| Crowbar charge an edge, 1010 | 0.16 pC | 0.25 pC | 0.12 pC |
+| Bridge and three shapers' supply charge a pulse, 1010 | 11.6 pC | 12.1 pC | 11.4 pC |
+| Tap step, largest step error | 1.35 %, 0.14 steps | (1.79 %, -0.19 steps) | (1.33 %, 0.13 steps) |
 
-The first cursor with the taps off spreads over 52 points from ss to ff against the plan's 10. The windows open
--7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 380 ps against the plan's 250 ps.
+The first cursor with the taps off spreads over 55 points from ss to ff against the plan's 10. The windows open
+-7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 390 ps against the plan's 250 ps. On the
+earlier bridge, whose new pulse waited for the other end's idle flag, the smallest peak of 010, 1010 and 0110
+was 51.3 mV at tt, 55.8 mV at ss and 64.1 mV at ff, and a 127-bit PRBS7 run on the bench's deck at tt gave
+47.8 mV, all on edges one UI after an opposite edge. The 1010 section holds six edges, and a longer 1010 at ff
+settles lower (see the failure notes, Long 1010 at ff). From the supply charge in 1010, the first-window release and the idle
+taps kept off the coil ends add about 0.5 pJ/bit to the data lane at tt, estimated, not from a lane run.
 
 The pulse bench prints these counts from the netlists. It runs the last serialiser stages, `tx_dll`, the three
 shapers, the bridge, the channel and the preamp at each corner with the taps off and at the register defaults,
@@ -373,9 +390,9 @@ each with its reason. CI prints it after the sign-off run. On the lean tapped tr
 at tt only. At ss the logic trains on the model with word errors in mission, because the hold margin is 4.0
 sigma, and at ff the lane's restored clock did not start in its PRBS7 run. The energy at tt is over 45 pJ/bit,
 mostly in tx_dll and the transmit lanes, and the lane costs about 3500 CPU seconds at tt. The model's timing
-margin is 0.030 UI at tt and zero at ss and ff. On the pulse bench the fall against tt, the hold-side ISI and
-the first cursor's spread over the corners are open, the taps do not yet act one and two UI late in the lane,
-and tx_dll does not lock at ff, 1.71 V and 125 C. The strobe path's 127 to 128 step and the clock input's dips
+margin is 0.030 UI at tt and zero at ss and ff. On the pulse bench the fall against tt, the hold-side ISI, the
+first cursor's spread over the corners and the isolated peak at ff are open, a long 1010 at ff settles near
+33 mV, the taps act about one UI later than their names, and tx_dll does not lock at ff, 1.71 V and 125 C. The strobe path's 127 to 128 step and the clock input's dips
 are open as before.
 
 ## Layout of the repository
