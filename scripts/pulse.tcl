@@ -11,17 +11,18 @@ namespace eval pulse {
     variable columns {time coil bridge shaper source_p low_p source_n low_n sample}
     variable cells {tx_mux2 tx_pulse tx_bridge tx_dll bias_gen rx_bias rx_preamp}
 
-    # Register defaults of the tap codes, {sign size} each
+    # Tap codes of the runs, {sign size} each
     # Sign 0 pushes the tap the way its edge went, sign 1 the other way, and one size step is 1.3 % of
-    # the main current. Both stay at 0: at tt, tap1 at -15 and tap2 at +2 cut the received peak from 73 to
-    # 64 mV and moved the first cursor by only 1.3 points, so no pair was found that lowers the hold-side sum.
-    variable taps_on {tap1 {0 0} tap2 {0 0}}
+    # the main current. The taps-on run takes the register defaults from the model, and each tap run
+    # sends one tap at +15 with the other at 0.
     variable taps_off {tap1 {0 0} tap2 {0 0}}
+    variable taps_tap1 {tap1 {0 15} tap2 {0 0}}
+    variable taps_tap2 {tap1 {0 0} tap2 {0 15}}
 
     # Rise and fall of the coil current at tt with the taps off, positive and negative pulse, from the
-    # pulse bench at tt with the shaper set by tx_dll and the 290-device bridge
-    variable typical_rise {378.8e-12 397.8e-12}
-    variable typical_fall {506.6e-12 513.3e-12}
+    # pulse bench at tt with the shaper set by tx_dll and the 310-device bridge
+    variable typical_rise {388.4e-12 398.8e-12}
+    variable typical_fall {472.7e-12 477.8e-12}
 
     # Plan values, against which the worse of the two signs is picked
     variable plan_rise 250e-12
@@ -138,6 +139,21 @@ proc pulse::tap_lines {taps supply} {
     return [join $lines \n]
 }
 
+# Tap codes {sign size} of a pair of signed codes from -15 to 15
+proc pulse::tap_codes {codes} {
+    if {[llength $codes] != 2} {
+        error "tap_codes: '$codes' is not two codes"
+    }
+    set taps {}
+    foreach group {tap1 tap2} code $codes {
+        if {![string is integer -strict $code] || $code < -15 || $code > 15} {
+            error "tap_codes: $group code '$code' is not -15 to 15"
+        }
+        dict set taps $group [list [expr {$code < 0}] [expr {abs($code)}]]
+    }
+    return $taps
+}
+
 # Signed tap weight in size steps, positive where the tap goes the way of its edge
 proc pulse::tap_weight {tap} {
     lassign $tap sign size
@@ -182,6 +198,28 @@ proc pulse::rising_crossing {times values sign level from to} {
             $sign $level [expr {$from * 1e9}] [expr {$to * 1e9}]]
     }
     return [lindex $found 0]
+}
+
+# Delay of a pulse's half-level crossing against its expected time, searched within half a UI of it
+# Gives "merged" where the signed wave stands at or above the level from half a UI early and never
+# rises through it in the window, so that the lobe before it runs into this pulse's lobe.
+proc pulse::history_delay {times values sign level expected} {
+    variable ui
+    if {$sign ni {1 -1}} {
+        error "history_delay: sign '$sign' is not 1 or -1"
+    }
+    measure::number $level history_delay
+    if {$level <= 0} {
+        error "history_delay: level '$level' is not positive"
+    }
+    set start [expr {$expected - $ui / 2}]
+    if {[catch {rising_crossing $times $values $sign $level $start [expr {$expected + $ui / 2}]} crossing]} {
+        if {$sign * [lindex [measure::sample $times $values [list $start]] 0] >= $level} {
+            return merged
+        }
+        error $crossing
+    }
+    return [expr {$crossing - $expected}]
 }
 
 # Count the kit devices under a subcircuit, through every level of instances
@@ -409,17 +447,16 @@ proc pulse::states_to_run {taps supply} {
     return {off on}
 }
 
-# Write a deck for each tap state, run both side by side and read their waves
-# Each state runs in its own ngspice session from its own operating point. In one session the second
-# operating point started from the first run's end and once settled the preamplifier into another
-# state, which cut the received pulse to a quarter. Taps on at the same codes as taps off make the
-# same deck, so then the longer run alone is simulated and serves as both.
-proc pulse::simulate {taps template header netlist channel bits supply stop_off stop folder} {
+# Write a deck for each tap state, run them two at a time and read their waves
+# Each state is {name taps end}. Each runs in its own ngspice session from its own operating point. In
+# one session the second operating point started from the first run's end and once settled the
+# preamplifier into another state, which cut the received pulse to a quarter. A caller whose taps on
+# hold the codes of taps off leaves the off state out, and the on run then serves as both.
+proc pulse::simulate {states template header netlist channel bits supply folder} {
     variable ui
     variable edge
     variable phase800
     variable columns
-    variable taps_off
 
     # Probe the output devices of the main bridge
     # The kit's [id] counts every unit of m and is positive out of a pfet's drain and into an
@@ -441,12 +478,10 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
     set parameters ".param ui=$ui edge=$edge phase800=$phase800"
     set stimulus [join [list [data_lines $bits $supply] [data_lines [late $bits 1] $supply late1_] \
         [data_lines [late $bits 2] $supply late2_]] \n]
-    set states [states_to_run $taps $supply]
     set runs {}
     foreach state $states {
-        set code [expr {$state eq "off" ? $taps_off : $taps}]
-        set end [expr {$state eq "off" ? $stop_off : $stop}]
-        set path [file join $folder pulse_$state.waves.txt]
+        lassign $state name code end
+        set path [file join $folder pulse_$name.waves.txt]
         file delete $path
         set control [join [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
             "option numdgt=10" "option klu" \
@@ -463,27 +498,28 @@ proc pulse::simulate {taps template header netlist channel bits supply stop_off 
             "linearize [join [lrange $columns 1 end] { }]" \
             "wrdata $path [join [lrange $columns 1 end] { }]" \
             "echo pulse_run_complete" .endc] \n]
-        set deck [file join $folder pulse_$state.sp]
+        set deck [file join $folder pulse_$name.sp]
         write_text $deck [fill_template $template [dict create HEADER $header NETLIST $netlist \
             UPPER ".include \"$channel\"" PARAMETERS $parameters TAPS [tap_lines $code $supply] \
             STIMULUS $stimulus CONTROL $control]]
-        lappend runs [list $deck [file join $folder pulse_$state.log] pulse_run_complete]
-        say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $state \
+        lappend runs [list $deck [file join $folder pulse_$name.log] pulse_run_complete]
+        say [format "taps %s (tap1 %+d, tap2 %+d steps): running %.1f ns from the operating point" $name \
             [tap_weight [dict get $code tap1]] [tap_weight [dict get $code tap2]] [expr {$end * 1e9}]]
     }
 
-    # Run both states side by side
-    bench::run_side_by_side $runs
-    set simulated [expr {[llength $states] > 1 ? "both states" : "taps on and off as one run"}]
-    say [format "%s simulated, %.1f CPU seconds so far" $simulated [cpu_seconds]]
+    # Run the states two at a time
+    for {set first 0} {$first < [llength $runs]} {incr first 2} {
+        bench::run_side_by_side [lrange $runs $first [expr {$first + 1}]]
+    }
+    say [format "all states simulated, %.1f CPU seconds so far" [cpu_seconds]]
     set tables {}
     foreach state $states {
-        set end [expr {$state eq "off" ? $stop_off : $stop}]
-        set table [read_waves [file join $folder pulse_$state.waves.txt]]
+        lassign $state name code end
+        set table [read_waves [file join $folder pulse_$name.waves.txt]]
         if {[lindex [dict get $table time] end] < $end * 0.999} {
-            error "the $state waves end at [lindex [dict get $table time] end] s, before $end s"
+            error "the $name waves end at [lindex [dict get $table time] end] s, before $end s"
         }
-        dict set tables $state $table
+        dict set tables $name $table
     }
     if {![dict exists $tables off]} {
         dict set tables off [dict get $tables on]
@@ -581,6 +617,25 @@ proc pulse::tap_steps {currents group} {
     return [dict create lsb_pct [expr {100.0 * $step / $main}] dnl $worst steps $steps sign_error_pct $sign_error]
 }
 
+# Change that a tap run makes to a received pulse at its peak and 1 to 3 UI after it
+# Both waves are sampled at the same instants, and each change is in % of the peak and signed like
+# the pulse, so a tap that pushes the way of its edge gives a positive change at its own UI.
+proc pulse::tap_effect {base_times base_values tap_times tap_values sign peak peak_time} {
+    variable ui
+    measure::number $peak tap_effect
+    if {$peak <= 0} {
+        error "tap_effect: peak '$peak' is not positive"
+    }
+    if {$sign ni {1 -1}} {
+        error "tap_effect: sign '$sign' is not 1 or -1"
+    }
+    set instants [lmap k {0 1 2 3} {expr {$peak_time + $k * $ui}}]
+    return [lmap before [measure::sample $base_times $base_values $instants] \
+        after [measure::sample $tap_times $tap_values $instants] {
+        expr {100.0 * $sign * ($after - $before) / $peak}
+    }]
+}
+
 # Measure the received isolated pulses of a run: peak, peak time and cursors of each sign
 proc pulse::received {name table bits spans} {
     variable ui
@@ -611,8 +666,9 @@ proc pulse::main {} {
     variable plan_fall
     variable plan_peak
     variable plan_charge
-    variable taps_on
     variable taps_off
+    variable taps_tap1
+    variable taps_tap2
     variable typical_rise
     variable typical_fall
 
@@ -638,14 +694,25 @@ proc pulse::main {} {
     set template [read_text [file join $root benches pulse.sp]]
     file mkdir $folder
 
+    # Take the taps-on codes from the register defaults, which the model holds
+    set python [file join $root build venv bin python]
+    if {![file executable $python]} {
+        error "no Python environment at build/venv (make venv)"
+    }
+    set defaults [bench::default_taps $python]
+    set taps_on [tap_codes $defaults]
+    say "taps: register defaults [lindex $defaults 0] and [lindex $defaults 1], from the model"
+
     # Lock tx_dll alone, then start the whole deck from its control voltage
     set locked [dll::lock [file join $folder dll] $header $netlist $supply]
     set start [dll::start_lines [list [dict get $locked vctl] [dict get $locked vloop]] $supply]
     set template [string map [list @START@ $start] $template]
 
-    # Lay out the stream: an isolated edge of each sign, then 010, 1010 and 0110
+    # Lay out the stream: an isolated edge of each sign, then 010, 1010, 0110 and the histories
     # The lead flushes the level that the serialiser's latches take at the operating point. Each
-    # isolated edge has 6 UI to itself, so its third cursor lies before the next edge's pulse.
+    # isolated edge has 6 UI to itself, so its third cursor lies before the next edge's pulse. The
+    # histories hold the four-bit histories 11101, 01101 and 10010, whose edges one UI after an
+    # opposite edge gave the smallest peaks of a PRBS7 run on this bench's deck.
     lassign [stream [list \
         lead [lrepeat 4 0] \
         isolated_rise [lrepeat 6 1] \
@@ -654,12 +721,18 @@ proc pulse::main {} {
         toggle [concat {*}[lrepeat 3 {1 0}]] \
         gap [lrepeat 6 0] \
         pairs [concat {*}[lrepeat 3 {0 1 1 0}]] \
+        settle [lrepeat 6 0] \
+        histories {1 1 1 0 1 1 0 1 1 0 0 1 0} \
         tail [lrepeat 6 0]]] bits spans
     set stop [launch [llength $bits]]
     set stop_off [launch [lindex [dict get $spans single] 0]]
 
-    # Run the taps off and on
-    set tables [simulate $taps_on $template $header $netlist $channel $bits $supply $stop_off $stop $folder]
+    # Run the taps off and on, then each tap alone at +15 over the isolated edges
+    set states [list [list on $taps_on $stop] [list tap1 $taps_tap1 $stop_off] [list tap2 $taps_tap2 $stop_off]]
+    if {[states_to_run $taps_on $supply] ne "on"} {
+        set states [linsert $states 0 [list off $taps_off $stop_off]]
+    }
+    set tables [simulate $states $template $header $netlist $channel $bits $supply $folder]
     set off [dict get $tables off]
     set on [dict get $tables on]
     set times [dict get $off time]
@@ -756,12 +829,29 @@ proc pulse::main {} {
         }
     }
 
+    # Measure each tap's pulse against the taps-off run, at the isolated peaks and 1 to 3 UI later
+    set effects {}
+    foreach group {tap1 tap2} {
+        set table [dict get $tables $group]
+        foreach one $received_off section {isolated_rise isolated_fall} {
+            lassign [dict get $spans $section] first
+            lassign [lindex [edges $bits $first $first] 0] bit sign
+            set launch [launch $bit]
+            set change [tap_effect $times [dict get $off sample] [dict get $table time] [dict get $table sample] \
+                $sign [dict get $one peak] [expr {$launch + [dict get $one latency]}]]
+            dict lappend effects $group $change
+            say [format "%s at +15, %s edge: received change %s %% of the peak at the peak and 1 to 3 UI after it" \
+                $group [expr {$sign > 0 ? "rising" : "falling"}] [join [lmap value $change {format %+.1f $value}] { }]]
+        }
+    }
+
     # Find the smallest received peak of 010, 1010 and 0110 with the taps on
     # Each edge's peak is searched within half a UI of where the isolated pulse of its sign peaked.
     set on_times [dict get $on time]
     set on_sample [dict get $on sample]
     set pattern_peaks {}
-    foreach name {single toggle pairs} {
+    set history_peaks {}
+    foreach name {single toggle pairs histories} {
         lassign [dict get $spans $name] first last
         set expected [lmap pair [edges $bits $first $last] {
             lassign $pair bit sign
@@ -770,13 +860,19 @@ proc pulse::main {} {
         }]
         set peaks [lmap peak [measure::first_lobe_peaks $on_times $on_sample $expected [expr {$ui / 2}]] {lindex $peak 0}]
         say [format "taps on, %s: received peaks %s mV" $name [join [lmap peak $peaks {format %.1f [expr {$peak * 1e3}]}] { }]]
-        lappend pattern_peaks {*}$peaks
+        if {$name eq "histories"} {
+            lappend history_peaks {*}$peaks
+        } else {
+            lappend pattern_peaks {*}$peaks
+        }
     }
 
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
     # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
-    # that the lobes of earlier pulses are not taken for it.
+    # that the lobes of earlier pulses are not taken for it. Where the wave already stands above that
+    # level half a UI early, the earlier pulse's lobe of the same sign runs into this pulse's lobe with
+    # no crossing between them, and the pulse is counted as merged rather than timed.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first
@@ -786,6 +882,7 @@ proc pulse::main {} {
         dict set typical $sign [list $level [expr {[rising_crossing $on_times $on_sample $sign $level $from [expr {$from + 3 * $ui}]] - $from}]]
     }
     set delays {}
+    set merged 0
     foreach name {single toggle pairs} {
         lassign [dict get $spans $name] first last
         set previous {0 0}
@@ -794,12 +891,21 @@ proc pulse::main {} {
             if {[lindex $previous 0] == $bit - 1 && [lindex $previous 1] == -$sign} {
                 lassign [dict get $typical $sign] level latency
                 set from [expr {[launch $bit] + $latency}]
-                lappend delays [expr {[rising_crossing $on_times $on_sample $sign $level [expr {$from - $ui / 2}] [expr {$from + $ui / 2}]] - $from}]
+                set delay [history_delay $on_times $on_sample $sign $level $from]
+                if {$delay eq "merged"} {
+                    incr merged
+                } else {
+                    lappend delays $delay
+                }
             }
             set previous $pair
         }
     }
-    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps against the isolated pulse"
+    if {![llength $delays]} {
+        error "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed"
+    }
+    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
+        against the isolated pulse, $merged merged with the lobe before it"
 
     # Run the bridge alone at every tap code
     set tap_path [file join $folder taps.sp]
@@ -839,8 +945,15 @@ proc pulse::main {} {
     puts [format "isi_hold_pct = %.2f" [tcl::mathfunc::max {*}[lmap one $received_on {hold_isi [dict get $one cursors]}]]]
     puts [format "peak_mv = %.2f" [expr {1e3 * [measure::smallest [lmap one $received_on {dict get $one peak}]]}]]
     puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
+    puts [format "history_min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $history_peaks]}]]
     puts [format "supply_charge_1010_pc = %.3f" [expr {[dict get $supplies toggle] * 1e12}]]
     puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    foreach group {tap1 tap2} late {1 2} {
+        set changes [dict get $effects $group]
+        puts [format "%s_main_change_pct = %.2f" $group [farthest [lmap change $changes {lindex $change 0}] 0]]
+        puts [format "%s_late_step_pct = %.3f" $group \
+            [measure::smallest [lmap change $changes {expr {[lindex $change $late] / 15.0}}]]]
+    }
     foreach group {tap1 tap2} {
         puts [format "%s_step_pct = %.3f" $group [dict get $steps $group lsb_pct]]
         puts [format "%s_step_error = %.3f" $group [dict get $steps $group dnl]]
