@@ -855,9 +855,9 @@ proc pulse::main {} {
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
     # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
-    # that the lobes of earlier pulses are not taken for it. Where the wave already stands above that
-    # level half a UI early, the earlier pulse's lobe of the same sign runs into this pulse's lobe with
-    # no crossing between them, and the pulse is counted as merged rather than timed.
+    # that the lobes of earlier pulses are not taken for it. Where the wave stands above that level
+    # from half a UI early and never rises through it, the earlier pulse's lobe of the same sign runs
+    # into this pulse's lobe, and the pulse is counted as merged rather than timed.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first

@@ -251,6 +251,7 @@ measures; those cells give the earlier bridge's figures.
 | Crowbar charge an edge, 1010 | 0.16 pC | 0.25 pC | 0.12 pC |
 | Bridge and three shapers' supply charge a pulse, 1010 | 11.6 pC | 12.1 pC | 11.4 pC |
 | Tap step, largest step error | 1.35 %, 0.14 steps | (1.79 %, -0.19 steps) | (1.33 %, 0.13 steps) |
+| CPU of the bench | 823 s | 917 s to the stop | 991 s to the stop |
 
 The first cursor with the taps off spreads over 55 points from ss to ff against the plan's 10. The windows open
 -7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 390 ps against the plan's 250 ps. On the
