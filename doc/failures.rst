@@ -312,8 +312,9 @@ Pulse one UI after an opposite pulse held by the idle flag
    478 ps and a crowbar of 0.16 pC an edge in 1010 (schematic); the new pulse now crosses half its peak 14 to 53
    ps early, because it no longer waits for the earlier pulse's tail. At ss the same figures are 66.6 and
    65.6 mV, with a crowbar of 0.25 pC in place of 1.59 pC. At ff they fell to 34.5 and 50.5 mV (see Long 1010 at
-   ff), and the bench stopped at ss and ff on the timing of a pulse that runs into the lobe before it, which it
-   now counts as merged.
+   ff), and the bench stopped at ss and ff on the timing of a pulse that runs into the lobe before it. It now
+   counts such a pulse as merged, but at ss every pulse one UI after an opposite pulse merges, so the ss run
+   still stops there with no pulse to time.
 
 Long 1010 at ff
    The pulse bench's 1010 holds six edges, and on the earlier bridge its smallest peak at ff was 64.1 mV. A

@@ -231,8 +231,9 @@ its tap windows and codes held low, at half the data lane's current.
 | `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 877 |
 
 The pulse bench gave these figures with the register defaults (schematic, one run a corner). At ss and ff
-the runs stopped before the timing of a pulse after an opposite pulse and the tap steps, which the bench now
-measures; those cells give the earlier bridge's figures.
+the runs stopped at the timing of a pulse after an opposite pulse, before the tap steps: at ss every such pulse
+runs into the lobe before it with no half-peak crossing to time, and the ff run came before the bench counted
+such pulses apart. Those cells give the earlier bridge's figures in parentheses.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
