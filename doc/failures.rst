@@ -313,8 +313,9 @@ Pulse one UI after an opposite pulse held by the idle flag
    ps early, because it no longer waits for the earlier pulse's tail. At ss the same figures are 66.6 and
    65.6 mV, with a crowbar of 0.25 pC in place of 1.59 pC. At ff they fell to 34.5 and 50.5 mV (see Long 1010 at
    ff), and the bench stopped at ss and ff on the timing of a pulse that runs into the lobe before it. It now
-   counts such a pulse as merged, but at ss every pulse one UI after an opposite pulse merges, so the ss run
-   still stops there with no pulse to time.
+   counts such a pulse as merged, but at ss every pulse one UI after an opposite pulse merged, so that run
+   stopped there with no pulse to time. The bench now leaves out only the delay figure in that case, so that
+   its row fails and the others are printed; that has not been rerun at ss.
 
 Long 1010 at ff
    The pulse bench's 1010 holds six edges, and on the earlier bridge its smallest peak at ff was 64.1 mV. A

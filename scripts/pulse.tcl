@@ -886,11 +886,14 @@ proc pulse::main {} {
             set previous $pair
         }
     }
-    if {![llength $delays]} {
-        error "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed"
+    # Leave the delay figure out where every pulse merged, so that its row fails and the others stand
+    if {[llength $delays]} {
+        say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
+            against the isolated pulse, $merged merged with the lobe before it"
+    } else {
+        say "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed\
+            and history_delay_ps is not given"
     }
-    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
-        against the isolated pulse, $merged merged with the lobe before it"
 
     # Run the bridge alone at every tap code
     set tap_path [file join $folder taps.sp]
@@ -932,7 +935,9 @@ proc pulse::main {} {
     puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
     puts [format "history_min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $history_peaks]}]]
     puts [format "supply_charge_1010_pc = %.3f" [expr {[dict get $supplies toggle] * 1e12}]]
-    puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    if {[llength $delays]} {
+        puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    }
     foreach group {tap1 tap2} late {1 2} {
         set changes [dict get $effects $group]
         puts [format "%s_main_change_pct = %.2f" $group [farthest [lmap change $changes {lindex $change 0}] 0]]
