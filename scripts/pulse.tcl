@@ -870,9 +870,9 @@ proc pulse::main {} {
     # Delay each pulse that follows an opposite pulse one UI earlier, against the isolated pulse
     # The time of a pulse is where its signed received wave first rises through half the isolated
     # peak of its sign, in the taps-on run, searched within half a UI of the isolated pulse's time so
-    # that the lobes of earlier pulses are not taken for it. Where the wave already stands above that
-    # level half a UI early, the earlier pulse's lobe of the same sign runs into this pulse's lobe with
-    # no crossing between them, and the pulse is counted as merged rather than timed.
+    # that the lobes of earlier pulses are not taken for it. Where the wave stands above that level
+    # from half a UI early and never rises through it, the earlier pulse's lobe of the same sign runs
+    # into this pulse's lobe, and the pulse is counted as merged rather than timed.
     set typical {}
     foreach section {isolated_rise isolated_fall} one $received_on {
         lassign [dict get $spans $section] first
@@ -901,11 +901,14 @@ proc pulse::main {} {
             set previous $pair
         }
     }
-    if {![llength $delays]} {
-        error "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed"
+    # Leave the delay figure out where every pulse merged, so that its row fails and the others stand
+    if {[llength $delays]} {
+        say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
+            against the isolated pulse, $merged merged with the lobe before it"
+    } else {
+        say "every pulse one UI after an opposite pulse merged with the lobe before it, so none can be timed\
+            and history_delay_ps is not given"
     }
-    say "pulses one UI after an opposite pulse: [join [lmap delay $delays {format %+.1f [expr {$delay * 1e12}]}] { }] ps\
-        against the isolated pulse, $merged merged with the lobe before it"
 
     # Run the bridge alone at every tap code
     set tap_path [file join $folder taps.sp]
@@ -947,7 +950,9 @@ proc pulse::main {} {
     puts [format "min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $pattern_peaks]}]]
     puts [format "history_min_peak_mv = %.2f" [expr {1e3 * [measure::smallest $history_peaks]}]]
     puts [format "supply_charge_1010_pc = %.3f" [expr {[dict get $supplies toggle] * 1e12}]]
-    puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    if {[llength $delays]} {
+        puts [format "history_delay_ps = %.1f" [expr {[farthest $delays 0] * 1e12}]]
+    }
     foreach group {tap1 tap2} late {1 2} {
         set changes [dict get $effects $group]
         puts [format "%s_main_change_pct = %.2f" $group [farthest [lmap change $changes {lindex $change 0}] 0]]

@@ -258,8 +258,9 @@ its tap windows and codes held low, at half the data lane's current.
 | `tx_lane_clock` (7 multiplexers, 1 shaper, bridge) | 877 |
 
 The pulse bench gave these figures with the register defaults (schematic, one run a corner). At ss and ff
-the runs stopped before the timing of a pulse after an opposite pulse and the tap steps, which the bench now
-measures; those cells give the earlier bridge's figures.
+the runs stopped at the timing of a pulse after an opposite pulse, before the tap steps: at ss every such pulse
+runs into the lobe before it with no half-peak crossing to time, and the ff run came before the bench counted
+such pulses apart. Those cells give the earlier bridge's figures in parentheses.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -278,6 +279,7 @@ measures; those cells give the earlier bridge's figures.
 | Crowbar charge an edge, 1010 | 0.16 pC | 0.25 pC | 0.12 pC |
 | Bridge and three shapers' supply charge a pulse, 1010 | 11.6 pC | 12.1 pC | 11.4 pC |
 | Tap step, largest step error | 1.35 %, 0.14 steps | (1.79 %, -0.19 steps) | (1.33 %, 0.13 steps) |
+| CPU of the bench | 823 s | 917 s to the stop | 991 s to the stop |
 
 The first cursor with the taps off spreads over 55 points from ss to ff against the plan's 10. The windows open
 -7, 81 and 118 ps apart in place of 62.5 ps, so the rise reads near 390 ps against the plan's 250 ps. On the
