@@ -337,11 +337,15 @@ Strobe pairs apart in the lane at ss and ff
    rx_hyst now drives the strobe from the level pair through three stages of 3.6/1.5, 9.3/5 and 42/17.6 um, for
    edges of 55 to 65 ps, and the middle stage's weak pull-up and converter mirrors of 1.3 of the diode centre the
    duty error. Replays of each corner's clock bench input into rx_hyst with the lane's loads gave these duty errors
-   at tt, ss and ff: a balanced middle stage of 12/5 um, -14.2, -22.7 and -19.9 ps; a pull-up of 6 um, +45.8,
-   +47.5 and +27.1 ps; 9 um, +7.4, +2.3 and -2.5 ps; 9 um with mirrors of 2.6 um, +11.9, +8.2 and +0.3 ps. The
-   installed 9.3 um with 2.6 um mirrors gives a lane pair skew of -10.95 ps at ss and -8.66 ps at ff (copies of
-   the lane's isolated deck, schematic). The spread left over the corners is the line's own, so ss stays about
-   1 ps over 10 ps on the lane's measure, and within it with the plates at their clocked level.
+   at tt, ss and ff: a balanced middle stage of 12/5 um, -14.2, -22.7 and -19.9 ps; a pull-up of 6 um, +45.8, +47.5
+   and +27.1 ps; 9 um, +7.4, +2.3 and -2.5 ps; 9 um with mirrors of 2.6 um, +11.9, +8.2 and +0.3 ps. The installed
+   9.3 um with 2.6 um mirrors gives a lane pair skew of +1.87 ps at tt, -10.95 ps at ss and -8.66 ps at ff (copies
+   of the lane's isolated deck, schematic). The spread left over the corners is mostly the line's own, so ss stays
+   about 1 ps over 10 ps on the lane's measure. With the plates at their clocked level a clean clock puts the
+   line's part at -9.5 ps instead of -14.2 ps, which was not run in the lane's deck. The clock bench gives a duty
+   error of +9.24, +5.25 and -2.40 ps at tt, ss and ff (former driver +9.93, -6.37 and -8.55 ps). The mirrors of
+   1.3 lower rx_hyst's trip points from 4.49 to 3.99 mV at tt and from 7.69 to 7.38 mV at ff, so its dip margin
+   moved from -2.00 to -2.50 mV and from -14.75 to -15.12 mV (clock bench, schematic). Still open at ss.
 
 Input crossings counted on a sound clock
    Counting zero crossings of rx_hyst's input read 6 a period on a clock that toggled twice. The clock run now

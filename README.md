@@ -97,8 +97,8 @@ of 0, and the codes that the logic trained on the model.
 | Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 378.8 and 397.8 ps, 506.6 and 513.3 ps at tt; +6.8 % and +44.4 % at ss, -8.5 % and -17.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +13.2, +1.6, -0.2 % and 15.0 % at tt; -16.6, +5.6, -0.5 % and 22.6 % at ss; +35.8, -0.5, +0.3 % and 36.5 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 74.5 mV at tt, 70.7 mV at ss, 84.5 mV at ff | `pulse`, tt, ss, ff | schematic |
-| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 4.9 ps at tt, 10.5 ps at ss, 17.3 ps at ff | `clock`, tt, ss, ff | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -32.8 mV at tt, -20.8 mV at ss, -62.6 mV at ff (open) | `clock`, tt, ss, ff | schematic |
+| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; +9.24 ps at tt, +5.25 ps at ss, -2.40 ps at ff on the three-stage rx_hyst driver (+9.93, -6.37 and -8.55 ps on the former driver) | `clock`, tt, ss, ff | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -2.50 mV at tt (open), +1.97 mV at ss, -15.12 mV at ff (open) | `clock`, tt, ss, ff | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 0.35 %, 5.64 % at tt | `crosstalk`, tt | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
