@@ -73,17 +73,17 @@ of 0, and the codes that the logic trained on the model.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt; no trained codes at ss, no restored clock in the PRBS7 run at ff (open) | `lane`, tt, ss, ff | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 42.8 mV at tt (open) | `lane`, tt, CI run of bcae5cd | schematic |
-| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 47.18 pJ/bit at tt (open; 50.17 on the former strobe line) | `lane`, tt, CI run of bcae5cd | schematic |
-| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 1.3 % at tt | `lane`, tt | model and schematic |
-| Model against transistors, sampling margin at the same decisions | at most 20 % | 16.8 % at tt (18.80 against 16.10 mV) | `lane`, tt | model and schematic |
-| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.030 UI at tt, 0 at ss and ff (open); each corner's best tap pair gives 0.039 UI at tt and 0 at ss | `lane` model step, tt, ss, ff | model |
-| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 15.8 and 14.8 at tt; 16.8 and 4.0 at ss (open); 17.5 and 20.9 at ff | `lane` model step, tt, ss, ff | model |
-| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 1.9 ps at tt, 10.95 at ss (open), 8.7 at ff on the three-stage rx_hyst driver; 2.6, 32.1 and 17.6 ps in the last `lane` run on the former driver | the `lane` bench's isolated-pulse deck run alone, tt, ss, ff | schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and at ff; no trained codes at ss (open) | `lane`, tt, ss, ff, CI run of 78fbbb3 | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 53.7 mV at tt, 33.3 mV at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | schematic |
+| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 47.76 pJ/bit at tt (open) | `lane`, tt, CI run of 78fbbb3 | schematic |
+| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 3.5 % at tt, 67.8 % at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | model and schematic |
+| Model against transistors, sampling margin at the same decisions | at most 20 % | 11.9 % at tt (20.34 against 18.18 mV), 473 % at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | model and schematic |
+| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.094 UI at tt, 0 at ss and ff (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | model |
+| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 25.3 and 15.8 at tt; 7.3 and -11.0 at ss (open); 10.6 and 20.0 at ff | `lane` model step, tt, ss, ff | model |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 5.4 ps at tt, 4.6 ps at ss, 22.3 ps at ff (open) on the three-stage rx_hyst driver | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | schematic |
 | Lobe that bit 0's trained strobe code samples | the first | the first at tt and ff; no trained code at ss | `lane` model step, tt, ss, ff | model on block runs |
-| Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 74.8 and 76.3 mV at tt, 71.0 and 72.0 mV at ss, 84.2 and 87.0 mV at ff (open) | `lane` model step, tt, ss, ff | model on block runs |
-| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; at ss mission from every start but with word errors (open) | `lane` model step, tt, ss, ff | RTL on the model |
+| Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 81.1 and 83.3 mV at tt, 75.2 and 76.9 mV at ss, 90.9 and 94.9 mV at ff (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | model on block runs |
+| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; no mission within 80 us at ss (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
@@ -100,7 +100,7 @@ of 0, and the codes that the logic trained on the model.
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 80.5 mV at tt, 74.6 mV at ss, 91.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; +9.24 ps at tt, +5.25 ps at ss, -2.40 ps at ff on the three-stage rx_hyst driver (+9.93, -6.37 and -8.55 ps on the former driver) | `clock`, tt, ss, ff | schematic |
 | Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -2.50 mV at tt (open), +1.97 mV at ss, -15.12 mV at ff (open) | `clock`, tt, ss, ff | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 0.35 %, 5.64 % at tt | `crosstalk`, tt | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 4.15 % and 4.18 % at tt, 5.33 % and 5.87 % at ss; no figure at ff, where the bench ran out of time (open) | `crosstalk`, tt, ss, ff, CI run of 78fbbb3 | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
 
@@ -110,38 +110,38 @@ The eye above folds the StrongARM input of a `lane` run at tt on the first-cut t
 decision instants (generated by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are
 the thresholds of 25 mV.
 
-The energy of the lane at tt splits as follows (`lane`, tt, tapped transmitter with the taps at 0, schematic).
-`tx_dll` is counted in full on the one bit. The seven strobe lines that the lane does not simulate in full are
-counted at code 255 from the bench's own run of one line.
+The energy of the lane at tt splits as follows (`lane`, tt, CI run of 78fbbb3, tapped transmitter with the taps
+at 0, schematic). `tx_dll` is counted in full on the one bit. The seven strobe lines that the lane does not
+simulate in full are counted at code 255 from the bench's own run of one line.
 
 | Block | pJ/bit | Plan |
 |---|---|---|
-| TX data lane, three shapers, taps and bridge | 11.51 | 10 |
+| TX data lane, three shapers, taps and bridge | 12.00 | 10 |
 | tx_dll | 3.06 | 1 |
-| TX clock lane, bridge at half the data lane's current | 11.19 | 10.7 |
-| RX data lane | 5.30 | 5.4 |
-| RX clock path without the strobe lines | 4.93 | 4.9 |
-| Eight strobe lines | 14.06 | 12 |
+| TX clock lane, bridge at half the data lane's current | 11.08 | 10.7 |
+| RX data lane | 5.39 | 5.4 |
+| RX clock path without the strobe lines | 5.07 | 4.9 |
+| Eight strobe lines | 11.04 | 12 |
 | Bias generators | 0.11 | |
-| Total | 50.17 | 44 |
+| Total | 47.76 | 44 |
 
-The lane with its model steps cost 4004 CPU seconds at tt and took 59 minutes, run alone with `signoff sim` on a
-machine whose load stood near eight on eight cores (`lane`, tt, schematic). Each step prints its own CPU time,
-and the minutes are those of that run:
+In the same CI run the lane with its model steps cost 4046 CPU seconds at tt and took 61 minutes (68 at ff), on
+eight cores shared with the other benches. Each step prints its own CPU time:
 
-| Step | CPU seconds at tt | Minutes |
-|---|---|---|
-| tx_dll's lock alone | 315 | 5.3 |
-| Isolated pulse, strobe line and aperture runs, and the model's block runs, side by side | 1419 | 14.8 |
-| The model and the training in Icarus | 334 | 3.8 |
-| PRBS7 run | 1936 | 34.7 |
+| Step | CPU seconds at tt |
+|---|---|
+| tx_dll's lock alone | 310 |
+| Isolated pulse, strobe line and aperture runs, and the model's block runs, side by side | 1419 |
+| The model | 58 |
+| The training, four starting words at once | 278 |
+| PRBS7 run | 1981 |
 
-The model's pulse run is the longest of the six runs side by side and sets the time of that step. The
-training took 2.7 minutes in a later lane run at tt, with its four starting words at once.
-
-At ff the bench reached 3776 CPU seconds by the end of its PRBS7 run. The PRBS7 run is a transistor deck of
-about 3900 MOSFETs over 110 ns at a 10 ps largest step (1449 in tx_lane, 841 in tx_lane_clock and 418 in tx_dll), and larger steps moved the strobe line's delay. The
-crosstalk bench, with three whole tapped lanes and tx_dll, cost 1543 CPU seconds at tt.
+The model's pulse run is the longest of the six runs side by side and sets the time of that step. The PRBS7
+run is one transistor deck over 110 ns at a 10 ps largest step, with tx_lane (1491 devices), tx_lane_clock (877)
+and tx_dll, and larger steps moved the strobe line's delay. It sets the time of the whole
+CI run, together with the crosstalk bench at ff, whose six runs of three whole tapped lanes and tx_dll take about
+850 s each there and outlast its 60 minutes (23 and 27 minutes at tt and ss). Its rows gate nothing, so it now
+has 35 minutes in CI and gives no figure at ff.
 
 ## The lane bench
 
@@ -438,13 +438,14 @@ crossing that it measures, the eighth fall of the ring or the second rise of the
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built,
 each with its reason. CI prints it after the sign-off run. On the lean tapped transmitter the lane carries PRBS7
-at tt only. At ss the logic trains on the model with word errors in mission, because the hold margin is 4.0
-sigma, and at ff the lane's restored clock did not start in its PRBS7 run. The energy at tt is over 45 pJ/bit,
-mostly in tx_dll and the transmit lanes, and the lane costs about 3500 CPU seconds at tt. The model's timing
-margin is 0.030 UI at tt and zero at ss and ff. On the pulse bench the fall against tt, the hold-side ISI, the
-first cursor's spread over the corners and the isolated peak at ff are open, a long 1010 at ff settles near
-33 mV, the taps act about one UI later than their names, and tx_dll does not lock at ff, 1.71 V and 125 C. The strobe path's 127 to 128 step and the clock input's dips
-are open as before.
+with no error at tt and ff, but its smallest peak is 53.7 mV at tt and 33.3 mV at ff against 60 mV. At ss the
+first cursor of -24 % closes the model's eye on the hold side, so the logic does not train there and the lane
+has no codes. The energy at tt is 47.8 pJ/bit, over the budget mostly in tx_dll and the transmit lanes, and the lane costs
+about 4000 CPU seconds at tt. The model's timing margin is 0.094 UI at tt and zero at ss and ff. On the pulse
+bench the fall against tt, the hold-side ISI, the first cursor's spread over the corners and the isolated peak
+at ff are open, a long 1010 at ff settles near 33 mV, the taps act about one UI later than their names, and
+tx_dll does not lock at ff, 1.71 V and 125 C. The strobe path's 127 to 128 step and the clock input's dips are
+open as before.
 
 ## Layout of the repository
 
