@@ -98,8 +98,8 @@ of 0, and the codes that the logic trained on the model.
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +16.1, +1.0, -0.1 % and 17.2 % at tt; -24.2, +8.6, -1.6 % and 34.1 % at ss; +31.2, +0.4, -0.2 % and 31.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Smallest received peak of 010, 1010 and 0110, and of the PRBS7 histories 11101, 01101 and 10010 | 60 mV in the lane | 61.6 and 63.8 mV at tt, 66.6 and 65.6 mV at ss, 34.5 and 50.5 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 80.5 mV at tt, 74.6 mV at ss, 91.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; +9.24 ps at tt, +5.25 ps at ss, -2.40 ps at ff on the three-stage rx_hyst driver (+9.93, -6.37 and -8.55 ps on the former driver) | `clock`, tt, ss, ff | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | -2.50 mV at tt (open), +1.97 mV at ss, -15.12 mV at ff (open) | `clock`, tt, ss, ff | schematic |
+| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 7.3 ps at tt, 14.9 ps at ss and at ff (open) on the three-stage rx_hyst driver and the bridge with the first-window release | `clock`, tt, ss, ff, CI run of commit 78fbbb3 | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | +3.99 mV at tt, +1.97 mV at ss, -7.99 mV at ff (open) | `clock`, tt, ss, ff, CI run of commit 78fbbb3 | schematic |
 | One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 4.15 % and 4.18 % at tt, 5.33 % and 5.87 % at ss; no figure at ff, where the bench ran out of time (open) | `crosstalk`, tt, ss, ff, CI run of 78fbbb3 | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
