@@ -749,6 +749,16 @@ PRBS7 segments moved the lane's figures
    32 bits to 19 ps over the last 16, so the restored clock's phase against the data still moves 80 ns after the
    lock and the segments saw only its start. The PRBS7 run is kept whole.
 
+CI past its time on the lean transmitter
+   The whole sign-off run did not end within CI's two hours. The lane bench took 71 to 80 minutes a corner, the
+   model bench repeated the lane's first two steps at each corner, five benches locked tx_dll again, and a planted
+   fault reran the model bench. The lock and the lane's first two steps are now made once a corner and taken by
+   the other benches, the lane's step 1 and block runs go four at a time, and the trim attenuator fault aims at
+   the trim LSB row of the offset bench. The next CI run took 104 minutes, of which the crosstalk bench at ff
+   used 60 without a figure: its six runs take about 850 s each there, against about 250 s at tt, also on an
+   idle machine. Its rows gate nothing, so it now has 35 minutes. The lane's PRBS7 run, about 35 minutes alone,
+   still sets the time of the run.
+
 Logic
 -----
 
