@@ -238,26 +238,39 @@ proc measure::align {sent received lags} {
     if {![llength $sent]} {
         error "align: nothing was sent"
     }
-    set best {}
-    set next {}
+    set scores {}
     foreach lag $lags {
         if {$lag < 0 || $lag + [llength $sent] > [llength $received]} {
             continue
         }
-        set errors [errors_at $sent $received $lag]
-        if {$best eq {} || $errors < [lindex $best 1]} {
+        lappend scores [list $lag [errors_at $sent $received $lag]]
+    }
+    set result [fewest_errors $scores [llength $sent]]
+    if {$result eq {}} {
+        error "align: no lag among {$lags} fits [llength $sent] bits into [llength $received]"
+    }
+    return $result
+}
+
+# Best and next best of {lag errors} scores, the first of equals, as an align result
+# Returns nothing when there are no scores.
+proc measure::fewest_errors {scores compared} {
+    set best {}
+    set next {}
+    foreach score $scores {
+        if {$best eq {} || [lindex $score 1] < [lindex $best 1]} {
             set next $best
-            set best [list $lag $errors]
-        } elseif {$next eq {} || $errors < [lindex $next 1]} {
-            set next [list $lag $errors]
+            set best $score
+        } elseif {$next eq {} || [lindex $score 1] < [lindex $next 1]} {
+            set next $score
         }
     }
     if {$best eq {}} {
-        error "align: no lag among {$lags} fits [llength $sent] bits into [llength $received]"
+        return {}
     }
     lassign $best lag errors
     set next_errors [expr {$next eq {} ? -1 : [lindex $next 1]}]
-    return [dict create lag $lag errors $errors compared [llength $sent] next_errors $next_errors]
+    return [dict create lag $lag errors $errors compared $compared next_errors $next_errors]
 }
 
 # Stream of one segment of a PRBS run and the index in it of the first compared bit
@@ -303,8 +316,7 @@ proc measure::align_segments {segments lags} {
         }
         incr compared [llength [lindex $segment 0]]
     }
-    set best {}
-    set next {}
+    set scores {}
     foreach lag $lags {
         set errors 0
         foreach segment $segments {
@@ -315,22 +327,15 @@ proc measure::align_segments {segments lags} {
             }
             incr errors [errors_at $sent $received $lag]
         }
-        if {$errors eq {}} {
-            continue
-        }
-        if {$best eq {} || $errors < [lindex $best 1]} {
-            set next $best
-            set best [list $lag $errors]
-        } elseif {$next eq {} || $errors < [lindex $next 1]} {
-            set next [list $lag $errors]
+        if {$errors ne {}} {
+            lappend scores [list $lag $errors]
         }
     }
-    if {$best eq {}} {
+    set result [fewest_errors $scores $compared]
+    if {$result eq {}} {
         error "align_segments: no lag among {$lags} fits every segment"
     }
-    lassign $best lag errors
-    set next_errors [expr {$next eq {} ? -1 : [lindex $next 1]}]
-    return [dict create lag $lag errors $errors compared $compared next_errors $next_errors]
+    return $result
 }
 
 # Find the first-lobe peak of each pulse, signed so that a pulse of the right sign is positive
