@@ -407,7 +407,8 @@ Pair A decides on the line's rising output and pair B on its falling one, so the
 duty error plus the line's own. The middle inverter's pull-up is weaker than the ratio of the other two stages,
 which sets the duty error against the line's. In the lane bench's isolated-pulse deck, run alone at code 0, the
 restored clock's duty error is +9.1, +3.3 and -5.0 ps at tt, ss and ff, and the line's own skew is -7.3, -14.2
-and -3.6 ps (schematic).
+and -3.6 ps (copies of that deck from an earlier lane run, on the bridge before the first-window release,
+schematic).
 
 Note that the lines' off capacitor plates start every run from the operating point. On a node that idles high at
 time 0 a plate starts about 0.4 V below the level that it holds when clocked, and regains it only over
