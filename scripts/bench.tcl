@@ -72,7 +72,7 @@ proc bench::run_ngspice {deck log marker} {
 # that every run meets the same checks as a run alone.
 proc bench::run_side_by_side {runs} {
     variable script
-    set children {}
+    set jobs {}
     foreach run $runs {
         if {[llength $run] != 3} {
             error "run_side_by_side: run '$run' is not a {deck log marker} list"
@@ -83,13 +83,17 @@ if {[catch {bench::run_ngspice %s %s %s} message]} {
     puts $message
     exit 1
 }} [list $script] [list $deck] [list $log] [list $marker]]
-        lappend children [open |[list [info nameofexecutable] << $text 2>@1]]
+        lappend jobs [list [llength $jobs] [list [info nameofexecutable] << $text]]
+    }
+    if {![llength $jobs]} {
+        return
     }
     set failures {}
-    foreach child $children run $runs {
-        set output [string trim [read $child]]
-        if {[catch {close $child}] || $output ne ""} {
-            lappend failures [expr {$output eq "" ? "[lindex $run 0] failed" : $output}]
+    dict for {index result} [run_pool $jobs [llength $jobs]] {
+        lassign $result status output
+        set output [string trim $output]
+        if {$status || $output ne ""} {
+            lappend failures [expr {$output eq "" ? "[lindex $runs $index 0] failed" : $output}]
         }
     }
     if {[llength $failures]} {
