@@ -44,7 +44,7 @@ logic-train:
 	tclsh scripts/logic.tcl train $(FRONTEND) $(CODES)
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
-CROSSED := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSED := ss_cold,ff_hot_low,ff_hot_high,ss_passives_low,ff_passives_high
 CROSSED_BENCHES := dll pulse offset delay clock
 crossed: netlists
 	signoff sim signoff/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
