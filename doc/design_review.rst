@@ -477,3 +477,21 @@ ranges.
      - ``pulse_mismatch`` bench, 30 samples at tt: the restoring inverters of the shaper and the replica had a low
        threshold, which made each window's length depend on small devices. With a mid threshold a run of seeds 11 to
        15 gave 1.1 to 2.1 % rms against 1 %, open in ``signoff/pending``.
+
+Findings on the crossings and the reset values
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 47
+     - At ff and 125 C tx_dll's loop circled, its pump current 1.5 times tt's where the replica's gain is steep.
+     - high
+     - The pump copies the stages' current.
+     - ``make crossed``, ``dll`` bench; 2 Gb/s at 1.89 V listed.

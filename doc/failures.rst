@@ -512,6 +512,20 @@ Shaper stages too slow to lock at ss
    A 25-stage replica cannot reach one period at ss, where the fastest stage takes 54.6 ps. The replica holds 20
    stages (16 at 2 Gb/s), and the shaper's windows were re-tapped at 1 2 2 3 and 5 7 8 9 stages.
 
+tx_dll circled at fast transistors and 125 C
+   At ff and 125 C, at 1.71 V and at 1.89 V, vctl swung between about 0.58 and 1.04 V for the whole run from
+   either end and after a supply ramp (dll bench at the crossings, schematic). With vctl held, the replica gave
+   985 ps at 0.80 V, 1213 ps at 0.70 V and stopped passing edges at 0.68 V, so the lock sits near 0.70 V where the
+   delay rises by several ps a mV, and the pump's 0.48 mA from bias_gen there (0.32 mA at tt) gave the loop
+   several times its gain at tt. An overshoot below the lock reached the stages' dead zone, and the loop
+   recovered past 1 V. Halving the pump's current still circled at 1.89 V; a quarter locked at both supplies but
+   took over 550 ns at ss. The pump now copies three stages' starve current beside a 20 uA floor: 0.23 mA at tt
+   and 0.14 mA at ff, 1.89 V, 125 C. A floor of 40 uA with four stages' current circled again at 1.89 V. The
+   smaller current moved the static phase offset positive (+1.17 % at ss after the switch to 2 Gb/s), and a
+   pump-up switch of 12.4 um in place of 12 um centres it: +0.20, +0.64 and -0.50 % at tt, ss and ff, and the loop
+   locks at both ff and 125 C crossings at 1.6 Gb/s, from either end and after a 2 ns supply ramp with reset held
+   for 100 ns (a deck of tx_dll alone as the dll bench wires it). At 2 Gb/s the replica at ff, 1.89 V, 125 C reaches at most
+   958 ps before its stages stop passing edges, so it cannot hold the 1 ns period there (listed).
 Tap gate and tap timing
    The first tap select gate put both windows in parallel in series with an always-on sign pair, so the tap
    headers never switched. Hold capacitors on the code lines were switched onto the main source gate with the
@@ -881,3 +895,5 @@ Crossings on the lean transmitter
    1.08 V for the whole 300 ns, so the loop circles instead of settling, with the replica last at 1070.6 ps.
    At the two crossings of the passives against the transistors the dll bench met every row, with delay errors
    of 0.35 % and 0.03 %, ripple of 0.71 and 0.6 mV and locks within 102 ns.
+   The crossings now also take ff at 1.89 V and 125 C, and tx_dll's loop now settles at both ff and 125 C
+   crossings at 1.6 Gb/s (tx_dll circled at fast transistors and 125 C).
