@@ -742,6 +742,7 @@ module reicoil_tb;
   real rx_reset_after_us = 0.0;
   real tx_reset_after_us = 0.0;
   integer threshold_register = -1;
+  logic [15:0] read_threshold;
   integer offset_index = -1;
   integer offset_value = 0;
   integer second_index = -1;
@@ -876,6 +877,14 @@ module reicoil_tb;
 
     // Write the registers once their reset synchronisers have let go
     repeat (8) @(posedge ref_clk);
+    // The threshold that the logic adds out of reset must be the code that the front end was judged at,
+    // which is the code that the lane bench and the model take
+    if (threshold_register < 0) begin
+      rx_read_register(8'h03, read_threshold);
+      if (integer'(read_threshold) != threshold_code)
+        fail($sformatf("the logic adds threshold code %0d out of reset, the front end assumes %0d",
+                       read_threshold, threshold_code));
+    end
     if (threshold_register >= 0) begin
       rx_write_register(8'h03, 16'(threshold_register));
       threshold_code = threshold_register;
