@@ -495,3 +495,8 @@ Findings on the crossings and the reset values
      - high
      - The pump copies the stages' current.
      - ``make crossed``, ``dll`` bench; 2 Gb/s at 1.89 V listed.
+   * - 48
+     - The threshold register reset to 20 codes; the lane and the model took 18, the 25 mV at tt.
+     - low
+     - One package constant sets all three.
+     - Logic cases fail where the reset code differs from the front end's.

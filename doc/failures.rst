@@ -866,6 +866,16 @@ Training at ff on the lane's model (open)
    ff. A fine sweep with the threshold lowered by a few LSB, so that hold failures show within 10 words, would
    find the late edge; it is not built.
 
+Threshold out of reset above the lane's code
+   The threshold register reset to 20 codes while the lane bench and the model took 18 as the 25 mV at tt, and
+   the logic bench's trim check allowed 3 codes, so the lane's trims from training carried 20 codes (29.25 mV
+   at tt on the StrongARMs, against 26.25 mV at 18). A logic case that leaves the register alone now reads it
+   after reset and fails when it differs from its front end's code, and the register, the lane bench and the
+   synthetic front end take the code from one constant of the logic's package. The synthetic front end keeps
+   its threshold at 25 mV with an LSB of 1.389 mV, 25 mV over that code, in place of 1.25 mV at 20 codes; at
+   18 codes of 1.25 mV five of its cases had one word error each. Its trim-range case now sets an offset of
+   136 LSB, beyond the range at either LSB, in place of 170 mV, which the wider range now reaches.
+
 Crossed corners
 ---------------
 

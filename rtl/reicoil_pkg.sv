@@ -18,6 +18,10 @@ package reicoil_pkg;
   // fine codes around a window stay between its coarse neighbours.
   localparam int SWEEP_TOP = 255;
 
+  // Threshold code out of reset: 25 mV at tt with the StrongARM's trim LSB of 1.35 mV at tt (offset bench).
+  // The lane bench reads this line for the code that the model and its own comparators take.
+  localparam logic [7:0] THRESHOLD_RESET = 8'd18;
+
   // Test modes
   localparam logic [1:0] MODE_MISSION = 2'd0;
   localparam logic [1:0] MODE_PRBS7 = 2'd1;

@@ -52,7 +52,7 @@ module reicoil_regs
       strobe_override <= 1'b0;
       retrain <= 1'b0;
       status_clear <= 1'b0;
-      threshold <= 8'd20;
+      threshold <= THRESHOLD_RESET;
       spread <= 8'd16;
       ring_window <= 12'd256;
       for (int lane = 0; lane < BITS; lane++) taps[lane] <= TAP_DEFAULT;

@@ -1,7 +1,7 @@
 # Bench helpers shared by the drivers
 
 namespace eval bench {
-    namespace export environment_value read_text write_text cpu_seconds fill_template require_cells default_taps tap_levels
+    namespace export environment_value read_text write_text cpu_seconds fill_template require_cells default_taps package_constant tap_levels
     variable script [file normalize [info script]]
 }
 
@@ -127,6 +127,39 @@ proc bench::default_taps {python} {
         }
     }
     return $codes
+}
+
+# Value of a localparam in a SystemVerilog package, as a plain integer
+# The line must read 'localparam TYPE NAME = VALUE;' with VALUE a decimal number or a sized or unsized
+# decimal, hexadecimal or binary literal. A name that is missing, defined twice or not a number fails.
+proc bench::package_constant {path name} {
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        set line [regsub {//.*$} $line {}]
+        if {[regexp "^\\s*localparam\\s+(.*\\s)?$name\\s*=\\s*(\[^;\]*);" $line -> type value]} {
+            lappend found [string trim $value]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "package_constant: $path defines $name [llength $found] times"
+    }
+    set value [lindex $found 0]
+    if {[string is integer -strict $value] && [string is digit $value]} {
+        return [scan $value %d]
+    }
+    if {![regexp {^([0-9]+)?'([dhb])([0-9a-fA-F_]+)$} $value -> width base digits]} {
+        error "package_constant: $name = '$value' in $path is not a number"
+    }
+    set digits [string map {_ {}} $digits]
+    set pattern [dict get {d {^[0-9]+$} h {^[0-9a-fA-F]+$} b {^[01]+$}} $base]
+    if {![regexp $pattern $digits]} {
+        error "package_constant: $name = '$value' in $path is not a number"
+    }
+    set number [expr {$base eq "d" ? [scan $digits %d] : $base eq "h" ? [scan $digits %x] : [scan $digits %b]}]
+    if {$width ne {} && $number >= (1 << $width)} {
+        error "package_constant: $name = '$value' in $path does not fit its width"
+    }
+    return $number
 }
 
 # Static register levels of the two tap codes

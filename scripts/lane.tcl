@@ -80,8 +80,10 @@ set max_step 10e-12
 set serial_order {0 4 2 6 1 5 3 7}
 set serial_offset 3
 
-# Register value of the threshold, 25 mV at tt with the StrongARM's tt LSB of 1.35 mV
-set threshold_code 18
+# Threshold code that the logic adds out of reset, which the model and the lane's comparators take
+if {[catch {package_constant rtl/reicoil_pkg.sv THRESHOLD_RESET} threshold_code]} {
+    fail $threshold_code
+}
 
 # Nominal launch time of serial UI n
 proc launch {n} {

@@ -6,6 +6,9 @@
 # +3 UI, a strobe line of 5 ps a code and a replica ring consistent with that line. It stands in
 # for the model's files until the model writes them and describes no simulated corner.
 
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+
 set ui 625
 set step 5
 set samples 500
@@ -92,10 +95,12 @@ for {set code 0} {$code < 256} {incr code} {
 lappend lines "delay_ps $delays"
 lappend lines "noise_uv 1000"
 lappend lines "kickback_uv 500"
-lappend lines "trim_lsb_uv 1250"
+# The trim LSB puts the threshold code that the logic adds out of reset at 25 mV, as at tt
+set threshold_code [bench::package_constant [file join $root rtl reicoil_pkg.sv] THRESHOLD_RESET]
+lappend lines "trim_lsb_uv [expr {round(25000.0 / $threshold_code)}]"
 lappend lines "trim_min -128"
 lappend lines "trim_max 127"
-lappend lines "threshold_code 20"
+lappend lines "threshold_code $threshold_code"
 set offsets {}
 for {set index 0} {$index < 32} {incr index} {
     # Spread of about 10 mV, fixed

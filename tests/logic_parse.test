@@ -117,7 +117,7 @@ test reset-unknown-counted {a register left out of reset is counted} -body {
         file copy [file join $root $file] [file join $copy $file]
     }
     set regs [file join $copy rtl reicoil_regs.sv]
-    bench::write_text $regs [string map {"threshold <= 8'd20;" ""} [bench::read_text $regs]]
+    bench::write_text $regs [string map {"threshold <= THRESHOLD_RESET;" ""} [bench::read_text $regs]]
     set saved $logic::root
     set logic::root $copy
     set status [catch {logic::reset_test $folder} count]

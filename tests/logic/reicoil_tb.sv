@@ -792,7 +792,8 @@ module reicoil_tb;
     else if (case_name == "second_trim") xtalk_scale_percent = 150;
     // No noise, so that a code between the lobes sees no decision at all and the level holds
     else if (case_name == "zero_crossing") noise_uv = 0;
-    else if (case_name == "trim_range") begin offset_index = 5; offset_value = 170000; end
+    // An offset 8 LSB beyond the top of the trim range
+    else if (case_name == "trim_range") begin offset_index = 5; offset_value = 136 * trim_lsb_uv; end
     else if (case_name == "offset_40mv") begin offset_index = 8; offset_value = 40000; end
     else if (case_name == "skew_1") extra_skew_ps = 150;
     else if (case_name == "skew_2") extra_skew_ps = 300;

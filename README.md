@@ -160,6 +160,9 @@ bench then runs three steps, which it prints with the CPU time of each:
    at +15 and tap 2 at 0, and the same with the taps swapped, so that the model takes the taps as the pulses
    that the bridge sends. The lane takes bit 0's trained strobe code and its four trims, with the threshold
    code of 25 mV at tt (18 LSB) that the logic adds to the +Vth comparators and subtracts from the -Vth ones.
+   That code is the threshold register's reset value, `THRESHOLD_RESET` in `rtl/reicoil_pkg.sv`, which the lane
+   bench reads and writes into the model's block file; a logic case that leaves the register alone fails when
+   the register's value out of reset differs from its front end's code.
    The three runs of step 1 and the model's three block runs (pulses, noise and trip points) depend on none
    of each other's results, so they run side by side, at most four at once and the longest first.
 3. The whole lane runs 16 settling bits and 127 bits of PRBS7 at 1.6 Gb/s. Both neighbour channels toggle
