@@ -500,3 +500,8 @@ Findings on the crossings and the reset values
      - low
      - One package constant sets all three.
      - Logic cases fail where the reset code differs from the front end's.
+   * - 49
+     - The README gave the offset residual at a code the logic never picks, and no duty for the serialiser's clocks.
+     - low
+     - Both stated.
+     - The README's results table and lane bench section.

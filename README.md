@@ -85,7 +85,7 @@ of 0, and the codes that the logic trained on the model.
 | Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 81.1 and 83.3 mV at tt, 75.2 and 76.9 mV at ss, 90.9 and 94.9 mV at ff (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; no mission within 80 us at ss (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
-| Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) | `offset`, tt | schematic |
+| Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) at the better of the searched code and its neighbour, which the logic does not pick: `reicoil_cal` keeps the largest code whose trip lies below zero, which leaves up to one LSB (1.29 to 1.41 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
 | Strobe delay range | at least 640 ps at ff | 717 ps at ff, 1134 ps at tt, 1687 ps at ss | `delay`, ff, tt, ss | schematic |
 | Largest strobe delay step, monotonic | at most 20 ps at ss | 7.10 ps at ss, 5.04 ps at tt, 3.35 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
@@ -148,9 +148,13 @@ has 35 minutes in CI and gives no figure at ff.
 `scripts/lane.tcl` drives the bench at one corner. It simulates the blocks through the corner header and netlist
 that `signoff` writes. The victim is the tapped data lane `tx_lane`, with its tap codes at the register defaults
 that the model holds (`DEFAULT_TAPS` in `model/reicoil_model.py`), driven on the tap code lines as the logic
-drives them. The forwarded clock is `tx_lane_clock`. `tx_dll` is locked alone first (`scripts/dll_lock.tcl`), and
-every deck that holds the transmitter starts by `.ic` from its settled control voltage and loop capacitor. The
-bench then runs three steps, which it prints with the CPU time of each:
+drives them. The forwarded clock is `tx_lane_clock`. The benches drive the serialiser's clocks `clk800`, `clk400`
+and `clk200` at 50 % duty with 40 ps edges through 50 ohm. The last multiplexer sends one bit while `clk800` is
+high and the next while it is low, so a duty error at `clk800` lengthens every other UI of both lanes and reaches
+the restored strobe as skew between pair A, which decides on its rising edge, and pair B, on its falling edge.
+`tx_dll` is locked alone first (`scripts/dll_lock.tcl`), and every deck that holds the transmitter starts by `.ic`
+from its settled control voltage and loop capacitor. The bench then runs three steps, which it prints with the CPU
+time of each:
 
 1. An isolated pulse through the whole lane gives the peak time at the StrongARM input and the phase of the
    restored clock. A run of the strobe line at codes 0, 1, 2, 4 to 128 and 255 and a bisection of the
