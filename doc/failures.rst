@@ -519,10 +519,14 @@ tx_dll circled at fast transistors and 125 C
    delay rises by several ps a mV, and the pump's 0.48 mA from bias_gen there (0.32 mA at tt) gave the loop
    several times its gain at tt. An overshoot below the lock reached the stages' dead zone, and the loop
    recovered past 1 V. Halving the pump's current still circled at 1.89 V; a quarter locked at both supplies but
-   took over 550 ns at ss. The pump now copies three stages' starve current beside a 20 uA floor: 0.23 mA at tt
+   took over 550 ns at ss. The pump now carries three stages' starve current beside a 20 uA floor: 0.23 mA at tt
    and 0.14 mA at ff, 1.89 V, 125 C. A floor of 40 uA with four stages' current circled again at 1.89 V. The
+   first copy took the current from the stages' NMOS starve gate, and with signoff's ngspice settings the pulse
+   bench's operating point at tt then began with a singular-matrix warning at the replica's last stage, which the
+   bench refuses; the copy is now three more of the replica's degenerated copies of vctl, and no deck of the
+   pulse, clock or lane benches at tt, ss or ff that was tried gives the warning. The
    smaller current moved the static phase offset positive (+1.17 % at ss after the switch to 2 Gb/s), and a
-   pump-up switch of 12.4 um in place of 12 um centres it: +0.20, +0.64 and -0.50 % at tt, ss and ff, and the loop
+   pump-up switch of 12.4 um in place of 12 um centres it: +0.17, +0.60 and -0.50 % at tt, ss and ff, and the loop
    locks at both ff and 125 C crossings at 1.6 Gb/s, from either end and after a 2 ns supply ramp with reset held
    for 100 ns (a deck of tx_dll alone as the dll bench wires it). At 2 Gb/s the replica at ff, 1.89 V, 125 C reaches at most
    958 ps before its stages stop passing edges, so it cannot hold the 1 ns period there (listed).
