@@ -73,17 +73,17 @@ of 0, and the codes that the logic trained on the model.
 
 | Figure | Limit | Value | Run | Source |
 |---|---|---|---|---|
-| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and at ff; no trained codes at ss (open) | `lane`, tt, ss, ff, CI run of 78fbbb3 | schematic |
-| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 53.7 mV at tt, 33.3 mV at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | schematic |
-| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 47.76 pJ/bit at tt (open) | `lane`, tt, CI run of 78fbbb3 | schematic |
-| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 3.5 % at tt, 67.8 % at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | model and schematic |
-| Model against transistors, sampling margin at the same decisions | at most 20 % | 11.9 % at tt (20.34 against 18.18 mV), 473 % at ff (open) | `lane`, tt, ff, CI run of 78fbbb3 | model and schematic |
-| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.094 UI at tt, 0 at ss and ff (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | model |
-| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 25.3 and 15.8 at tt; 7.3 and -11.0 at ss (open); 10.6 and 20.0 at ff | `lane` model step, tt, ss, ff | model |
-| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 5.4 ps at tt, 4.6 ps at ss, 22.3 ps at ff (open) on the three-stage rx_hyst driver | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | schematic |
+| PRBS7 bit errors, 1.6 Gb/s, both neighbours toggling, trained codes | 0 | 0 in 127 bits at tt and at ff; no trained codes at ss (open) | `lane`, tt, ss, ff, CI run of c2b4835 | schematic |
+| Smallest first-lobe peak at a StrongARM input over the PRBS7 run | at least 60 mV | 54.1 mV at tt, 33.3 mV at ff (open) | `lane`, tt, ff, CI run of c2b4835 | schematic |
+| Energy, data lane, tx_dll and whole clock path with eight strobe lines | at most 45 pJ/bit at tt | 47.49 pJ/bit at tt (open) | `lane`, tt, CI run of c2b4835 | schematic |
+| Model against transistors, smallest peak over the PRBS7 run | at most 20 % | 2.7 % at tt, 67.5 % at ff (open) | `lane`, tt, ff, CI run of c2b4835 | model and schematic |
+| Model against transistors, sampling margin at the same decisions | at most 20 % | 13.9 % at tt (20.79 against 18.26 mV), 481 % at ff (open) | `lane`, tt, ff, CI run of c2b4835 | model and schematic |
+| Timing margin at an estimated BER of 1e-12, taps off | at least 0.12 UI at ss | 0.094 UI at tt, 0 at ss and ff (open) | `lane` model step, tt, ss, ff, CI run of c2b4835 | model |
+| Detect and hold margins at the eye centre, in noise sigma | plan 7 | 25.2 and 15.9 at tt; 10.4 and -11.1 at ss (open); 10.5 and 20.0 at ff | `lane` model step, tt, ss, ff, CI run of c2b4835 | model |
+| Skew between the strobe pairs at the StrongARM clocks, code 0 | at most 10 ps | 5.4 ps at tt, 4.6 ps at ss, 22.2 ps at ff (open) on the three-stage rx_hyst driver | `lane` model step, tt, ss, ff, CI run of c2b4835 | schematic |
 | Lobe that bit 0's trained strobe code samples | the first | the first at tt and ff; no trained code at ss | `lane` model step, tt, ss, ff | model on block runs |
-| Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 81.1 and 83.3 mV at tt, 75.2 and 76.9 mV at ss, 90.9 and 94.9 mV at ff (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | model on block runs |
-| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; no mission within 80 us at ss (open) | `lane` model step, tt, ss, ff, CI run of 78fbbb3 | RTL on the model |
+| Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 81.1 and 83.4 mV at tt, 75.2 and 76.9 mV at ss, 91.1 and 95.2 mV at ff (open) | `lane` model step, tt, ss, ff, CI run of c2b4835 | model on block runs |
+| Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; no mission within 80 us at ss (open) | `lane` model step, tt, ss, ff, CI run of c2b4835 | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
 | Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) at the better of the searched code and its neighbour, which the logic does not pick: `reicoil_cal` keeps the largest code whose trip lies below zero, which leaves up to one LSB (1.29 to 1.41 mV) | `offset`, tt | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
@@ -98,9 +98,9 @@ of 0, and the codes that the logic trained on the model.
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +16.1, +1.0, -0.1 % and 17.2 % at tt; -24.2, +8.6, -1.6 % and 34.1 % at ss; +31.2, +0.4, -0.2 % and 31.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Smallest received peak of 010, 1010 and 0110, and of the PRBS7 histories 11101, 01101 and 10010 | 60 mV in the lane | 61.6 and 63.8 mV at tt, 66.6 and 65.6 mV at ss, 34.5 and 50.5 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Isolated peak at the StrongARM inputs, tx_dll shaper and lean bridge, smaller sign | plan 70 to 86 mV | 80.5 mV at tt, 74.6 mV at ss, 91.0 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
-| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 7.3 ps at tt, 14.9 ps at ss and at ff (open) on the three-stage rx_hyst driver and the bridge with the first-window release | `clock`, tt, ss, ff, CI run of commit 78fbbb3 | schematic |
-| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | +3.99 mV at tt, +1.97 mV at ss, -7.99 mV at ff (open) | `clock`, tt, ss, ff, CI run of commit 78fbbb3 | schematic |
-| One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 4.15 % and 4.18 % at tt, 5.33 % and 5.87 % at ss; no figure at ff, where the bench ran out of time (open) | `crosstalk`, tt, ss, ff, CI run of 78fbbb3 | schematic |
+| Restored clock transitions per period, duty error, clock lane's transmitter set by tx_dll | 2, plan 10 ps | 2 at every corner; 7.3 ps at tt, 14.8 ps at ss and 15.0 ps at ff (open) on the three-stage rx_hyst driver and the bridge with the first-window release | `clock`, tt, ss, ff, CI run of commit c2b4835 | schematic |
+| Distance from rx_hyst's trip point to the clock input's dips | at least 0 mV | +3.99 mV at tt, +1.97 mV at ss, -8.17 mV at ff (open) | `clock`, tt, ss, ff, CI run of commit c2b4835 | schematic |
+| One aggressor through all four paths at the strobe, and its largest within the lobe, tapped transmitter | plan 6.5 % | 4.13 % and 4.17 % at tt, 5.35 % and 5.87 % at ss, 1.30 % and 3.71 % at ff | `crosstalk`, tt, ss, ff, CI run of c2b4835 | schematic |
 | Trace pair loss at 800 MHz | plan 2.5 dB | 2.52 dB | `channel` | channel model |
 | Package loop peak and its peaking over 800 MHz | plan near 2.6 GHz | 2.51 GHz, 16.1 dB | `channel` | channel model |
 
@@ -110,38 +110,37 @@ The eye above folds the StrongARM input of a `lane` run at tt on the first-cut t
 decision instants (generated by `model/plot_lane_eye.py` from that run's waves, schematic). The dashed lines are
 the thresholds of 25 mV.
 
-The energy of the lane at tt splits as follows (`lane`, tt, CI run of 78fbbb3, tapped transmitter with the taps
+The energy of the lane at tt splits as follows (`lane`, tt, CI run of c2b4835, tapped transmitter with the taps
 at 0, schematic). `tx_dll` is counted in full on the one bit. The seven strobe lines that the lane does not
 simulate in full are counted at code 255 from the bench's own run of one line.
 
 | Block | pJ/bit | Plan |
 |---|---|---|
-| TX data lane, three shapers, taps and bridge | 12.00 | 10 |
-| tx_dll | 3.06 | 1 |
-| TX clock lane, bridge at half the data lane's current | 11.08 | 10.7 |
-| RX data lane | 5.39 | 5.4 |
+| TX data lane, three shapers, taps and bridge | 11.99 | 10 |
+| tx_dll | 2.87 | 1 |
+| TX clock lane, bridge at half the data lane's current | 11.07 | 10.7 |
+| RX data lane | 5.33 | 5.4 |
 | RX clock path without the strobe lines | 5.07 | 4.9 |
 | Eight strobe lines | 11.04 | 12 |
 | Bias generators | 0.11 | |
-| Total | 47.76 | 44 |
+| Total | 47.49 | 44 |
 
-In the same CI run the lane with its model steps cost 4046 CPU seconds at tt and took 61 minutes (68 at ff), on
-eight cores shared with the other benches. Each step prints its own CPU time:
+In the same CI run the lane with its model steps cost 2152 CPU seconds at tt and took 32 minutes (2446 and 35 at
+ff), on eight cores shared with the other benches. Each step prints its own CPU time:
 
 | Step | CPU seconds at tt |
 |---|---|
-| tx_dll's lock alone | 310 |
-| Isolated pulse, strobe line and aperture runs, and the model's block runs, side by side | 1419 |
-| The model | 58 |
-| The training, four starting words at once | 278 |
-| PRBS7 run | 1981 |
+| tx_dll's lock alone | 147 |
+| Isolated pulse, strobe line and aperture runs, and the model's block runs, side by side | 826 |
+| The model | 20 |
+| The training, four starting words at once | 138 |
+| PRBS7 run | 1022 |
 
 The model's pulse run is the longest of the six runs side by side and sets the time of that step. The PRBS7
 run is one transistor deck over 110 ns at a 10 ps largest step, with tx_lane (1491 devices), tx_lane_clock (877)
 and tx_dll, and larger steps moved the strobe line's delay. It sets the time of the whole
-CI run, together with the crosstalk bench at ff, whose six runs of three whole tapped lanes and tx_dll take about
-850 s each there and outlast its 60 minutes (23 and 27 minutes at tt and ss). Its rows gate nothing, so it now
-has 35 minutes in CI and gives no figure at ff.
+CI run, which took 47 minutes on eight cores (CI run of c2b4835). The crosstalk bench's six runs of three whole
+tapped lanes and tx_dll took 12, 13 and 25 minutes at tt, ss and ff within its 35 minutes in CI.
 
 ## The lane bench
 
@@ -213,10 +212,10 @@ when a row is missed or the bench stopped. The last line says which, and a row t
 `tx_dll` is a replica of the shaper's delay stages (20 stages, 16 at 2 Gb/s by its `rate2g` select) closed
 around one period of the 800 MHz clock by a phase detector and a charge pump with a 1.8 pF MIM loop capacitor.
 Its control voltage `vctl` sets the stages of every shaper on the die, so the pulse edges follow the clock. The
-pump's current is three stages' starve current, copied from `vctl` through three of the replica's four starve
-copies, beside a floor of 20 uA from `bias_gen` (about 0.23 mA at tt). Where the stages must run starved, at fast transistors and 125 C, the replica's delay rises steeply
-as `vctl` falls, and the pump's current falls with the stages' current, so the loop settles there instead of
-circling. The replica's stages stop passing edges about 20 mV of `vctl` below that lock, and at 2 Gb/s they
+pump's current is three stages' starve current, copied from `vctl` by three more of the degenerated devices that
+copy `vctl` into the replica's starve gates, beside a floor of 20 uA from `bias_gen` (about 0.23 mA at tt).
+Where the stages must run starved, at fast transistors and 125 C, the replica's delay rises steeply as `vctl`
+falls, and the pump's current falls with the stages' current, so the loop settles there instead of circling. The replica's stages stop passing edges about 20 mV of `vctl` below that lock, and at 2 Gb/s they
 stop before the replica reaches the 1 ns period at ff, 1.89 V and 125 C (`signoff/pending`). The
 `dll` bench locks it from both ends of the control range and after a switch to 2 Gb/s, and prints the lock times,
 the periods that the replica holds, the ripple on `vctl` and the replica's delay error. The lane, pulse and model
