@@ -85,7 +85,7 @@ of 0, and the codes that the logic trained on the model.
 | Isolated first-lobe peak through the lane's transmitter, both signs | plan 70 to 86 mV | 81.1 and 83.4 mV at tt, 75.2 and 76.9 mV at ss, 91.1 and 95.2 mV at ff (open) | `lane` model step, tt, ss, ff, CI run of c2b4835 | model on block runs |
 | Training from reset to mission, worst of four starting words | at most 40 us | 31.5 us at tt and ff; no mission within 80 us at ss (open) | `lane` model step, tt, ss, ff, CI run of c2b4835 | RTL on the model |
 | Logic bench cases and failed checks, unknown outputs after reset | at least 3, 0, 0 | 53 cases, 0 failures, 0 unknowns | `logic` | RTL |
-| Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 0.75 mV (raw up to 20.5 mV) at the better of the searched code and its neighbour, which the logic does not pick: `reicoil_cal` keeps the largest code whose trip lies below zero, which leaves up to one LSB (1.29 to 1.41 mV) | `offset`, tt | schematic |
+| Residual StrongARM offset after trim, worst of 30 mismatch samples | at most 8 mV | 1.73 mV (raw up to 20.5 mV) at the code that the search ends on, the largest code whose trip lies below zero, which `reicoil_cal` keeps; 0.75 mV at the better of that code and its neighbour, which the bench's row takes and the logic does not pick | `offset`, tt, CI run of c2b4835 | schematic |
 | Trim LSB and the smaller end of the trim range, 30 samples | plan 1 to 1.5 mV, 120 mV | 1.29 to 1.41 mV, 164 mV | `offset`, tt | schematic |
 | Strobe delay range | at least 640 ps at ff | 717 ps at ff, 1134 ps at tt, 1687 ps at ss | `delay`, ff, tt, ss | schematic |
 | Largest strobe delay step, monotonic | at most 20 ps at ss | 7.10 ps at ss, 5.04 ps at tt, 3.35 ps at ff, monotonic at all three | `delay`, ss, tt, ff | schematic |
