@@ -144,7 +144,7 @@ proc bench::package_constant {path name} {
         error "package_constant: $path defines $name [llength $found] times"
     }
     set value [lindex $found 0]
-    if {[string is integer -strict $value] && [string is digit $value]} {
+    if {[string is digit -strict $value]} {
         return [scan $value %d]
     }
     if {![regexp {^([0-9]+)?'([dhb])([0-9a-fA-F_]+)$} $value -> width base digits]} {

@@ -885,8 +885,7 @@ module reicoil_tb;
       if (integer'(read_threshold) != threshold_code)
         fail($sformatf("the logic adds threshold code %0d out of reset, the front end assumes %0d",
                        read_threshold, threshold_code));
-    end
-    if (threshold_register >= 0) begin
+    end else begin
       rx_write_register(8'h03, 16'(threshold_register));
       threshold_code = threshold_register;
     end
