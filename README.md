@@ -93,7 +93,7 @@ of 0, and the codes that the logic trained on the model.
 | Largest skew between the two strobe pairs over the codes, equal loads | 10 ps | 3.21 ps at tt, 5.89 ps at ss, 5.25 ps at ff | `delay`, tt, ss, ff | schematic |
 | Edge displacement at the 127 to 128 code step under a running strobe | 20 ps | 31.7 ps at tt, 60.6 ps at ss, 42.1 ps at ff (open) | `delay`, tt, ss, ff | schematic |
 | Energy of one strobe line at code 255 | plan 1.5 pJ a UI at tt | 1.368 pJ at tt (1.336 at ff) | `delay`, tt, ff | schematic |
-| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 65.8 and 64.5 ns, 0.51 mV at tt; 134.5 and 125.8 ns, 1.15 mV at ss; 62.0 and 62.0 ns, 0.62 mV at ff; one period at all three, delay error +0.17, +0.60 and -0.50 % | `dll`, tt, ss, ff | schematic |
+| tx_dll lock from the fast and the slow end, ripple | 2 us, 2 mV | 65.8 and 64.5 ns, 0.51 mV at tt; 134.5 and 125.8 ns, 1.15 mV at ss; 62.0 and 62.0 ns, 0.62 mV at ff; one period at all three, delay error +0.17, +0.60 and -0.50 % | `dll`, tt, ss, ff, CI run of c2b4835 | schematic |
 | Coil current rise and fall with the shaper set by tx_dll, each sign against tt | 3 % | 388.4 and 398.8 ps, 472.7 and 477.8 ps at tt; +6.0 % and +40.6 % at ss, -9.2 % and -13.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Cursors at +1, +2 and +3 UI with the taps off, and the hold-side sum at the register defaults | 5 % | +16.1, +1.0, -0.1 % and 17.2 % at tt; -24.2, +8.6, -1.6 % and 34.1 % at ss; +31.2, +0.4, -0.2 % and 31.3 % at ff (open) | `pulse`, tt, ss, ff | schematic |
 | Smallest received peak of 010, 1010 and 0110, and of the PRBS7 histories 11101, 01101 and 10010 | 60 mV in the lane | 61.6 and 63.8 mV at tt, 66.6 and 65.6 mV at ss, 34.5 and 50.5 mV at ff (open) | `pulse`, tt, ss, ff | schematic |
